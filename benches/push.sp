@@ -1,0 +1,31 @@
+dill-tank frequency pushing by the core rail at mid control
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells.inc
+.param vdd=0.6 vddd=1.8
+
+* SUPPLY POINTS
+* Both points stay inside 0.57 to 0.66 V: 30 mV up from the low end, 30 mV down from the high end, 15 mV each way between.
+.param vcore_low={max(0.57, min(vdd - 0.015, 0.63))}
+.param vcore_high={vcore_low + 0.03}
+
+* SUPPLIES
+vcore core_source 0 pwl(0 {vcore_low} 230n {vcore_low} 235n {vcore_high})
+rcore core_source vddc 0.5
+vlogic logic_source 0 {vddd}
+rlogic logic_source vddd 0.5
+
+* INPUTS
+venable enable_source 0 pulse(0 {vddd} 20n 100p 100p 10u 20u)
+renable enable_source en 50
+.include open_loop.inc
+
+.control
+set num_threads=1
+save v(lo_p) v(lo_n) v(vddc)
+tran 5p 400n 0 5p
+meas tran vddc_low_v avg v(vddc) from=150n to=230n
+meas tran vddc_high_v avg v(vddc) from=300n to=400n
+let vdiff = v(lo_p) - v(lo_n)
+wrdata push.txt vdiff
+.endc
+.end

@@ -1,0 +1,154 @@
+// Binary search of the VCO bank code by counting DIV8 against REF.
+
+module cal_fsm #(
+    parameter int SETTLE_CYCLES = 5,
+    parameter int WINDOW_CYCLES = 8,
+    parameter int TARGET_COUNT  = 75,   // 2.40 GHz in one window
+    parameter int HIGH_LIMIT    = 77,   // 1111 still this fast: beyond the bank
+    parameter int LOW_LIMIT     = 73,   // 0001 this slow: beyond the bank
+    parameter int DEAD_LIMIT    = 50    // no oscillation below this
+) (
+    input  logic       ref_clk,
+    input  logic       en,
+    input  logic       div8,
+    output logic [3:0] code,
+    output logic       done,
+    output logic       cal_err
+);
+
+    typedef enum logic [2:0] {
+        IDLE,
+        SETTLE,
+        MEASURE,
+        REPORT,
+        HOLD
+    } state_t;
+
+    state_t      state;
+    logic [3:0]  timer;
+    logic [3:0]  trial;          // one-hot bit under test
+    logic        window;
+    logic        low_seen;
+    logic [6:0]  last_count;
+    logic [1:0]  en_sync;
+    logic [1:0]  window_sync;
+    logic [6:0]  count;
+
+    logic        keep;
+    logic [3:0]  decided;
+
+    // Every flop is cleared by EN low without a clock. Only en_sync has a
+    // changing input at the release; the rest hold their reset values until
+    // en_sync[1] rises, so the asynchronous release cannot upset them.
+
+    // EN SYNCHRONISER
+    always_ff @(posedge ref_clk or negedge en) begin
+        if (!en) en_sync <= 2'b00;
+        else     en_sync <= {en_sync[0], 1'b1};
+    end
+
+    // SEARCH SEQUENCE
+    assign keep    = count >= 7'(TARGET_COUNT);
+    assign decided = keep ? code : code & ~trial;
+
+    always_ff @(posedge ref_clk or negedge en) begin
+        if (!en) begin
+            state      <= IDLE;
+            timer      <= '0;
+            trial      <= 4'b1000;
+            code       <= 4'b1000;
+            window     <= 1'b0;
+            low_seen   <= 1'b0;
+            last_count <= '0;
+            done       <= 1'b0;
+            cal_err    <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    if (en_sync[1]) begin
+                        state <= SETTLE;
+                        timer <= '0;
+                    end
+                end
+
+                SETTLE: begin
+                    if (timer == 4'(SETTLE_CYCLES - 1)) begin
+                        state  <= MEASURE;
+                        timer  <= '0;
+                        code   <= trial;
+                        window <= 1'b1;
+                    end else begin
+                        timer <= timer + 4'd1;
+                    end
+                end
+
+                // The count is read a full cycle after the window closes,
+                // when the DIV8 side has frozen it.
+                MEASURE: begin
+                    timer <= timer + 4'd1;
+                    if (timer == 4'(WINDOW_CYCLES - 1))
+                        window <= 1'b0;
+                    if (timer == 4'(WINDOW_CYCLES)) begin
+                        last_count <= count;
+                        if (count < 7'(DEAD_LIMIT))
+                            low_seen <= 1'b1;
+                        if (trial[0]) begin
+                            state <= REPORT;
+                            code  <= decided;
+                        end else begin
+                            trial  <= trial >> 1;
+                            code   <= decided | (trial >> 1);
+                            timer  <= '0;
+                            window <= 1'b1;
+                        end
+                    end
+                end
+
+                REPORT: begin
+                    state   <= HOLD;
+                    done    <= 1'b1;
+                    cal_err <= low_seen
+                             | (code == 4'b1111 && last_count >= 7'(HIGH_LIMIT))
+                             | (code == 4'b0000 && last_count <= 7'(LOW_LIMIT));
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // WINDOW SYNCHRONISER
+    always_ff @(posedge div8 or negedge en) begin
+        if (!en) window_sync <= 2'b00;
+        else     window_sync <= {window_sync[0], window};
+    end
+
+    // GATED COUNTER
+    // Start and stop both pass the same two flops, so the count covers
+    // exactly eight REF cycles. It saturates to avoid a wrapped low count.
+    always_ff @(posedge div8 or negedge en) begin
+        if (!en)
+            count <= '0;
+        else if (window_sync[0] && !window_sync[1])
+            count <= '0;
+        else if (window_sync[1] && count != 7'h7f)
+            count <= count + 7'd1;
+    end
+
+endmodule
+
+module cal_fsm_cosim (
+    input  logic [2:0] pins_in,    // ref_clk, en, div8
+    output logic [5:0] pins_out    // code[3:0], done, cal_err
+);
+
+    cal_fsm fsm (
+        .ref_clk (pins_in[2]),
+        .en      (pins_in[1]),
+        .div8    (pins_in[0]),
+        .code    (pins_out[5:2]),
+        .done    (pins_out[1]),
+        .cal_err (pins_out[0])
+    );
+
+endmodule

@@ -1,0 +1,15 @@
+* Analog part of dill-tank: tank, core, bank, tail, buffer and divider.
+.subckt vco_analog vddc vddd vss ibias vctrl en code3 code2 code1 code0 lo_p lo_n div8
+
+* TANK
+xinductor_p lo_p vddc tank_inductor
+xinductor_n lo_n vddc tank_inductor
+xcore lo_p lo_n vctrl vg vb tail vss vco_core
+xbank lo_p lo_n code3 code2 code1 code0 vddd vss vco_bank
+xtail tail vg vb ibias en vddd vss vco_tail
+
+* BUFFER AND DIVIDER
+xbuffer lo_p lo_n en buffer_out vddd vss vco_buffer
+xdivider buffer_out div8 vddd vss vco_div8
+
+.ends vco_analog

@@ -1,0 +1,108 @@
+# dill-tank
+
+dill-tank is a 2.40 GHz LC VCO hard macro in SKY130 for the radio of a microcontroller. An NMOS cross-coupled
+pair of nfet_01v8_lvt devices runs from a 0.6 V core rail with a 5 nH per side inductor (Q of 10, outside the
+drawn core) and AC-coupled nfet_01v8 varactors. At enable, a binary-search state machine counts the divided
+oscillator against a 32 MHz reference and sets a 4-bit switched MIM bank, so that 2.40 GHz lies inside the
+varactor range before the radio's PLL takes the control voltage.
+
+```
+            VDDC (0.6 V)                          VDDD (1.8 V)
+              |                                        |
+        L+ 5 nH  L- 5 nH   (Q = 10, off the core)      |
+              |      |                                 |
+   LO_P ------+------+------ LO_N                      |
+   | vco_core  NMOS pair, MIM cross-coupled       |
+   |           AC-coupled varactors  <------------ VCTRL (0.2 to 1.0 V)
+   | vco_bank  4-bit switched MIM    <------------ CODE[3:0] <------------+
+   | vco_tail  lvt mirror, VG and VB bias <------- IBIAS, EN              |
+              |                                                          |
+        vco_buffer (AC-coupled self-biased inverters) --> vco_div8       |
+                                         (three TSPC divide-by-2)        |
+                                                   | DIV8 (300 MHz)      |
+                                  cal_fsm (SystemVerilog) ---------------+
+                                     ^ REF 32 MHz, EN      --> DONE, CAL_ERR
+```
+
+## Results
+
+Every figure below is from the schematic (first-cut transistors, estimated wire loads, no layout yet), at the
+corners tt (0.60 V, 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V, 1.62 V, 0 C) and fast (ff, res and cap
+low, 0.66 V, 1.98 V, 70 C), from `RUN_NAME`. Open rows stand in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | slow | fast | Status | Source |
+|---|---|---|---|---|---|---|
+| tuned_typical | margin at least 10 MHz, tt only | 63.6 MHz | | | met | schematic, cal bench |
+| calibration_time | at most 1500 ns | 1393.8 ns | 1393.9 ns | 1393.8 ns | met | schematic, cal bench |
+| calibration_margin | at least 10 MHz | 63.6 MHz | 49.4 MHz | 41.6 MHz | met | schematic, cal bench |
+| startup | at most 200 ns | 103.5 ns | 108.5 ns | 110.7 ns | met | schematic, startup bench |
+| startup_mismatch | at most 200 ns, 10 samples | MM_TT | MM_SLOW | MM_FAST | MM_STATUS | schematic, startup bench |
+| swing | at least 300 mV | 881 mV | 797 mV | 934 mV | met on the schematic; the row names the extracted core, not drawn yet | schematic, startup bench |
+| pushing | at most 200 MHz/V | 259 MHz/V | 339 MHz/V | 159 MHz/V | open | schematic, push bench |
+| pushing_stretch | at most 100 MHz/V (stretch) | 259 MHz/V | 339 MHz/V | 159 MHz/V | missed, gates nothing | schematic, push bench |
+| power | at most 2.8 mW, tt only | 1.39 mW | | | met | schematic, cal bench (transient after DONE) |
+| phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -109.5 | -109.6 | -109.0 | met, an estimate | schematic, pn bench (Leeson from .noise) |
+| buffer_stability | at least 60 deg | 83.4 deg | 73.2 deg | 89.5 deg | met | schematic, buffer_loop bench |
+| buffer_startup | at most 150 ns | 9.5 ns | 10.2 ns | 8.5 ns | met | schematic, buffer_loop bench |
+| model_agreement | at most 10 MHz, tt only | | | | open, model not built | model |
+| fsm_bench | 0 failures | | | | open, bench not built | logic |
+| fsm_reset | 0 unknown outputs | | | | open, test not built | logic |
+| flow_violations | 0 | | | | open, flow not run | logic |
+| flow_slack_slow | at least 0 ns | | | | open, flow not run | logic |
+| flow_slack_fast | at least 0 ns | | | | open, flow not run | logic |
+
+The phase noise is a Leeson estimate. ngspice has no periodic noise analysis, so the pn bench takes the
+tank's noise current from `.noise` at the balanced operating point, Rp and the loaded Q from the passive
+tank, and the amplitude from a transient. Power is the transient average of both supplies between DONE and
+the first control step; it leaves out the calibration logic itself, which runs in d_cosim and draws no
+current, but it includes the logic's output drivers.
+
+## Commands
+
+    make typical     # whole circuit at tt with the calibration logic in d_cosim: code, frequency, margin
+    make test        # measurement tests, then signoff run on each configuration in signoff/
+
+`make test` is the test command that CI runs. Other targets:
+
+| Target | Runs |
+|---|---|
+| `make cal CORNER=ss TEMP=0 VDDC=0.57` | the cal bench at one corner (tt, ss or ff), with temperature and core rail overridden |
+| `make push CORNER=ff TEMP=70` | the push bench at one corner |
+| `make tank` | the tank bench at tt, slow and fast (outside sign-off; results in the design notes) |
+| `make layout`, `make model` | not built yet; they exit with an error that says so |
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Verilator,
+Python 3 with numpy and scipy, and the SKY130 kit under `$PDK_ROOT`. A run is signed off only where the last line
+of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the list of open items
+in `signoff/pending`, which CI prints.
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDDC | supply | 0.57 to 0.66 V | core rail, inductor centre taps |
+| VDDD | supply | 1.62 to 1.98 V | buffer, divider, bank drivers, logic |
+| VSS | supply | 0 V | common ground |
+| IBIAS | input | 50 uA into a diode | reference for the tail and the VG and VB bias |
+| VCTRL | analog input | 0.2 to 1.0 V | varactor control, held at 0.6 V during calibration |
+| EN | input | VDDD CMOS | starts the oscillator and a calibration; low clears the logic |
+| REF | input | VDDD CMOS, 32 MHz | calibration time base |
+| LO_P, LO_N | analog output | tank nodes | to the mixer; at most 20 fF of external load per side |
+| DIV8 | output | VDDD CMOS | oscillator divided by 8 |
+| CODE[3:0] | output | VDDD CMOS | selected bank code |
+| DONE, CAL_ERR | output | VDDD CMOS | calibration finished; 2.40 GHz beyond the bank, or no oscillation |
+
+Every bench that contains the tank loads each LO port with 20 fF to stand for the mixer. A heavier load moves
+the bank's range down and can leave 2.40 GHz out of reach.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file; the leaf blocks are listed in `signoff/dill_tank.toml` |
+| rtl/ | calibration logic in SystemVerilog and its Verilator build for d_cosim |
+| benches/ | ngspice decks, one per bench |
+| measure/ | Python measurements that the benches' post steps run |
+| tests/ | tests of the measurements, inputs in tests/cases/ |
+| signoff/ | sign-off configuration, the specification's limits, open items |
+| doc/ | design review and design notes |
