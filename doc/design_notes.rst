@@ -188,5 +188,6 @@ thread, with three running at once on 8 cores.
      - 1393.8
      - 1.99
 
-The reach above and below mid control is 81 to 116 MHz at every corner, against the 42 and 45 MHz that the
-search needs, so margin_mhz is set by the distance from 2.40 GHz to the nearer edge.
+The reach above and below mid control is 77 to 116 MHz at every corner, against the 42 and 45 MHz that the
+search needs. The edges lie 90 MHz or more from 2.40 GHz, so margin_mhz is set by a reach term at every
+corner (the reach above less 32 MHz at tt and slow, the reach below less 35 MHz at fast).
