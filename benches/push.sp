@@ -5,8 +5,8 @@ dill-tank frequency pushing by the core rail at mid control
 
 * SUPPLY POINTS
 * Both points stay inside 0.57 to 0.66 V: 30 mV up from the low end, 30 mV down from the high end, 15 mV each way between.
-.param vcore_low={max(0.57, min(vdd - 0.015, 0.63))}
-.param vcore_high={vcore_low + 0.03}
+.param vcore_low={max(0.57,min(vdd-0.015,0.63))}
+.param vcore_high={vcore_low+0.03}
 
 * SUPPLIES
 vcore core_source 0 pwl(0 {vcore_low} 230n {vcore_low} 235n {vcore_high})

@@ -62,6 +62,11 @@ Whole circuit
   47 ns (36 kohm against the coupling MIM). The cal bench opens each frequency window 70 ns after its step, so
   the residual error shortens the measured reach by a few MHz. It can only make margin_mhz read low.
 
+- Push bench not run by sign-off. The first whole sign-off run refused the push bench because its supply
+  points were derived from vdd in a parameter written with spaces, which the tool's check for {vdd} does
+  not read, so the pushing row was reported as an error and not as a figure. The parameter is now written
+  without spaces and the row is measured at every corner.
+
 Pushing
 -------
 
@@ -191,3 +196,10 @@ thread, with three running at once on 8 cores.
 The reach above and below mid control is 77 to 116 MHz at every corner, against the 42 and 45 MHz that the
 search needs. The edges lie 90 MHz or more from 2.40 GHz, so margin_mhz is set by a reach term at every
 corner (the reach above less 32 MHz at tt and slow, the reach below less 35 MHz at fast).
+
+CI time
+-------
+
+``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took CI_WALL of wall time and
+CI_CPU of CPU time, most of it the three cal runs (13 to 14 minutes each on one thread) and the 33
+startup runs.

@@ -23,14 +23,14 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - Gates coupled to the opposite drains by MIM and biased at VG from a replica of the pair standing on
        about 0.15 V.
      - startup bench prints tail_vds_mv, gm_ms and gm_rp at every corner
-     - RUN_R1
+     - run at tt, slow and fast (tail Vds 136 mV at each, gm_rp 2.7 to 2.8); crossings not run
    * - R2
      - With the varactor's tank side at VSS the kit's C-V step sits near VCTRL 0.4 V, so too little of the
        tuning range lies below mid control and a legal search result can end with no margin.
      - blocks calibration
      - Tank side of the varactor biased at VB of about 0.2 V, moving the C-V midpoint to 0.6 V.
      - tank bench (share each side of 0.6 V at three corners), cal bench margin_mhz
-     - RUN_R2
+     - tank bench at three corners; cal bench at three corners; codes either side not forced yet
    * - R3
      - Deciding each bit on the edge that closed the window, while the DIV8 counter still ran, read 72 to 74
        at exactly 2.40 GHz.
@@ -39,51 +39,51 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        ninth cycle, 45 cycles in all.
      - logic: cal_fsm; self-checking fsm bench (frequency sweep at random phase) not built yet; cal bench
        done_ns
-     - RUN_R3
+     - cal bench at three corners (done_ns 1394); a scratch Icarus testbench outside the project swept f(0111) from 2.360 to 2.440 GHz in 1 MHz steps with no wrong decision; fsm bench not built
    * - R4
      - A 20 ns EN low pulse in step 1 could be missed by the synchroniser, giving a silent miscalibration.
      - blocks the main function
      - EN low clears the FSM and its synchronisers asynchronously, release synchronised.
      - logic: cal_fsm; fsm bench with EN pulses and a cal run with a 20 ns pulse in step 2, neither built yet
-     - RUN_R4
+     - scratch Icarus testbench only: EN low pulses of 2, 10, 20 and 40 ns in each step restarted the search (16 runs); cal run with a pulse not made
    * - R5
      - The pair sized for 3.3 mS at fast and 70 C puts 150 to 270 fF on each side, against a 90 fF line.
      - budget
      - 400 uA tail, pair sized at fast and 70 C, pair line 150 fF, fixed MIM cut.
      - startup bench gm_ms at three corners, tank bench per-side C
-     - RUN_R5
+     - run at three corners
    * - R6
      - Rp counted only the inductor, overstating start-up margin, swing and the Leeson figure.
      - budget
      - Loss table per side, loaded Rp of about 610 ohm carried into gm, swing and Leeson.
      - tank bench Rp and loaded Q, pn bench prints the Q that it used
-     - RUN_R6
+     - run at three corners
    * - R7
      - A switch with Q of 40 adds 4 to 5 fF off-state, so a 20 fF unit stepped 16.4 fF and code 1111 missed
        2.20 GHz, and the MIM spread was understated.
      - budget
      - Unit MIM of about 24 fF in repeated unit cells, spread budgeted at 16% and 13%.
      - tank bench per-side C at all 16 codes at three corners
-     - RUN_R7
+     - run at three corners (largest step 30 to 34 MHz)
    * - R8
      - CAL_ERR flagged every result at 0000 or 1111, valid ones included.
      - minor
      - Flag 1111 only at a count of 77 or more, 0000 only when the count at 0001 read 73 or less (see C3),
        and any count under 50.
      - logic: cal_fsm; fsm bench cases not built yet
-     - RUN_R8
+     - scratch Icarus testbench only: f(1111) at 2.410 and 2.495 GHz, f(0000) at 2.39 and 2.30 GHz gave the expected CAL_ERR
    * - R9
      - The push bench measured at 0.555 and 0.675 V, outside the core supply range.
      - minor
      - Steps of 30 mV inward from each end of the range, 15 mV each way at tt.
      - push bench prints vddc_low_v and vddc_high_v
-     - RUN_R9
+     - run at three corners
    * - R10
      - Start-up wait given as 5 and 7 cycles in two places, and a CPU plan that counted only the cal bench.
      - minor
      - One 5-cycle wait; every CI run counted.
      - CI wall time in the design notes
-     - RUN_R10
+     - design notes
    * - C1
      - The margin row judged one landing per corner. A short varactor reach above mid control could pass at
        one DIV8 phase and fail at another, and only the tank deck would show it.
@@ -91,7 +91,7 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - The cal bench also measures the selected code at VCTRL 0.6 V, and margin_mhz is the least of the
        two edge distances, the reach above mid control less 32 MHz and the reach below less 35 MHz.
      - cal bench margin_mhz; measurement tests on the margin
-     - RUN_C1
+     - cal bench at three corners; tests run
    * - C2
      - The LO ports feed the mixer but no mixer load was budgeted or simulated, so a heavy mixer could put
        2.40 GHz out of reach with every row passing.
@@ -99,10 +99,10 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - The port table limits the LO load to 20 fF per side, the fixed MIM gives up those 20 fF, and every
        bench with the tank loads each side with 20 fF.
      - startup, cal, push, pn and tank benches
-     - RUN_C2
+     - run at three corners
    * - C3
      - A valid result of 0000 made an extra count and took 54 cycles (1.69 us), over the 1.5 us limit.
      - blocks calibration time
      - No extra count. For a result of 0000, CAL_ERR is set when the count at 0001 read 73 or less.
      - logic: cal_fsm; fsm bench case not built yet
-     - RUN_C3
+     - scratch Icarus testbench only: f(0000) 2.410 GHz and f(0001) 2.380 or 2.368 GHz ended at 0000 or 0001 on REF edge 45 with no CAL_ERR

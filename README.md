@@ -28,7 +28,7 @@ varactor range before the radio's PLL takes the control voltage.
 
 Every figure below is from the schematic (first-cut transistors, estimated wire loads, no layout yet), at the
 corners tt (0.60 V, 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V, 1.62 V, 0 C) and fast (ff, res and cap
-low, 0.66 V, 1.98 V, 70 C), from `RUN_NAME`. Open rows stand in `signoff/pending` with their reasons.
+low, 0.66 V, 1.98 V, 70 C), from `signoff run signoff/dill_tank.toml` as `.ci/run` runs it in a clean clone (2026-12-24). Mismatch rows give the range over their 10 fixed-seed samples. Open rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ low, 0.66 V, 1.98 V, 70 C), from `RUN_NAME`. Open rows stand in `signoff/pending
 | calibration_time | at most 1500 ns | 1393.8 ns | 1393.9 ns | 1393.8 ns | met | schematic, cal bench |
 | calibration_margin | at least 10 MHz | 63.6 MHz | 49.4 MHz | 41.6 MHz | met | schematic, cal bench |
 | startup | at most 200 ns | 103.5 ns | 108.5 ns | 110.7 ns | met | schematic, startup bench |
-| startup_mismatch | at most 200 ns, 10 samples | MM_TT | MM_SLOW | MM_FAST | MM_STATUS | schematic, startup bench |
+| startup_mismatch | at most 200 ns, 10 samples | 98.5 to 112.9 ns | 106.1 to 120.9 ns | 90.5 to 113.9 ns | met | schematic, startup bench |
 | swing | at least 300 mV | 881 mV | 797 mV | 934 mV | met on the schematic; the row names the extracted core, not drawn yet | schematic, startup bench |
 | pushing | at most 200 MHz/V | 259 MHz/V | 339 MHz/V | 159 MHz/V | open | schematic, push bench |
 | pushing_stretch | at most 100 MHz/V (stretch) | 259 MHz/V | 339 MHz/V | 159 MHz/V | missed, gates nothing | schematic, push bench |
@@ -66,7 +66,7 @@ current, but it includes the logic's output drivers.
 
 | Target | Runs |
 |---|---|
-| `make cal CORNER=ss TEMP=0 VDDC=0.57` | the cal bench at one corner (tt, ss or ff), with temperature and core rail overridden |
+| `make cal CORNER=ss TEMP=0 VDDC=0.57` | the cal bench at one corner, with temperature and core rail overridden; tt, ss and ff select the sign-off corners tt, slow and fast with their resistor, capacitor and VDDD settings |
 | `make push CORNER=ff TEMP=70` | the push bench at one corner |
 | `make tank` | the tank bench at tt, slow and fast (outside sign-off; results in the design notes) |
 | `make layout`, `make model` | not built yet; they exit with an error that says so |
