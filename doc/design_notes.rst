@@ -107,8 +107,9 @@ Tank bench
 ----------
 
 ``signoff sim signoff/dill_tank.toml tank --corner tt,slow,fast`` (the tank bench runs outside the rows).
-The tank is passive here (pair's tail off), loaded by the 20 fF LO load and a 15 fF stand-in for the buffer
-on each side. C is per side, Rp per side, both at VCTRL 0.6 V unless given.
+C and f come from an AC sweep with the pair biased, whose negative conductance moves only the real part.
+Rp and Q come from the same sweep with the pair's tail off. Each side carries the 20 fF LO load and a
+15 fF stand-in for the buffer. C and Rp are per side, at VCTRL 0.6 V unless given.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +201,6 @@ corner (the reach above less 32 MHz at tt and slow, the reach below less 35 MHz 
 CI time
 -------
 
-``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took CI_WALL of wall time and
-CI_CPU of CPU time, most of it the three cal runs (13 to 14 minutes each on one thread) and the 33
+``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 14 min 56 s of wall time and
+103 minutes of CPU time (run of 2026-12-24), most of it the three cal runs (13 to 14 minutes each on one thread) and the 33
 startup runs.

@@ -12,7 +12,7 @@ varactor range before the radio's PLL takes the control voltage.
         L+ 5 nH  L- 5 nH   (Q = 10, off the core)      |
               |      |                                 |
    LO_P ------+------+------ LO_N                      |
-   | vco_core  NMOS pair, MIM cross-coupled       |
+   | vco_core  NMOS pair, MIM cross-coupled
    |           AC-coupled varactors  <------------ VCTRL (0.2 to 1.0 V)
    | vco_bank  4-bit switched MIM    <------------ CODE[3:0] <------------+
    | vco_tail  lvt mirror, VG and VB bias <------- IBIAS, EN              |
@@ -38,7 +38,7 @@ low, 0.66 V, 1.98 V, 70 C), from `signoff run signoff/dill_tank.toml` as `.ci/ru
 | startup | at most 200 ns | 103.5 ns | 108.5 ns | 110.7 ns | met | schematic, startup bench |
 | startup_mismatch | at most 200 ns, 10 samples | 98.5 to 112.9 ns | 106.1 to 120.9 ns | 90.5 to 113.9 ns | met | schematic, startup bench |
 | swing | at least 300 mV | 881 mV | 797 mV | 934 mV | met on the schematic; the row names the extracted core, not drawn yet | schematic, startup bench |
-| pushing | at most 200 MHz/V | 259 MHz/V | 339 MHz/V | 159 MHz/V | open | schematic, push bench |
+| pushing | at most 200 MHz/V | 259 MHz/V | 339 MHz/V | 159 MHz/V | open, missed at tt and slow | schematic, push bench |
 | pushing_stretch | at most 100 MHz/V (stretch) | 259 MHz/V | 339 MHz/V | 159 MHz/V | missed, gates nothing | schematic, push bench |
 | power | at most 2.8 mW, tt only | 1.39 mW | | | met | schematic, cal bench (transient after DONE) |
 | phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -109.5 | -109.6 | -109.0 | met, an estimate | schematic, pn bench (Leeson from .noise) |
