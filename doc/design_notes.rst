@@ -9,6 +9,9 @@ outside the project with plain ngspice on a copy of the deck, so only the projec
 Core, tail and bank
 -------------------
 
+The figures in this section and the next come from scratch runs (plain ngspice on block decks at tt, ss and
+ff with nominal passives) made while the blocks were sized.
+
 - Tail mirror short by 11%. A 1:8 lvt mirror gave 324 to 357 uA at a tail Vds of 0.14 V, even at L of 1 to
   2 um, because the lvt output is still in its knee there (about 45 uA against 50 uA per unit) and DIBL adds
   to it. A ninth output unit restores 397 uA at tt. The plan's Vds(sat) of at most 0.1 V is not met in the
