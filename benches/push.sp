@@ -5,6 +5,8 @@ dill-tank frequency pushing by the core rail at mid control
 
 * SUPPLY POINTS
 * Both points stay inside 0.57 to 0.66 V: 30 mV up from the low end, 30 mV down from the high end, 15 mV each way between.
+* Keep these expressions free of spaces: sign-off reads a spaced one only up to its first space and then
+* reports that the deck never uses vdd.
 .param vcore_low={max(0.57,min(vdd-0.015,0.63))}
 .param vcore_high={vcore_low+0.03}
 

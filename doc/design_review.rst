@@ -49,7 +49,8 @@ column "Run" says whether that bench has been run on the current circuit, and wh
    * - R5
      - The pair sized for 3.3 mS at fast and 70 C puts 150 to 270 fF on each side, against a 90 fF line.
      - budget
-     - 400 uA tail, pair sized at fast and 70 C, pair line 150 fF, fixed MIM cut.
+     - 400 uA tail, pair sized at fast and 70 C, pair line 150 fF, fixed MIM cut in the plan. The
+       circuit kept 300 fF because the pair and varactor came in under their lines (design notes).
      - startup bench gm_ms at three corners, tank bench per-side C
      - run at three corners
    * - R6
