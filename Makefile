@@ -13,7 +13,10 @@ corner_ff := fast
 signoff_corner = $(or $(corner_$(CORNER)),$(error CORNER=$(CORNER) is not one of tt, ss, ff))
 at = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDDC),--at vdd=$(VDDC))
 
-.PHONY: all deps fsm typical cal push tank test layout model clean
+LAYOUT_CELLS := vco_pair vco_varactor vco_bank vco_tail
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all deps fsm typical cal push tank crossings test layout plots model clean
 
 all: test
 
@@ -27,24 +30,41 @@ build/deps.stamp:
 fsm:
 	$(MAKE) -C rtl
 
-typical: deps fsm
+typical: deps fsm layout
 	signoff sim $(CONFIG) cal --corner tt
 
-cal: deps fsm
+cal: deps fsm layout
 	signoff sim $(CONFIG) cal --corner $(signoff_corner) $(at)
 
-push: deps
+push: deps layout
 	signoff sim $(CONFIG) push --corner $(signoff_corner) $(at)
 
-tank: deps
+tank: deps layout
 	signoff sim $(CONFIG) tank --corner tt,slow,fast
 
-test: deps fsm
+# the crossings of the specification's ranges beyond the three sign-off corners, outside CI
+CROSSINGS := fast_hot_low,slow_hot_high,fast_cold,slow_passives_low,fast_passives_high
+crossings: deps fsm layout
+	signoff sim signoff/crossings/dill_tank.toml startup push buffer_loop tank --corner $(CROSSINGS) --samples 0
+	signoff sim signoff/crossings/vco_pair.toml pair --corner $(CROSSINGS)
+	signoff sim signoff/crossings/vco_varactor.toml varactor --corner $(CROSSINGS)
+	signoff sim signoff/crossings/vco_bank.toml bank --corner $(CROSSINGS)
+	signoff sim signoff/crossings/vco_tail.toml tail --corner $(CROSSINGS)
+
+test: deps fsm layout
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
-layout:
-	@echo "make layout: the core is not drawn yet (pair, varactors, bank and tail stay schematic)" >&2; exit 1
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+plots: layout
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_CELLS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -f $@ || { cat build/layout/$*.log; exit 1; }
 
 model:
 	@echo "make model: the Verilog-A model is not built yet" >&2; exit 1

@@ -1,6 +1,6 @@
 vco_buffer bias loop gain and enable settling
 .param vdd=0.6 vddd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/vco_buffer.spice
 .options num_threads=1
 

@@ -1,9 +1,15 @@
 dill-tank calibration of the whole circuit from enable
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.inc
 .include ../spice/cal_fsm.spice
 .include ../spice/dill_tank.spice
 .param vdd=0.6 vddd=1.8
+
+* ENABLE PULSE
+* With en_pulse=1, EN drops for 20 ns in the second search step (625 to 645 ns). The calibration must
+* start again from the last EN rise, so everything after it moves 625 ns, twenty REF periods.
+.param en_pulse=0
+.param restart={en_pulse*625n}
 
 * SUPPLIES
 vcore core_source 0 {vdd}
@@ -12,7 +18,7 @@ vlogic logic_source 0 {vddd}
 rlogic logic_source vddd 0.5
 
 * INPUTS
-venable enable_source 0 pulse(0 {vddd} 20n 100p 100p 10u 20u)
+venable enable_source 0 pwl(0 0 20n 0 20.1n {vddd} 625n {vddd} 625.1n {vddd*(1-en_pulse)} 645n {vddd*(1-en_pulse)} 645.1n {vddd})
 renable enable_source en 50
 vreference reference_source 0 pulse(0 {vddd} 7n 200p 200p 15.425n 31.25n)
 rreference reference_source ref 50
@@ -20,7 +26,7 @@ ibias 0 ibias 50u
 rbias ibias 0 1meg
 
 * Control held at mid range through calibration, then stepped to each end after DONE.
-vcontrol control_source 0 pwl(0 0.6 1480n 0.6 1485n 0.2 1600n 0.2 1605n 1.0)
+vcontrol control_source 0 pwl(0 0.6 {restart+1480n} 0.6 {restart+1485n} 0.2 {restart+1600n} 0.2 {restart+1605n} 1.0)
 rcontrol control_source vctrl 1k
 
 * MACRO
@@ -32,25 +38,37 @@ xmixer_n lo_n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1
 xdone_load done 0 0 vddd vddd done_load sky130_fd_sc_hd__inv_1
 xerror_load cal_err 0 0 vddd vddd error_load sky130_fd_sc_hd__inv_1
+.include tank_noise.inc
+
+* A 10 ps step reads every frequency about 0.15% low (3.5 MHz at 2.4 GHz against 5 ps, startup bench at
+* tt), alike at every code and control level, and halves the run. The margin's reach terms are differences
+* and do not see it.
+.tran 10p {restart+1720n} 0 10p
 
 .control
 set num_threads=1
-save v(lo_p) v(lo_n) v(done) v(cal_err) v(code3) v(code2) v(code1) v(code0) v(vddc) v(vddd) vcore#branch vlogic#branch
-tran 5p 1720n 0 5p
+save v(en) v(lo_p) v(lo_n) v(done) v(cal_err) v(code3) v(code2) v(code1) v(code0) v(vddc) v(vddd) vcore#branch vlogic#branch
+run
 
 * CALIBRATION
+* Times below count from the last EN rise.
+meas tran enable_at when v(en)=0.9 rise=last
 meas tran done_at when v(done)=0.8 rise=1
-let done_ns = (done_at - 20.05n) * 1e9
-print done_ns
-meas tran code3_v find v(code3) at=1420n
-meas tran code2_v find v(code2) at=1420n
-meas tran code1_v find v(code1) at=1420n
-meas tran code0_v find v(code0) at=1420n
-meas tran cal_err_v find v(cal_err) at=1420n
+let enable_ns = enable_at * 1e9
+let done_ns = (done_at - enable_at) * 1e9
+print enable_ns done_ns
+let read_at = enable_at + 1400n
+meas tran code3_v find v(code3) at=$&read_at
+meas tran code2_v find v(code2) at=$&read_at
+meas tran code1_v find v(code1) at=$&read_at
+meas tran code0_v find v(code0) at=$&read_at
+meas tran cal_err_v find v(cal_err) at=$&read_at
 
 * POWER AFTER DONE
 let supply_w = -(vcore#branch * v(vddc) + vlogic#branch * v(vddd))
-meas tran supply_avg_w avg supply_w from=1425n to=1480n
+let power_from = enable_at + 1405n
+let power_to = enable_at + 1460n
+meas tran supply_avg_w avg supply_w from=$&power_from to=$&power_to
 let power_mw = supply_avg_w * 1e3
 print power_mw
 

@@ -17,3 +17,5 @@ xdut vddc vddd 0 ibias vctrl en code3 code2 code1 code0 lo_p lo_n div8 vco_analo
 xmixer_p lo_p 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xmixer_n lo_n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1
+
+.include tank_noise.inc

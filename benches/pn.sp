@@ -1,5 +1,5 @@
 dill-tank phase noise estimate from the tank noise current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.inc
 .param vdd=0.6 vddd=1.8
 

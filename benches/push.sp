@@ -1,5 +1,5 @@
 dill-tank frequency pushing by the core rail at mid control
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.inc
 .param vdd=0.6 vddd=1.8
 
@@ -11,7 +11,10 @@ dill-tank frequency pushing by the core rail at mid control
 .param vcore_high={vcore_low+0.03}
 
 * SUPPLIES
-vcore core_source 0 pwl(0 {vcore_low} 230n {vcore_low} 235n {vcore_high})
+* The slowest bias node is the varactor's tank side, 36 kohm against about 1.2 pF (43 ns); the pair's gates
+* follow with 34 ns. The oscillation is up by about 130 ns, so the low window opens at 350 ns, five time
+* constants later, and the high window at 700 ns, five after the step at 480 ns.
+vcore core_source 0 pwl(0 {vcore_low} 480n {vcore_low} 485n {vcore_high})
 rcore core_source vddc 0.5
 vlogic logic_source 0 {vddd}
 rlogic logic_source vddd 0.5
@@ -24,9 +27,9 @@ renable enable_source en 50
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(vddc)
-tran 5p 400n 0 5p
-meas tran vddc_low_v avg v(vddc) from=150n to=230n
-meas tran vddc_high_v avg v(vddc) from=300n to=400n
+tran 5p 830n 0 5p
+meas tran vddc_low_v avg v(vddc) from=350n to=480n
+meas tran vddc_high_v avg v(vddc) from=700n to=830n
 let vdiff = v(lo_p) - v(lo_n)
 wrdata push.txt vdiff
 .endc

@@ -1,10 +1,6 @@
 dill-tank tank resonance, per-side capacitance and losses
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/vco_core.spice
-.include ../spice/vco_bank.spice
-.include ../spice/vco_tail.spice
-.include ../spice/tank_inductor.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells.inc
 .options num_threads=1
 
 .param vdd=0.6 vddd=1.8
@@ -36,7 +32,8 @@ rbias_bias ibias_bias 0 1meg
 
 * TANK
 xcore lo_p lo_n vctrl vg vb tail 0 vco_core
-xbank lo_p lo_n code3 code2 code1 code0 vddd 0 vco_bank
+xbank lo_p lo_n on3 on2 on1 on0 off3 off2 off1 off0 0 vco_bank
+xbank_driver code3 code2 code1 code0 on3 on2 on1 on0 off3 off2 off1 off0 vddd 0 vco_bank_driver
 xind_p lo_p vddc tank_inductor
 xind_n lo_n vddc tank_inductor
 

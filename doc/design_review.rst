@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work in three independent passes (ordinary operation, limits and mode
 changes, budgets) by hand calculation, with no simulation. A second reading of the plan against the
-specification added cases C1 to C3. Each finding, its fix and the bench or run that covers it are below. The
+specification added cases C1 to C3. A review of the first cut, made with ``signoff sim`` on a copy of the
+landed project, added V1 to V4. Each finding, its fix and the bench or run that covers it are below. The
 column "Run" says whether that bench has been run on the current circuit, and where.
 
 .. list-table::
@@ -22,8 +23,9 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - blocks start-up
      - Gates coupled to the opposite drains by MIM and biased at VG from a replica of the pair standing on
        about 0.15 V.
-     - startup bench prints tail_vds_mv, gm_ms and gm_rp at every corner
-     - run at tt, slow and fast (tail Vds 136 mV at each, gm_rp 2.7 to 2.8); crossings not run
+     - startup bench prints tail_vds_mv, gm_ms and gm_rp at every corner; crossings run (design notes)
+     - run at tt, slow and fast with the core extracted (tail Vds 146 to 147 mV, gm_rp 2.4 to 2.8);
+       crossings run outside CI
    * - R2
      - With the varactor's tank side at VSS the kit's C-V step sits near VCTRL 0.4 V, so too little of the
        tuning range lies below mid control and a legal search result can end with no margin.
@@ -44,15 +46,19 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - A 20 ns EN low pulse in step 1 could be missed by the synchroniser, giving a silent miscalibration.
      - blocks the main function
      - EN low clears the FSM and its synchronisers asynchronously, release synchronised.
-     - logic: cal_fsm; fsm bench with EN pulses and a cal run with a 20 ns pulse in step 2, neither built yet
-     - scratch Icarus testbench only: EN low pulses of 2, 10, 20 and 40 ns in each step restarted the search (16 runs); cal run with a pulse not made
+     - logic: cal_fsm; cal bench with en_pulse=1 (EN low from 625 to 645 ns, in step 2), rows
+       calibration_after_enable_pulse and calibration_time_after_enable_pulse at tt; fsm bench not built yet
+     - cal bench with the pulse in CI at tt; scratch Icarus testbench only for the other pulse widths and steps
    * - R5
      - The pair sized for 3.3 mS at fast and 70 C puts 150 to 270 fF on each side, against a 90 fF line.
      - budget
-     - 400 uA tail, pair sized at fast and 70 C, pair line 150 fF, fixed MIM cut in the plan. The
-       circuit kept 300 fF because the pair and varactor came in under their lines (design notes).
-     - startup bench gm_ms at three corners, tank bench per-side C
-     - run at three corners
+     - 400 uA tail, pair sized at fast and 70 C, pair line 150 fF, fixed MIM cut in the plan. The first
+       cut fell short of twice the loaded conductance at fast (2.3 mS effective, after the coupling
+       divider and the pair's gds), so the tail is now 500 uA and the coupling MIMs 22 x 22 um (design
+       notes).
+     - pair row of the drawn pair (pair_gm, at least 3.28 mS); startup bench gm_ms at three corners;
+       tank bench per-side C
+     - run at three corners, extracted
    * - R6
      - Rp counted only the inductor, overstating start-up margin, swing and the Leeson figure.
      - budget
@@ -107,3 +113,40 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - No extra count. For a result of 0000, CAL_ERR is set when the count at 0001 read 73 or less.
      - logic: cal_fsm; fsm bench case not built yet
      - scratch Icarus testbench only: f(0000) 2.410 GHz and f(0001) 2.380 or 2.368 GHz ended at 0000 or 0001 on REF edge 45 with no CAL_ERR
+   * - V1
+     - The push bench measured the varactor bias still settling: the oscillation starts near 115 ns, the
+       varactor's tank-side node settles with about 43 ns, and the 30 mV step at 235 ns reaches it at once
+       through the coupling MIM. The bench reported 259, 339 and 159 MHz/V for a settled 65, 55 and
+       57 MHz/V.
+     - serious
+     - Step at 600 ns, windows 450 to 600 ns and 950 to 1100 ns (five time constants of the slowest bias
+       node after start-up and eight after the step). The post refuses a window whose halves differ by
+       more than 10% of the measured shift. The frequency 15 to 25 ns after the step stays a printed figure
+       (pushing_early_mhz_per_v).
+     - push bench; measurement tests on synthetic settled and settling sines
+     - push bench at three corners with the core extracted; tests run
+   * - V2
+     - Start-up grew from numerical residue. The EN edge kicks the tank to about 85 uV while the pair has
+       no gain yet, the kick decays to picovolts, and the growth near 85 ns starts from that.
+     - serious
+     - A seeded trrandom current across the tank, sized from the tank's noise current density in .noise
+       (8.3 pA/rtHz), in every bench that starts the oscillator. Runs that separate the causes are in the
+       design notes.
+     - startup bench (startup, startup_mismatch), cal and push benches
+     - scratch copies at tt (asymmetry removed, tighter tolerances, with and without the noise); startup
+       bench at three corners and over the mismatch samples in CI
+   * - V3
+     - The buffer's schematic called the block a chain of inverters, while the specification names a
+       CML-to-CMOS buffer.
+     - minor
+     - The header names it a CML-to-CMOS buffer and says how it is built. The single-ended conversion of
+       lo_p was kept, because the lo_n side carries an equal dummy gate load and the divider needs one CMOS
+       clock.
+     - buffer_loop bench
+     - buffer_loop at three corners
+   * - V4
+     - The benches included the standard cells and the models by an absolute kit path.
+     - minor
+     - Every deck takes the kit from $PDK_ROOT, which ngspice expands in .include and .lib.
+     - every bench
+     - every bench in CI

@@ -45,6 +45,15 @@ def noise_factor(noise_a2_per_hz, rp_ohm, temp_c):
     return noise_a2_per_hz * rp_ohm / (4 * BOLTZMANN * (temp_c + 273.15))
 
 
+def negative_conductance(freq, z_on, z_off, f0):
+    """Real admittance that the pair takes away from the tank at f0, G_off - G_on, in S (differential)."""
+    import numpy as np
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasureError(f"resonance at {f0 / 1e9:.3f} GHz lies outside the sweep")
+    g_on, g_off = (float(np.interp(f0, freq, np.real(1 / np.asarray(z)))) for z in (z_on, z_off))
+    return g_off - g_on
+
+
 def resonance(freq, impedance):
     """(f0, |Z| peak, Q) from an impedance magnitude sweep, Q from the -3 dB width."""
     import numpy as np

@@ -42,3 +42,9 @@ def fit_frequency(time, value, start, stop, level=0.0):
                            f"(periods {periods.min() * 1e12:.1f} to {periods.max() * 1e12:.1f} ps)")
     fit = stats.linregress(np.arange(len(edges)), edges)
     return 1.0 / fit.slope
+
+
+def window_drift(time, value, start, stop, level=0.0):
+    """Frequency of the second half of a window less that of the first, in Hz."""
+    middle = 0.5 * (start + stop)
+    return fit_frequency(time, value, middle, stop, level) - fit_frequency(time, value, start, middle, level)

@@ -5,7 +5,8 @@
 xinductor_p lo_p vddc tank_inductor
 xinductor_n lo_n vddc tank_inductor
 xcore lo_p lo_n vctrl vg vb tail vss vco_core
-xbank lo_p lo_n code3 code2 code1 code0 vddd vss vco_bank
+xbank lo_p lo_n on3 on2 on1 on0 off3 off2 off1 off0 vss vco_bank
+xbank_driver code3 code2 code1 code0 on3 on2 on1 on0 off3 off2 off1 off0 vddd vss vco_bank_driver
 xtail tail vg vb ibias en vddd vss vco_tail
 
 * BUFFER AND DIVIDER

@@ -1,4 +1,4 @@
-* Topology: AC-coupled resistive-feedback CMOS inverter per tank side, footed replica inverters, a second AC-coupled self-biased stage, CMOS drivers
+* Topology: CML-to-CMOS buffer, built as an AC-coupled resistive-feedback CMOS inverter on each tank side, footed replica gain stages, a second AC-coupled self-biased stage and CMOS drivers
 .subckt vco_buffer lo_p lo_n en out vddd vss
 
 * INPUT COUPLING AND BIAS FEEDBACK

@@ -1,15 +1,16 @@
-* NMOS tail mirror 1:8 with EN gate clamp, PMOS-fed replica VG bias and resistor VB bias
+* Topology: NMOS tail mirror 1:10 with EN gate clamp, PMOS-fed replica VG bias and resistor VB bias
 .subckt vco_tail tail vg vb ibias en vddd vss
 
 * ENABLE
-xen_inv en vss vss vddd vddd en_b sky130_fd_sc_hd__inv_1  $ drives two small gates only
+xen_invp en_b en vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives one small gate, twice the nfet
+xen_invn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xclamp ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sinks the full 50 uA IBIAS near 0 V when off
 xpclamp pbias en vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the PMOS copies off when EN is low
 
 * TAIL MIRROR
-* Nine output units, not eight. At 0.14 V the lvt output is still in its knee and each unit carries
-* about 11% less than the diode, so the ninth restores the 400 uA tail.
-xref ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ unit of the 1:8 mirror at 50 uA
+* Eleven output units, not ten. At 0.15 V the lvt output is still in its knee and each unit carries
+* about 10% less than the diode, so the eleventh restores the 500 uA tail.
+xref ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ unit of the 1:10 mirror at 50 uA
 xtail0 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ moderate inversion at 50 uA per unit
 xtail1 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
 xtail2 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
@@ -19,25 +20,30 @@ xtail5 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 p
 xtail6 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
 xtail7 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
 xtail8 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
+xtail9 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
+xtail10 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
 xdecouple_mirror ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ filters IBIAS noise ahead of the tail
 
 * PMOS COPIES
 xcopy pbias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ unit, 50 uA into the PMOS diode
 xpdiode0 pbias pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 25 uA unit, long channel for matching
 xpdiode1 pbias pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 25 uA unit, long channel for matching
-xpvg0 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 25 uA unit, 50 uA into the replica
-xpvg1 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 25 uA unit, 50 uA into the replica
+xpvg0 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 25 uA unit, 75 uA into the replica
+xpvg1 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 25 uA unit, 75 uA into the replica
+xpvg2 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 25 uA unit, 75 uA into the replica
 xpvb vb pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 25 uA unit into the VB resistor
 
 * PAIR REPLICA
-xreplica0 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pair finger at the pair's current density
-xreplica1 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pair finger at the pair's current density
-xfoot foot vss vss sky130_fd_pr__res_high_po w=1 l=8.3  $ 3.1 kohm, 0.15 V at 50 uA
+* Two pair fingers at 37.5 uA each, 20% above the pair's 31 uA, because the copies come in 25 uA units.
+* The tail node then sits about 7 mV above the foot, which only adds to the mirror's headroom.
+xreplica0 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pair finger
+xreplica1 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pair finger
+xfoot foot vss vss sky130_fd_pr__res_high_po w=1.41 l=7.9  $ 2.0 kohm, 0.15 V at 75 uA, at a width that the kit's generator draws
 xdecouple_vg vg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 200 fF against the gate resistors
 
 * VARACTOR BIAS
 * VB is 0.12 V, not 0.2 V. The kit varactor's C-V midpoint lies near 0.48 V of gate over channel,
 * so this value centres the range on VCTRL = 0.6 V.
-xvb vb vss vss sky130_fd_pr__res_high_po w=1 l=13.8  $ 4.9 kohm, 0.12 V at 25 uA
+xvb vb vss vss sky130_fd_pr__res_high_po w=1.41 l=19.9  $ 4.9 kohm, 0.12 V at 25 uA, drawn 1.41 um wide like xfoot
 xdecouple_vb vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 200 fF against the varactor resistors
 .ends vco_tail

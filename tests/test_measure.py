@@ -6,8 +6,9 @@ import pytest
 
 from measure import MeasureError
 from measure.envelope import final_swing, t90
-from measure.figures import calibration_margin, leeson, pushing, resonance
-from measure.frequency import crossings, fit_frequency
+from measure.figures import calibration_margin, leeson, negative_conductance, pushing, resonance
+from measure.frequency import crossings, fit_frequency, window_drift
+from measure.push import HIGH_WINDOW, LOW_WINDOW, STEP_S, settled_frequencies
 from measure.waveform import read_transient, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -39,6 +40,39 @@ def test_a_window_outside_the_waveform_fails():
     time, (value,) = read_wrdata(CASES / "sine_2g4.txt", 1)
     with pytest.raises(MeasureError, match="outside the waveform"):
         fit_frequency(time, value, 10e-9, 30e-9)
+
+
+def sine_of(frequency, step=5e-12, end=850e-9):
+    """A unit sine whose instantaneous frequency is frequency(time)."""
+    time = np.arange(0, end, step)
+    phase = 2 * np.pi * np.cumsum(frequency(time)) * step
+    return time, np.sin(phase)
+
+
+def test_window_drift_has_the_sign_of_the_drift():
+    time, value = sine_of(lambda t: 2.4e9 + 1e6 * t / 1100e-9)
+    # 1 MHz over 1100 ns moves the second half of a 150 ns window 68 kHz above the first
+    assert window_drift(time, value, 450e-9, 600e-9) == pytest.approx(1e6 * 75e-9 / 1100e-9, rel=0.05)
+
+
+# PUSHING WINDOWS
+def test_settled_windows_give_the_shift_in_both_directions():
+    for high in (2.402e9, 2.398e9):
+        time, value = sine_of(lambda t: np.where(t < STEP_S, 2.4e9, high))
+        low_found, high_found = settled_frequencies(time, value, (LOW_WINDOW, HIGH_WINDOW))
+        assert low_found == pytest.approx(2.4e9, abs=2e3)
+        assert high_found == pytest.approx(high, abs=2e3)
+
+
+def test_a_window_still_settling_is_refused():
+    # a 43 ns bias time constant from a step at 300 ns, with the low window opened only 30 ns later:
+    # its halves differ by 0.55 MHz against a shift of 2.35 MHz
+    def frequency(t):
+        settling = 2.4e9 - 3e6 * np.exp(-(t - 300e-9) / 43e-9)
+        return np.where(t < 300e-9, 2.397e9, np.where(t < STEP_S, settling, 2.402e9))
+    time, value = sine_of(frequency)
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_frequencies(time, value, ((330e-9, 480e-9), HIGH_WINDOW))
 
 
 # BROKEN INPUTS
@@ -120,3 +154,14 @@ def test_leeson_of_a_known_case():
     assert leeson(1e-22, 1e3, 0.3, 2.4e9, 10, 1e6) == pytest.approx(expected)
     with pytest.raises(MeasureError):
         leeson(1e-22, 1e3, 0.0, 2.4e9, 10, 1e6)
+
+
+def test_negative_conductance_of_a_known_pair():
+    freq = np.linspace(2.0e9, 2.8e9, 801)
+    omega = 2 * np.pi * freq
+    tank = 1 / 1500.0 + 1j * omega * 440e-15 + 1 / (1j * omega * 10e-9)
+    # a pair of 4 mS per side shows -2 mS across the tank
+    z_off, z_on = 1 / tank, 1 / (tank - 2e-3)
+    assert negative_conductance(freq, z_on, z_off, 2.4e9) == pytest.approx(2e-3, rel=1e-6)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        negative_conductance(freq, z_on, z_off, 3.0e9)

@@ -12,12 +12,12 @@ varactor range before the radio's PLL takes the control voltage.
         L+ 5 nH  L- 5 nH   (Q = 10, off the core)      |
               |      |                                 |
    LO_P ------+------+------ LO_N                      |
-   | vco_core  NMOS pair, MIM cross-coupled
-   |           AC-coupled varactors  <------------ VCTRL (0.2 to 1.0 V)
-   | vco_bank  4-bit switched MIM    <------------ CODE[3:0] <------------+
-   | vco_tail  lvt mirror, VG and VB bias <------- IBIAS, EN              |
+   | vco_pair      NMOS pair, MIM cross-coupled
+   | vco_varactor  AC-coupled varactors <-------- VCTRL (0.2 to 1.0 V)
+   | vco_bank      fixed and 4-bit switched MIM <- CODE[3:0] <------------+
+   | vco_tail      lvt mirror, VG and VB bias <-- IBIAS, EN               |
               |                                                          |
-        vco_buffer (AC-coupled self-biased inverters) --> vco_div8       |
+        vco_buffer (CML-to-CMOS) --> vco_div8                            |
                                          (three TSPC divide-by-2)        |
                                                    | DIV8 (300 MHz)      |
                                   cal_fsm (SystemVerilog) ---------------+
@@ -69,10 +69,14 @@ current, but it includes the logic's output drivers.
 | `make cal CORNER=ss TEMP=0 VDDC=0.57` | the cal bench at one corner, with temperature and core rail overridden; tt, ss and ff select the sign-off corners tt, slow and fast with their resistor, capacitor and VDDD settings |
 | `make push CORNER=ff TEMP=70` | the push bench at one corner |
 | `make tank` | the tank bench at tt, slow and fast (outside sign-off; results in the design notes) |
-| `make layout`, `make model` | not built yet; they exit with an error that says so |
+| `make layout` | draws the pair, varactors, bank and tail in Magic into build/layout (a few seconds) |
+| `make plots` | the PNG of each drawn block in doc/, from build/layout |
+| `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges, outside sign-off (results in the design notes) |
+| `make model` | not built yet; it exits with an error that says so |
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Verilator,
-Python 3 with numpy and scipy, and the SKY130 kit under `$PDK_ROOT`. A run is signed off only where the last line
+Magic, Python 3 with numpy and scipy, and the SKY130 kit under `$PDK_ROOT`; `make plots` also needs the klayout
+module of `$PYTHON_EXE`. A run is signed off only where the last line
 of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the list of open items
 in `signoff/pending`, which CI prints.
 
@@ -100,9 +104,10 @@ the bank's range down and can leave 2.40 GHz out of reach.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; the leaf blocks are listed in `signoff/dill_tank.toml` |
+| layout/ | one Magic script for each drawn block, the drawing procedures they share, and the PNG renderer |
 | rtl/ | calibration logic in SystemVerilog and its Verilator build for d_cosim |
 | benches/ | ngspice decks, one per bench |
 | measure/ | Python measurements that the benches' post steps run |
-| tests/ | tests of the measurements, inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the specification's limits, open items |
-| doc/ | design review and design notes |
+| tests/ | tests of the measurements, inputs in tests/cases/ (planted faults in tests/cases/faults/) |
+| signoff/ | sign-off configurations (the whole macro, and each drawn block on its own), the specification's limits, open items; signoff/crossings/ adds the crossing corners outside CI |
+| doc/ | design review, design notes and the drawn blocks' pictures |
