@@ -16,7 +16,9 @@ at = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDDC),--at vdd=$(VDDC))
 LAYOUT_CELLS := vco_pair vco_varactor vco_bank vco_tail
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps fsm typical cal push tank crossings test layout plots model clean
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+
+.PHONY: all deps fsm typical cal push tank crossings test layout plots model clean $(CONFIGS:%=signoff-%)
 
 all: test
 
@@ -51,9 +53,14 @@ crossings: deps fsm layout
 	signoff sim signoff/crossings/vco_bank.toml bank --corner $(CROSSINGS)
 	signoff sim signoff/crossings/vco_tail.toml tail --corner $(CROSSINGS)
 
+# The configurations run side by side, each run's output kept together, so that the EN pulse run starts
+# with the whole macro's runs instead of after them.
 test: deps fsm layout
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
+	$(MAKE) -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:%=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
