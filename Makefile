@@ -59,7 +59,7 @@ test: deps fsm layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:%=signoff-%)
 
-signoff-%:
+$(CONFIGS:%=signoff-%): signoff-%:
 	signoff run signoff/$*.toml
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)

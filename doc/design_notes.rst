@@ -9,13 +9,14 @@ outside the project with plain ngspice on a copy of the deck, so only the projec
 Core, tail and bank
 -------------------
 
-The figures in this section and the next come from scratch runs (plain ngspice on block decks at tt, ss and
-ff with nominal passives) made while the blocks were sized.
+The first cut's figures in this section and the next come from scratch runs (plain ngspice on block decks at
+tt, ss and ff with nominal passives) made while the blocks were sized. The later items name their runs.
 
 - Tail mirror short by 11%. A 1:8 lvt mirror gave 324 to 357 uA at a tail Vds of 0.14 V, even at L of 1 to
   2 um, because the lvt output is still in its knee there (about 45 uA against 50 uA per unit) and DIBL adds
-  to it. A ninth output unit restores 397 uA at tt. The plan's Vds(sat) of at most 0.1 V is not met in the
-  strict sense; the startup bench prints the tail Vds at each corner.
+  to it. A ninth output unit restored 397 uA at tt. The plan's Vds(sat) of at most 0.1 V is not met in the
+  strict sense; the startup bench prints the tail Vds at each corner. The tail is now 500 uA from eleven
+  units (see the pair's start-up margin below).
 - Varactor midpoint high. With VB at 0.2 V the kit's C-V midpoint sat near VCTRL 0.68 V, with a third of the
   range below mid control. VB was lowered to 0.12 V, which centres the range on 0.6 V at tt and leaves at
   least 42% on each side at the three corners (scratch tank runs, table below). VB does not track process.
@@ -23,10 +24,30 @@ ff with nominal passives) made while the blocks were sized.
 - Bank pull-up loss. A resistor pull-up on every unit cell's switch terminals loaded the tank with about
   5 kohm per side in the off state. The cells of a bit now share their switch terminals, with one 100 kohm
   pull-up per side per bit returned to the inverted code, so it draws no current when the bit is on.
-- Fixed MIM. The plan cut the fixed MIM from 300 to 280 fF to make room for the 20 fF LO load. With that
-  load connected, the measured tank still needed 300 fF to put code 0 at 2.59 GHz and code 15 at 2.20 GHz,
-  because the pair and varactor lines came in under their budget. The 20 fF load is inside the tuning plan
-  either way, since every bench with the tank connects it.
+- Fixed MIM on the schematic. The plan cut the fixed MIM from 300 to 280 fF to make room for the 20 fF LO
+  load. With that load connected, the schematic tank still needed 300 fF to put code 0 at 2.59 GHz and
+  code 15 at 2.20 GHz, because the pair and varactor lines came in under their budget.
+- Pair's start-up margin short of the plan. The pair's own bench (the drawn block's row) measures the
+  effective gm from the tank's real admittance with the tail on and off, so the coupling divider and the
+  pair's gds are in it. The first cut gave 2.91, 3.31 and 2.34 mS at tt, slow and fast on the schematic
+  (``signoff sim signoff/vco_pair.toml pair --schematic``), against the plan's twice 1.64 mS. The divider
+  was 0.75 to 0.80, not 0.9, and gds (0.25 to 0.40 mS) was not in the plan's budget. Wider coupling MIMs
+  alone or more fingers did not reach 3.28 mS at fast, because the fast corner is short of current. The
+  tail went to 500 uA (eleven mirror units, VG replica fed with 75 uA on a 2.0 kohm foot) and the coupling
+  MIMs to 20 x 20 um, which gave 3.31 mS at fast on the drawn pair. The crossing fast, 70 C, 0.57 V then gave
+  3.22 mS, so the MIMs went to 22 x 22 um: 3.41 mS at fast and 3.32 mS at that crossing, extracted. The core
+  draws 0.3 mW instead of 0.24 mW, and t90 grew by about 12 ns with the gate bias time constant (36 kohm
+  against 980 fF).
+- Drawn bank far heavier than its schematic. The drawn bank added about 157 fF per side at code 0 (strap
+  and bar wiring, plate fringe and the switch nodes), so with the whole core extracted code 0 sat at
+  2.26 GHz at tt and 2.20 GHz at slow (``signoff sim signoff/dill_tank.toml tank``). The fixed MIM went from
+  12.1 to 4.4 um a side, and the unit MIM from 3.3 to 3.6 um to win back the step that the switch nodes
+  take. The tank bench table below is the result.
+- Bank switch Q on the layout. The drawn switch nodes carry about 2.4 fF from a to b and 2.7 fF to ground
+  in every unit, most of it in the kit's device and MIM layouts, so the w = 8 um switch gave Q of 33 at slow
+  against 45 on the schematic (``signoff run signoff/vco_bank.toml``). Trimming the channel wiring won little
+  in scratch copies of the extracted netlist. The switch is now 14 um wide: Q 46.7 at slow and 45.5 at slow,
+  70 C, 0.66 V, extracted. At 12 um it read 40.9 at slow and 39.8 at that crossing.
 
 Buffer and divider
 ------------------
@@ -62,8 +83,11 @@ Whole circuit
   route on REF and on EN, and the run goes through (scratch runs on a copy of the sign-off deck, then
   ``signoff sim signoff/dill_tank.toml cal``).
 - Control steps and the varactor bias. After a control step the varactor's bias node settles with about
-  47 ns (36 kohm against the coupling MIM). The cal bench opens each frequency window 70 ns after its step, so
+  43 ns (36 kohm against the coupling MIM). The cal bench opens each frequency window 70 ns after its step, so
   the residual error shortens the measured reach by a few MHz. It can only make margin_mhz read low.
+- EN low pulse. With ``en_pulse=1`` the cal bench pulls EN low from 625 to 645 ns, in the second search
+  step, and every time after it counts from the last EN rise, 625 ns (twenty REF periods) later than
+  without the pulse. The cal bench's own post reads all its windows from that rise.
 
 - Push bench not run by sign-off. The first whole sign-off run refused the push bench because its supply
   points were derived from vdd in a parameter written with spaces, which the tool's check for {vdd} does
@@ -73,46 +97,73 @@ Whole circuit
 Pushing
 -------
 
-The first cut misses the pushing limit of 200 MHz/V at tt (259 MHz/V) and slow (339 MHz/V) and meets it at
-fast (159 MHz/V), from ``signoff sim signoff/dill_tank.toml push`` at each corner. Scratch runs of the push
-deck at tt with the control voltage moved show where it comes from:
+The first cut's push bench stepped VDDC at 235 ns, while the varactor's tank-side node was still settling
+from start-up (36 kohm against about 1.2 pF, 43 ns), and the step itself reached that node at once through
+the coupling MIM. It reported 259, 339 and 159 MHz/V at tt, slow and fast. The bench now steps at 480 ns,
+opens its windows at 350 and 700 ns (five time constants after start-up and after the step), and refuses a
+window whose two halves differ by more than 10% of the shift. On the first cut's schematic it gives
+64.8 MHz/V at tt (``signoff sim signoff/dill_tank.toml push --corner tt`` on the first bench of this kind,
+with its step at 600 ns).
+
+With the core extracted and the 500 uA tail, pushing is 148, 139 and 125 MHz/V at tt, slow and fast
+(PUSH_RUN). That meets the specification's 200 MHz/V and misses the 100 MHz/V stretch row. PUSH_SCHEMATIC
+The swing went from 880 to about 1100 mV peak-to-peak at tt with the tail, and the pair is voltage-limited,
+so the swing still follows VDDC and the varactor's average capacitance follows the swing through its
+asymmetric C-V curve. No run that holds the swing constant has been made, so this remains the likely path,
+not a shown one.
+
+The early figure, from the frequency 15 to 25 ns after the step, is 363, 357 and 337 MHz/V (same runs). It
+is what supply ripple above a few MHz does, before the varactor's bias node has followed the step.
+
+Start-up seed
+-------------
+
+In the first cut the EN edge kicked the tank differentially to about 85 uV at 20 ns, while the pair had no
+gain yet, the kick decayed to a few pV by 60 ns, and the oscillation grew from that level near 85 ns. Copies
+of the first cut's startup bench at tt (``signoff sim ... startup --corner tt --samples 0``, schematic) show
+what started it:
 
 .. list-table::
    :header-rows: 1
 
-   * - VCTRL (V)
-     - 0.2
-     - 0.4
-     - 0.5
-     - 0.6
-     - 0.7
-     - 0.8
-     - 1.0
-   * - pushing (MHz/V)
-     - 135
-     - 191
-     - 229
-     - 259
-     - 255
-     - 207
-     - 112
+   * - Copy of the first cut
+     - kick at 20 ns
+     - t90 (ns)
+   * - as built
+     - 85 uV
+     - 103.53
+   * - tolerances tightened (reltol 1e-5, abstol 1e-15, vntol 1e-9)
+     - 86 uV
+     - 103.54
+   * - named asymmetry removed (buffer chain mirrored on lo_n)
+     - 2 pV
+     - 111.72
+   * - tank noise current added
+     - 
+     - 80.15
+   * - tank noise, tolerances tightened
+     - 
+     - 80.15
+   * - tank noise, asymmetry removed
+     - 
+     - 80.49
 
-The part that is left at the ends of the control range (110 to 135 MHz/V) belongs to the pair's junctions
-and gate capacitance. The rest follows the slope of the tuning curve, so it behaves as though the varactor's
-bias moved by about 0.4 V per volt of VDDC. The varactor's bias node has no DC path to VDDC, and its average
-is held at VB by its resistor, so the likely path is the swing: the pair is voltage-limited (880 mV
-peak-to-peak at tt, with the drains dipping below the gate peaks), the swing grows by about 1.3% for 30 mV
-of VDDC, and the kit's C-V curve is far from odd-symmetric about its midpoint. This has not been confirmed
-by a run that holds the swing constant. The row stays open; the next attempts are a current-limited swing
-(less gate coupling or a lower VG) and less of the swing at the varactor.
+So the growth started from picovolts whatever the kick, from a level that no real tank has, since its own
+noise is five orders above it. Every bench that starts the oscillator now carries a seeded trrandom current
+across the tank with the density that .noise gives at the balanced operating point (9.1 pA/rtHz
+differential at tt, pn bench), held for 100 ps. On the current circuit at tt, t90 is 122.1 ns at a 10 ps
+step, 122.1 ns at 5 ps, 121.9 ns with a 50 ps hold and 122.1 ns at 5 ps with the tightened tolerances
+(copies of the startup bench, ``--samples 0``). The seed is the signoff run's own, so each mismatch sample
+also draws its own noise.
 
 Tank bench
 ----------
 
-``signoff sim signoff/dill_tank.toml tank --corner tt,slow,fast`` (the tank bench runs outside the rows).
-C and f come from an AC sweep with the pair biased, whose negative conductance moves only the real part.
-Rp and Q come from the same sweep with the pair's tail off. Each side carries the 20 fF LO load and a
-15 fF stand-in for the buffer. C and Rp are per side, at VCTRL 0.6 V unless given.
+``signoff sim signoff/dill_tank.toml tank --corner tt,slow,fast`` (the tank bench runs outside the rows), with
+the pair, varactors, bank and tail extracted, 2026-12-25. C and f come from an AC sweep with the pair biased,
+whose negative conductance moves only the real part. Rp and Q come from the same sweep with the pair's tail
+off. Each side carries the 20 fF LO load and a 15 fF stand-in for the buffer. C and Rp are per side, at
+VCTRL 0.6 V unless given.
 
 .. list-table::
    :header-rows: 1
@@ -122,42 +173,194 @@ Rp and Q come from the same sweep with the pair's tail off. Each side carries th
      - slow
      - fast
    * - C at code 0 / 15 (fF)
-     - 750 / 1038
-     - 806 / 1149
-     - 697 / 936
+     - 776 / 1030
+     - 805 / 1113
+     - 748 / 954
    * - f at code 0 / 15 (GHz)
-     - 2.587 / 2.196
-     - 2.495 / 2.086
-     - 2.685 / 2.314
+     - 2.543 / 2.205
+     - 2.498 / 2.120
+     - 2.591 / 2.292
    * - largest step (fF / MHz)
-     - 21.9 / 32.1
-     - 26.3 / 34.1
-     - 18.1 / 29.9
+     - 19.8 / 28.7
+     - 23.9 / 32.3
+     - 16.2 / 25.2
    * - Rp at codes 0 / 8 / 15 (ohm)
-     - 849 / 690 / 602
-     - 792 / 626 / 538
-     - 914 / 759 / 671
+     - 823 / 685 / 609
+     - 792 / 638 / 556
+     - 863 / 736 / 664
    * - loaded Q at codes 0 / 8 / 15
-     - 10.2 / 9.2 / 8.6
-     - 9.9 / 8.7 / 8.1
-     - 10.6 / 9.6 / 9.0
+     - 10.1 / 9.1 / 8.6
+     - 9.9 / 8.8 / 8.2
+     - 10.3 / 9.5 / 9.0
    * - f at code 8, VCTRL 0.2 / 0.6 / 1.0 (GHz)
-     - 2.455 / 2.353 / 2.258
-     - 2.319 / 2.249 / 2.146
-     - 2.601 / 2.465 / 2.384
+     - 2.438 / 2.341 / 2.248
+     - 2.339 / 2.269 / 2.165
+     - 2.538 / 2.414 / 2.338
    * - varactor swing (fF)
-     - 150
-     - 155
-     - 140
+     - 147
+     - 152
+     - 137
    * - share of the swing below / above 0.6 V
-     - 0.49 / 0.51
+     - 0.48 / 0.52
      - 0.38 / 0.62
-     - 0.60 / 0.40
+     - 0.59 / 0.41
 
-The bank straddles 2.40 GHz at all three corners with the LO load connected, and the largest step stays
-under the 35 MHz that the search allows. Rp across the control range at tt runs from 936 to 772 ohm at code 0
-and from 642 to 565 ohm at code 15, with Q from 10.7 down to 8.3. The varactor's share of its swing on
-each side of mid control stays above 30% at the three corners, though VB does not track process.
+The bank straddles 2.40 GHz at all three corners, with code 0 at least 98 MHz above it and code 15 at least
+108 MHz below, and the largest step stays under the 35 MHz that the search allows. The span at tt is 2.21 to
+2.54 GHz, narrower than the 2.20 to 2.60 GHz of the first cut's schematic, because the drawn bank's
+parasitics add to its fixed part (design review, R7). The varactor's share of its swing on each side of mid
+control stays above 30% at the three corners, though VB does not track process.
+
+Drawn blocks
+------------
+
+Each block of the core is drawn by one short Magic script in layout/ with the kit's device generators
+(``make layout``), and signed off on its own by ``signoff run signoff/BLOCK.toml``: DRC zero in both decks,
+LVS matched, and one row on its extracted netlist at tt, slow and fast. The whole macro's configuration
+simulates the same extracted netlists. The inductor, the buffer, the divider, the bank drivers and the
+routing between the blocks stay schematic; the routing keeps its wire estimates in vco_core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Matching
+     - Area (um2)
+     - Row
+   * - vco_pair
+     - one diffusion, dummy, ABBAABBA in two-finger units, dummy; coupling MIMs, shields and bias resistors
+       mirrored about the centre
+     - 1691
+     - effective gm at least 3.28 mS
+   * - vco_varactor
+     - one six-finger device a side, mirrored, shorted dummies at both ends; MIMs and resistors mirrored
+     - 2344
+     - smaller share of the swing either side of 0.6 V, at least 0.30
+   * - vco_bank
+     - identical unit cells in a 6 x 6 array, the 4 x 4 core about a common centroid with a spare in the
+       middle, a ring of shorted dummy units, lo_p and lo_n on straps of equal length
+     - 19904
+     - Q of the switched capacitance at 2.4 GHz, at least 40
+   * - vco_tail
+     - mirror units on both sides of the reference with dummies, the PMOS copies interdigitated about their
+       diode with dummies, the replica beside the mirror
+     - 5415
+     - tail current 450 to 550 uA into 0.15 V
+
+The pictures are doc/layout_BLOCK.png, made by ``make plots``. Failures met while drawing:
+
+- Magic's ``move by`` with a negative distance moved nothing and left the instances piled up. The scripts
+  move by direction or place each device at the box.
+- The kit has no res_high_po generator for a 1 um width, only 0.35, 0.69, 1.41, 2.85 and 5.73 um. The tail's
+  two 1 um resistors are now 1.41 um wide at the length for the same resistance.
+- The MIM generator keeps its Metal4 strip on the bottom plate even with ``bconnect 0``. The pair and bank
+  flip their MIMs so that the strip faces away from the straps to the top plates.
+- The generator puts the gate pads of a two-finger device at the top and bottom alternately, which the pair
+  and the replica answer with a gate bus on each side.
+- Via stacks near a MIM bottom plate broke capm.11 and capm.2b in the tail, and unit MIMs at the old pitch
+  broke them in the bank when the units grew to 3.6 um. The tail's MIMs moved up 1.5 um, and the bank's pitch
+  is now derived from the unit side.
+- The bank's pull-down and switch guard rings overlapped with contacts on different pitches (licon.2). The
+  rings stand apart and are joined by a local-interconnect bridge, which also gives the pull-down sources
+  their metal path to vss that LVS asked for.
+- The pair's gates picked up about 13 fF each from the MIM bottom plates to the substrate, enough to miss the
+  row at fast. A Metal2 sheet under each bottom plate, tied to the drain that drives that MIM, turns that
+  capacitance into coupling.
+- Two ``signoff sim`` runs of one bench at once share a run folder and the second stops. Each run gets its
+  own ``--out``.
+
+The pull-ups of the bank extract as res_high_po_0p35 bars of about 119 kohm against the schematic's 97 kohm
+(the generic res_high_po model). LVS does not compare resistor bodies, so this stands as a difference between
+the views; the simulated figures use the extracted value.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at the crossings of the specification's ranges that
+the three sign-off corners leave out (``signoff sim`` on signoff/crossings, core extracted, 2026-12-25, no
+mismatch samples). Slow and cold is the slow corner itself. Every row held at every crossing, so none became
+a row of its own or a pending item.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 70 C, 0.57 V, 1.62 V
+     - ss, 70 C, 0.66 V, 1.98 V
+     - ff, 0 C, 0.66 V, 1.98 V
+     - ss, res and cap low
+     - ff, res and cap high
+   * - t90 (ns)
+     - 112.2
+     - 141.8
+     - 100.5
+     - 107.2
+     - 135.0
+   * - swing (mV peak-to-peak)
+     - 1123
+     - 1044
+     - 1249
+     - 1164
+     - 1038
+   * - tail Vds (mV) / gm times Rp
+     - 128 / 2.38
+     - 179 / 2.38
+     - 136 / 3.04
+     - 112 / 3.06
+     - 187 / 2.26
+   * - pushing, settled / early (MHz/V)
+     - 165 / 345
+     - 131 / 330
+     - 126 / 355
+     - 160 / 361
+     - 135 / 343
+   * - buffer phase margin (deg) / bias settling (ns)
+     - 87.1 / 7.5
+     - 81.9 / 12.6
+     - 88.6 / 7.9
+     - 70.8 / 5.6
+     - 90.8 / 15.1
+   * - f at code 0 / 15 (GHz)
+     - 2.582 / 2.288
+     - 2.478 / 2.106
+     - 2.618 / 2.311
+     - 2.586 / 2.298
+     - 2.504 / 2.114
+   * - largest step (MHz)
+     - 24.8
+     - 31.8
+     - 26.0
+     - 24.2
+     - 33.4
+   * - pair effective gm (mS, row at least 3.28)
+     - 3.32
+     - 3.84
+     - 4.15
+     - 4.27
+     - 3.60
+   * - varactor share, smaller side (row at least 0.30)
+     - 0.39
+     - 0.47
+     - 0.50
+     - 0.47
+     - 0.48
+   * - bank switch Q (row at least 40)
+     - 59.2
+     - 45.5
+     - 116
+     - 63.0
+     - 50.2
+   * - tail current (uA, row 450 to 550)
+     - 498
+     - 495
+     - 496
+     - 492
+     - 498
+
+Two blocks missed their rows at the first crossing run and were mended before this one: the pair at ff,
+70 C, 0.57 V (3.22 mS with 20 x 20 um coupling MIMs, now 22 x 22 um) and the bank at ss, 70 C, 0.66 V
+(Q 39.8 with 12 um switches, now 14 um). The tail's Vds falls to 112 mV with ss transistors and low
+resistors, where the mirror is deep in its knee, but the tail still carries 468 uA in the pair's bench.
 
 Calibration at the corners
 --------------------------
