@@ -19,7 +19,7 @@ tt, ss and ff with nominal passives) made while the blocks were sized. The later
   units (see the pair's start-up margin below).
 - Varactor midpoint high. With VB at 0.2 V the kit's C-V midpoint sat near VCTRL 0.68 V, with a third of the
   range below mid control. VB was lowered to 0.12 V, which centres the range on 0.6 V at tt and leaves at
-  least 42% on each side at the three corners (scratch tank runs, table below). VB does not track process.
+  least 42% on each side at the three corners (scratch tank runs). VB does not track process.
 - Varactor swing too large. Eight 10 um units swung 185 fF per side; six 9 um units give 150 fF.
 - Bank pull-up loss. A resistor pull-up on every unit cell's switch terminals loaded the tank with about
   5 kohm per side in the off state. The cells of a bit now share their switch terminals, with one 100 kohm
@@ -46,8 +46,8 @@ tt, ss and ff with nominal passives) made while the blocks were sized. The later
 - Bank switch Q on the layout. The drawn switch nodes carry about 2.4 fF from a to b and 2.7 fF to ground
   in every unit, most of it in the kit's device and MIM layouts, so the w = 8 um switch gave Q of 33 at slow
   against 45 on the schematic (``signoff run signoff/vco_bank.toml``). Trimming the channel wiring won little
-  in scratch copies of the extracted netlist. The switch is now 14 um wide: Q 46.7 at slow and 45.5 at slow,
-  70 C, 0.66 V, extracted. At 12 um it read 40.9 at slow and 39.8 at that crossing.
+  in scratch copies of the extracted netlist. The switch is now 14 um wide: Q 46.7 at slow and 45.5 at the
+  crossing ss, 70 C, 0.66 V, extracted. At 12 um it read 40.9 at slow and 39.8 at that crossing.
 
 Buffer and divider
 ------------------
@@ -88,7 +88,6 @@ Whole circuit
 - EN low pulse. With ``en_pulse=1`` the cal bench pulls EN low from 625 to 645 ns, in the second search
   step, and every time after it counts from the last EN rise, 625 ns (twenty REF periods) later than
   without the pulse. The cal bench's own post reads all its windows from that rise.
-
 - Push bench not run by sign-off. The first whole sign-off run refused the push bench because its supply
   points were derived from vdd in a parameter written with spaces, which the tool's check for {vdd} does
   not read, so the pushing row was reported as an error and not as a figure. The parameter is now written
@@ -105,14 +104,16 @@ window whose two halves differ by more than 10% of the shift. On the first cut's
 64.8 MHz/V at tt (``signoff sim signoff/dill_tank.toml push --corner tt`` on the first bench of this kind,
 with its step at 600 ns).
 
-With the core extracted and the 500 uA tail, pushing is 148, 139 and 125 MHz/V at tt, slow and fast
-(PUSH_RUN). That meets the specification's 200 MHz/V and misses the 100 MHz/V stretch row. PUSH_SCHEMATIC
-The swing went from 880 to about 1100 mV peak-to-peak at tt with the tail, and the pair is voltage-limited,
-so the swing still follows VDDC and the varactor's average capacitance follows the swing through its
+With the core extracted and the 500 uA tail, pushing is 158, 150 and 133 MHz/V at tt, slow and fast (CI run
+of 2026-12-25). That meets the specification's 200 MHz/V and misses the 100 MHz/V stretch row. The
+schematic is no reference for this row any more: without the drawn bank's parasitics it runs at 2.70 GHz at
+code 8, with the varactor a larger share of the tank, and reads 276 MHz/V at tt
+(``signoff sim signoff/dill_tank.toml push --corner tt --schematic``). The swing went from 880 to about
+1100 mV peak-to-peak at tt with the tail, and the pair is voltage-limited, so the swing still follows VDDC and the varactor's average capacitance follows the swing through its
 asymmetric C-V curve. No run that holds the swing constant has been made, so this remains the likely path,
 not a shown one.
 
-The early figure, from the frequency 15 to 25 ns after the step, is 363, 357 and 337 MHz/V (same runs). It
+The early figure, from the frequency 15 to 25 ns after the step, is 357, 352 and 331 MHz/V (same run). It
 is what supply ripple above a few MHz does, before the varactor's bias node has followed the step.
 
 Start-up seed
@@ -139,16 +140,17 @@ what started it:
      - 2 pV
      - 111.72
    * - tank noise current added
-     - 
+     - 0.6 mV of noise
      - 80.15
    * - tank noise, tolerances tightened
-     - 
+     - not read
      - 80.15
    * - tank noise, asymmetry removed
-     - 
+     - not read
      - 80.49
 
-So the growth started from picovolts whatever the kick, from a level that no real tank has, since its own
+The noise in these copies was the first cut's .noise density (8.3 pA/rtHz) in 10 ps samples. So the growth
+started from picovolts whatever the kick, from a level that no real tank has, since its own
 noise is five orders above it. Every bench that starts the oscillator now carries a seeded trrandom current
 across the tank with the density that .noise gives at the balanced operating point (9.1 pA/rtHz
 differential at tt, pn bench), held for 100 ps. On the current circuit at tt, t90 is 122.1 ns at a 10 ps
@@ -239,7 +241,7 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
    * - vco_bank
      - identical unit cells in a 6 x 6 array, the 4 x 4 core about a common centroid with a spare in the
        middle, a ring of shorted dummy units, lo_p and lo_n on straps of equal length
-     - 19904
+     - 19823
      - Q of the switched capacitance at 2.4 GHz, at least 40
    * - vco_tail
      - mirror units on both sides of the reference with dummies, the PMOS copies interdigitated about their
@@ -365,8 +367,9 @@ resistors, where the mirror is deep in its knee, but the tail still carries 468 
 Calibration at the corners
 --------------------------
 
-``signoff sim signoff/dill_tank.toml cal --corner tt`` (and slow, fast) took 13 to 14 minutes each on one
-thread, with three running at once on 8 cores.
+CI run of 2026-12-25 (``signoff run signoff/dill_tank.toml`` and ``signoff/dill_tank_enable_pulse.toml``),
+core extracted. The cal bench takes a 10 ps maximum step, which reads every frequency about 3.5 MHz low
+against 5 ps (startup bench at tt); the reach terms of the margin are differences and do not see it.
 
 .. list-table::
    :header-rows: 1
@@ -380,33 +383,54 @@ thread, with three running at once on 8 cores.
      - power_mw
    * - tt
      - 1000
-     - 2.3956
-     - 2.4912 / 2.2968
-     - 63.6
+     - 2.3864
+     - 2.4713 / 2.2948
+     - 52.9
      - 1393.8
-     - 1.39
+     - 1.49
    * - slow
-     - 0100
-     - 2.4090
-     - 2.4904 / 2.2932
-     - 49.4
+     - 0011
+     - 2.4467
+     - 2.5246 / 2.3359
+     - 45.9
      - 1393.9
-     - 0.97
+     - 1.08
    * - fast
-     - 1101
-     - 2.3855
-     - 2.4964 / 2.3089
-     - 41.6
+     - 1011
+     - 2.4043
+     - 2.5023 / 2.3286
+     - 40.7
      - 1393.8
-     - 1.99
+     - 2.08
+   * - tt, EN low 20 ns in step 2
+     - 0111
+     - 2.4120
+     - 2.4988 / 2.3182
+     - 54.7
+     - 1393.8 from the last EN rise
+     - 
 
-The reach above and below mid control is 77 to 116 MHz at every corner, against the 42 and 45 MHz that the
-search needs. The edges lie 90 MHz or more from 2.40 GHz, so margin_mhz is set by a reach term at every
-corner (the reach above less 32 MHz at tt and slow, the reach below less 35 MHz at fast).
+The reach above and below mid control is 76 to 111 MHz at every corner, against the 42 and 45 MHz that the
+search needs, so margin_mhz is set by a reach term at every corner. With the pulse the search starts again
+from the last EN rise and lands on the code next to the one without it, since the DIV8 phase and the noise
+differ between the two runs and 2.40 GHz lies between f(0111) and f(1000).
 
-CI time
--------
+CI time and sign-off runs
+-------------------------
 
-``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 14 min 56 s of wall time and
-103 minutes of CPU time (run of 2026-12-24), most of it the three cal runs (13 to 14 minutes each on one thread) and the 33
-startup runs.
+``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 19 min 14 s of wall time and
+125 minutes of CPU time (run of 2026-12-25). The longest single run is the cal bench with the EN pulse
+(about 19 minutes), so the configurations run side by side. Failures met on the way:
+
+- Extraction and the noise seed doubled the bench times. The startup bench at tt took 86 s on the schematic
+  without noise, 140 s extracted, 188 s with 50 ps noise samples and 343 s with 10 ps samples; every sample
+  is a breakpoint. The benches now hold the noise for 100 ps, and startup and cal take a 10 ps maximum step
+  (81 s for the startup bench at tt).
+- With the EN pulse run last in the whole macro's configuration, a CI run took 26.7 minutes. Its rows moved
+  to a configuration of their own, which runs beside it.
+- The cal run at slow stopped with "timestep too small" at 116 ns on a logic output bridge, where a noise
+  sample edge fell within femtoseconds of a bridge edge. ``.options minbreak=1p`` in the noise include takes
+  such breakpoints as one, and the run went through (a copy of the failing deck cut at 130 ns, with and
+  without it).
+- The first form of the Makefile's per-configuration rule was a pattern rule on phony targets, which make
+  skips, so a CI run ended green with no sign-off run. The rule is now a static pattern rule.

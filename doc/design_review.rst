@@ -24,7 +24,7 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - Gates coupled to the opposite drains by MIM and biased at VG from a replica of the pair standing on
        about 0.15 V.
      - startup bench prints tail_vds_mv, gm_ms and gm_rp at every corner; crossings run (design notes)
-     - run at tt, slow and fast with the core extracted (tail Vds 146 to 147 mV, gm_rp 2.4 to 2.8);
+     - run at tt, slow and fast with the core extracted (tail Vds 146 to 147 mV, gm_rp 2.45 to 2.84);
        crossings run outside CI
    * - R2
      - With the varactor's tank side at VSS the kit's C-V step sits near VCTRL 0.4 V, so too little of the
@@ -119,8 +119,8 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        through the coupling MIM. The bench reported 259, 339 and 159 MHz/V for a settled 65, 55 and
        57 MHz/V.
      - serious
-     - Step at 600 ns, windows 450 to 600 ns and 950 to 1100 ns (five time constants of the slowest bias
-       node after start-up and eight after the step). The post refuses a window whose halves differ by
+     - Step at 480 ns, windows 350 to 480 ns and 700 to 830 ns (five time constants of the slowest bias
+       node after start-up and after the step). The post refuses a window whose halves differ by
        more than 10% of the measured shift. The frequency 15 to 25 ns after the step stays a printed figure
        (pushing_early_mhz_per_v).
      - push bench; measurement tests on synthetic settled and settling sines

@@ -26,24 +26,30 @@ varactor range before the radio's PLL takes the control voltage.
 
 ## Results
 
-Every figure below is from the schematic (first-cut transistors, estimated wire loads, no layout yet), at the
-corners tt (0.60 V, 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V, 1.62 V, 0 C) and fast (ff, res and cap
-low, 0.66 V, 1.98 V, 70 C), from `signoff run signoff/dill_tank.toml` as `.ci/run` runs it in a clean clone (2026-12-24). Mismatch rows give the range over their 10 fixed-seed samples. Open rows stand in `signoff/pending` with their reasons.
+The figures below are from `.ci/run` in a clean clone on 2026-12-25, which runs `signoff run` on each
+configuration in signoff/, at the corners tt (0.60 V, 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V,
+1.62 V, 0 C) and fast (ff, res and cap low, 0.66 V, 1.98 V, 70 C). The pair, varactors, bank and tail are
+simulated from their extracted layouts. The tank inductor, the buffer, the divider, the bank drivers and the
+routing between the drawn blocks stay schematic with estimated wire loads, so the tool labels the whole-macro
+rows "on the schematic". Mismatch rows give the range over their 10 fixed-seed samples. Open rows stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
-| tuned_typical | margin at least 10 MHz, tt only | 63.6 MHz | | | met | schematic, cal bench |
-| calibration_time | at most 1500 ns | 1393.8 ns | 1393.9 ns | 1393.8 ns | met | schematic, cal bench |
-| calibration_margin | at least 10 MHz | 63.6 MHz | 49.4 MHz | 41.6 MHz | met | schematic, cal bench |
-| startup | at most 200 ns | 103.5 ns | 108.5 ns | 110.7 ns | met | schematic, startup bench |
-| startup_mismatch | at most 200 ns, 10 samples | 98.5 to 112.9 ns | 106.1 to 120.9 ns | 90.5 to 113.9 ns | met | schematic, startup bench |
-| swing | at least 300 mV | 881 mV | 797 mV | 934 mV | met on the schematic; the row names the extracted core, not drawn yet | schematic, startup bench |
-| pushing | at most 200 MHz/V | 259 MHz/V | 339 MHz/V | 159 MHz/V | open, missed at tt and slow | schematic, push bench |
-| pushing_stretch | at most 100 MHz/V (stretch) | 259 MHz/V | 339 MHz/V | 159 MHz/V | missed, gates nothing | schematic, push bench |
-| power | at most 2.8 mW, tt only | 1.39 mW | | | met | schematic, cal bench (transient after DONE) |
-| phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -109.5 | -109.6 | -109.0 | met, an estimate | schematic, pn bench (Leeson from .noise) |
+| tuned_typical | margin at least 10 MHz, tt only | 52.9 MHz | | | met | extracted core, cal bench |
+| calibration_time | at most 1500 ns | 1393.8 ns | 1393.9 ns | 1393.8 ns | met | extracted core, cal bench |
+| calibration_margin | at least 10 MHz | 52.9 MHz | 45.9 MHz | 40.7 MHz | met | extracted core, cal bench |
+| startup | at most 200 ns | 122.1 ns | 138.1 ns | 104.7 ns | met | extracted core, startup bench |
+| startup_mismatch | at most 200 ns, 10 samples | 120.3 to 128.1 ns | 135.2 to 142.6 ns | 103.1 to 109.3 ns | met | extracted core, startup bench |
+| swing | at least 300 mV | 1109 mV | 1031 mV | 1195 mV | met | extracted core, startup bench |
+| pushing | at most 200 MHz/V | 158 MHz/V | 150 MHz/V | 133 MHz/V | met | extracted core, push bench |
+| pushing_stretch | at most 100 MHz/V (stretch) | 158 MHz/V | 150 MHz/V | 133 MHz/V | missed, gates nothing | extracted core, push bench |
+| power | at most 2.8 mW, tt only | 1.49 mW | | | met | extracted core, cal bench (transient after DONE) |
+| phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -110.8 | -111.0 | -110.6 | met, an estimate | extracted core, pn bench (Leeson from .noise) |
 | buffer_stability | at least 60 deg | 83.4 deg | 73.2 deg | 89.5 deg | met | schematic, buffer_loop bench |
 | buffer_startup | at most 150 ns | 9.5 ns | 10.2 ns | 8.5 ns | met | schematic, buffer_loop bench |
+| calibration_after_enable_pulse | at least 10 MHz, tt only | 54.7 MHz | | | met | extracted core, cal bench with EN low 20 ns in step 2 |
+| calibration_time_after_enable_pulse | at most 1500 ns from the last EN rise, tt only | 1393.8 ns | | | met | as above |
 | model_agreement | at most 10 MHz, tt only | | | | open, model not built | model |
 | fsm_bench | 0 failures | | | | open, bench not built | logic |
 | fsm_reset | 0 unknown outputs | | | | open, test not built | logic |
@@ -51,18 +57,30 @@ low, 0.66 V, 1.98 V, 70 C), from `signoff run signoff/dill_tank.toml` as `.ci/ru
 | flow_slack_slow | at least 0 ns | | | | open, flow not run | logic |
 | flow_slack_fast | at least 0 ns | | | | open, flow not run | logic |
 
+The two EN pulse rows are the project's own (design review, R4) and run in signoff/dill_tank_enable_pulse.toml.
+Each drawn block is also signed off on its own, with zero DRC errors in both decks, an LVS match and one row
+on its extracted netlist (same run):
+
+| Block | Row | Limit | tt | slow | fast | Area |
+|---|---|---|---|---|---|---|
+| vco_pair | effective gm of each device at 2.4 GHz | at least 3.28 mS | 4.10 | 4.54 | 3.41 | 1691 um2 |
+| vco_varactor | smaller share of the swing either side of 0.6 V | at least 0.30 | 0.48 | 0.38 | 0.41 | 2344 um2 |
+| vco_bank | Q of the switched capacitance at 2.4 GHz | at least 40 | 62.3 | 46.7 | 68.3 | 19823 um2 |
+| vco_tail | tail current into 0.15 V | 450 to 550 uA | 495.7 | 492.2 | 498.2 | 5415 um2 |
+
 The phase noise is a Leeson estimate. ngspice has no periodic noise analysis, so the pn bench takes the
 tank's noise current from `.noise` at the balanced operating point, Rp and the loaded Q from the passive
 tank, and the amplitude from a transient. Power is the transient average of both supplies between DONE and
 the first control step; it leaves out the calibration logic itself, which runs in d_cosim and draws no
-current, but it includes the logic's output drivers.
+current, but it includes the logic's output drivers. Every bench that starts the oscillator carries a seeded
+noise current across the tank, sized from `.noise`, from which the oscillation grows.
 
 ## Commands
 
     make typical     # whole circuit at tt with the calibration logic in d_cosim: code, frequency, margin
     make test        # measurement tests, then signoff run on each configuration in signoff/
 
-`make test` is the test command that CI runs. Other targets:
+`make test` is the test command that CI runs; on this 8-core machine it takes about 19 minutes. Other targets:
 
 | Target | Runs |
 |---|---|
