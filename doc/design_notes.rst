@@ -249,7 +249,8 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
      - 5415
      - tail current 450 to 550 uA into 0.15 V
 
-The pictures are doc/layout_BLOCK.png, made by ``make plots``. Failures met while drawing:
+Areas and rows are from the CI run of 2026-12-25; the README gives the rows at each corner. The pictures
+are doc/layout_BLOCK.png, made by ``make plots``. Failures met while drawing:
 
 - Magic's ``move by`` with a negative distance moved nothing and left the instances piled up. The scripts
   move by direction or place each device at the box.
