@@ -18,7 +18,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: all deps fsm typical cal push tank crossings test layout plots model clean $(CONFIGS:%=signoff-%)
+.PHONY: all deps fsm logic flow flow-record typical cal push tank crossings test layout plots datasheet model replay clean $(CONFIGS:%=signoff-%)
 
 all: test
 
@@ -26,17 +26,31 @@ deps: build/deps.stamp
 
 build/deps.stamp:
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet numpy scipy pytest
+	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
 	touch $@
 
 fsm:
 	$(MAKE) -C rtl
 
+# the calibration logic's Icarus benches and its stock OpenROAD flow, as sign-off runs them
+logic:
+	bash benches/logic/run.sh fsm
+	bash benches/logic/run.sh fsm_reset
+
+flow:
+	$(PYTHON) flow/run.py
+
+# rewrites flow/logic_power.txt, which the cal bench adds to its power figure, and the logic's picture
+flow-record:
+	$(PYTHON) flow/run.py --record --picture
+
 typical: deps fsm layout
-	signoff sim $(CONFIG) cal --corner tt
+	signoff sim $(CONFIG) cal --corner tt --out build/typical
+	$(PYTHON) -m measure.summary build/typical
 
 cal: deps fsm layout
-	signoff sim $(CONFIG) cal --corner $(signoff_corner) $(at)
+	signoff sim $(CONFIG) cal --corner $(signoff_corner) $(at) --out build/cal
+	$(PYTHON) -m measure.summary build/cal
 
 push: deps layout
 	signoff sim $(CONFIG) push --corner $(signoff_corner) $(at)
@@ -67,14 +81,27 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 plots: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_CELLS)
 
+# The datasheet's curves from a sign-off run of the whole macro and from make model. RUN names them.
+datasheet:
+	test -n "$(RUN)" || { echo 'make datasheet: set RUN to the run that made the figures' >&2; exit 1; }
+	$(PYTHON) doc/plots.py build/signoff/dill_tank --model build/model/fit --run "$(RUN)"
+
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -f $@ || { cat build/layout/$*.log; exit 1; }
 
-model:
-	@echo "make model: the Verilog-A model is not built yet" >&2; exit 1
+# The fit at every corner for the datasheet's tuning curves, the comparison with the transistors at tt
+model: deps layout
+	signoff sim $(CONFIG) model_fit --corner tt,slow,fast --out build/model/fit
+	signoff sim $(CONFIG) model --corner tt --out build/model/compare
+	cp build/model/compare/spec/model/tt/parameters.json build/model/parameters_tt.json
+
+# Calibration replay on the model, outside CI: 100 bank mismatch samples over 0 to 70 C
+replay: deps fsm
+	test -f build/model/parameters_tt.json || $(MAKE) model
+	$(PYTHON) -m model.replay build/model/parameters_tt.json --samples 100 --seed 1 --out build/replay
 
 clean:
 	$(MAKE) -C rtl clean

@@ -65,14 +65,16 @@ meas tran code0_v find v(code0) at=$&read_at
 meas tran cal_err_v find v(cal_err) at=$&read_at
 
 * POWER AFTER DONE
+* The logic runs in d_cosim and draws nothing here. The post step adds the flow's estimate for it.
 let supply_w = -(vcore#branch * v(vddc) + vlogic#branch * v(vddd))
 let power_from = enable_at + 1405n
 let power_to = enable_at + 1460n
 meas tran supply_avg_w avg supply_w from=$&power_from to=$&power_to
-let power_mw = supply_avg_w * 1e3
-print power_mw
+let analog_power_mw = supply_avg_w * 1e3
+print analog_power_mw
 
 let vdiff = v(lo_p) - v(lo_n)
 wrdata cal.txt vdiff
+wrdata cal_code.txt v(code3) v(code2) v(code1) v(code0) v(done)
 .endc
 .end

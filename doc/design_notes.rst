@@ -72,6 +72,25 @@ Calibration logic
   ``--x-initial-edge``.
 - Library named ``.so``. vlnggen names its output after a source ending in ``.v`` and ignores ``.sv``, so
   the build links the source under a ``.v`` name.
+- Stalled divider not flagged. The DIV8-domain counter clears only at a window start that it sees itself,
+  so a DIV8 that stopped between two windows left the previous step's count in place, and the later steps
+  decided on it. In the fsm bench, with the divider stopped after step 1 at f(1000) 2.45 GHz, the search
+  ended at 1111 with CAL_ERR low. The DIV8 side now flips a flag at each window start, which returns to the
+  REF domain through two flops, and a read whose window start was not seen takes the count as zero. That
+  drops the bit and sets CAL_ERR. The flag arrives two DIV8 edges after the window opens and is read eight
+  REF cycles later, so the search still takes 45 cycles. A divider that stops late in the fourth window,
+  with a count of 50 or more, still reads as a slow oscillator and is not flagged, just as an oscillator
+  that stops after DONE is not. No case of the fsm bench covers that stop.
+- ``$isunknown`` in Icarus 13 returned 1 for a concatenation of known bits, so the first reset test flagged
+  every output. The benches test each output bit on its own.
+- Count path at the slow corner. With the platform's adder map, the count's increment and saturation path
+  missed the 2.7 ns DIV8 period at the slow corner by 0.35 ns on the first flow run, and by 0.67 ns at
+  ss_n40C_1v60, whose cold 1.60 V library is slower than the hot one. Arithmetic operators that the flow
+  may swap for timing (SWAP_ARITH_OPERATORS with OPENROAD_HIERARCHICAL) and a 0.15 ns setup repair margin
+  closed it (``python3 flow/run.py``).
+- Driving cell with several corners. OpenSTA takes set_driving_cell from the first library read, so with
+  both corners in one session the slow slack moved by 30 ps with the order of the libraries. Each corner is
+  timed in a session of its own.
 
 Whole circuit
 -------------
@@ -415,6 +434,97 @@ The reach above and below mid control is 76 to 111 MHz at every corner, against 
 search needs, so margin_mhz is set by a reach term at every corner. With the pulse the search starts again
 from the last EN rise and lands on the code next to the one without it, since the DIV8 phase and the noise
 differ between the two runs and 2.40 GHz lies between f(0111) and f(1000).
+
+Behavioural model
+-----------------
+
+The Verilog-A model (model/dill_tank_vco.va, compiled with OpenVAF) puts the tank's capacitance per side
+together from the bank's fixed part and four bit weights, the varactor's C-V step as a tanh of VCTRL,
+two temperature terms and a large-signal term, and takes the resonance of the lossy 5 nH tank. The phase is
+the voltage on a 1 nF capacitor charged by the frequency times 1 nA, and LO and DIV8 are functions of it.
+The model bench fits it at one corner from the drawn tank in AC at 27 C (every code at mid control, nine
+control points at code 8), at 0 and 70 C (three control points), and from four oscillating runs (codes 0
+and 15 at the core rail 15 mV either side of the corner's), then compares it with sixteen other oscillating
+runs, one for each code at mid control.
+
+- Constant large-signal term. The oscillating tank runs 31 to 38 MHz above its small-signal resonance. A
+  first model took the lack of capacitance as a constant and a supply slope, both from code 8, and missed
+  code 0 by 15.6 MHz (``signoff sim signoff/dill_tank.toml model --corner tt``, first form). The lack grows
+  from 18 fF at code 0 to 33 fF at code 15, about 1 fF for each unit switched on, so the term now has a part
+  for each unit on, fitted at codes 0 and 15. The largest error is then 0.92 MHz (code 5); the table is
+  below.
+- C-V as a cubic. A cubic in VCTRL left 2.5 fF of residual at the ends of the control range, which the
+  calibration replay reads. A tanh step leaves 0.77 fF.
+- Temperature runs at 27 C. ``option temp`` in the control block, followed by ``reset``, went back to the
+  header's ``.temp``, so the first 0 and 70 C runs gave the 27 C values. The decks now carry their own
+  ``.temp`` line after the header.
+
+``signoff sim signoff/dill_tank.toml model --corner tt`` (the comparison step of ``make model``),
+2026-12-25, core extracted, 5 ps maximum step, frequency between 350 and 400 ns from enable:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - transistors (GHz)
+     - 2.5877
+     - 2.5613
+     - 2.5350
+     - 2.5111
+     - 2.4834
+     - 2.4596
+     - 2.4368
+     - 2.4152
+   * - model less transistors (MHz)
+     - -0.15
+     - -0.10
+     - 0.19
+     - -0.69
+     - 0.50
+     - 0.92
+     - 0.67
+     - 0.18
+   * - Code
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - transistors (GHz)
+     - 2.3895
+     - 2.3678
+     - 2.3470
+     - 2.3273
+     - 2.3075
+     - 2.2878
+     - 2.2695
+     - 2.2514
+   * - model less transistors (MHz)
+     - -0.30
+     - 0.52
+     - 0.69
+     - 0.63
+     - -0.89
+     - 0.11
+     - -0.29
+     - -0.09
+
+The fit's terms in that run: lack of 19.4 fF at code 0 and 0.60 V, 1.02 fF for each unit on and 112 fF/V
+of core rail; temperature 0.11 fF/K at mid control. The bench that the bank_step row reads fits the model in
+AC alone (the large-signal terms at zero), which shifts every code alike and leaves the steps nearly as
+they are: its largest step is 27.0, 30.9 and 23.7 MHz at tt, slow and fast (``signoff sim
+signoff/dill_tank.toml model_fit --corner tt,slow,fast``, 2026-12-25).
 
 CI time and sign-off runs
 -------------------------

@@ -39,16 +39,18 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - blocks calibration
      - Trial bit and window start on one REF edge, count frozen at the synchronised stop and read in a
        ninth cycle, 45 cycles in all.
-     - logic: cal_fsm; self-checking fsm bench (frequency sweep at random phase) not built yet; cal bench
-       done_ns
-     - cal bench at three corners (done_ns 1394); a scratch Icarus testbench outside the project swept f(0111) from 2.360 to 2.440 GHz in 1 MHz steps with no wrong decision; fsm bench not built
+     - logic: cal_fsm; fsm bench (f(0111) swept 2.360 to 2.440 GHz and f(1000) 2.20 to 2.65 GHz in 1 MHz
+       steps at random DIV8 and EN phase, every decision against the ideal count, DONE on REF edge 45);
+       cal bench done_ns
+     - fsm bench in CI (0 failures); cal bench at three corners (done_ns 1394)
    * - R4
      - A 20 ns EN low pulse in step 1 could be missed by the synchroniser, giving a silent miscalibration.
      - blocks the main function
      - EN low clears the FSM and its synchronisers asynchronously, release synchronised.
-     - logic: cal_fsm; cal bench with en_pulse=1 (EN low from 625 to 645 ns, in step 2), rows
-       calibration_after_enable_pulse and calibration_time_after_enable_pulse at tt; fsm bench not built yet
-     - cal bench with the pulse in CI at tt; scratch Icarus testbench only for the other pulse widths and steps
+     - logic: cal_fsm; fsm bench (EN low for 2, 10, 20 and 40 ns at random phase in the wait and in each
+       step); cal bench with en_pulse=1 (EN low from 625 to 645 ns, in step 2), rows
+       calibration_after_enable_pulse and calibration_time_after_enable_pulse at tt
+     - fsm bench in CI; cal bench with the pulse in CI at tt
    * - R5
      - The pair sized for 3.3 mS at fast and 70 C puts 150 to 270 fF on each side, against a 90 fF line.
      - budget
@@ -77,8 +79,9 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - minor
      - Flag 1111 only at a count of 77 or more, 0000 only when the count at 0001 read 73 or less (see C3),
        and any count under 50.
-     - logic: cal_fsm; fsm bench cases not built yet
-     - scratch Icarus testbench only: f(1111) at 2.410 and 2.495 GHz, f(0000) at 2.39 and 2.30 GHz gave the expected CAL_ERR
+     - logic: cal_fsm; fsm bench with f(1111) at 2.41 and 2.47 GHz, f(0000) at 2.39 and 2.30 GHz, and no
+       oscillation
+     - fsm bench in CI
    * - R9
      - The push bench measured at 0.555 and 0.675 V, outside the core supply range.
      - minor
@@ -111,8 +114,8 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - A valid result of 0000 made an extra count and took 54 cycles (1.69 us), over the 1.5 us limit.
      - blocks calibration time
      - No extra count. For a result of 0000, CAL_ERR is set when the count at 0001 read 73 or less.
-     - logic: cal_fsm; fsm bench case not built yet
-     - scratch Icarus testbench only: f(0000) 2.410 GHz and f(0001) 2.380 or 2.368 GHz ended at 0000 or 0001 on REF edge 45 with no CAL_ERR
+     - logic: cal_fsm; fsm bench with f(0000) 2.410 GHz and f(0001) 2.380 or 2.368 GHz
+     - fsm bench in CI
    * - V1
      - The push bench measured the varactor bias still settling: the oscillation starts near 115 ns, the
        varactor's tank-side node settles with about 43 ns, and the 30 mV step at 235 ns reaches it at once
@@ -150,3 +153,12 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - Every deck takes the kit from $PDK_ROOT, which ngspice expands in .include and .lib.
      - every bench
      - every bench in CI
+   * - V5
+     - The power row left out the calibration logic, which runs in d_cosim and draws no current, while its
+       counter and synchronisers are clocked by DIV8 at about 300 MHz.
+     - minor
+     - The cal bench's power figure adds the flow's estimate of the routed logic at the typical corner
+       after DONE (clocks running, data held), recorded in flow/logic_power.txt by the flow script. The
+       flow bench prints the change of today's estimate against that record, and a row holds it.
+     - cal bench power_mw and logic_power_mw; flow bench logic_power_change_pct
+     - cal bench and flow bench in CI

@@ -1,6 +1,7 @@
 """Selected code, its frequency across the control range, and the calibration margin from the cal bench."""
 
 import sys
+from pathlib import Path
 
 from measure import MeasureError
 from measure.figures import calibration_margin
@@ -13,6 +14,25 @@ from measure.waveform import log_value, read_transient, report
 MID_WINDOW = (1405e-9, 1455e-9)
 LOW_CONTROL_WINDOW = (1535e-9, 1575e-9)
 HIGH_CONTROL_WINDOW = (1655e-9, 1695e-9)
+
+LOGIC_POWER_RECORD = Path("flow/logic_power.txt")
+
+
+def recorded_logic_power(path=LOGIC_POWER_RECORD):
+    """The flow's after-DONE power estimate of the logic, in mW, as flow/run.py recorded it."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no recorded logic power estimate")
+    found = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["logic_power_mw", "="] and len(words) == 3:
+            try:
+                found = float(words[2])
+            except ValueError:
+                raise MeasureError(f"{path}: '{line}' is not a number") from None
+    if found is None or not found > 0:
+        raise MeasureError(f"{path}: holds no positive logic_power_mw")
+    return found
 
 
 def main():
@@ -35,6 +55,12 @@ def main():
     report("f_control_0v2_ghz", f_low_control / 1e9)
     report("f_control_1v0_ghz", f_high_control / 1e9)
     report("margin_mhz", calibration_margin(f_mid, f_low_control, f_high_control) / 1e6)
+
+    # POWER
+    # An estimate: the transistors' transient average plus the logic from the flow at the typical corner
+    logic = recorded_logic_power()
+    report("logic_power_mw", logic)
+    report("power_mw", log_value("analog_power_mw") + logic)
 
 
 if __name__ == "__main__":

@@ -33,7 +33,12 @@ module cal_fsm #(
     logic [1:0]  en_sync;
     logic [1:0]  window_sync;
     logic [6:0]  count;
+    logic        start_toggle;   // flips at each counted window start
+    logic [1:0]  start_sync;
+    logic        start_last;     // start_sync[1] at the previous read
 
+    logic        started;
+    logic [6:0]  measured;
     logic        keep;
     logic [3:0]  decided;
 
@@ -47,9 +52,19 @@ module cal_fsm #(
         else     en_sync <= {en_sync[0], 1'b1};
     end
 
+    // START SYNCHRONISER
+    always_ff @(posedge ref_clk or negedge en) begin
+        if (!en) start_sync <= 2'b00;
+        else     start_sync <= {start_sync[0], start_toggle};
+    end
+
     // SEARCH SEQUENCE
-    assign keep    = count >= 7'(TARGET_COUNT);
-    assign decided = keep ? code : code & ~trial;
+    // A DIV8 that stops between windows leaves the last count in place, so a
+    // window whose start never came back from the DIV8 side reads as zero.
+    assign started  = start_sync[1] != start_last;
+    assign measured = started ? count : '0;
+    assign keep     = measured >= 7'(TARGET_COUNT);
+    assign decided  = keep ? code : code & ~trial;
 
     always_ff @(posedge ref_clk or negedge en) begin
         if (!en) begin
@@ -60,6 +75,7 @@ module cal_fsm #(
             window     <= 1'b0;
             low_seen   <= 1'b0;
             last_count <= '0;
+            start_last <= 1'b0;
             done       <= 1'b0;
             cal_err    <= 1'b0;
         end else begin
@@ -89,8 +105,9 @@ module cal_fsm #(
                     if (timer == 4'(WINDOW_CYCLES - 1))
                         window <= 1'b0;
                     if (timer == 4'(WINDOW_CYCLES)) begin
-                        last_count <= count;
-                        if (count < 7'(DEAD_LIMIT))
+                        last_count <= measured;
+                        start_last <= start_sync[1];
+                        if (measured < 7'(DEAD_LIMIT))
                             low_seen <= 1'b1;
                         if (trial[0]) begin
                             state <= REPORT;
@@ -127,12 +144,15 @@ module cal_fsm #(
     // Start and stop both pass the same two flops, so the count covers
     // exactly eight REF cycles. It saturates to avoid a wrapped low count.
     always_ff @(posedge div8 or negedge en) begin
-        if (!en)
-            count <= '0;
-        else if (window_sync[0] && !window_sync[1])
-            count <= '0;
-        else if (window_sync[1] && count != 7'h7f)
-            count <= count + 7'd1;
+        if (!en) begin
+            count        <= '0;
+            start_toggle <= 1'b0;
+        end else if (window_sync[0] && !window_sync[1]) begin
+            count        <= '0;
+            start_toggle <= !start_toggle;
+        end else if (window_sync[1] && count != 7'h7f) begin
+            count        <= count + 7'd1;
+        end
     end
 
 endmodule

@@ -1,0 +1,48 @@
+# CLOCKS
+create_clock -name REF -period 31.25 [get_ports ref_clk]
+
+# The fast tank oscillates at up to about 2.80 GHz (code 0, VCTRL 0.2 V), so
+# DIV8 is timed at 370 MHz, which covers an oscillator of 2.96 GHz.
+create_clock -name DIV8 -period 2.7 [get_ports div8]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# DERATES
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+
+# DRIVE AND LOAD
+# Every input, DIV8 too, comes from an inverter about the size of inv_2.
+# The outputs drive the bank driver inverters (inv_1 and inv_2) and their route.
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
+set_load 0.01 [all_outputs]
+
+# OUTPUTS
+# The bank takes the code as a level and settles for several REF cycles before a
+# count starts, so a fifth of REF is left for the drivers and the route.
+set_output_delay -max 6.0 -clock REF [all_outputs]
+set_output_delay -min 0.0 -clock REF [all_outputs]
+
+# CROSSINGS
+# The two clocks are asynchronous.
+# The window enters the DIV8 domain through a two-flop synchroniser.
+set_false_path -from [get_clocks REF] -to [get_pins window_sync*/D]
+
+# The REF side reads the count one REF cycle after it closes the window. The
+# count stops within three DIV8 cycles of the close (about 12 ns with a 2.0 GHz
+# oscillator), so it is steady only for the last 19 ns. Half a REF period bounds
+# every path from DIV8 to REF, datapath only, synchronisers included. The next
+# clear comes at the second DIV8 edge after the read, so hold is not timed.
+set_max_delay 15.6 -ignore_clock_latency -from [get_clocks DIV8] -to [get_clocks REF]
+set_false_path -hold -from [get_clocks DIV8] -to [get_clocks REF]
+
+# ENABLE
+# EN clears every register without a clock. Its release is synchronised to REF
+# (en_sync), and every other register keeps its reset value until en_sync[1]
+# rises, so recovery and removal are not timed. The clear is still bounded to
+# half a REF period from the pin.
+set_input_delay 0.0 -clock REF [get_ports en]
+set_max_delay 15.6 -ignore_clock_latency -from [get_ports en]
+set_false_path -hold -from [get_ports en]

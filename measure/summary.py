@@ -1,0 +1,51 @@
+"""One plain line for each run of the cal bench under signoff sim: python3 -m measure.summary OUT"""
+
+import sys
+from pathlib import Path
+
+from measure import MeasureError
+
+FIGURES = ("code", "cal_err", "f_mid_ghz", "margin_mhz", "done_ns", "power_mw", "logic_power_mw")
+
+
+def printed_figures(*logs):
+    """The last 'name = number' of each name in the logs, in order."""
+    values = {}
+    for log in logs:
+        if not log.is_file():
+            raise MeasureError(f"{log}: no such log; did the cal run start?")
+        for line in log.read_text(errors="replace").splitlines():
+            words = line.split()
+            if len(words) == 3 and words[1] == "=":
+                try:
+                    values[words[0].lower()] = float(words[2])
+                except ValueError:
+                    pass
+    return values
+
+
+def summary(values, corner):
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise MeasureError(f"the cal run printed no {', '.join(missing)}")
+    return (f"cal at {corner}: code {int(values['code']):04b}, {values['f_mid_ghz']:.4f} GHz at mid control, "
+            f"margin {values['margin_mhz']:.1f} MHz, DONE {values['done_ns']:.1f} ns after EN, "
+            f"CAL_ERR {'high' if values['cal_err'] else 'low'}, power {values['power_mw']:.2f} mW "
+            f"(logic {values['logic_power_mw']:.2f} mW of it estimated)")
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise MeasureError("usage: python3 -m measure.summary OUT")
+    folders = sorted(path for path in (Path(sys.argv[1]) / "spec" / "cal").glob("*") if path.is_dir())
+    if not folders:
+        raise MeasureError(f"{sys.argv[1]} holds no run of the cal bench")
+    for folder in folders:
+        print(summary(printed_figures(folder / "run.log", folder / "post.log"), folder.name))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"summary: {error}")

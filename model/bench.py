@@ -1,0 +1,320 @@
+"""Model bench: the Verilog-A model fitted to the transistors at one corner (fit), and compared with them (compare)."""
+
+import concurrent.futures
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from measure.frequency import fit_frequency, window_drift
+from measure.waveform import read_wrdata, report
+from model import fit
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "dill_tank_vco.va"
+JOBS = int(os.environ.get("MODEL_JOBS", "4"))
+
+REFERENCE_CODE = 8
+LARGE_SIGNAL_CODES = (0, 15)
+CONTROL_POINTS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+TEMPERATURE_POINTS = [0.0, 70.0]
+TEMPERATURE_CONTROLS = [0.2, 0.6, 1.0]
+
+# The varactor's tank-side node settles with about 43 ns and the oscillation is up by about 130 ns, so the
+# window opens five time constants later. A window whose halves differ by more than a tenth of the agreement
+# limit is still settling and is refused.
+WINDOW = (350e-9, 400e-9)
+DRIFT_LIMIT_HZ = 1e6
+MODEL_WINDOW = (10e-9, 40e-9)
+
+
+# DECKS
+def deck_head(title):
+    return "\n".join([
+        f"dill-tank model bench: {title}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/spice/vco_core.spice",
+        f".include {ROOT}/spice/vco_div8.spice",
+        f".include {ROOT}/spice/vco_analog.spice",
+        ".options num_threads=1",
+    ])
+
+
+def macro(supply, enable, levels, control):
+    """The analog macro with its sources and loads, as the whole-circuit benches drive it.
+
+    levels gives the four code bits, bit 0 first, as numbers or parameter names.
+    """
+    lines = [
+        f"vcore core_source 0 {supply}",
+        "rcore core_source vddc 0.5",
+        "vlogic logic_source 0 {vddd}",
+        "rlogic logic_source vddd 0.5",
+        f"venable enable_source 0 {enable}",
+        "renable enable_source en 50",
+        "ibias 0 ibias 50u",
+        "rbias ibias 0 1meg",
+        f"vcontrol control_source 0 {control}",
+        "rcontrol control_source vctrl 1k",
+    ]
+    for bit, level in enumerate(levels):
+        lines.append(f"vcode{bit} code{bit}_source 0 {{{level}*vddd}}")
+        lines.append(f"rcode{bit} code{bit}_source code{bit} 1k")
+    lines += [
+        "xdut vddc vddd 0 ibias vctrl en code3 code2 code1 code0 lo_p lo_n div8 vco_analog",
+        "xmixer_p lo_p 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3",
+        "xmixer_n lo_n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3",
+        "xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1",
+    ]
+    return "\n".join(lines)
+
+
+def ac_deck(points, celsius=None):
+    """AC resonance of the enabled tank at each (code, control) point, printed as capacitance per side."""
+    text = "\n".join([
+        deck_head("tank capacitance in AC"),
+        ".param code_bit0=0 code_bit1=0 code_bit2=0 code_bit3=1 control_level=0.6",
+        macro("{vdd}", "{vddd}", [f"code_bit{bit}" for bit in range(4)], "{control_level}"),
+        "iinject lo_n lo_p dc 0 ac 1",
+        "rinject lo_p lo_n 10meg",
+    ])
+    if celsius is not None:
+        # a later .temp line overrides the header's
+        text += f"\n.temp {celsius}"
+    control = [".control", "set num_threads=1", "save lo_p lo_n"]
+    for code, level in points:
+        name = f"c_code{code}_vctrl{round(level * 1000)}mv"
+        for bit, value in zip(range(4), fit.bits(code)):
+            control.append(f"alterparam code_bit{bit} = {value}")
+        control += [
+            f"alterparam control_level = {level}",
+            "reset",
+            "ac lin 1401 1.7g 3.1g",
+            "let zim = imag(v(lo_p)-v(lo_n))",
+            "let f0 = -1",
+            "meas ac f0 when zim=0 fall=1",
+            f"echo \"{name}_hz = $&f0\"",
+        ]
+    control += [".endc", ".end", ""]
+    return text + "\n" + "\n".join(control)
+
+
+def oscillating_deck(code, supply, control=fit.MID_CONTROL):
+    return "\n".join([
+        deck_head(f"code {code} oscillating at {supply} V"),
+        macro(supply, "pulse(0 {vddd} 20n 100p 100p 10u 20u)", fit.bits(code), control),
+        f".include {ROOT}/benches/tank_noise.inc",
+        ".control",
+        "set num_threads=1",
+        "save v(lo_p) v(lo_n)",
+        f"tran 5p {WINDOW[1] * 1e9:g}n 0 5p",
+        "let vdiff = v(lo_p) - v(lo_n)",
+        "wrdata lo.txt vdiff",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def model_deck(osdi, card, code, supply, control=fit.MID_CONTROL):
+    lines = [
+        f"dill-tank model bench: compiled model at code {code}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        ".options num_threads=1",
+        card,
+        f"vcore vddc 0 {supply}",
+        "vlogic vddd 0 {vddd}",
+        f"vcontrol vctrl 0 {control}",
+        "venable en 0 pulse(0 {vddd} 1n 100p 100p 1 2)",
+    ]
+    for bit, level in zip(range(4), fit.bits(code)):
+        lines.append(f"vcode{bit} code{bit} 0 {{{level}*vddd}}")
+    lines += [
+        "nvco lo_p lo_n div8 vddc vddd 0 vctrl en code3 code2 code1 code0 vco",
+        ".control",
+        f"pre_osdi {osdi}",
+        f"tran 2p {MODEL_WINDOW[1] * 1e9:g}n 0 2p",
+        "let vdiff = v(lo_p) - v(lo_n)",
+        "wrdata lo.txt vdiff",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# RUNS
+def run_deck(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0 or "\nError" in output or "error:" in output.lower():
+        raise MeasureError(f"{folder}/run.log: ngspice failed (exit {result.returncode})")
+    return output
+
+
+def printed(output, name):
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            value = float(words[2])
+            if value <= 0:
+                raise MeasureError(f"{name}: the measurement found no resonance")
+            return value
+    raise MeasureError(f"the run printed no {name}")
+
+
+def oscillating_frequency(folder, code, supply):
+    run_deck(folder, oscillating_deck(code, supply))
+    time, (vdiff,) = read_wrdata(folder / "lo.txt", 1)
+    if time[-1] < WINDOW[1] * (1 - 1e-6):
+        raise MeasureError(f"{folder}/lo.txt ends at {time[-1] * 1e9:.1f} ns (truncated run)")
+    drift = window_drift(time, vdiff, *WINDOW)
+    if abs(drift) > DRIFT_LIMIT_HZ:
+        raise MeasureError(f"code {code} at {supply} V drifts by {drift / 1e6:.2f} MHz across its window, "
+                           "so it is not settled")
+    return fit_frequency(time, vdiff, *WINDOW)
+
+
+def parallel(jobs):
+    """Run (function, args) pairs on JOBS workers and return their results in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]
+
+
+def supply_points():
+    """Both points stay inside 0.57 to 0.66 V, as in the push bench."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    low = max(0.57, min(vdd - 0.015, 0.63))
+    return low, low + 0.03
+
+
+# SIMULATIONS
+def simulate(folder, mode):
+    """Every transistor run of the mode, on one pool: AC fits, and in compare mode the oscillating runs."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    mid_points = [(code, fit.MID_CONTROL) for code in range(16)]
+    control_points = [(REFERENCE_CODE, level) for level in CONTROL_POINTS if level != fit.MID_CONTROL]
+    warm_points = [(REFERENCE_CODE, level) for level in TEMPERATURE_CONTROLS]
+    jobs = {"room": (run_deck, (folder / "ac", ac_deck(mid_points + control_points, fit.ROOM_C)))}
+    for celsius in TEMPERATURE_POINTS:
+        jobs[celsius] = (run_deck, (folder / f"ac_{celsius:g}c", ac_deck(warm_points, celsius)))
+    if mode == "compare":
+        for code in LARGE_SIGNAL_CODES:
+            for supply in supply_points():
+                jobs[code, supply] = (oscillating_frequency,
+                                      (folder / f"fit_code{code}_{round(supply * 1000)}mv", code, supply))
+        for code in range(16):
+            jobs[f"code{code}"] = (oscillating_frequency, (folder / f"code{code}", code, vdd))
+    return dict(zip(jobs, parallel(list(jobs.values()))))
+
+
+# FIT
+def fit_model(folder, results, large_signal):
+    def capacitance_at(output, code, level):
+        return fit.capacitance(printed(output, f"c_code{code}_vctrl{round(level * 1000)}mv_hz"))
+
+    room = results["room"]
+    code_capacitance = {code: capacitance_at(room, code, fit.MID_CONTROL) for code in range(16)}
+    control_capacitance = {level: capacitance_at(room, REFERENCE_CODE, level) for level in CONTROL_POINTS}
+    warm_capacitance = {(celsius, level): capacitance_at(results[celsius], REFERENCE_CODE, level)
+                        for celsius in TEMPERATURE_POINTS for level in TEMPERATURE_CONTROLS}
+
+    parameters, bank_residual = fit.fit_bank(code_capacitance)
+    control_parameters, control_residual = fit.fit_control(control_capacitance)
+    parameters.update(control_parameters)
+    parameters.update(fit.fit_temperature(warm_capacitance, control_capacitance))
+    report("bank_residual_ff", bank_residual * 1e15)
+    report("control_residual_ff", control_residual * 1e15)
+
+    # The fit bench leaves the large-signal terms at zero. They shift every code alike, so the bank's
+    # steps barely move, and the fit bench stays free of long oscillating runs.
+    # The small-signal side of the lack is the model's own, at the corner's temperature.
+    small = {**parameters, "c_large0": 0.0, "c_large_unit": 0.0, "c_large1": 0.0}
+    if large_signal:
+        celsius = float(os.environ["SIGNOFF_TEMP"])
+        oscillating = {(code, v): results[code, v] for code in LARGE_SIGNAL_CODES for v in supply_points()}
+        small_signal = {code: fit.model_capacitance(small, code, celsius=celsius) for code in LARGE_SIGNAL_CODES}
+        large, large_residual = fit.fit_large_signal(small_signal, oscillating)
+        parameters.update(large)
+        report("c_large_ff", parameters["c_large0"] * 1e15)
+        report("c_large_unit_ff", parameters["c_large_unit"] * 1e15)
+        report("c_large_ff_per_v", parameters["c_large1"] * 1e15)
+        report("large_signal_residual_ff", large_residual * 1e15)
+        for (code, v), f in oscillating.items():
+            report(f"fit_code{code}_{round(v * 1000)}mv_ghz", f / 1e9)
+    else:
+        parameters.update(small)
+    (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    return parameters
+
+
+def compile_model(folder):
+    osdi = folder / "dill_tank_vco.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    if result.returncode != 0 or not osdi.is_file():
+        raise MeasureError(f"openvaf failed on {SOURCE.name}: {result.stdout}{result.stderr}")
+    return osdi
+
+
+def model_frequencies(folder, osdi, parameters, supply):
+    card = fit.model_card("vco", parameters)
+
+    def one(code):
+        run_folder = folder / f"model_code{code}"
+        run_deck(run_folder, model_deck(osdi, card, code, supply))
+        time, (vdiff,) = read_wrdata(run_folder / "lo.txt", 1)
+        return fit_frequency(time, vdiff, *MODEL_WINDOW)
+
+    return parallel([(one, (code,)) for code in range(16)])
+
+
+def print_model_figures(frequencies):
+    steps = -np.diff(frequencies)
+    report("model_f_code0_ghz", frequencies[0] / 1e9)
+    report("model_f_code15_ghz", frequencies[15] / 1e9)
+    report("largest_step_mhz", float(np.max(np.abs(steps))) / 1e6)
+    report("smallest_step_mhz", float(np.min(steps)) / 1e6)
+
+
+# COMPARISON
+def compare(model, results):
+    circuit = [results[f"code{code}"] for code in range(16)]
+    errors = [m - c for m, c in zip(model, circuit)]
+    for code, (f_model, f_circuit) in enumerate(zip(model, circuit)):
+        report(f"f_code{code}_ghz", f_circuit / 1e9)
+        report(f"error_code{code}_mhz", (f_model - f_circuit) / 1e6)
+    worst = int(np.argmax(np.abs(errors)))
+    report("max_error_mhz", abs(errors[worst]) / 1e6)
+    report("worst_code", worst)
+
+
+def main(mode):
+    if mode not in ("fit", "compare"):
+        raise MeasureError(f"unknown mode {mode!r}: use fit or compare")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        if not os.environ.get(name):
+            raise MeasureError(f"{name} is not set; the model bench runs under signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    results = simulate(folder, mode)
+    parameters = fit_model(folder, results, large_signal=mode == "compare")
+    osdi = compile_model(folder)
+    model = model_frequencies(folder, osdi, parameters, float(os.environ["SIGNOFF_VDD"]))
+    print_model_figures(model)
+    if mode == "compare":
+        compare(model, results)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else "")
+    except (MeasureError, KeyError, ValueError) as error:
+        sys.exit(f"model: {error}")

@@ -1,0 +1,174 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.frequency import fit_frequency
+from measure.waveform import read_wrdata
+from model import fit
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PARAMETERS = {
+    "c_code0": 776e-15, "c_bit0": 16.5e-15, "c_bit1": 34e-15, "c_bit2": 69e-15, "c_bit3": 138e-15,
+    "c_control": 80e-15, "control_center": 0.62, "control_width": 0.24,
+    "c_temp0": 0.05e-15, "c_temp1": -0.02e-15, "c_large0": 18e-15, "c_large_unit": 1.3e-15,
+    "c_large1": 110e-15,
+}
+
+
+# TANK ARITHMETIC
+def test_frequency_of_known_tank():
+    # 5 nH with 7.54 ohm and 915 fF per side: the tank bench's code 8 at tt
+    assert fit.frequency(915.03e-15) == pytest.approx(2.3407e9, rel=2e-4)
+
+
+def test_capacitance_inverts_frequency():
+    for value in (700e-15, 900e-15, 1100e-15):
+        assert fit.capacitance(fit.frequency(value)) == pytest.approx(value, rel=1e-12)
+
+
+def test_no_resonance_fails():
+    with pytest.raises(MeasureError):
+        fit.frequency(1e-9)
+    with pytest.raises(MeasureError):
+        fit.capacitance(-1.0)
+
+
+# BANK
+def test_bank_weights_recovered():
+    table = {code: fit.model_capacitance(PARAMETERS, code) + PARAMETERS["c_large0"]
+             + PARAMETERS["c_large_unit"] * fit.units_on(code) for code in range(16)}
+    found, residual = fit.fit_bank(table)
+    for key in ("c_code0", "c_bit0", "c_bit1", "c_bit2", "c_bit3"):
+        assert found[key] == pytest.approx(PARAMETERS[key], rel=1e-9)
+    assert residual < 1e-20
+
+
+def test_swapped_bits_are_seen():
+    # bits 0 and 3 swapped give weights in the other order, not the right ones
+    swapped = {code: 776e-15 + 138e-15 * (code & 1) + 16.5e-15 * ((code >> 3) & 1)
+               + 34e-15 * ((code >> 1) & 1) + 69e-15 * ((code >> 2) & 1) for code in range(16)}
+    found, _ = fit.fit_bank(swapped)
+    assert found["c_bit0"] == pytest.approx(138e-15)
+    assert found["c_bit3"] == pytest.approx(16.5e-15)
+
+
+def test_bank_needs_every_code():
+    with pytest.raises(MeasureError):
+        fit.fit_bank({code: 800e-15 for code in range(15)})
+
+
+# CONTROL
+def test_control_step_recovered():
+    levels = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+    table = {level: 900e-15 + fit.control_change(level - 0.6, 80e-15, 0.62, 0.24) for level in levels}
+    found, residual = fit.fit_control(table)
+    assert found["c_control"] == pytest.approx(80e-15, rel=1e-3)
+    assert found["control_center"] == pytest.approx(0.62, abs=1e-3)
+    assert found["control_width"] == pytest.approx(0.24, rel=1e-3)
+    assert residual < 1e-18
+
+
+def test_control_needs_mid_point_and_a_slope():
+    with pytest.raises(MeasureError):
+        fit.fit_control({0.2: 1e-12, 0.4: 1e-12, 0.8: 1e-12, 1.0: 1e-12})
+    with pytest.raises(MeasureError):
+        fit.fit_control({0.2: 1e-12, 0.4: 1e-12, 0.6: 1e-12, 0.8: 1e-12, 1.0: 1e-12})
+
+
+# TEMPERATURE
+def test_temperature_terms_recovered():
+    room = {0.2: 840e-15, 0.6: 905e-15, 1.0: 980e-15}
+    warm = {}
+    for celsius in (0.0, 70.0):
+        for level, value in room.items():
+            warm[(celsius, level)] = value + (celsius - 27) * (0.05e-15 - 0.02e-15 * (level - 0.6))
+    found = fit.fit_temperature(warm, room)
+    assert found["c_temp0"] == pytest.approx(0.05e-15, rel=1e-9)
+    assert found["c_temp1"] == pytest.approx(-0.02e-15, rel=1e-9)
+
+
+def test_temperature_needs_two_points():
+    with pytest.raises(MeasureError):
+        fit.fit_temperature({(0.0, 0.6): 900e-15}, {0.6: 905e-15})
+    with pytest.raises(MeasureError):
+        fit.fit_temperature({(0.0, 0.3): 900e-15, (70.0, 0.6): 900e-15}, {0.6: 905e-15})
+
+
+# LARGE SIGNAL
+def test_units_on_counts_binary_weights():
+    assert [fit.units_on(code) for code in (0, 1, 2, 8, 15)] == [0, 1, 2, 8, 15]
+
+
+def lacking(code, supply):
+    return 18e-15 + 1.3e-15 * code + 110e-15 * (supply - 0.6)
+
+
+def test_large_signal_terms_recovered_in_either_order():
+    small = {0: 770e-15, 15: 1025e-15}
+    points = {(code, v): fit.frequency(small[code] - lacking(code, v)) for code in (0, 15) for v in (0.585, 0.615)}
+    for table in (points, dict(reversed(list(points.items())))):
+        found, residual = fit.fit_large_signal(small, table)
+        assert found["c_large0"] == pytest.approx(18e-15, rel=1e-6)
+        assert found["c_large_unit"] == pytest.approx(1.3e-15, rel=1e-6)
+        assert found["c_large1"] == pytest.approx(110e-15, rel=1e-6)
+        assert residual < 1e-20
+
+
+def test_large_signal_sign_is_a_lack():
+    # an oscillating tank faster than the small-signal one lacks capacitance: positive terms
+    small = {0: 770e-15, 15: 1025e-15}
+    points = {(code, v): fit.frequency(small[code]) * 1.01 for code in (0, 15) for v in (0.585, 0.615)}
+    found, _ = fit.fit_large_signal(small, points)
+    assert found["c_large0"] > 0
+
+
+def test_large_signal_needs_two_codes_and_two_supplies():
+    small = {0: 770e-15, 15: 1025e-15}
+    with pytest.raises(MeasureError):
+        fit.fit_large_signal(small, {(0, 0.585): 2.58e9, (0, 0.615): 2.59e9, (0, 0.6): 2.585e9})
+    with pytest.raises(MeasureError):
+        fit.fit_large_signal({**small, 8: 900e-15}, {(0, 0.6): 2.58e9, (15, 0.6): 2.25e9, (8, 0.6): 2.39e9})
+    with pytest.raises(MeasureError):
+        fit.fit_large_signal({0: 770e-15}, {(0, 0.585): 2.58e9, (15, 0.585): 2.25e9, (15, 0.615): 2.26e9})
+
+
+# COMPILED MODEL
+def test_compiled_model_follows_its_equations(tmp_path):
+    """The Verilog-A source and the fit's copy of its equations give one frequency."""
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    osdi = tmp_path / "model.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "dill_tank_vco.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    code, control, supply, celsius = 5, 0.45, 0.62, 70
+    deck = "\n".join([
+        "model equations",
+        f".temp {celsius}",
+        fit.model_card("vco", PARAMETERS),
+        f"vcore vddc 0 {supply}",
+        "vlogic vddd 0 1.8",
+        f"vcontrol vctrl 0 {control}",
+        "venable en 0 pulse(0 1.8 1n 100p 100p 1 2)",
+        *[f"vcode{bit} code{bit} 0 {1.8 * level}" for bit, level in enumerate(fit.bits(code))],
+        "nvco lo_p lo_n div8 vddc vddd 0 vctrl en code3 code2 code1 code0 vco",
+        ".control",
+        f"pre_osdi {osdi}",
+        "tran 2p 30n 0 2p",
+        "let vdiff = v(lo_p) - v(lo_n)",
+        "wrdata lo.txt vdiff",
+        ".endc",
+        ".end",
+        "",
+    ])
+    (tmp_path / "run.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, check=True, capture_output=True)
+    time, (vdiff,) = read_wrdata(tmp_path / "lo.txt", 1)
+    expected = fit.frequency(fit.model_capacitance(PARAMETERS, code, control, supply, celsius))
+    assert fit_frequency(time, vdiff, 5e-9, 30e-9) == pytest.approx(expected, abs=50e3)
