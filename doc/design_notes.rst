@@ -526,6 +526,50 @@ AC alone (the large-signal terms at zero), which shifts every code alike and lea
 they are: its largest step is 27.0, 30.9 and 23.7 MHz at tt, slow and fast (``signoff sim
 signoff/dill_tank.toml model_fit --corner tt,slow,fast``, 2026-12-25).
 
+Calibration replay
+------------------
+
+``make replay`` runs the calibration logic (the Verilator build in d_cosim) around the compiled model in
+ngspice, calibrates at 0, 27 and 70 C, and then holds the code while the temperature drifts across 0 to
+70 C in 5 C steps. A landing counts where 2.40 GHz lies inside the code's varactor range (VCTRL 0.2 to
+1.0 V) with at least 10 MHz to each edge. Each of the 100 samples draws every bank unit from the kit's MIM
+mismatch (sw_mm_cmim of 0.0047 um over the square root of the area, 0.13% for a 3.6 um unit) with seed 1.
+The kit gives no mismatch for the unit cell's switch and wiring, which the replay leaves out. Run of
+2026-12-25 on the fit of the comparison run above (``python3 -m model.replay ... --samples 100 --seed 1``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibrated at
+     - landed at that temperature
+     - landed over 0 to 70 C
+     - CAL_ERR
+     - least edge distance after drift
+     - DONE after EN
+   * - 0 C
+     - 100 of 100
+     - 100 of 100
+     - 0
+     - 58.8 MHz
+     - 1393.7 ns
+   * - 27 C
+     - 100 of 100
+     - 100 of 100
+     - 0
+     - 82.1 MHz
+     - 1393.7 ns
+   * - 70 C
+     - 100 of 100
+     - 100 of 100
+     - 0
+     - 82.1 MHz
+     - 1393.7 ns
+
+No sample failed. The kit's unit mismatch moves a bit by well under 1 MHz, so the record is set by the
+temperature drift, about 0.11 fF/K at mid control in the fit (10 MHz across the range). The temperature
+terms come from AC runs, and the large-signal terms are taken as the same at every temperature. Process
+and supply are held at tt and 0.60 V.
+
 CI time and sign-off runs
 -------------------------
 

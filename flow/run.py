@@ -23,7 +23,11 @@ def fail(message):
 def orfs(work, *targets, log=None):
     command = ["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile",
                f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", *targets]
-    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES="2")
+    # A parent make (make test runs the configurations with -j) passes its flags down, and the flow's
+    # Makefile then raced itself to missing SDC targets. The flow gets a make of its own.
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env.update(TMPDIR="/tmp", NUM_CORES="2")
     if log is None:
         return subprocess.run(command, env=env, cwd=work, capture_output=True, text=True)
     with open(log, "w") as stream:

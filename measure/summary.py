@@ -24,6 +24,15 @@ def printed_figures(*logs):
     return values
 
 
+def run_label(folder_name):
+    """'slow_temp_0.0_vdd_0.57' as 'slow, 0.0 C, VDDC 0.57 V'."""
+    corner, *pairs = folder_name.split("_")
+    words = [corner]
+    for name, value in zip(pairs[::2], pairs[1::2]):
+        words.append({"temp": f"{value} C", "vdd": f"VDDC {value} V"}.get(name, f"{name} {value}"))
+    return ", ".join(words)
+
+
 def summary(values, corner):
     missing = [name for name in FIGURES if name not in values]
     if missing:
@@ -41,7 +50,7 @@ def main():
     if not folders:
         raise MeasureError(f"{sys.argv[1]} holds no run of the cal bench")
     for folder in folders:
-        print(summary(printed_figures(folder / "run.log", folder / "post.log"), folder.name))
+        print(summary(printed_figures(folder / "run.log", folder / "post.log"), run_label(folder.name)))
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ from model import fit
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "dill_tank_vco.va"
-JOBS = int(os.environ.get("MODEL_JOBS", "4"))
+JOBS = int(os.environ.get("MODEL_JOBS", os.cpu_count() or 1))
 
 REFERENCE_CODE = 8
 LARGE_SIGNAL_CODES = (0, 15)

@@ -2,7 +2,7 @@ import pytest
 
 from measure import MeasureError
 from measure.cal import recorded_logic_power
-from measure.summary import printed_figures, summary
+from measure.summary import printed_figures, run_label, summary
 
 RUN_LOG = """enable_ns = 2.01000e+01
 done_ns = 1.39380e+03
@@ -60,3 +60,8 @@ def test_recorded_logic_power_missing_or_garbled(tmp_path):
     record.write_text("logic_power_search_mw = 0.5\n")
     with pytest.raises(MeasureError):
         recorded_logic_power(record)
+
+
+def test_run_label():
+    assert run_label("tt") == "tt"
+    assert run_label("slow_temp_0.0_vdd_0.57") == "slow, 0.0 C, VDDC 0.57 V"

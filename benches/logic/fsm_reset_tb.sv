@@ -59,10 +59,14 @@ module fsm_reset_tb;
         repeat (45) @(posedge ref_clk);
         #1 check_outputs("after DONE");
 
-        // low again in the second step
+        // low after DONE, then again in the second step of the next search
+        repeat (5) @(posedge ref_clk);
+        #4.7 en = 1'b0;
+        #1 check_outputs("EN low after DONE");
+        #12.2 en = 1'b1;
         repeat (20) @(posedge ref_clk);
         #4.7 en = 1'b0;
-        #1 check_outputs("EN low in mid-search");
+        #1 check_outputs("EN low in the second search step");
         repeat (3) @(posedge ref_clk);
         #1 check_outputs("EN low for three REF cycles in mid-search");
         #12.2 en = 1'b1;

@@ -1,0 +1,359 @@
+dill-tank datasheet
+===================
+
+dill-tank is a 2.40 GHz LC VCO hard macro in SKY130 for the radio of a microcontroller. An NMOS
+cross-coupled pair of nfet_01v8_lvt devices runs from a 0.6 V core rail and sustains a tank of two 5 nH
+inductors (Q of 10, outside the drawn core), AC-coupled nfet_01v8 varactors and a 4-bit switched MIM bank.
+At enable, a binary-search state machine counts the divided oscillator against a 32 MHz reference and sets
+the bank, so that 2.40 GHz lies inside the varactor range with margin before the radio's PLL takes VCTRL.
+A CML-to-CMOS buffer and a TSPC divide-by-8 give DIV8 to the logic and to the user.
+
+Block diagram
+-------------
+
+::
+
+            VDDC (0.6 V)                          VDDD (1.8 V)
+              |                                        |
+        L+ 5 nH  L- 5 nH   (Q = 10, off the core)      |
+              |      |                                 |
+   LO_P ------+------+------ LO_N                      |
+   | vco_pair      NMOS pair, MIM cross-coupled
+   | vco_varactor  AC-coupled varactors <-------- VCTRL (0.2 to 1.0 V)
+   | vco_bank      fixed and 4-bit switched MIM <- CODE[3:0] <------------+
+   | vco_tail      lvt mirror, VG and VB bias <-- IBIAS, EN               |
+              |                                                          |
+        vco_buffer (CML-to-CMOS) --> vco_div8                            |
+                                         (three TSPC divide-by-2)        |
+                                                   | DIV8 (300 MHz)      |
+                                  cal_fsm (SystemVerilog) ---------------+
+                                     ^ REF 32 MHz, EN      --> DONE, CAL_ERR
+
+The pair, the varactors, the bank and the tail mirror are drawn in Magic and signed off with zero DRC
+errors and an LVS match. The buffer, the divider, the bank drivers and the routing between the drawn blocks
+are schematics with estimated wire loads. The calibration logic goes through the stock OpenROAD flow on
+sky130_fd_sc_hd.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - VDDC
+     - supply
+     - 0.57 to 0.66 V
+     - core rail, inductor centre taps
+   * - VDDD
+     - supply
+     - 1.62 to 1.98 V
+     - buffer, divider, bank drivers, logic
+   * - VSS
+     - supply
+     - 0 V
+     - common ground
+   * - IBIAS
+     - input
+     - 50 uA into a diode
+     - reference for the tail and the VG and VB bias
+   * - VCTRL
+     - analog input
+     - 0.2 to 1.0 V
+     - varactor control, held at 0.6 V during calibration
+   * - EN
+     - input
+     - VDDD CMOS
+     - starts the oscillator and a calibration; low clears the logic
+   * - REF
+     - input
+     - VDDD CMOS, 32 MHz
+     - calibration time base
+   * - LO_P, LO_N
+     - analog output
+     - tank nodes
+     - to the mixer; at most 20 fF of load per side
+   * - DIV8
+     - output
+     - VDDD CMOS
+     - oscillator divided by 8
+   * - CODE[3:0]
+     - output
+     - VDDD CMOS
+     - selected bank code
+   * - DONE
+     - output
+     - VDDD CMOS
+     - calibration finished, code valid
+   * - CAL_ERR
+     - output
+     - VDDD CMOS
+     - valid with DONE: 2.40 GHz beyond the bank, or no oscillation
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - core rail VDDC
+     - 0.57
+     - 0.60
+     - 0.66
+     - V
+   * - logic rail VDDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - IBIAS
+     -
+     - 50
+     -
+     - uA
+   * - VCTRL
+     - 0.2
+     - 0.6
+     - 1.0
+     - V
+   * - REF frequency
+     -
+     - 32
+     -
+     - MHz
+   * - load on LO_P and LO_N, each
+     -
+     -
+     - 20
+     - fF
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical and maximum are taken over the three sign-off corners: tt (0.60 V, 1.80 V, 27 C), slow
+(ss, resistors and capacitors high, 0.57 V, 1.62 V, 0 C) and fast (ff, resistors and capacitors low,
+0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means that the pair, varactors, bank and tail
+were simulated from their extracted layouts and the rest from schematics. Every figure is after
+calibration unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 9 34
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - frequency at code 0, VCTRL 0.6 V, oscillating
+     -
+     - 2.588
+     -
+     - GHz
+     - extracted, model bench at tt (CI run)
+   * - frequency at code 15, VCTRL 0.6 V, oscillating
+     -
+     - 2.251
+     -
+     - GHz
+     - extracted, model bench at tt (CI run)
+   * - small-signal resonance at code 0, VCTRL 0.6 V
+     - 2.498
+     - 2.543
+     - 2.591
+     - GHz
+     - extracted, tank bench in AC (make tank); the oscillating tank runs 31 to 38 MHz higher at tt
+   * - small-signal resonance at code 15, VCTRL 0.6 V
+     - 2.120
+     - 2.205
+     - 2.292
+     - GHz
+     - as above
+   * - largest step between neighbouring codes
+     - 23.7
+     - 27.0
+     - 30.9
+     - MHz
+     - model fitted in AC to the extracted tank, at each corner (make model)
+   * - varactor range of the selected code, VCTRL 0.2 to 1.0 V
+     - 174
+     - 177
+     - 189
+     - MHz
+     - extracted, cal bench (CI run)
+   * - calibration margin (least distance from 2.40 GHz to an edge of the range, reach included)
+     - 40.7
+     - 52.9
+     - 52.9
+     - MHz
+     - extracted, cal bench (CI run)
+   * - calibration time, EN to DONE
+     - 1393.8
+     - 1393.8
+     - 1393.9
+     - ns
+     - extracted, cal bench (CI run)
+   * - start-up, EN to 90% of the final swing
+     - 104.7
+     - 122.1
+     - 138.1
+     - ns
+     - extracted, startup bench (CI run); 142.6 ns worst over 10 mismatch samples a corner
+   * - differential swing, peak to peak
+     - 1031
+     - 1109
+     - 1195
+     - mV
+     - extracted, startup bench (CI run)
+   * - pushing by VDDC at mid control, settled
+     - 133
+     - 158
+     - 158
+     - MHz/V
+     - extracted, push bench (CI run)
+   * - pushing 15 to 25 ns after a VDDC step
+     - 331
+     - 357
+     - 357
+     - MHz/V
+     - extracted, push bench (CI run)
+   * - phase noise at 1 MHz offset
+     - -111.0
+     - -110.8
+     - -110.6
+     - dBc/Hz
+     - estimate: Leeson from .noise and the tank Q, extracted, pn bench (CI run)
+   * - total power after DONE
+     -
+     - 1.91
+     -
+     - mW
+     - extracted, cal bench at tt (CI run): 1.49 mW of the transistors' supplies plus 0.41 mW estimated
+       for the logic by the flow at the typical corner
+   * - buffer bias-loop phase margin
+     - 73.2
+     - 83.4
+     - 89.5
+     - deg
+     - schematic, buffer_loop bench (CI run)
+   * - buffer bias settling from EN, within 5%
+     - 8.5
+     - 9.5
+     - 10.2
+     - ns
+     - schematic, buffer_loop bench (CI run)
+   * - model against transistors, every code at mid control
+     -
+     - 0.92
+     -
+     - MHz
+     - model and extracted core, model bench at tt (CI run), largest difference
+
+The specification's limits on these figures and their status are in the README's results table. The
+pushing figure meets the 200 MHz/V limit and misses the 100 MHz/V stretch goal.
+
+Calibration
+-----------
+
+The state machine runs on REF and counts DIV8 in a counter of its own clock domain. Each step sets a trial
+bit and opens an eight-cycle window on one REF edge, so one count is 32 MHz of oscillator frequency and
+2.40 GHz reads 75. The DIV8 domain freezes the count at the synchronised end of the window, and the REF
+domain reads it one cycle later. A count of 75 or more keeps the bit, so the search ends on the largest
+code whose frequency is at or above 2.40 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - REF edges after EN
+     - Event
+   * - 1 to 2
+     - EN release synchronised
+   * - 3 to 7
+     - wait for the oscillator (start-up takes at most 143 ns)
+   * - 8 to 16
+     - step 1: code 1000, count over 8 cycles, read on the ninth
+   * - 17 to 25, 26 to 34, 35 to 43
+     - steps 2 to 4 for bits 2, 1 and 0
+   * - 44 to 45
+     - code settled, DONE and CAL_ERR set on edge 45
+
+DONE therefore rises on the 45th REF edge after EN, 1.375 to 1.406 us after EN with the REF phase
+(1393.8 ns in the cal bench). CODE and DONE hold until EN falls. EN low clears the logic at once without a clock, so any EN pulse
+starts a new calibration from its rising edge.
+
+CAL_ERR is valid when DONE rises. It is set when:
+
+- any count read below 50, which means no oscillation, or a divider that stopped during a search window;
+- the result is 1111 and its count read 77 or more, so 2.40 GHz lies below the bank's reach;
+- the result is 0000 and the count at 0001 read 73 or less, so 2.40 GHz lies above the bank's reach.
+
+A calibration replay on the model held every landing for a temperature drift across 0 to 70 C after
+calibration, over 100 samples of the kit's bank-unit mismatch (design notes, Calibration replay).
+
+Integration rules
+-----------------
+
+- Keep the load on each LO port at 20 fF or less. A heavier mixer moves the whole bank down and can leave
+  2.40 GHz out of reach.
+- Raise EN only after VDDC, VDDD, IBIAS and REF are good. The calibration starts at once, and a supply still
+  ramping gives a code for the wrong frequency.
+- Hold VCTRL at 0.6 V from EN until DONE. The search counts at mid control, and the margin in the table
+  assumes it.
+- Read CODE only with DONE high. Treat CAL_ERR high as "2.40 GHz not reachable or no oscillation" and do not
+  start the PLL on that code.
+- To calibrate again, for example after a large temperature change, pull EN low for at least 2 ns and
+  raise it again.
+- An oscillator that stops after the last window opened, or after DONE, is not flagged. The radio's PLL lock
+  detect must cover that case.
+- The REF frequency sets the target. An error of 100 ppm on REF moves it by 0.24 MHz.
+
+Behavioural model
+-----------------
+
+model/dill_tank_vco.va is a Verilog-A model for system simulation, compiled with OpenVAF. It has the
+macro's analog and logic ports except IBIAS, REF, DONE and CAL_ERR (the calibration logic stays
+SystemVerilog), integrates the phase through a capacitor, and puts out LO_P, LO_N and DIV8. Its
+frequency follows the code, VCTRL, VDDC and temperature through the terms of the design notes (Behavioural
+model). ``make model`` fits it to the extracted tank at each corner and compares it with the oscillating
+transistors at tt, and ``make replay`` runs the calibration logic around it.
+
+Plots
+-----
+
+The figures below were made by doc/plots.py (``make datasheet``) from the runs named in each caption.
+
+.. image:: frequency_control.png
+
+.. image:: startup.png
+
+.. image:: calibration.png
+
+.. image:: phase_noise.png
+
+.. image:: pushing.png
+
+The drawn blocks:
+
+.. image:: layout_vco_pair.png
+
+.. image:: layout_vco_varactor.png
+
+.. image:: layout_vco_bank.png
+
+.. image:: layout_vco_tail.png
+
+.. image:: layout_cal_fsm.png

@@ -31,8 +31,8 @@ configuration in signoff/, at the corners tt (0.60 V, 1.80 V, 27 C), slow (ss, r
 1.62 V, 0 C) and fast (ff, res and cap low, 0.66 V, 1.98 V, 70 C). The pair, varactors, bank and tail are
 simulated from their extracted layouts. The tank inductor, the buffer, the divider, the bank drivers and the
 routing between the drawn blocks stay schematic with estimated wire loads, so the tool labels the whole-macro
-rows "on the schematic". Mismatch rows give the range over their 10 fixed-seed samples. Open rows stand in
-`signoff/pending` with their reasons.
+rows "on the schematic". Mismatch rows give the range over their 10 fixed-seed samples. The datasheet gives
+the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
@@ -44,20 +44,27 @@ rows "on the schematic". Mismatch rows give the range over their 10 fixed-seed s
 | swing | at least 300 mV | 1109 mV | 1031 mV | 1195 mV | met | extracted core, startup bench |
 | pushing | at most 200 MHz/V | 158 MHz/V | 150 MHz/V | 133 MHz/V | met | extracted core, push bench |
 | pushing_stretch | at most 100 MHz/V (stretch) | 158 MHz/V | 150 MHz/V | 133 MHz/V | missed, gates nothing | extracted core, push bench |
-| power | at most 2.8 mW, tt only | 1.49 mW | | | met | extracted core, cal bench (transient after DONE) |
+| power | at most 2.8 mW, tt only | 1.91 mW | | | met | extracted core, cal bench, with 0.41 mW of logic estimated by the flow |
 | phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -110.8 | -111.0 | -110.6 | met, an estimate | extracted core, pn bench (Leeson from .noise) |
 | buffer_stability | at least 60 deg | 83.4 deg | 73.2 deg | 89.5 deg | met | schematic, buffer_loop bench |
 | buffer_startup | at most 150 ns | 9.5 ns | 10.2 ns | 8.5 ns | met | schematic, buffer_loop bench |
+| model_agreement | at most 10 MHz, tt only | 0.92 MHz | | | met | model against the extracted core oscillating, model bench |
+| fsm_bench | 0 failed checks | 0 of 7922 | | | met | logic, fsm bench in Icarus (565 calibrations) |
+| fsm_reset | 0 unknown outputs | 0 | | | met | logic, reset test in Icarus |
+| flow_violations | 0 | 0 | | | met | logic, stock OpenROAD flow (routing DRC, antenna, unrouted nets) |
+| flow_slack_slow | at least 0 ns | 0.152 ns | | | met | logic, ss_n40C_1v60 Liberty, 5% derate |
+| flow_slack_fast | at least 0 ns | 0.193 ns | | | met | logic, ff_n40C_1v95 Liberty, 5% derate |
 | calibration_after_enable_pulse | at least 10 MHz, tt only | 54.7 MHz | | | met | extracted core, cal bench with EN low 20 ns in step 2 |
 | calibration_time_after_enable_pulse | at most 1500 ns from the last EN rise, tt only | 1393.8 ns | | | met | as above |
-| model_agreement | at most 10 MHz, tt only | | | | open, model not built | model |
-| fsm_bench | 0 failures | | | | open, bench not built | logic |
-| fsm_reset | 0 unknown outputs | | | | open, test not built | logic |
-| flow_violations | 0 | | | | open, flow not run | logic |
-| flow_slack_slow | at least 0 ns | | | | open, flow not run | logic |
-| flow_slack_fast | at least 0 ns | | | | open, flow not run | logic |
+| bank_step | at most 40 MHz, tt only | 27.0 MHz | | | met | model fitted in AC to the extracted tank |
+| logic_power_record | -20 to 5% | 0.00% | | | met | logic, flow estimate against flow/logic_power.txt |
 
-The two EN pulse rows are the project's own (design review, R4) and run in signoff/dill_tank_enable_pulse.toml.
+The last four rows are the project's own. The EN pulse rows (design review, R4) run in
+signoff/dill_tank_enable_pulse.toml. bank_step holds the specification's 40 MHz step on the model and is the
+row that the planted bank fault must trip. logic_power_record keeps the recorded logic power, which the power
+row adds, from falling behind the flow's estimate. The only row not met is the pushing stretch goal, which
+stands in `signoff/pending` with its figures.
+
 Each drawn block is also signed off on its own, with zero DRC errors in both decks, an LVS match and one row
 on its extracted netlist (same run):
 
@@ -68,35 +75,49 @@ on its extracted netlist (same run):
 | vco_bank | Q of the switched capacitance at 2.4 GHz | at least 40 | 62.3 | 46.7 | 68.3 | 19823 um2 |
 | vco_tail | tail current into 0.15 V | 450 to 550 uA | 495.7 | 492.2 | 498.2 | 5415 um2 |
 
+The calibration logic routes to 218 cells in 2278 um2 of cell area on a 5692 um2 die (flow bench).
+
 The phase noise is a Leeson estimate. ngspice has no periodic noise analysis, so the pn bench takes the
 tank's noise current from `.noise` at the balanced operating point, Rp and the loaded Q from the passive
 tank, and the amplitude from a transient. Power is the transient average of both supplies between DONE and
-the first control step; it leaves out the calibration logic itself, which runs in d_cosim and draws no
-current, but it includes the logic's output drivers. Every bench that starts the oscillator carries a seeded
-noise current across the tank, sized from `.noise`, from which the oscillation grows.
+the first control step, plus the flow's estimate for the routed logic at the typical corner after DONE
+(clocks running, data held), because the logic runs in d_cosim and draws no current in the bench. Every
+bench that starts the oscillator carries a seeded noise current across the tank, sized from `.noise`, from
+which the oscillation grows.
+
+The planted faults, each a patch that sign-off applies to a copy, are caught in the same run: the buffer's
+feedback resistor ten times too long (buffer_startup), the tail's gate line cut short in the layout (LVS of
+vco_tail), the bank's unit MIM drawn 5.0 um instead of 3.6 um in both views (bank_step) and a keep rule of
+"above 75" instead of "75 or above" in the logic (fsm_bench).
 
 ## Commands
 
-    make typical     # whole circuit at tt with the calibration logic in d_cosim: code, frequency, margin
-    make test        # measurement tests, then signoff run on each configuration in signoff/
+    make typical     # whole circuit at tt with the calibration logic in d_cosim, ending in one summary line
+    make test        # tests of the measurements and the model's fit, then signoff run on each configuration
 
-`make test` is the test command that CI runs; on this 8-core machine it takes about 19 minutes. Other targets:
+`make test` is the test command that CI runs; on this 8-core machine it takes about 25 minutes. Other
+targets, with their time on this machine:
 
-| Target | Runs |
-|---|---|
-| `make cal CORNER=ss TEMP=0 VDDC=0.57` | the cal bench at one corner, with temperature and core rail overridden; tt, ss and ff select the sign-off corners tt, slow and fast with their resistor, capacitor and VDDD settings |
-| `make push CORNER=ff TEMP=70` | the push bench at one corner |
-| `make tank` | the tank bench at tt, slow and fast (outside sign-off; results in the design notes) |
-| `make layout` | draws the pair, varactors, bank and tail in Magic into build/layout (a few seconds) |
-| `make plots` | the PNG of each drawn block in doc/, from build/layout |
-| `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges, outside sign-off (results in the design notes) |
-| `make model` | not built yet; it exits with an error that says so |
+| Target | Runs | Time |
+|---|---|---|
+| `make cal CORNER=ss TEMP=0 VDDC=0.57` | the cal bench at one corner, with temperature and core rail overridden; tt, ss and ff select the sign-off corners tt, slow and fast with their resistor, capacitor and VDDD settings; ends in one summary line | 11 to 15 min |
+| `make push CORNER=ff TEMP=70` | the push bench at one corner | 7 min |
+| `make layout` | draws the pair, varactors, bank and tail in Magic into build/layout | 10 s |
+| `make model` | fits the Verilog-A model to the extracted tank in AC at tt, slow and fast, then fits it at tt with oscillating runs and compares it with every code oscillating; parameters in build/model/parameters_tt.json | 20 min |
+| `make replay` | the calibration logic around the model, calibrated at 0, 27 and 70 C and held over 0 to 70 C, 100 bank mismatch samples (results in the design notes) | 3 min after `make model` |
+| `make logic` | the fsm bench and the reset test in Icarus | 5 s |
+| `make flow` | the logic through the stock OpenROAD flow, with slack, violations and power | 2 min |
+| `make flow-record` | the same, and rewrites flow/logic_power.txt and doc/layout_cal_fsm.png | 2 min |
+| `make tank` | the tank bench at tt, slow and fast (results in the design notes) | not timed |
+| `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges (results in the design notes) | not timed |
+| `make plots` | the PNG of each drawn block in doc/, from build/layout | 20 s |
+| `make datasheet RUN="..."` | the datasheet's curves in doc/, from build/signoff/dill_tank of a `make test` and build/model/fit of a `make model`; RUN names those runs in the captions | 30 s |
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Verilator,
-Magic, Python 3 with numpy and scipy, and the SKY130 kit under `$PDK_ROOT`; `make plots` also needs the klayout
-module of `$PYTHON_EXE`. A run is signed off only where the last line
-of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the list of open items
-in `signoff/pending`, which CI prints.
+Icarus Verilog, OpenVAF, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Python 3 with
+numpy, scipy and matplotlib, and the SKY130 kit under `$PDK_ROOT`; `make plots` also needs the klayout module
+of `$PYTHON_EXE`. A run is signed off only where the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF
+OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -124,8 +145,10 @@ the bank's range down and can leave 2.40 GHz out of reach.
 | spice/ | one subcircuit a file; the leaf blocks are listed in `signoff/dill_tank.toml` |
 | layout/ | one Magic script for each drawn block, the drawing procedures they share, and the PNG renderer |
 | rtl/ | calibration logic in SystemVerilog and its Verilator build for d_cosim |
-| benches/ | ngspice decks, one per bench |
+| flow/ | the logic's stock OpenROAD flow: configuration, constraints, run script, recorded power estimate |
+| model/ | the Verilog-A model, its fit and comparison bench, and the calibration replay |
+| benches/ | ngspice decks, one per bench; benches/logic/ holds the Icarus testbenches of the logic |
 | measure/ | Python measurements that the benches' post steps run |
-| tests/ | tests of the measurements, inputs in tests/cases/ (planted faults in tests/cases/faults/) |
+| tests/ | tests of the measurements, the model's fit and the plots, inputs in tests/cases/ (planted faults in tests/cases/faults/) |
 | signoff/ | sign-off configurations (the whole macro, and each drawn block on its own), the specification's limits, open items; signoff/crossings/ adds the crossing corners outside CI |
-| doc/ | design review, design notes and the drawn blocks' pictures |
+| doc/ | datasheet, design review, design notes, the datasheet's plots and their script, and the drawn blocks' pictures |
