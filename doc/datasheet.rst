@@ -191,7 +191,7 @@ calibration unless it says otherwise.
      - model fitted in AC to the extracted tank, at each corner (make model)
    * - varactor range of the selected code, VCTRL 0.2 to 1.0 V
      - 174
-     - 177
+     - 176
      - 189
      - MHz
      - extracted, cal bench (CI run)
@@ -263,8 +263,32 @@ calibration unless it says otherwise.
      - MHz
      - model and extracted core, model bench at tt (CI run), largest difference
 
+The calibration logic, through the stock OpenROAD flow on sky130_fd_sc_hd (flow bench, CI run), with REF
+at 32 MHz and DIV8 timed at 370 MHz, which covers an oscillator of 2.96 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst slack at ss_n40C_1v60 with 5% derate (setup / hold)
+     - 0.152 / 0.653 ns
+   * - worst slack at ff_n40C_1v95 with 5% derate (setup / hold)
+     - 1.993 / 0.193 ns
+   * - routing DRC, antenna and unrouted nets
+     - 0
+   * - cells, cell area, die area
+     - 218, 2278 um2, 5692 um2
+   * - power estimate at tt_025C_1v80, after DONE / while searching
+     - 0.41 / 0.57 mW
+   * - failed checks in the fsm bench (565 calibrations, 7922 checks)
+     - 0
+   * - outputs unknown after reset in Icarus
+     - 0
+
 The specification's limits on these figures and their status are in the README's results table. The
-pushing figure meets the 200 MHz/V limit and misses the 100 MHz/V stretch goal.
+pushing figure meets the 200 MHz/V limit and misses the 100 MHz/V stretch goal, which a smaller tail current
+would meet only at the cost of the start-up margin (design notes, Pushing).
 
 Calibration
 -----------

@@ -135,6 +135,49 @@ not a shown one.
 The early figure, from the frequency 15 to 25 ns after the step, is 357, 352 and 331 MHz/V (same run). It
 is what supply ripple above a few MHz does, before the varactor's bias node has followed the step.
 
+The model's fit puts all of the settled pushing in its large-signal term: the oscillating tank lacks about
+112 fF/V more capacitance per volt of core rail, which gives about 150 MHz/V at 2.39 GHz (Behavioural
+model, below). Three attempts at the 100 MHz/V stretch goal were run on copies of the project, each with
+``signoff sim signoff/dill_tank.toml push startup --corner tt,fast --samples 0``, core extracted,
+2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - pushing tt / fast (MHz/V)
+     - t90 tt / fast (ns)
+     - swing tt (mVpp)
+     - gm x Rp tt / fast
+   * - as built, 500 uA tail (CI run)
+     - 158 / 133
+     - 122.1 / 104.7
+     - 1109
+     - 2.76 / 2.45
+   * - IBIAS 40 uA, 400 uA tail
+     - 67 / 54
+     - 145.7 / 125.9
+     - 887
+     - 2.21 / 1.96
+   * - IBIAS 30 uA, 300 uA tail
+     - refused at tt (window still drifting) / 33
+     - 186.8 / 165.1
+     - 579
+     - 1.63 / 1.45
+   * - pair coupling MIMs 16 x 16 um instead of 22 x 22 um
+     - no steady oscillation in either window
+     - did not reach 90% by 260 ns
+     -
+     -
+
+With less tail current the swing is set by the current rather than by VDDC, and pushing falls below
+100 MHz/V. The same current sets the pair's gm, which at 400 uA no longer reaches twice the loaded
+conductance at fast (the pair's row, at least 3.28 mS, from the design review's R5, and gm x Rp of 1.96).
+At 300 uA start-up comes within 15 ns of its limit at tt. A smaller coupling MIM, which would unload the
+pair's nonlinear capacitance from the tank, costs the gate swing that start-up needs. The stretch goal is
+therefore traded against the start-up margin, and the design keeps the 500 uA tail. An amplitude loop or
+the core-rail regulator of a later version would remove this path.
+
 Start-up seed
 -------------
 
@@ -388,7 +431,8 @@ Calibration at the corners
 --------------------------
 
 CI run of 2026-12-25 (``signoff run signoff/dill_tank.toml`` and ``signoff/dill_tank_enable_pulse.toml``),
-core extracted. The cal bench takes a 10 ps maximum step, which reads every frequency about 3.5 MHz low
+core extracted. power_mw holds the flow's 0.41 mW estimate for the logic at every corner, although the
+estimate is the typical corner's. The cal bench takes a 10 ps maximum step, which reads every frequency about 3.5 MHz low
 against 5 ps (startup bench at tt); the reach terms of the margin are differences and do not see it.
 
 .. list-table::
@@ -407,21 +451,21 @@ against 5 ps (startup bench at tt); the reach terms of the margin are difference
      - 2.4713 / 2.2948
      - 52.9
      - 1393.8
-     - 1.49
+     - 1.91
    * - slow
      - 0011
      - 2.4467
      - 2.5246 / 2.3359
      - 45.9
      - 1393.9
-     - 1.08
+     - 1.49
    * - fast
      - 1011
      - 2.4043
      - 2.5023 / 2.3286
      - 40.7
      - 1393.8
-     - 2.08
+     - 2.50
    * - tt, EN low 20 ns in step 2
      - 0111
      - 2.4120
@@ -534,8 +578,9 @@ ngspice, calibrates at 0, 27 and 70 C, and then holds the code while the tempera
 70 C in 5 C steps. A landing counts where 2.40 GHz lies inside the code's varactor range (VCTRL 0.2 to
 1.0 V) with at least 10 MHz to each edge. Each of the 100 samples draws every bank unit from the kit's MIM
 mismatch (sw_mm_cmim of 0.0047 um over the square root of the area, 0.13% for a 3.6 um unit) with seed 1.
-The kit gives no mismatch for the unit cell's switch and wiring, which the replay leaves out. Run of
-2026-12-25 on the fit of the comparison run above (``python3 -m model.replay ... --samples 100 --seed 1``):
+The kit gives no mismatch for the unit cell's switch and wiring, which the replay leaves out. ``make
+replay`` of 2026-12-25, on the fit that ``make model`` made the same day (the same parameters as the CI run's
+model bench):
 
 .. list-table::
    :header-rows: 1
@@ -573,9 +618,12 @@ and supply are held at tt and 0.60 V.
 CI time and sign-off runs
 -------------------------
 
-``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 19 min 14 s of wall time and
-125 minutes of CPU time (run of 2026-12-25). The longest single run is the cal bench with the EN pulse
-(about 19 minutes), so the configurations run side by side. Failures met on the way:
+``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 25 min 21 s of wall time and
+186 minutes of CPU time (run of 2026-12-25, with the model, the logic and the flow). Before the model it
+took 19 min 14 s and 125 CPU minutes. The longest single run is the cal bench with the EN pulse (about
+20 minutes), so the configurations run side by side. The model bench starts about 13 minutes in, behind
+the rows ahead of it in the locked limits, and takes about 12 minutes on every core. Failures met on the
+way:
 
 - Extraction and the noise seed doubled the bench times. The startup bench at tt took 86 s on the schematic
   without noise, 140 s extracted, 188 s with 50 ps noise samples and 343 s with 10 ps samples; every sample
@@ -589,3 +637,11 @@ CI time and sign-off runs
   without it).
 - The first form of the Makefile's per-configuration rule was a pattern rule on phony targets, which make
   skips, so a CI run ended green with no sign-off run. The rule is now a static pattern rule.
+- The flow bench failed in the first CI run with the model, logic and flow, while it had passed on its own.
+  The configurations run under ``make -k -j``, whose MAKEFLAGS reached the flow's own make through signoff
+  and the run script, and the flow then raced itself to missing SDC targets. The run script now starts the
+  flow's make without the parent's flags (a run by hand with MAKEFLAGS set to ``-k -j6`` went through).
+- In that run the model bench started 11.6 minutes in, after the rows ahead of it in the locked limits, and
+  its 20 oscillating runs on four workers took 14.7 minutes, so CI took 26.8 minutes (166 CPU minutes).
+  The bench now runs as many workers as the machine has cores, since the other runs have mostly ended by
+  the time it starts.

@@ -107,6 +107,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "replay")
     arguments = parser.parse_args()
+    arguments.out = arguments.out.resolve()
 
     if not FSM_LIBRARY.is_file():
         raise MeasureError(f"{FSM_LIBRARY} is missing; run make fsm")

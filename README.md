@@ -63,7 +63,8 @@ The last four rows are the project's own. The EN pulse rows (design review, R4) 
 signoff/dill_tank_enable_pulse.toml. bank_step holds the specification's 40 MHz step on the model and is the
 row that the planted bank fault must trip. logic_power_record keeps the recorded logic power, which the power
 row adds, from falling behind the flow's estimate. The only row not met is the pushing stretch goal, which
-stands in `signoff/pending` with its figures.
+stands in `signoff/pending` with its figures. Three recorded attempts (design notes, Pushing) met it only with
+a smaller tail current that breaks the pair's start-up budget, so the design keeps the 500 uA tail.
 
 Each drawn block is also signed off on its own, with zero DRC errors in both decks, an LVS match and one row
 on its extracted netlist (same run):
@@ -95,16 +96,19 @@ vco_tail), the bank's unit MIM drawn 5.0 um instead of 3.6 um in both views (ban
     make typical     # whole circuit at tt with the calibration logic in d_cosim, ending in one summary line
     make test        # tests of the measurements and the model's fit, then signoff run on each configuration
 
-`make test` is the test command that CI runs; on this 8-core machine it takes about 25 minutes. Other
+`make typical` takes 11 to 14 minutes and ends in a line such as "cal at tt: code 1000, 2.3864 GHz at mid
+control, margin 52.9 MHz, DONE 1393.8 ns after EN, CAL_ERR low, power 1.91 mW (logic 0.41 mW of it
+estimated)" (run of 2026-12-25). `make test` is the test command that CI runs; on this 8-core machine it
+takes about 25 minutes. Other
 targets, with their time on this machine:
 
 | Target | Runs | Time |
 |---|---|---|
-| `make cal CORNER=ss TEMP=0 VDDC=0.57` | the cal bench at one corner, with temperature and core rail overridden; tt, ss and ff select the sign-off corners tt, slow and fast with their resistor, capacitor and VDDD settings; ends in one summary line | 11 to 15 min |
+| `make cal CORNER=ss TEMP=0 VDDC=0.57` | the cal bench at one corner, with temperature and core rail overridden; tt, ss and ff select the sign-off corners tt, slow and fast with their resistor, capacitor and VDDD settings; ends in one summary line | 11 to 14 min |
 | `make push CORNER=ff TEMP=70` | the push bench at one corner | 7 min |
 | `make layout` | draws the pair, varactors, bank and tail in Magic into build/layout | 10 s |
-| `make model` | fits the Verilog-A model to the extracted tank in AC at tt, slow and fast, then fits it at tt with oscillating runs and compares it with every code oscillating; parameters in build/model/parameters_tt.json | 20 min |
-| `make replay` | the calibration logic around the model, calibrated at 0, 27 and 70 C and held over 0 to 70 C, 100 bank mismatch samples (results in the design notes) | 3 min after `make model` |
+| `make model` | fits the Verilog-A model to the extracted tank in AC at tt, slow and fast, then fits it at tt with oscillating runs and compares it with every code oscillating; parameters in build/model/parameters_tt.json | 17 min |
+| `make replay` | the calibration logic around the model, calibrated at 0, 27 and 70 C and held over 0 to 70 C, 100 bank mismatch samples (results in the design notes) | 2.5 min after `make model` |
 | `make logic` | the fsm bench and the reset test in Icarus | 5 s |
 | `make flow` | the logic through the stock OpenROAD flow, with slack, violations and power | 2 min |
 | `make flow-record` | the same, and rewrites flow/logic_power.txt and doc/layout_cal_fsm.png | 2 min |
