@@ -610,6 +610,9 @@ model bench):
      - 82.1 MHz
      - 1393.7 ns
 
+The first ``make replay`` stopped at its first run, because ngspice runs in each sample's folder and the
+compiled model's path was relative to the project's root. The script now resolves its output folder first.
+
 No sample failed. The kit's unit mismatch moves a bit by well under 1 MHz, so the record is set by the
 temperature drift, about 0.11 fF/K at mid control in the fit (10 MHz across the range). The temperature
 terms come from AC runs, and the large-signal terms are taken as the same at every temperature. Process

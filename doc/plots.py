@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError, cal, push, startup  # noqa: E402
 from measure.envelope import cycle_swings  # noqa: E402
 from measure.frequency import fit_frequency  # noqa: E402
-from measure.waveform import read_wrdata  # noqa: E402
+from measure.waveform import printed_value, read_wrdata  # noqa: E402
 from model import fit  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "dill_tank.limits.toml"
@@ -69,19 +69,9 @@ def bench_folder(folder, bench, corner):
 
 def figure(folder, name, log="post.log"):
     """The last value that a log prints as 'name = number'."""
-    path = folder / log
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such log")
-    found = None
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] == name and words[1] == "=":
-            try:
-                found = float(words[2])
-            except ValueError:
-                raise MeasureError(f"{path}: '{line.strip()}' is not a number") from None
-    if found is None or not math.isfinite(found):
-        raise MeasureError(f"{path}: no finite value of {name}")
+    found = printed_value(folder / log, name)
+    if not math.isfinite(found):
+        raise MeasureError(f"{folder / log}: no finite value of {name}")
     return found
 
 

@@ -9,6 +9,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.cal import recorded_logic_power  # noqa: E402
+
 FLOW = ROOT / "flow"
 RECORD = FLOW / "logic_power.txt"
 PICTURE = ROOT / "doc" / "layout_cal_fsm.png"
@@ -76,12 +81,10 @@ def read_figures(work, variables):
 
 
 def read_record():
-    if not RECORD.is_file():
-        fail(f"{RECORD.relative_to(ROOT)} is missing; write it with --record")
-    match = re.search(r"^logic_power_mw = (\S+)$", RECORD.read_text(), re.M)
-    if not match:
-        fail(f"{RECORD.relative_to(ROOT)} holds no logic_power_mw")
-    return float(match.group(1))
+    try:
+        return recorded_logic_power(RECORD)
+    except MeasureError as error:
+        fail(f"{error}; write it with --record")
 
 
 def main():
@@ -123,7 +126,6 @@ def main():
     names.insert(names.index("cells"), "logic_power_change_pct")
 
     if arguments.picture:
-        sys.path.insert(0, str(ROOT))
         from layout.plot import render
         render(Path(variables["RESULTS_DIR"]) / "6_final.gds", PICTURE)
 

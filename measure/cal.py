@@ -6,7 +6,7 @@ from pathlib import Path
 from measure import MeasureError
 from measure.figures import calibration_margin
 from measure.frequency import fit_frequency
-from measure.waveform import log_value, read_transient, report
+from measure.waveform import log_value, printed_value, read_transient, report
 
 # Windows count from the last EN rise. The varactor's bias node settles with about 43 ns after a control
 # step (36 kohm against its coupling MIM), so each window opens 70 ns after its step and the reach reads a
@@ -20,17 +20,8 @@ LOGIC_POWER_RECORD = Path("flow/logic_power.txt")
 
 def recorded_logic_power(path=LOGIC_POWER_RECORD):
     """The flow's after-DONE power estimate of the logic, in mW, as flow/run.py recorded it."""
-    if not path.is_file():
-        raise MeasureError(f"{path}: no recorded logic power estimate")
-    found = None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:2] == ["logic_power_mw", "="] and len(words) == 3:
-            try:
-                found = float(words[2])
-            except ValueError:
-                raise MeasureError(f"{path}: '{line}' is not a number") from None
-    if found is None or not found > 0:
+    found = printed_value(path, "logic_power_mw")
+    if not found > 0:
         raise MeasureError(f"{path}: holds no positive logic_power_mw")
     return found
 

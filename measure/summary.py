@@ -4,23 +4,19 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
+from measure.waveform import printed_value
 
 FIGURES = ("code", "cal_err", "f_mid_ghz", "margin_mhz", "done_ns", "power_mw", "logic_power_mw")
 
 
 def printed_figures(*logs):
-    """The last 'name = number' of each name in the logs, in order."""
+    """The summary's figures, each as the last of the logs printed it."""
     values = {}
     for log in logs:
-        if not log.is_file():
-            raise MeasureError(f"{log}: no such log; did the cal run start?")
-        for line in log.read_text(errors="replace").splitlines():
-            words = line.split()
-            if len(words) == 3 and words[1] == "=":
-                try:
-                    values[words[0].lower()] = float(words[2])
-                except ValueError:
-                    pass
+        for name in FIGURES:
+            value = printed_value(log, name, required=False)
+            if value is not None:
+                values[name] = value
     return values
 
 

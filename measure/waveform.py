@@ -56,9 +56,9 @@ def read_transient(name, traces, t_end=None):
     return time, values
 
 
-def log_value(name, log="run.log"):
-    """The last value that the deck printed as 'name = number'."""
-    path = run_folder() / log
+def printed_value(path, name, required=True):
+    """The last value that a log printed as 'name = number', or None where it printed none and that is allowed."""
+    path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such log")
     found = None
@@ -69,9 +69,14 @@ def log_value(name, log="run.log"):
                 found = float(words[2].rstrip(","))
             except ValueError:
                 raise MeasureError(f"{path}: '{line.strip()}' is not a number") from None
-    if found is None:
+    if found is None and required:
         raise MeasureError(f"{path}: the deck printed no value of {name}")
     return found
+
+
+def log_value(name, log="run.log"):
+    """The last value that the deck printed as 'name = number' in the run folder's log."""
+    return printed_value(run_folder() / log, name)
 
 
 def report(name, value):

@@ -11,7 +11,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.frequency import fit_frequency, window_drift
-from measure.waveform import read_wrdata, report
+from measure.waveform import printed_value, read_wrdata, report
 from model import fit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,25 +150,23 @@ def model_deck(osdi, card, code, supply, control=fit.MID_CONTROL):
 
 # RUNS
 def run_deck(folder, text):
+    """Run a deck in its own folder and return the path of its log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / "run.log").read_text(errors="replace")
+    log = folder / "run.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
     if result.returncode != 0 or "\nError" in output or "error:" in output.lower():
-        raise MeasureError(f"{folder}/run.log: ngspice failed (exit {result.returncode})")
-    return output
+        raise MeasureError(f"{log}: ngspice failed (exit {result.returncode})")
+    return log
 
 
-def printed(output, name):
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            value = float(words[2])
-            if value <= 0:
-                raise MeasureError(f"{name}: the measurement found no resonance")
-            return value
-    raise MeasureError(f"the run printed no {name}")
+def resonance(log, name):
+    value = printed_value(log, name)
+    if value <= 0:
+        raise MeasureError(f"{name}: the measurement found no resonance")
+    return value
 
 
 def oscillating_frequency(folder, code, supply):
@@ -219,8 +217,8 @@ def simulate(folder, mode):
 
 # FIT
 def fit_model(folder, results, large_signal):
-    def capacitance_at(output, code, level):
-        return fit.capacitance(printed(output, f"c_code{code}_vctrl{round(level * 1000)}mv_hz"))
+    def capacitance_at(log, code, level):
+        return fit.capacitance(resonance(log, f"c_code{code}_vctrl{round(level * 1000)}mv_hz"))
 
     room = results["room"]
     code_capacitance = {code: capacitance_at(room, code, fit.MID_CONTROL) for code in range(16)}

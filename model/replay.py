@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
+from measure.waveform import printed_value
 from model import fit
+from model.bench import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 FSM_LIBRARY = ROOT / "build" / "fsm" / "cal_fsm.so"
@@ -75,19 +77,8 @@ def deck(osdi, parameters, celsius):
 
 def calibrate(folder, osdi, parameters, celsius):
     """Code, DONE time and CAL_ERR of one calibration of the model."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(osdi, parameters, celsius))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    values = {}
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[1] == "=" and words[0] in ("done_at", "cal_err_v") + tuple(
-                f"code{bit}_v" for bit in range(4)):
-            values[words[0]] = float(words[2])
-    if result.returncode != 0 or len(values) != 6:
-        raise MeasureError(f"{folder}/run.log: the calibration run failed or measured only {sorted(values)}")
+    log = run_deck(folder, deck(osdi, parameters, celsius))
+    values = {name: printed_value(log, name) for name in ["done_at", "cal_err_v"] + [f"code{bit}_v" for bit in range(4)]}
     code = sum(int(values[f"code{bit}_v"] > VDDD / 2) << bit for bit in range(4))
     return code, values["done_at"] - 20e-9, values["cal_err_v"] > VDDD / 2
 
