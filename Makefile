@@ -18,7 +18,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: all deps fsm logic flow flow-record typical cal push tank crossings test layout plots datasheet model replay clean $(CONFIGS:%=signoff-%)
+.PHONY: all deps fsm logic flow flow-record typical cal push tank buffer-drive crossings test layout plots datasheet model replay clean $(CONFIGS:%=signoff-%)
 
 all: test
 
@@ -57,6 +57,10 @@ push: deps layout
 
 tank: deps layout
 	signoff sim $(CONFIG) tank --corner tt,slow,fast
+
+# the buffer alone through common-mode and amplitude steps of an ideal drive, outside CI
+buffer-drive: deps
+	signoff sim $(CONFIG) buffer_drive --corner tt,slow,fast
 
 # the crossings of the specification's ranges beyond the three sign-off corners, outside CI
 CROSSINGS := fast_hot_low,slow_hot_high,fast_cold,slow_passives_low,fast_passives_high

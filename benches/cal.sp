@@ -20,13 +20,15 @@ rlogic logic_source vddd 0.5
 * INPUTS
 venable enable_source 0 pwl(0 0 20n 0 20.1n {vddd} 625n {vddd} 625.1n {vddd*(1-en_pulse)} 645n {vddd*(1-en_pulse)} 645.1n {vddd})
 renable enable_source en 50
-vreference reference_source 0 pulse(0 {vddd} 7n 200p 200p 15.425n 31.25n)
+* EN rises 0.5 ns after a REF rising edge, the latest phase: the synchroniser misses that edge and
+* DONE comes a whole REF period later than with EN just ahead of it. The restart keeps that phase.
+vreference reference_source 0 pulse(0 {vddd} 19.45n 200p 200p 15.425n 31.25n)
 rreference reference_source ref 50
 ibias 0 ibias 50u
 rbias ibias 0 1meg
 
 * Control held at mid range through calibration, then stepped to each end after DONE.
-vcontrol control_source 0 pwl(0 0.6 {restart+1480n} 0.6 {restart+1485n} 0.2 {restart+1600n} 0.2 {restart+1605n} 1.0)
+vcontrol control_source 0 pwl(0 0.6 {restart+1510n} 0.6 {restart+1515n} 0.2 {restart+1630n} 0.2 {restart+1635n} 1.0)
 rcontrol control_source vctrl 1k
 
 * MACRO
@@ -42,12 +44,14 @@ xerror_load cal_err 0 0 vddd vddd error_load sky130_fd_sc_hd__inv_1
 
 * A 10 ps step reads every frequency about 0.15% low (3.5 MHz at 2.4 GHz against 5 ps, startup bench at
 * tt), alike at every code and control level, and halves the run. The margin's reach terms are differences
-* and do not see it.
-.tran 10p {restart+1720n} 0 10p
+* and do not see it, but its edge terms do. The top of the tuning range reads 3.5 MHz nearer 2.40 GHz
+* than it is and the bottom 3.5 MHz farther, so a margin set by the bottom edge can read up to 3.5 MHz
+* high, and one set by the top edge up to 3.5 MHz low.
+.tran 10p {restart+1750n} 0 10p
 
 .control
 set num_threads=1
-save v(en) v(lo_p) v(lo_n) v(done) v(cal_err) v(code3) v(code2) v(code1) v(code0) v(vddc) v(vddd) vcore#branch vlogic#branch
+save v(en) v(lo_p) v(lo_n) v(done) v(cal_err) v(code3) v(code2) v(code1) v(code0) v(vddc) v(vddd) vcore#branch vlogic#branch v(xdut.xlogic.window_probe) v(xdut.xlogic.count6_probe) v(xdut.xlogic.count5_probe) v(xdut.xlogic.count4_probe) v(xdut.xlogic.count3_probe) v(xdut.xlogic.count2_probe) v(xdut.xlogic.count1_probe) v(xdut.xlogic.count0_probe)
 run
 
 * CALIBRATION
@@ -57,7 +61,7 @@ meas tran done_at when v(done)=0.8 rise=1
 let enable_ns = enable_at * 1e9
 let done_ns = (done_at - enable_at) * 1e9
 print enable_ns done_ns
-let read_at = enable_at + 1400n
+let read_at = enable_at + 1430n
 meas tran code3_v find v(code3) at=$&read_at
 meas tran code2_v find v(code2) at=$&read_at
 meas tran code1_v find v(code1) at=$&read_at
@@ -67,8 +71,8 @@ meas tran cal_err_v find v(cal_err) at=$&read_at
 * POWER AFTER DONE
 * The logic runs in d_cosim and draws nothing here. The post step adds the flow's estimate for it.
 let supply_w = -(vcore#branch * v(vddc) + vlogic#branch * v(vddd))
-let power_from = enable_at + 1405n
-let power_to = enable_at + 1460n
+let power_from = enable_at + 1435n
+let power_to = enable_at + 1490n
 meas tran supply_avg_w avg supply_w from=$&power_from to=$&power_to
 let analog_power_mw = supply_avg_w * 1e3
 print analog_power_mw
@@ -76,5 +80,6 @@ print analog_power_mw
 let vdiff = v(lo_p) - v(lo_n)
 wrdata cal.txt vdiff
 wrdata cal_code.txt v(code3) v(code2) v(code1) v(code0) v(done)
+wrdata cal_steps.txt v(xdut.xlogic.window_probe) v(xdut.xlogic.count6_probe) v(xdut.xlogic.count5_probe) v(xdut.xlogic.count4_probe) v(xdut.xlogic.count3_probe) v(xdut.xlogic.count2_probe) v(xdut.xlogic.count1_probe) v(xdut.xlogic.count0_probe)
 .endc
 .end

@@ -62,7 +62,73 @@ Buffer and divider
   apart, and the following gain stuck the output at ss. Every linear stage is now one repeated unit cell with
   its own footer.
 - Offset growth. The replica stages have a DC gain near 18 but only 2 to 3 at 2.6 GHz at slow, so a few mV
-  of offset outgrew the signal after two stages. A second AC-coupled self-biased stage resets the offset.
+  of offset outgrew the signal after two stages. A second AC-coupled self-biased stage reset the offset in
+  the first buffer. The differential buffer below has no second coupled stage.
+
+Bank switches and the buffer
+----------------------------
+
+The design review found four DIV8 edges missing just after the second search step's bank switch at slow,
+and the search one code off (design review, D1). The buffer_switch bench drives the whole analog part at a
+fixed control of 0.6 V through eight switches of bank bit 3, 80 ns apart, at LO phases spread over the
+period, and its post pairs every buffer edge with a tank cycle. It was first run on the old buffer at slow
+with the first stage's nodes and the supplies saved (``signoff sim signoff/dill_tank.toml buffer_switch
+--corner slow`` on the diagnosis form of the deck, 2026-12-25).
+
+- The old buffer lost 4 to 8 edges in the 20 ns after every one of the eight switches, 44 in all, both
+  when bit 3 turned off and when it turned on.
+- The tank's common mode stayed within 0.6 mV of 0.568 V across every switch, and VDDD dipped 0.2 mV. The
+  switch nodes' release through their pull-ups moved neither.
+- The tank's swing stepped between 1.02 and 1.20 V peak to peak over about 3 ns. The AC-coupled first
+  stage kept swinging (0.48 to 1.05 V), but its output mean moved by 28 mV. The DC-coupled replica stage
+  amplified that shift, the second AC-coupled stage passed it on as a step of its own bias, and the output
+  stopped for 2 to 3 ns about 3 ns after the switch.
+
+The cause was therefore the amplitude step through the single-ended, AC-coupled chain. The buffer_drive
+bench separates the causes with an ideal differential sine on the buffer alone, ideal supplies, and 1 ns
+steps of the common mode (50 mV down and back) and of the amplitude (40 mV up and back, 40 mV down and back,
+120 mV up and back). On the old buffer, with the bench's instance line changed to the old ports, it lost 65
+edges at slow (14 and 16 at the common-mode steps, 3 to 12 at each amplitude step) and none at tt or fast
+(``signoff sim signoff/dill_tank.toml buffer_drive --corner tt,slow,fast`` on a copy of the previous
+commit, 2026-12-25).
+
+The buffer is now a PMOS lvt differential pair on both tank sides with an NMOS mirror load, AC-coupled into
+the resistive-feedback self-biased stage, which drives a two-unit replica stage and the CMOS drivers. The
+pair rejects the common mode and, fully switched at 0.15 V per side, passes the same drive whatever the
+tank's swing. Failures met on the way (scratch runs with an ideal sine drive and the divider as load):
+
+- Tail off while enabled. The first draft's bias pull-up took its gate from an inverted EN and held the
+  bias node at VDDD while enabled, so the pair drew 0.3 uA and the output never moved. The pull-up now
+  takes EN itself.
+- Pair threshold. With the pair's bulk on VDDD the lvt devices needed 0.81 V of gate drive at 40 uA, and
+  the regular-threshold mirror stood at 0.92 V and pushed the pair into triode. The pair's bulk is on the
+  tail in a well of its own and the mirror is lvt (0.73 V at tt).
+- Output mean following the swing. Without a load resistor the pair's output swung 0.56 to 0.95 V peak to
+  peak as the drive went from 0.12 to 0.32 V per side, clipping unevenly against the tail and ground, and
+  its mean moved 29 mV. A 0.12 to 0.22 V amplitude step then lost 6 to 9 edges. A 5 kohm resistor from the
+  output to the mirror node holds the swing near 0.33 V peak to peak about the mirror level.
+- Chain too slow at slow. With a one-unit replica stage and the drain areas of the netlist, the replica's
+  output reached only 1.19 V of 1.62 V at slow and the buffer's output 1.35 V at a duty cycle of 28%, and the
+  buffer_drive bench lost 17 edges at slow. A second replica unit gives a duty cycle of 45% and full swing,
+  and the bias loop's phase margin at slow went from 73 to 68 deg.
+
+The new buffer loses no edge in the buffer_drive bench at tt, slow and fast (``signoff sim
+signoff/dill_tank.toml buffer_drive --corner tt,slow,fast``, 2026-12-25). Larger steps in 1 ns do cost edges
+at slow: 2 for 0.32 to 0.20 V per side, 3 for 0.15 to 0.35 V and 7 for 0.35 to 0.15 V (scratch runs of
+the same buffer), against about 45 mV per side over 3 ns at the largest bank switch. Its input loads each tank side
+with 6 to 8 fF in AC at the bias point, about 3 fF less than the old buffer's coupling MIM and stage, and the
+lo_n side, whose device drives the single-ended output, carries about 0.5 fF more. That difference is now the
+buffer's share of the tank's asymmetry. Start-up does not rest on it, since every bench that starts the
+oscillator seeds it with the tank's noise current.
+
+The bias loop is opened on the buffer itself: the stage output and the feedback resistor's far end are
+ports of vco_buffer (loop_out and loop_in), tied together in vco_analog and opened in buffer_loop with the
+injection sources between them (design review, D2). A shorter feedback resistor no longer costs phase
+margin here. At slow the margin is 88, 81, 70, 73 and 87 deg with 4 kohm, 10 kohm, 40 kohm, 400 kohm and
+4 Mohm (``signoff sim signoff/dill_tank.toml buffer_loop --corner slow`` on copies with the one-unit replica
+stage), because a short resistor merges the input pole with the output one. The planted fault for the
+stability row is therefore a slip in the stage's output load: a 4 um wiring MIM instead of 1 um gives 53 deg
+at slow.
 
 Calibration logic
 -----------------
@@ -91,6 +157,17 @@ Calibration logic
 - Driving cell with several corners. OpenSTA takes set_driving_cell from the first library read, so with
   both corners in one session the slow slack moved by 30 ps with the order of the libraries. Each corner is
   timed in a session of its own.
+- Decision on the falling edge. So that no window opens on a bank switch, each step now reads its count
+  and sets the next trial code on the REF falling edge after its window closes, and the next window opens
+  on the following rising edge. The search keeps its 45 REF edges. The count freezes within three DIV8
+  periods of the close (11.5 ns at 2.09 GHz), so REF must stay high for at least 14.0 ns, and the flow
+  times the DIV8-to-REF paths in the 2.5 ns that are left. The first flow run of this schedule missed that
+  at the slow Liberty corner by 0.59 ns, with the 7-bit compare against 75 between the count and the code.
+  The DIV8 side now raises a flag on the edge that brings the count to 75, so only a gate or two follows it
+  on the REF side. The dead-oscillator compare moved to the rising edge after the read, where only CAL_ERR
+  uses it. The fsm bench gives the same codes and CAL_ERR as the first form of the schedule over all 623 of
+  its calibrations, and the flow meets timing with 0.156 ns of setup slack at the slow corner (``make flow``). The logic's
+  power estimate then rose 5.0% and was recorded again (``make flow-record``).
 
 Whole circuit
 -------------
@@ -430,10 +507,14 @@ resistors, where the mirror is deep in its knee, but the tail still carries 468 
 Calibration at the corners
 --------------------------
 
-CI run of 2026-12-25 (``signoff run signoff/dill_tank.toml`` and ``signoff/dill_tank_enable_pulse.toml``),
-core extracted. power_mw holds the flow's 0.41 mW estimate for the logic at every corner, although the
-estimate is the typical corner's. The cal bench takes a 10 ps maximum step, which reads every frequency about 3.5 MHz low
-against 5 ps (startup bench at tt); the reach terms of the margin are differences and do not see it.
+Runs of 2026-12-25 with the differential buffer and the falling-edge schedule (``signoff sim
+signoff/dill_tank.toml cal --corner tt``, ``slow`` and ``fast``, and ``signoff sim
+signoff/dill_tank_enable_pulse.toml cal --corner tt --at en_pulse=1``), core extracted. EN rises 0.5 ns after a
+REF rising edge, the latest phase. power_mw holds the flow's 0.44 mW estimate for the logic at every corner,
+although the estimate is the typical corner's. The cal bench takes a 10 ps maximum step, which reads every
+frequency about 3.5 MHz low against 5 ps (startup bench at tt). The reach terms of the margin are
+differences and do not see it. The edge terms do, so a margin set by the bottom edge could read up to
+3.5 MHz high and one set by the top edge up to 3.5 MHz low (design review, D6).
 
 .. list-table::
    :header-rows: 1
@@ -447,37 +528,85 @@ against 5 ps (startup bench at tt); the reach terms of the margin are difference
      - power_mw
    * - tt
      - 1000
-     - 2.3864
-     - 2.4713 / 2.2948
-     - 52.9
-     - 1393.8
-     - 1.91
+     - 2.3842
+     - 2.4688 / 2.2926
+     - 52.6
+     - 1406.3
+     - 1.85
    * - slow
-     - 0011
-     - 2.4467
-     - 2.5246 / 2.3359
-     - 45.9
-     - 1393.9
-     - 1.49
+     - 0101
+     - 2.3921
+     - 2.4655 / 2.2865
+     - 41.4
+     - 1406.3
+     - 1.47
    * - fast
      - 1011
-     - 2.4043
-     - 2.5023 / 2.3286
-     - 40.7
-     - 1393.8
-     - 2.50
+     - 2.3989
+     - 2.4962 / 2.3234
+     - 40.5
+     - 1406.2
+     - 2.39
    * - tt, EN low 20 ns in step 2
      - 0111
-     - 2.4120
-     - 2.4988 / 2.3182
-     - 54.7
-     - 1393.8 from the last EN rise
-     - 
+     - 2.4098
+     - 2.4964 / 2.3160
+     - 54.5
+     - 1406.3 from the last EN rise
+     -
 
-The reach above and below mid control is 76 to 111 MHz at every corner, against the 42 and 45 MHz that the
+The reach above and below mid control is 73 to 106 MHz at every corner, against the 42 and 45 MHz that the
 search needs, so margin_mhz is set by a reach term at every corner. With the pulse the search starts again
 from the last EN rise and lands on the code next to the one without it, since the DIV8 phase and the noise
-differ between the two runs and 2.40 GHz lies between f(0111) and f(1000).
+differ between the two runs and 2.40 GHz lies between f(0111) and f(1000). DONE comes 12.5 ns later than in
+the earlier bench, whose EN rose 18 ns before a REF edge.
+
+The cal post sets each step's count, as the logic read it, against the tank's rising crossings over 8 in
+the same window, read from the waveform (same runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - step 1 (1000)
+     - step 2
+     - step 3
+     - step 4
+     - wrong decisions
+   * - tt
+     - 75 / 74.51
+     - 1100: 72 / 71.96
+     - 1010: 73 / 73.19
+     - 1001: 74 / 73.84
+     - 0
+   * - slow
+     - 73 / 72.34
+     - 0100: 75 / 75.51
+     - 0110: 74 / 73.96
+     - 0101: 75 / 74.76
+     - 0
+   * - fast
+     - 76 / 76.72
+     - 1100: 74 / 74.41
+     - 1010: 75 / 75.53
+     - 1011: 75 / 74.97
+     - 0
+   * - tt, EN pulse
+     - 74 / 74.50
+     - 0100: 77 / 77.40
+     - 0110: 76 / 75.98
+     - 0111: 76 / 75.31
+     - 0
+
+A count may read either integer next to the tank's figure, because the window and DIV8 are not in phase. At
+slow the search now keeps bit 2 in step 2 and ends at 0101, where the review's run had lost it and ended at
+0011 (design review, D1).
+
+With the earlier buffer, the CI run of 2026-12-25 had given codes 1000, 0011 and 1011, margins of 52.9, 45.9
+and 40.7 MHz and 1.91 mW at tt, and 2.3864 GHz at mid control at tt against 2.3842 GHz now. The
+transistors' power after DONE at tt fell from 1.49 to 1.42 mW with nothing else changed in the analog part,
+so the new buffer spends about 0.07 mW less than the old one. The logic's estimate rose from 0.41 to
+0.44 mW with the new schedule, and the total is 1.85 mW.
 
 Behavioural model
 -----------------

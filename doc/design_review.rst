@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work in three independent passes (ordinary operation, limits and mode
 changes, budgets) by hand calculation, with no simulation. A second reading of the plan against the
 specification added cases C1 to C3. A review of the first cut, made with ``signoff sim`` on a copy of the
-landed project, added V1 to V4. Each finding, its fix and the bench or run that covers it are below. The
+landed project, added V1 to V5. A design review of the built specification (netlists, layout scripts,
+benches and a CI run's waveforms) found D1 to D8. D1, D2 and D6 are repaired and below. D3 to D5, D7 and D8
+(the bank's span, the supply paths, the model, the pushing stretch row and the routing between the drawn
+blocks) are not repaired yet. Each finding, its fix and the bench or run that covers it are below. The
 column "Run" says whether that bench has been run on the current circuit, and where.
 
 .. list-table::
@@ -162,3 +165,46 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        flow bench prints the change of today's estimate against that record, and a row holds it.
      - cal bench power_mw and logic_power_mw; flow bench logic_power_change_pct
      - cal bench and flow bench in CI
+   * - D1
+     - A bank switch cost the buffer edges: at slow the second search step's switch (1000 to 0100) lost four
+       DIV8 edges in its window, and the search ended at 0011 instead of 0100 or 0101. The old buffer lost 4
+       to 8 edges after each of eight bit-3 switches (buffer_switch bench at slow). The tank's common mode
+       and VDDD hardly moved; the swing step reached an AC-coupled single-ended chain whose output mean
+       followed it (design notes, Bank switches and the buffer).
+     - serious
+     - A PMOS differential pair with a mirror load and a swing-limiting load resistor, AC-coupled into the
+       resistive-feedback self-biased stage, then a two-unit replica stage and the drivers. The logic reads
+       each count and sets the next trial code on the REF falling edge after its window, and opens the next
+       window on the following rising edge, so no window opens on a switch (45 REF edges kept; REF high for
+       at least 14.0 ns). The cal bench runs at the latest EN phase (EN 0.5 ns after a REF edge). The logic's
+       count of each step leaves the d_cosim wrapper, and the cal post sets it against the tank's cycles
+       over 8 in the same window.
+     - buffer_switch bench (own row buffer_switch_edges, every corner); cal bench wrong_decisions (own rows
+       search_decisions at every corner and search_decisions_after_enable_pulse) and cal_err (own row
+       search_error_flag); buffer_drive bench outside CI; fsm bench (decisions on the falling edge only,
+       worst EN phase and a forced synchroniser miss within 1.5 us, REF high 14.0 ns); measurement tests
+       of the steps and of the edge pairing
+     - buffer_switch at tt, slow and fast: 0 edges missed; cal at tt, slow and fast and with the EN pulse:
+       0 wrong decisions, CAL_ERR low, slow now at 0101; buffer_drive at three corners: 0 edges missed, 65 at
+       slow on the old buffer; fsm bench in CI
+   * - D2
+     - The buffer_loop bench took the phase margin from a hand copy of the lo_p half, so a 200 kohm feedback
+       resistor in the buffer still read 73 deg.
+     - serious
+     - The self-biased stage's output and its feedback resistor's far end are ports of vco_buffer (loop_out,
+       loop_in), tied in vco_analog. buffer_loop instantiates vco_buffer itself and opens the loop between
+       those ports, with the divider as load. A planted fault draws the stage's output wiring MIM 4 um
+       square instead of 1 um.
+     - buffer_loop bench (buffer_stability, buffer_startup); faults buffer_stage_wire_large
+       (buffer_stability) and buffer_feedback_resistor_long (buffer_startup)
+     - buffer_loop at three corners (68 to 88 deg); the wiring fault read 53 deg at slow and the long
+       resistor 237 to 266 ns, each on a patched copy; both faults in CI
+   * - D6
+     - The cal bench's comment said that the 10 ps step leaves the margin untouched, while its edge terms see
+       the 3.5 MHz offset.
+     - minor
+     - The comment says what the margin carries: up to 3.5 MHz high when the bottom edge sets it and up to
+       3.5 MHz low when the top edge does. The reach terms, which set the margin at every corner today, do
+       not see it.
+     - cal bench comment; design notes, Calibration at the corners
+     - no run needed

@@ -215,10 +215,10 @@ def calibration(args):
     # bits from code3 down to code0, then DONE
     bits = [level > LOGIC_THRESHOLD_V for level in levels[:4]]
     trace = sum(bit.astype(int) << (3 - index) for index, bit in enumerate(bits))
-    # the deck reads the code 1400 ns after enable
-    read_at = np.searchsorted(code_time, enable + 1400e-9)
+    # the deck reads the code 1430 ns after enable
+    read_at = np.searchsorted(code_time, enable + 1430e-9)
     if trace[read_at] != code:
-        raise MeasureError(f"{folder}: cal_code.txt holds code {trace[read_at]} 1400 ns after enable where "
+        raise MeasureError(f"{folder}: cal_code.txt holds code {trace[read_at]} 1430 ns after enable where "
                            f"post.log reports {code}, so the files are from different runs")
 
     reference = [enable + edge for edge in cal.MID_WINDOW]

@@ -1,5 +1,8 @@
 # CLOCKS
-create_clock -name REF -period 31.25 [get_ports ref_clk]
+# REF is timed at its least high time, so every path from a rising to a
+# falling edge, the count read included, is checked at the shortest high phase.
+set ref_high 14.0
+create_clock -name REF -period 31.25 -waveform [list 0 $ref_high] [get_ports ref_clk]
 
 # The fast tank oscillates at up to about 2.80 GHz (code 0, VCTRL 0.2 V), so
 # DIV8 is timed at 370 MHz, which covers an oscillator of 2.96 GHz.
@@ -20,8 +23,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 set_load 0.01 [all_outputs]
 
 # OUTPUTS
-# The bank takes the code as a level and settles for several REF cycles before a
-# count starts, so a fifth of REF is left for the drivers and the route.
+# The code changes on the REF falling edge and must reach the bank drivers 6 ns
+# before the rising edge that opens the next window.
 set_output_delay -max 6.0 -clock REF [all_outputs]
 set_output_delay -min 0.0 -clock REF [all_outputs]
 
@@ -30,12 +33,12 @@ set_output_delay -min 0.0 -clock REF [all_outputs]
 # The window enters the DIV8 domain through a two-flop synchroniser.
 set_false_path -from [get_clocks REF] -to [get_pins window_sync*/D]
 
-# The REF side reads the count one REF cycle after it closes the window. The
-# count stops within three DIV8 cycles of the close (about 12 ns with a 2.0 GHz
-# oscillator), so it is steady only for the last 19 ns. Half a REF period bounds
-# every path from DIV8 to REF, datapath only, synchronisers included. The next
-# clear comes at the second DIV8 edge after the read, so hold is not timed.
-set_max_delay 15.6 -ignore_clock_latency -from [get_clocks DIV8] -to [get_clocks REF]
+# The REF side reads the count on the falling edge after it closes the window.
+# The count stops within three DIV8 cycles of the close (11.5 ns with a 2.09 GHz
+# oscillator), so what is left of the high phase bounds every path from DIV8 to
+# REF, datapath only, synchronisers included. The next clear comes after the
+# next window opens, at least a low phase after the read, so hold is not timed.
+set_max_delay [expr {$ref_high - 11.5}] -ignore_clock_latency -from [get_clocks DIV8] -to [get_clocks REF]
 set_false_path -hold -from [get_clocks DIV8] -to [get_clocks REF]
 
 # ENABLE

@@ -6,7 +6,7 @@ from pathlib import Path
 from measure import MeasureError
 from measure.waveform import printed_value
 
-FIGURES = ("code", "cal_err", "f_mid_ghz", "margin_mhz", "done_ns", "power_mw", "logic_power_mw")
+FIGURES = ("code", "cal_err", "f_mid_ghz", "margin_mhz", "done_ns", "wrong_decisions", "power_mw", "logic_power_mw")
 
 
 def printed_figures(*logs):
@@ -33,10 +33,11 @@ def summary(values, corner):
     missing = [name for name in FIGURES if name not in values]
     if missing:
         raise MeasureError(f"the cal run printed no {', '.join(missing)}")
+    wrong = int(values["wrong_decisions"])
     return (f"cal at {corner}: code {int(values['code']):04b}, {values['f_mid_ghz']:.4f} GHz at mid control, "
             f"margin {values['margin_mhz']:.1f} MHz, DONE {values['done_ns']:.1f} ns after EN, "
-            f"CAL_ERR {'high' if values['cal_err'] else 'low'}, power {values['power_mw']:.2f} mW "
-            f"(logic {values['logic_power_mw']:.2f} mW of it estimated)")
+            f"{wrong} wrong decision{'' if wrong == 1 else 's'}, CAL_ERR {'high' if values['cal_err'] else 'low'}, "
+            f"power {values['power_mw']:.2f} mW (logic {values['logic_power_mw']:.2f} mW of it estimated)")
 
 
 def main():

@@ -33,17 +33,19 @@ module cal_fsm #(
     logic [1:0]  en_sync;
     logic [1:0]  window_sync;
     logic [6:0]  count;
+    logic        at_target;      // count at TARGET_COUNT or above
     logic        start_toggle;   // flips at each counted window start
     logic [1:0]  start_sync;
     logic        start_last;     // start_sync[1] at the previous read
 
+    logic        reading;        // window closed, read on the next falling edge
     logic        started;
     logic [6:0]  measured;
     logic        keep;
     logic [3:0]  decided;
 
     // Every flop is cleared by EN low without a clock. Only en_sync has a
-    // changing input at the release; the rest hold their reset values until
+    // changing input at the release. The rest hold their reset values until
     // en_sync[1] rises, so the asynchronous release cannot upset them.
 
     // EN SYNCHRONISER
@@ -59,25 +61,17 @@ module cal_fsm #(
     end
 
     // SEARCH SEQUENCE
-    // A DIV8 that stops between windows leaves the last count in place, so a
-    // window whose start never came back from the DIV8 side reads as zero.
-    assign started  = start_sync[1] != start_last;
-    assign measured = started ? count : '0;
-    assign keep     = measured >= 7'(TARGET_COUNT);
-    assign decided  = keep ? code : code & ~trial;
-
+    // Each window opens and closes on a rising edge. The trial code changes only
+    // on the falling edge after a close, so the bank switches in the low phase
+    // and never while a count runs. The first trial code is the reset code.
     always_ff @(posedge ref_clk or negedge en) begin
         if (!en) begin
-            state      <= IDLE;
-            timer      <= '0;
-            trial      <= 4'b1000;
-            code       <= 4'b1000;
-            window     <= 1'b0;
-            low_seen   <= 1'b0;
-            last_count <= '0;
-            start_last <= 1'b0;
-            done       <= 1'b0;
-            cal_err    <= 1'b0;
+            state    <= IDLE;
+            timer    <= '0;
+            window   <= 1'b0;
+            low_seen <= 1'b0;
+            done     <= 1'b0;
+            cal_err  <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
@@ -91,30 +85,25 @@ module cal_fsm #(
                     if (timer == 4'(SETTLE_CYCLES - 1)) begin
                         state  <= MEASURE;
                         timer  <= '0;
-                        code   <= trial;
                         window <= 1'b1;
                     end else begin
                         timer <= timer + 4'd1;
                     end
                 end
 
-                // The count is read a full cycle after the window closes,
-                // when the DIV8 side has frozen it.
+                // The count read on the fall before is held against DEAD_LIMIT
+                // here, half a cycle later: only CAL_ERR needs it, and the
+                // compare stays off the short path from the DIV8 side.
                 MEASURE: begin
                     timer <= timer + 4'd1;
                     if (timer == 4'(WINDOW_CYCLES - 1))
                         window <= 1'b0;
                     if (timer == 4'(WINDOW_CYCLES)) begin
-                        last_count <= measured;
-                        start_last <= start_sync[1];
-                        if (measured < 7'(DEAD_LIMIT))
+                        if (last_count < 7'(DEAD_LIMIT))
                             low_seen <= 1'b1;
-                        if (trial[0]) begin
+                        if (trial == 4'b0000) begin
                             state <= REPORT;
-                            code  <= decided;
                         end else begin
-                            trial  <= trial >> 1;
-                            code   <= decided | (trial >> 1);
                             timer  <= '0;
                             window <= 1'b1;
                         end
@@ -131,6 +120,35 @@ module cal_fsm #(
 
                 default: ;
             endcase
+        end
+    end
+
+    // STEP DECISION
+    // The count is read half a REF cycle after the close. The DIV8 side freezes
+    // it within three DIV8 cycles of the close (11.5 ns at 2.09 GHz), so REF must
+    // stay high for at least 14 ns, and the read gets what is left: 2.5 ns from
+    // the DIV8 flops. The comparison with the target is therefore made on the
+    // DIV8 side, as a flag that changes with the count, and only a gate or two
+    // follows it here. A DIV8 that stops between windows leaves the last count in
+    // place, so a window whose start never came back from the DIV8 side reads as
+    // zero.
+    assign reading  = state == MEASURE && timer == 4'(WINDOW_CYCLES);
+    assign started  = start_sync[1] != start_last;
+    assign measured = started ? count : '0;
+    assign keep     = started && at_target;     // measured >= TARGET_COUNT
+    assign decided  = keep ? code : code & ~trial;
+
+    always_ff @(negedge ref_clk or negedge en) begin
+        if (!en) begin
+            trial      <= 4'b1000;
+            code       <= 4'b1000;
+            last_count <= '0;
+            start_last <= 1'b0;
+        end else if (reading) begin
+            trial      <= trial >> 1;
+            code       <= decided | (trial >> 1);
+            last_count <= measured;
+            start_last <= start_sync[1];
         end
     end
 
@@ -155,20 +173,38 @@ module cal_fsm #(
         end
     end
 
+    // TARGET FLAG
+    // The count climbs by one from its clear, so the flag is set on the step that
+    // brings it to the target, on the same DIV8 edge, and holds to the next clear.
+    always_ff @(posedge div8 or negedge en) begin
+        if (!en)
+            at_target <= 1'b0;
+        else if (window_sync[0] && !window_sync[1])
+            at_target <= 1'b0;
+        else if (window_sync[1] && count == 7'(TARGET_COUNT - 1))
+            at_target <= 1'b1;
+    end
+
 endmodule
 
 module cal_fsm_cosim (
-    input  logic [2:0] pins_in,    // ref_clk, en, div8
-    output logic [5:0] pins_out    // code[3:0], done, cal_err
+    input  logic [2:0]  pins_in,    // ref_clk, en, div8
+    output logic [13:0] pins_out    // code[3:0], done, cal_err, window, last_count[6:0]
 );
 
     cal_fsm fsm (
         .ref_clk (pins_in[2]),
         .en      (pins_in[1]),
         .div8    (pins_in[0]),
-        .code    (pins_out[5:2]),
-        .done    (pins_out[1]),
-        .cal_err (pins_out[0])
+        .code    (pins_out[13:10]),
+        .done    (pins_out[9]),
+        .cal_err (pins_out[8])
     );
+
+    // OBSERVATION
+    // The window and the count each step decided on leave through the vector
+    // only, because cal_fsm is synthesised with its own ports.
+    assign pins_out[7]   = fsm.window;
+    assign pins_out[6:0] = fsm.last_count;
 
 endmodule

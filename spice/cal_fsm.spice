@@ -13,15 +13,26 @@ ainputs [ref_buffered en_buffered div8_buffered] [ref_digital en_digital div8_di
 .model input_bridge adc_bridge in_low={0.45*vddd} in_high={0.55*vddd} rise_delay=20p fall_delay=20p
 
 * The d_cosim vectors run from the top bit down: ref, en, div8 in and
-* code3 to cal_err out, as in the cosim wrapper module. The 300 ps output
-* delay stands for the clock-to-output of the sky130hd flops.
+* code3 to cal_err, then window and count6 to count0 out, as in the cosim
+* wrapper module. The 300 ps output delay stands for the clock-to-output of
+* the sky130hd flops.
 alogic [ref_digital en_digital div8_digital]
-+ [code3_digital code2_digital code1_digital code0_digital done_digital cal_err_digital] calibration_logic
++ [code3_digital code2_digital code1_digital code0_digital done_digital cal_err_digital
++ window_digital count6_digital count5_digital count4_digital count3_digital count2_digital
++ count1_digital count0_digital] calibration_logic
 .model calibration_logic d_cosim simulation="$ROOT/build/fsm/cal_fsm.so" delay=300p
 
 aoutputs [code3_digital code2_digital code1_digital code0_digital done_digital cal_err_digital]
 + [code3_raw code2_raw code1_raw code0_raw done_raw cal_err_raw] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p t_fall=100p
+
+* PROBES
+* The count window and the count each step decided on, for observation only:
+* nothing drives from these nodes, and they are no ports of the subcircuit.
+aprobes [window_digital count6_digital count5_digital count4_digital count3_digital count2_digital
++ count1_digital count0_digital]
++ [window_probe count6_probe count5_probe count4_probe count3_probe count2_probe count1_probe count0_probe]
++ output_bridge
 
 * OUTPUT DRIVERS
 xcode3_first code3_raw vss vss vddd vddd code3_bar sky130_fd_sc_hd__inv_1  $ only the driver behind it

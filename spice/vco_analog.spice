@@ -10,7 +10,7 @@ xbank_driver code3 code2 code1 code0 on3 on2 on1 on0 off3 off2 off1 off0 vddd vs
 xtail tail vg vb ibias en vddd vss vco_tail
 
 * BUFFER AND DIVIDER
-xbuffer lo_p lo_n en buffer_out vddd vss vco_buffer
+xbuffer lo_p lo_n en buffer_out buffer_loop buffer_loop vddd vss vco_buffer
 xdivider buffer_out div8 vddd vss vco_div8
 
 .ends vco_analog

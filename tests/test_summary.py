@@ -12,6 +12,7 @@ POST_LOG = """code = 8
 cal_err = 0
 f_mid_ghz = 2.38641
 margin_mhz = 52.93
+wrong_decisions = 0
 logic_power_mw = 0.4147
 power_mw = 1.9047
 """
@@ -22,7 +23,21 @@ def test_summary_line(tmp_path):
     (tmp_path / "post.log").write_text(POST_LOG)
     line = summary(printed_figures(tmp_path / "run.log", tmp_path / "post.log"), "tt")
     assert line == ("cal at tt: code 1000, 2.3864 GHz at mid control, margin 52.9 MHz, DONE 1393.8 ns after EN, "
-                    "CAL_ERR low, power 1.90 mW (logic 0.41 mW of it estimated)")
+                    "0 wrong decisions, CAL_ERR low, power 1.90 mW (logic 0.41 mW of it estimated)")
+
+
+def test_summary_line_counts_wrong_decisions(tmp_path):
+    (tmp_path / "run.log").write_text(RUN_LOG)
+    for wrong, words in (("1", "1 wrong decision,"), ("2", "2 wrong decisions,")):
+        (tmp_path / "post.log").write_text(POST_LOG.replace("wrong_decisions = 0", f"wrong_decisions = {wrong}"))
+        assert words in summary(printed_figures(tmp_path / "run.log", tmp_path / "post.log"), "tt")
+
+
+def test_missing_wrong_decisions_fails(tmp_path):
+    (tmp_path / "run.log").write_text(RUN_LOG)
+    (tmp_path / "post.log").write_text(POST_LOG.replace("wrong_decisions = 0\n", ""))
+    with pytest.raises(MeasureError, match="wrong_decisions"):
+        summary(printed_figures(tmp_path / "run.log", tmp_path / "post.log"), "tt")
 
 
 def test_later_log_wins(tmp_path):

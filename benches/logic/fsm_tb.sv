@@ -12,6 +12,8 @@ module fsm_tb;
     localparam int  FIRST_OPEN   = 8;        // REF edge after EN that opens the first window
     localparam int  STEP_EDGES   = 9;
     localparam int  DONE_EDGE    = 45;
+    localparam real DONE_LIMIT   = 1500.0;   // ns from the last EN rise
+    localparam int  FREEZE_DIV8  = 3;        // DIV8 periods from a close to the count's last change
 
     // A count may read the floor or the ceiling of f/32 MHz. The ideal count is
     // widened by 1e-6 either side to cover the 1 fs rounding of the DIV8 edges.
@@ -40,7 +42,19 @@ module fsm_tb;
         .cal_err (cal_err)
     );
 
-    always #(REF_PERIOD / 2) ref_clk = !ref_clk;
+    // REF rises every period at the same times whatever its high time, which a
+    // case may change between calibrations.
+    real ref_high = REF_PERIOD / 2;   // ns
+
+    initial begin
+        #(REF_PERIOD / 2);
+        forever begin
+            ref_clk = 1'b1;
+            #(ref_high);
+            ref_clk = 1'b0;
+            #(REF_PERIOD - ref_high);
+        end
+    end
 
     function automatic real uniform();
         return $urandom / 4294967296.0;
@@ -143,16 +157,75 @@ module fsm_tb;
         if ($realtime > 0.0 && outputs_unknown())
             unknown_seen = 1'b1;
 
+    // RECORDS
+    // DIV8 rises and the REF rises of the search give each window's count on the
+    // bench's side. The read is the REF fall on which the logic takes the count.
+    real ref_rise_at [DONE_EDGE + 2];
+    real div8_rises [$];
+    real ref_fall_at;
+    real count_changed_at;    // last change of the DIV8 side's count or its target flag
+    real count_settled_at;    // the same, as it stood at the last read
+    real read_at;
+    real en_rise_at;
+    real done_rise_at;
+
+    always @(posedge div8) div8_rises.push_back($realtime);
+    always @(negedge ref_clk) ref_fall_at = $realtime;
+    always @(dut.count or dut.at_target) count_changed_at = $realtime;
+    always @(posedge en) en_rise_at = $realtime;
+    always @(posedge done) done_rise_at = $realtime;
+
+    always @(negedge ref_clk)
+        if (dut.reading === 1'b1) begin
+            read_at          = $realtime;
+            count_settled_at = count_changed_at;
+        end
+
+    function automatic int div8_rises_between(real after, real upto);
+        int found = 0;
+        foreach (div8_rises[index])
+            if (div8_rises[index] > after && div8_rises[index] <= upto)
+                found++;
+        return found;
+    endfunction
+
+    // CODE CHANGES
+    // With EN high the code, the trial bit and the read count change only on a
+    // REF fall, never while the window is open, and never while the DIV8 side
+    // still counts, unless the divider has stopped. EN low clears them at once.
+    always @(code or dut.trial or dut.last_count)
+        if (en === 1'b1 && !$isunknown({code, dut.trial, dut.last_count})) begin
+            check(ref_clk === 1'b0 && $realtime == ref_fall_at,
+                  $sformatf("code %b, trial %b or read count %0d changed at %0.3f ns, off a REF fall",
+                            code, dut.trial, dut.last_count, $realtime));
+            check(dut.window === 1'b0,
+                  $sformatf("code %b, trial %b or read count %0d changed at %0.3f ns with the window open",
+                            code, dut.trial, dut.last_count, $realtime));
+            if (!stalled)
+                check(dut.window_sync[1] === 1'b0,
+                      $sformatf("code %b, trial %b or read count %0d changed at %0.3f ns with DIV8 counting",
+                                code, dut.trial, dut.last_count, $realtime));
+        end
+
     // CALIBRATION
     // pulse_part 0 puts the EN low pulse in the wait, 1 to 4 in a step. DIV8 stops
     // stall_delay after REF edge stall_edge. expect_err -1 leaves CAL_ERR to the rules.
+    // phase is the EN rise to the next REF rise in ns, drawn when negative. With
+    // sync_miss the first EN synchroniser flop misses REF edge 1, as when it resolves
+    // late, so the search runs one REF edge later. show_done prints the DONE time.
+    real done_least  = 1.0e9;
+    real done_most   = 0.0;
+    real read_margin = 1.0e9;   // ns from the count's last change to its read
+
     task automatic calibrate(string name, real pulse_width = 0.0, int pulse_part = 0,
-                             int stall_edge = 0, real stall_delay = 0.0, int expect_err = -1);
-        real        part_open, part_close, pulse_at, gap;
+                             int stall_edge = 0, real stall_delay = 0.0, int expect_err = -1,
+                             real phase = -1.0, bit sync_miss = 1'b0, bit show_done = 1'b0);
+        real        part_open, part_close, pulse_at, gap, done_ns, freeze_by;
         logic [3:0] trial, held, expected;
         logic       held_err;
         int         step, index, low, high, last_low, last_high;
-        bit         kept, steady, on_time, must_err, may_err;
+        int         window_count, read_count, reads [1:4];
+        bit         kept, steady, on_time, must_err, may_err, err_from_reads;
         string      decision;
 
         label = name;
@@ -163,10 +236,20 @@ module fsm_tb;
         -> restart;
         repeat (3) @(posedge ref_clk);
         unknown_seen = 1'b0;
+        div8_rises.delete();
+        done_rise_at = 0.0;
 
         // release at least 0.1 ns from a REF edge, which Icarus would settle as a race
-        phase_ns = 0.1 + 31.05 * uniform();
+        phase_ns = phase >= 0.0 ? phase : 0.1 + 31.05 * uniform();
         #(REF_PERIOD - phase_ns) en = 1'b1;
+
+        // the first flop held low through REF edge 1; the edges count from edge 2
+        if (sync_miss) begin
+            force dut.en_sync[0] = 1'b0;
+            @(posedge ref_clk);
+            #1 release dut.en_sync[0];
+            phase_ns += REF_PERIOD;
+        end
 
         if (pulse_width > 0.0) begin
             part_open  = pulse_part == 0 ? 0.0 : edge_time(FIRST_OPEN + STEP_EDGES * (pulse_part - 1));
@@ -193,6 +276,7 @@ module fsm_tb;
         may_err  = 1'b0;
         for (int n = 1; n <= DONE_EDGE + 1; n++) begin
             @(posedge ref_clk);
+            ref_rise_at[n] = $realtime;
             #1;
             if (outputs_unknown()) unknown_seen = 1'b1;
             on_time &= done === (n >= DONE_EDGE);
@@ -212,6 +296,36 @@ module fsm_tb;
                 check(code === expected, $sformatf("step %0d left code %b after trial %b", step, code, trial));
                 check(kept ? high >= TARGET_COUNT : low < TARGET_COUNT,
                       $sformatf("step %0d %s trial %b with a count of %0d to %0d", step, decision, trial, low, high));
+
+                // The read is this step's window: the DIV8 rises between the REF
+                // rises that open and close it, or fewer when the divider stopped.
+                window_count = div8_rises_between(ref_rise_at[n - STEP_EDGES], ref_rise_at[n - 1]);
+                if (window_count > 127) window_count = 127;
+                read_count   = dut.last_count;
+                reads[step]  = read_count;
+                if (running_share(step) == 1.0)
+                    check(read_count == window_count,
+                          $sformatf("step %0d read %0d, where its window held %0d DIV8 rises",
+                                    step, read_count, window_count));
+                else
+                    check(read_count <= window_count,
+                          $sformatf("step %0d read %0d, more than the %0d DIV8 rises of its stopped window",
+                                    step, read_count, window_count));
+                check(kept === (read_count >= TARGET_COUNT),
+                      $sformatf("step %0d %s trial %b on a read count of %0d", step, decision, trial, read_count));
+                check(read_at > ref_rise_at[n - 1] && read_at < ref_rise_at[n],
+                      $sformatf("step %0d read at %0.3f ns, not between its close and the next REF rise",
+                                step, read_at));
+
+                // The count stops within three DIV8 periods of the close, before the read.
+                if (running_share(step) == 1.0 && freq[trial] > 0.0) begin
+                    freeze_by = ref_rise_at[n - 1] + FREEZE_DIV8 * 8.0e9 / freq[trial];
+                    check(count_settled_at <= freeze_by && count_settled_at < read_at,
+                          $sformatf("step %0d count last changed %0.3f ns after the close, read %0.3f ns after",
+                                    step, count_settled_at - ref_rise_at[n - 1], read_at - ref_rise_at[n - 1]));
+                    if (read_at - count_settled_at < read_margin)
+                        read_margin = read_at - count_settled_at;
+                end
                 must_err |= high < DEAD_LIMIT;
                 may_err  |= low < DEAD_LIMIT;
                 last_low  = low;
@@ -247,6 +361,27 @@ module fsm_tb;
         check(on_time, "DONE not raised exactly on REF edge 45 after the last EN rise");
         check(steady, "CODE or CAL_ERR changed between step edges");
         check(!unknown_seen, "an output was unknown");
+
+        // CAL_ERR from the counts as read, the last step's above all
+        err_from_reads = reads[4] < DEAD_LIMIT
+                       | (code == 4'b1111 && reads[4] >= HIGH_LIMIT)
+                       | (code == 4'b0000 && reads[4] <= LOW_LIMIT);
+        for (int earlier = 1; earlier < 4; earlier++) err_from_reads |= reads[earlier] < DEAD_LIMIT;
+        check(cal_err === err_from_reads,
+              $sformatf("CAL_ERR %b from reads %0d %0d %0d %0d and result %b",
+                        cal_err, reads[1], reads[2], reads[3], reads[4], code));
+        check(dut.last_count === 7'(reads[4]), "the read count changed after the last step");
+
+        // DONE time from the last EN rise
+        done_ns = done_rise_at - en_rise_at;
+        check(done_rise_at > en_rise_at && done_ns <= DONE_LIMIT,
+              $sformatf("DONE %0.2f ns after the last EN rise", done_ns));
+        if (done_rise_at > en_rise_at) begin
+            if (done_ns < done_least) done_least = done_ns;
+            if (done_ns > done_most)  done_most  = done_ns;
+        end
+        if (show_done)
+            $display("DONE %0.2f ns after EN, code %b, CAL_ERR %b: %s", done_ns, code, cal_err, name);
     endtask
 
     // CASES
@@ -306,6 +441,45 @@ module fsm_tb;
                       .stall_edge(FIRST_OPEN + (step - 1) * STEP_EDGES + 4),
                       .stall_delay(1.5 + 18.0 * uniform()), .expect_err(1));
 
+        // CAL_ERR limits met exactly by the last read: 73 at 0001, 77 at 1111
+        set_bank(2.41e9 / ratio(0));
+        freq[1] = 2.330e9;
+        for (int run = 0; run < 4; run++)
+            calibrate($sformatf("C3, f(0000) 2.410 GHz, f(0001) 2.330 GHz, run %0d", run), .expect_err(1));
+        set_bank(2.465e9 / ratio(15));
+        for (int run = 0; run < 4; run++)
+            calibrate($sformatf("R8, f(1111) 2.465 GHz, run %0d", run), .expect_err(1));
+
+        // EN phase and synchroniser: EN 0.5 ns after a REF rise waits the longest
+        // for edge 1. A first flop that misses edge 1, as when EN rises 0.1 ns before
+        // it, costs one more period; with EN 0.5 ns after a rise it bounds the time.
+        set_bank(2.45e9);
+        calibrate("EN 0.5 ns after a REF rise", .phase(REF_PERIOD - 0.5), .show_done(1));
+        calibrate("EN 0.1 ns before a REF rise, first EN flop misses it", .phase(0.1), .sync_miss(1),
+                  .show_done(1));
+        calibrate("EN 0.5 ns after a REF rise, first EN flop misses the next", .phase(REF_PERIOD - 0.5),
+                  .sync_miss(1), .show_done(1));
+
+        // REF at its least high time: the count is read 14.0 ns after the close,
+        // with DIV8 at its slowest (2.09 GHz at every code) and across the bank
+        ref_high    = 14.0;
+        read_margin = 1.0e9;
+        for (int mhz = 2250; mhz <= 2600; mhz += 10) begin
+            set_bank(mhz * 1.0e6);
+            calibrate($sformatf("REF high 14.0 ns, f(1000) %0d MHz", mhz));
+        end
+        for (int c = 0; c < 16; c++) freq[c] = 2.09e9;
+        for (int run = 0; run < 10; run++)
+            calibrate($sformatf("REF high 14.0 ns, 2.09 GHz at every code, run %0d", run), .expect_err(1),
+                      .show_done(run == 0));
+        $display("least time from the count's last change to its read with REF high 14.0 ns: %0.2f ns",
+                 read_margin);
+        set_bank(2.45e9);
+        calibrate("REF high 14.0 ns, EN 0.5 ns after a REF rise, first EN flop misses the next",
+                  .phase(REF_PERIOD - 0.5), .sync_miss(1), .show_done(1));
+        ref_high = REF_PERIOD / 2;
+
+        $display("DONE %0.2f to %0.2f ns after the last EN rise over all calibrations", done_least, done_most);
         $display("calibrations = %0d", calibrations);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
