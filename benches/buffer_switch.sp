@@ -20,9 +20,9 @@ rcontrol control_source vctrl 1k
 * BANK CODE
 * Code 1000 to 0000 (bit 3 alone, eight units, the largest switch) and 1000 to 0100 (the second search
 * step's switch), each way. The first switch comes 380 ns after EN, five time constants of the slowest
-* bias node after start-up. The switches are 80 ns apart, each about a sixth of an LO period later in
-* phase at 2.4 GHz.
-.param first=400n spacing=80.07n
+* bias node after start-up. The switches are 50 ns apart, past five time constants of the buffer's bias
+* loop and the tank's swing step of a few ns, each about a sixth of an LO period later in phase at 2.4 GHz.
+.param first=400n spacing=50.07n
 vcode3 code3_source 0 pwl(0 {vddd} {first} {vddd} {first+0.1n} 0
 + {first+spacing} 0 {first+spacing+0.1n} {vddd}
 + {first+2*spacing} {vddd} {first+2*spacing+0.1n} 0
@@ -56,10 +56,10 @@ xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(code3) v(xdut.buffer_out) v(logic_source)
-tran 10p 1050n 0 10p
+tran 10p 810n 0 10p
 let vdiff = v(lo_p) - v(lo_n)
 meas tran vddd_v find v(logic_source) at=1n
-let end_ns = 1050
+let end_ns = 810
 print end_ns
 wrdata buffer_switch.txt vdiff v(xdut.buffer_out) v(code3)
 .endc

@@ -6,10 +6,11 @@ dill-tank calibration of the whole circuit from enable
 .param vdd=0.6 vddd=1.8
 
 * ENABLE PULSE
-* With en_pulse=1, EN drops for 20 ns in the second search step (625 to 645 ns). The calibration must
-* start again from the last EN rise, so everything after it moves 625 ns, twenty REF periods.
+* With en_pulse=1, EN drops for 20 ns in the first search step (281.25 to 301.25 ns), 12 ns after its
+* window opened. The calibration must start again from the last EN rise, so everything after it moves
+* 281.25 ns, nine REF periods.
 .param en_pulse=0
-.param restart={en_pulse*625n}
+.param restart={en_pulse*281.25n}
 
 * SUPPLIES
 vcore core_source 0 {vdd}
@@ -18,7 +19,7 @@ vlogic logic_source 0 {vddd}
 rlogic logic_source vddd 0.5
 
 * INPUTS
-venable enable_source 0 pwl(0 0 20n 0 20.1n {vddd} 625n {vddd} 625.1n {vddd*(1-en_pulse)} 645n {vddd*(1-en_pulse)} 645.1n {vddd})
+venable enable_source 0 pwl(0 0 20n 0 20.1n {vddd} 281.25n {vddd} 281.35n {vddd*(1-en_pulse)} 301.25n {vddd*(1-en_pulse)} 301.35n {vddd})
 renable enable_source en 50
 * EN rises 0.5 ns after a REF rising edge, the latest phase: the synchroniser misses that edge and
 * DONE comes a whole REF period later than with EN just ahead of it. The restart keeps that phase.

@@ -6,7 +6,8 @@ cross-coupled pair of nfet_01v8_lvt devices runs from a 0.6 V core rail and sust
 inductors (Q of 10, outside the drawn core), AC-coupled nfet_01v8 varactors and a 4-bit switched MIM bank.
 At enable, a binary-search state machine counts the divided oscillator against a 32 MHz reference and sets
 the bank, so that 2.40 GHz lies inside the varactor range with margin before the radio's PLL takes VCTRL.
-A CML-to-CMOS buffer and a TSPC divide-by-8 give DIV8 to the logic and to the user.
+A CML-to-CMOS buffer and a TSPC divide-by-8 give DIV8 to the logic and to the user. The buffer takes
+both tank nodes on a differential pair, so the step of the tank's swing at a bank switch costs no DIV8 edge.
 
 Block diagram
 -------------
@@ -70,7 +71,7 @@ Ports
      - starts the oscillator and a calibration; low clears the logic
    * - REF
      - input
-     - VDDD CMOS, 32 MHz
+     - VDDD CMOS, 32 MHz, high for at least 14.0 ns (45% duty cycle)
      - calibration time base
    * - LO_P, LO_N
      - analog output
@@ -134,6 +135,11 @@ Operating conditions
      - 32
      -
      - MHz
+   * - REF high time
+     - 14.0
+     -
+     -
+     - ns
    * - load on LO_P and LO_N, each
      -
      -
@@ -146,8 +152,9 @@ Electrical characteristics
 Minimum, typical and maximum are taken over the three sign-off corners: tt (0.60 V, 1.80 V, 27 C), slow
 (ss, resistors and capacitors high, 0.57 V, 1.62 V, 0 C) and fast (ff, resistors and capacitors low,
 0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means that the pair, varactors, bank and tail
-were simulated from their extracted layouts and the rest from schematics. Every figure is after
-calibration unless it says otherwise.
+were simulated from their extracted layouts and the rest from schematics. "CI run" is ``.ci/run`` in a
+clean clone on 2026-12-25 with the differential buffer. Every figure is after calibration unless it says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -161,13 +168,13 @@ calibration unless it says otherwise.
      - Source
    * - frequency at code 0, VCTRL 0.6 V, oscillating
      -
-     - 2.588
+     - 2.586
      -
      - GHz
      - extracted, model bench at tt (CI run)
    * - frequency at code 15, VCTRL 0.6 V, oscillating
      -
-     - 2.251
+     - 2.249
      -
      - GHz
      - extracted, model bench at tt (CI run)
@@ -176,7 +183,8 @@ calibration unless it says otherwise.
      - 2.543
      - 2.591
      - GHz
-     - extracted, tank bench in AC (make tank); the oscillating tank runs 31 to 38 MHz higher at tt
+     - extracted, tank bench in AC (make tank, with the earlier buffer); the oscillating tank runs 31 to 38 MHz
+       higher at tt
    * - small-signal resonance at code 15, VCTRL 0.6 V
      - 2.120
      - 2.205
@@ -185,50 +193,51 @@ calibration unless it says otherwise.
      - as above
    * - largest step between neighbouring codes
      - 23.7
-     - 27.0
+     - 26.9
      - 30.9
      - MHz
-     - model fitted in AC to the extracted tank, at each corner (make model)
+     - model fitted in AC to the extracted tank: tt from the CI run, slow and fast from make model with the
+       earlier buffer
    * - varactor range of the selected code, VCTRL 0.2 to 1.0 V
-     - 174
+     - 173
      - 176
-     - 189
+     - 179
      - MHz
      - extracted, cal bench (CI run)
    * - calibration margin (least distance from 2.40 GHz to an edge of the range, reach included)
-     - 40.7
-     - 52.9
-     - 52.9
+     - 40.5
+     - 52.6
+     - 52.6
      - MHz
      - extracted, cal bench (CI run)
    * - calibration time, EN to DONE
-     - 1393.8
-     - 1393.8
-     - 1393.9
+     - 1406.2
+     - 1406.3
+     - 1406.3
      - ns
-     - extracted, cal bench (CI run)
+     - extracted, cal bench (CI run), EN 0.5 ns after a REF edge
    * - start-up, EN to 90% of the final swing
-     - 104.7
-     - 122.1
-     - 138.1
+     - 106.9
+     - 122.4
+     - 137.7
      - ns
-     - extracted, startup bench (CI run); 142.6 ns worst over 10 mismatch samples a corner
+     - extracted, startup bench (CI run); 142.8 ns worst over 10 mismatch samples a corner
    * - differential swing, peak to peak
-     - 1031
-     - 1109
-     - 1195
+     - 1036
+     - 1113
+     - 1198
      - mV
      - extracted, startup bench (CI run)
    * - pushing by VDDC at mid control, settled
-     - 133
-     - 158
-     - 158
+     - 141
+     - 167
+     - 167
      - MHz/V
      - extracted, push bench (CI run)
    * - pushing 15 to 25 ns after a VDDC step
-     - 331
-     - 357
-     - 357
+     - 336
+     - 365
+     - 365
      - MHz/V
      - extracted, push bench (CI run)
    * - phase noise at 1 MHz offset
@@ -239,32 +248,39 @@ calibration unless it says otherwise.
      - estimate: Leeson from .noise and the tank Q, extracted, pn bench (CI run)
    * - total power after DONE
      -
-     - 1.91
+     - 1.85
      -
      - mW
-     - extracted, cal bench at tt (CI run): 1.49 mW of the transistors' supplies plus 0.41 mW estimated
+     - extracted, cal bench at tt (CI run): 1.42 mW of the transistors' supplies plus 0.44 mW estimated
        for the logic by the flow at the typical corner
    * - buffer bias-loop phase margin
-     - 73.2
-     - 83.4
-     - 89.5
+     - 67.8
+     - 80.2
+     - 87.8
      - deg
-     - schematic, buffer_loop bench (CI run)
+     - schematic, buffer_loop bench (CI run), loop opened at the buffer's own ports
    * - buffer bias settling from EN, within 5%
-     - 8.5
-     - 9.5
-     - 10.2
+     - 9.9
+     - 11.9
+     - 14.2
      - ns
      - schematic, buffer_loop bench (CI run)
    * - model against transistors, every code at mid control
      -
-     - 0.92
+     - 0.90
      -
      - MHz
      - model and extracted core, model bench at tt (CI run), largest difference
+   * - DIV8 edges lost or added through eight switches of bank bit 3
+     - 0
+     - 0
+     - 0
+     - edges
+     - extracted core, buffer_switch bench (CI run), switches at LO phases spread over the period
 
 The calibration logic, through the stock OpenROAD flow on sky130_fd_sc_hd (flow bench, CI run), with REF
-at 32 MHz and DIV8 timed at 370 MHz, which covers an oscillator of 2.96 GHz:
+at 32 MHz with a high phase of 14.0 ns, its least, and DIV8 timed at 370 MHz, which covers an oscillator of
+2.96 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -272,16 +288,16 @@ at 32 MHz and DIV8 timed at 370 MHz, which covers an oscillator of 2.96 GHz:
    * - Figure
      - Value
    * - worst slack at ss_n40C_1v60 with 5% derate (setup / hold)
-     - 0.152 / 0.653 ns
+     - 0.156 / 0.689 ns
    * - worst slack at ff_n40C_1v95 with 5% derate (setup / hold)
-     - 1.993 / 0.193 ns
+     - 1.951 / 0.206 ns
    * - routing DRC, antenna and unrouted nets
      - 0
    * - cells, cell area, die area
-     - 218, 2278 um2, 5692 um2
+     - 212, 2208 um2, 5439 um2
    * - power estimate at tt_025C_1v80, after DONE / while searching
-     - 0.41 / 0.57 mW
-   * - failed checks in the fsm bench (565 calibrations, 7922 checks)
+     - 0.44 / 0.58 mW
+   * - failed checks in the fsm bench (623 calibrations, 20643 checks)
      - 0
    * - outputs unknown after reset in Icarus
      - 0
@@ -293,11 +309,13 @@ would meet only at the cost of the start-up margin (design notes, Pushing).
 Calibration
 -----------
 
-The state machine runs on REF and counts DIV8 in a counter of its own clock domain. Each step sets a trial
-bit and opens an eight-cycle window on one REF edge, so one count is 32 MHz of oscillator frequency and
-2.40 GHz reads 75. The DIV8 domain freezes the count at the synchronised end of the window, and the REF
-domain reads it one cycle later. A count of 75 or more keeps the bit, so the search ends on the largest
-code whose frequency is at or above 2.40 GHz.
+The state machine runs on REF and counts DIV8 in a counter of its own clock domain. Each step opens an
+eight-cycle window on a REF rising edge, so one count is 32 MHz of oscillator frequency and 2.40 GHz reads
+75. The DIV8 domain freezes the count within three DIV8 periods of the window's close, and the REF domain
+reads it on the falling edge that follows. On that falling edge the bit under trial is kept or dropped and
+the next trial code is set, so the bank switches half a REF period before the next window opens and never
+while a count runs. REF must therefore stay high for at least 14.0 ns. A count of 75 or more keeps the bit,
+so the search ends on the largest code whose frequency is at or above 2.40 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -309,14 +327,17 @@ code whose frequency is at or above 2.40 GHz.
    * - 3 to 7
      - wait for the oscillator (start-up takes at most 143 ns)
    * - 8 to 16
-     - step 1: code 1000, count over 8 cycles, read on the ninth
+     - step 1: code 1000, count over 8 cycles, read on the falling edge after edge 16, where the next
+       trial code is set
    * - 17 to 25, 26 to 34, 35 to 43
      - steps 2 to 4 for bits 2, 1 and 0
    * - 44 to 45
-     - code settled, DONE and CAL_ERR set on edge 45
+     - final code set on the falling edge after edge 43, DONE and CAL_ERR set on edge 45
 
 DONE therefore rises on the 45th REF edge after EN, 1.375 to 1.406 us after EN with the REF phase
-(1393.8 ns in the cal bench). CODE and DONE hold until EN falls. EN low clears the logic at once without a clock, so any EN pulse
+(1406.3 ns in the cal bench, whose EN rises 0.5 ns after a REF edge). If the synchroniser's first flop
+resolves late and misses its edge, DONE comes one REF period later, at most 1.437 us after EN (fsm bench).
+CODE and DONE hold until EN falls. EN low clears the logic at once without a clock, so any EN pulse
 starts a new calibration from its rising edge.
 
 CAL_ERR is valid when DONE rises. It is set when:

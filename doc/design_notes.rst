@@ -70,8 +70,9 @@ Bank switches and the buffer
 
 The design review found four DIV8 edges missing just after the second search step's bank switch at slow,
 and the search one code off (design review, D1). The buffer_switch bench drives the whole analog part at a
-fixed control of 0.6 V through eight switches of bank bit 3, 80 ns apart, at LO phases spread over the
-period, and its post pairs every buffer edge with a tank cycle. It was first run on the old buffer at slow
+fixed control of 0.6 V through eight switches of bank bit 3 at LO phases spread over the period, and its
+post pairs every buffer edge with a tank cycle. The switches were 80 ns apart in the diagnosis form of the
+bench and are 50 ns apart now, to keep CI within its time. It was first run on the old buffer at slow
 with the first stage's nodes and the supplies saved (``signoff sim signoff/dill_tank.toml buffer_switch
 --corner slow`` on the diagnosis form of the deck, 2026-12-25).
 
@@ -181,9 +182,12 @@ Whole circuit
 - Control steps and the varactor bias. After a control step the varactor's bias node settles with about
   43 ns (36 kohm against the coupling MIM). The cal bench opens each frequency window 70 ns after its step, so
   the residual error shortens the measured reach by a few MHz. It can only make margin_mhz read low.
-- EN low pulse. With ``en_pulse=1`` the cal bench pulls EN low from 625 to 645 ns, in the second search
-  step, and every time after it counts from the last EN rise, 625 ns (twenty REF periods) later than
-  without the pulse. The cal bench's own post reads all its windows from that rise.
+- EN low pulse. With ``en_pulse=1`` the cal bench pulls EN low from 281.25 to 301.25 ns, in the first
+  search step's window, and every time after it counts from the last EN rise, 281.25 ns (nine REF periods)
+  later than without the pulse, at the same latest REF phase. The cal bench's own post reads all its
+  windows from that rise. The pulse sat in the second step (625 to 645 ns) until the CI run with the
+  differential buffer, where that run took 23.7 minutes against the 20 allowed to one run (CI time,
+  below). The first step is also the case of the design review's R4.
 - Push bench not run by sign-off. The first whole sign-off run refused the push bench because its supply
   points were derived from vdd in a parameter written with spaces, which the tool's check for {vdd} does
   not read, so the pushing row was reported as an error and not as a figure. The parameter is now written
@@ -211,6 +215,12 @@ not a shown one.
 
 The early figure, from the frequency 15 to 25 ns after the step, is 357, 352 and 331 MHz/V (same run). It
 is what supply ripple above a few MHz does, before the varactor's bias node has followed the step.
+
+With the differential buffer, pushing rose to 167, 158 and 141 MHz/V at tt, slow and fast, and the early
+figure to 365, 357 and 336 MHz/V (CI run of 2026-12-25 with the differential buffer). The buffer's pair now
+sits DC-coupled on the tank nodes, whose mean is VDDC, where the old buffer took them through fixed MIMs,
+so its input capacitance follows the core rail. That is the likely cause, but no run has separated it. The
+200 MHz/V limit is still met and the stretch row stays in signoff/pending with the new figures.
 
 The model's fit puts all of the settled pushing in its large-signal term: the oscillating tank lacks about
 112 fF/V more capacitance per volt of core rail, which gives about 150 MHz/V at 2.39 GHz (Behavioural
@@ -509,7 +519,8 @@ Calibration at the corners
 
 Runs of 2026-12-25 with the differential buffer and the falling-edge schedule (``signoff sim
 signoff/dill_tank.toml cal --corner tt``, ``slow`` and ``fast``, and ``signoff sim
-signoff/dill_tank_enable_pulse.toml cal --corner tt --at en_pulse=1``), core extracted. EN rises 0.5 ns after a
+signoff/dill_tank_enable_pulse.toml cal --corner tt --at en_pulse=1`` with the pulse in step 1), core
+extracted. The CI run with the differential buffer gave the same figures at the three corners. EN rises 0.5 ns after a
 REF rising edge, the latest phase. power_mw holds the flow's 0.44 mW estimate for the logic at every corner,
 although the estimate is the typical corner's. The cal bench takes a 10 ps maximum step, which reads every
 frequency about 3.5 MHz low against 5 ps (startup bench at tt). The reach terms of the margin are
@@ -547,10 +558,10 @@ differences and do not see it. The edge terms do, so a margin set by the bottom 
      - 40.5
      - 1406.2
      - 2.39
-   * - tt, EN low 20 ns in step 2
+   * - tt, EN low 20 ns in step 1
      - 0111
      - 2.4098
-     - 2.4964 / 2.3160
+     - 2.4964 / 2.3162
      - 54.5
      - 1406.3 from the last EN rise
      -
@@ -592,9 +603,9 @@ the same window, read from the waveform (same runs):
      - 1011: 75 / 74.97
      - 0
    * - tt, EN pulse
-     - 74 / 74.50
-     - 0100: 77 / 77.40
-     - 0110: 76 / 75.98
+     - 74 / 74.51
+     - 0100: 77 / 77.39
+     - 0110: 76 / 76.00
      - 0111: 76 / 75.31
      - 0
 
@@ -631,6 +642,10 @@ runs, one for each code at mid control.
 - Temperature runs at 27 C. ``option temp`` in the control block, followed by ``reset``, went back to the
   header's ``.temp``, so the first 0 and 70 C runs gave the 27 C values. The decks now carry their own
   ``.temp`` line after the header.
+
+The figures in this section are from the earlier buffer. In the CI run with the differential buffer the
+model bench gives a largest error of 0.90 MHz (code 12), 2.5856 and 2.2494 GHz at codes 0 and 15, and a
+largest step of 26.9 MHz at tt.
 
 ``signoff sim signoff/dill_tank.toml model --corner tt`` (the comparison step of ``make model``),
 2026-12-25, core extracted, 5 ps maximum step, frequency between 350 and 400 ns from enable:
@@ -707,9 +722,10 @@ ngspice, calibrates at 0, 27 and 70 C, and then holds the code while the tempera
 70 C in 5 C steps. A landing counts where 2.40 GHz lies inside the code's varactor range (VCTRL 0.2 to
 1.0 V) with at least 10 MHz to each edge. Each of the 100 samples draws every bank unit from the kit's MIM
 mismatch (sw_mm_cmim of 0.0047 um over the square root of the area, 0.13% for a 3.6 um unit) with seed 1.
-The kit gives no mismatch for the unit cell's switch and wiring, which the replay leaves out. ``make
-replay`` of 2026-12-25, on the fit that ``make model`` made the same day (the same parameters as the CI run's
-model bench):
+The kit gives no mismatch for the unit cell's switch and wiring, which the replay leaves out. The replay
+of 2026-12-25 with the falling-edge logic and its 14-output vector, on the parameters that the model bench
+fitted in the CI run with the differential buffer (``python3 -m model.replay PARAMETERS --samples 100
+--seed 1``, the command of ``make replay``):
 
 .. list-table::
    :header-rows: 1
@@ -724,20 +740,23 @@ model bench):
      - 100 of 100
      - 100 of 100
      - 0
-     - 58.8 MHz
+     - 79.5 MHz
      - 1393.7 ns
    * - 27 C
      - 100 of 100
      - 100 of 100
      - 0
-     - 82.1 MHz
+     - 79.5 MHz
      - 1393.7 ns
    * - 70 C
      - 100 of 100
      - 100 of 100
      - 0
-     - 82.1 MHz
+     - 84.3 MHz
      - 1393.7 ns
+
+The earlier ``make replay`` of 2026-12-25, with the first logic and buffer, had the same landings and 58.8,
+82.1 and 82.1 MHz. The replay's EN rises 18 ns before a REF edge, so its DONE is not the latest.
 
 The first ``make replay`` stopped at its first run, because ngspice runs in each sample's folder and the
 compiled model's path was relative to the project's root. The script now resolves its output folder first.

@@ -51,8 +51,9 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - blocks the main function
      - EN low clears the FSM and its synchronisers asynchronously, release synchronised.
      - logic: cal_fsm; fsm bench (EN low for 2, 10, 20 and 40 ns at random phase in the wait and in each
-       step); cal bench with en_pulse=1 (EN low from 625 to 645 ns, in step 2), rows
-       calibration_after_enable_pulse and calibration_time_after_enable_pulse at tt
+       step); cal bench with en_pulse=1 (EN low from 281.25 to 301.25 ns, in step 1, back 0.5 ns after a REF
+       edge), rows calibration_after_enable_pulse, calibration_time_after_enable_pulse and
+       search_decisions_after_enable_pulse at tt
      - fsm bench in CI; cal bench with the pulse in CI at tt
    * - R5
      - The pair sized for 3.3 mS at fast and 70 C puts 150 to 270 fF on each side, against a 90 fF line.

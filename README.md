@@ -26,7 +26,7 @@ varactor range before the radio's PLL takes the control voltage.
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone on 2026-12-25, which runs `signoff run` on each
+The figures below are from `.ci/run` in a clean clone on 2026-12-25 with the differential buffer, which runs `signoff run` on each
 configuration in signoff/, at the corners tt (0.60 V, 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V,
 1.62 V, 0 C) and fast (ff, res and cap low, 0.66 V, 1.98 V, 70 C). The pair, varactors, bank and tail are
 simulated from their extracted layouts. The tank inductor, the buffer, the divider, the bank drivers and the
@@ -36,31 +36,37 @@ the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
-| tuned_typical | margin at least 10 MHz, tt only | 52.9 MHz | | | met | extracted core, cal bench |
-| calibration_time | at most 1500 ns | 1393.8 ns | 1393.9 ns | 1393.8 ns | met | extracted core, cal bench |
-| calibration_margin | at least 10 MHz | 52.9 MHz | 45.9 MHz | 40.7 MHz | met | extracted core, cal bench |
-| startup | at most 200 ns | 122.1 ns | 138.1 ns | 104.7 ns | met | extracted core, startup bench |
-| startup_mismatch | at most 200 ns, 10 samples | 120.3 to 128.1 ns | 135.2 to 142.6 ns | 103.1 to 109.3 ns | met | extracted core, startup bench |
-| swing | at least 300 mV | 1109 mV | 1031 mV | 1195 mV | met | extracted core, startup bench |
-| pushing | at most 200 MHz/V | 158 MHz/V | 150 MHz/V | 133 MHz/V | met | extracted core, push bench |
-| pushing_stretch | at most 100 MHz/V (stretch) | 158 MHz/V | 150 MHz/V | 133 MHz/V | missed, gates nothing | extracted core, push bench |
-| power | at most 2.8 mW, tt only | 1.91 mW | | | met | extracted core, cal bench, with 0.41 mW of logic estimated by the flow |
+| tuned_typical | margin at least 10 MHz, tt only | 52.6 MHz | | | met | extracted core, cal bench |
+| calibration_time | at most 1500 ns | 1406.3 ns | 1406.3 ns | 1406.2 ns | met | extracted core, cal bench, EN 0.5 ns after a REF edge |
+| calibration_margin | at least 10 MHz | 52.6 MHz | 41.4 MHz | 40.5 MHz | met | extracted core, cal bench |
+| startup | at most 200 ns | 122.4 ns | 137.7 ns | 106.9 ns | met | extracted core, startup bench |
+| startup_mismatch | at most 200 ns, 10 samples | 120.3 to 127.2 ns | 135.0 to 142.8 ns | 102.9 to 108.0 ns | met | extracted core, startup bench |
+| swing | at least 300 mV | 1113 mV | 1036 mV | 1198 mV | met | extracted core, startup bench |
+| pushing | at most 200 MHz/V | 167 MHz/V | 158 MHz/V | 141 MHz/V | met | extracted core, push bench |
+| pushing_stretch | at most 100 MHz/V (stretch) | 167 MHz/V | 158 MHz/V | 141 MHz/V | missed, gates nothing | extracted core, push bench |
+| power | at most 2.8 mW, tt only | 1.85 mW | | | met | extracted core, cal bench, with 0.44 mW of logic estimated by the flow |
 | phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -110.8 | -111.0 | -110.6 | met, an estimate | extracted core, pn bench (Leeson from .noise) |
-| buffer_stability | at least 60 deg | 83.4 deg | 73.2 deg | 89.5 deg | met | schematic, buffer_loop bench |
-| buffer_startup | at most 150 ns | 9.5 ns | 10.2 ns | 8.5 ns | met | schematic, buffer_loop bench |
-| model_agreement | at most 10 MHz, tt only | 0.92 MHz | | | met | model against the extracted core oscillating, model bench |
-| fsm_bench | 0 failed checks | 0 of 7922 | | | met | logic, fsm bench in Icarus (565 calibrations) |
+| buffer_stability | at least 60 deg | 80.2 deg | 67.8 deg | 87.8 deg | met | schematic, buffer_loop bench, loop opened at the buffer's own ports |
+| buffer_startup | at most 150 ns | 11.9 ns | 14.2 ns | 9.9 ns | met | schematic, buffer_loop bench |
+| model_agreement | at most 10 MHz, tt only | 0.90 MHz | | | met | model against the extracted core oscillating, model bench |
+| fsm_bench | 0 failed checks | 0 of 20643 | | | met | logic, fsm bench in Icarus (623 calibrations) |
 | fsm_reset | 0 unknown outputs | 0 | | | met | logic, reset test in Icarus |
 | flow_violations | 0 | 0 | | | met | logic, stock OpenROAD flow (routing DRC, antenna, unrouted nets) |
-| flow_slack_slow | at least 0 ns | 0.152 ns | | | met | logic, ss_n40C_1v60 Liberty, 5% derate |
-| flow_slack_fast | at least 0 ns | 0.193 ns | | | met | logic, ff_n40C_1v95 Liberty, 5% derate |
-| calibration_after_enable_pulse | at least 10 MHz, tt only | 54.7 MHz | | | met | extracted core, cal bench with EN low 20 ns in step 2 |
-| calibration_time_after_enable_pulse | at most 1500 ns from the last EN rise, tt only | 1393.8 ns | | | met | as above |
-| bank_step | at most 40 MHz, tt only | 27.0 MHz | | | met | model fitted in AC to the extracted tank |
+| flow_slack_slow | at least 0 ns | 0.156 ns | | | met | logic, ss_n40C_1v60 Liberty, 5% derate |
+| flow_slack_fast | at least 0 ns | 0.206 ns | | | met | logic, ff_n40C_1v95 Liberty, 5% derate |
+| calibration_after_enable_pulse | at least 10 MHz, tt only | 54.5 MHz | | | met | extracted core, cal bench with EN low 20 ns in step 1 |
+| calibration_time_after_enable_pulse | at most 1500 ns from the last EN rise, tt only | 1406.3 ns | | | met | as above |
+| search_decisions_after_enable_pulse | 0, tt only | 0 | | | met | as above |
+| bank_step | at most 40 MHz, tt only | 26.9 MHz | | | met | model fitted in AC to the extracted tank |
 | logic_power_record | -20 to 5% | 0.00% | | | met | logic, flow estimate against flow/logic_power.txt |
+| search_decisions | 0 | 0 | 0 | 0 | met | extracted core, cal bench: steps whose count differs by one or more from the tank's cycles over 8 in its window |
+| search_error_flag | CAL_ERR low | low | low | low | met | extracted core, cal bench |
+| buffer_switch_edges | 0 | 0 | 0 | 0 | met | extracted core, buffer_switch bench: edges lost or added through eight bank switches |
 
-The last four rows are the project's own. The EN pulse rows (design review, R4) run in
-signoff/dill_tank_enable_pulse.toml. bank_step holds the specification's 40 MHz step on the model and is the
+The last eight rows are the project's own. The EN pulse rows (design review, R4) run in
+signoff/dill_tank_enable_pulse.toml. search_decisions, search_error_flag and buffer_switch_edges (design
+review, D1) hold every search step against the tank's own cycles and the buffer through the bank's largest
+switch. bank_step holds the specification's 40 MHz step on the model and is the
 row that the planted bank fault must trip. logic_power_record keeps the recorded logic power, which the power
 row adds, from falling behind the flow's estimate. The only row not met is the pushing stretch goal, which
 stands in `signoff/pending` with its figures. Three recorded attempts (design notes, Pushing) met it only with
@@ -76,7 +82,7 @@ on its extracted netlist (same run):
 | vco_bank | Q of the switched capacitance at 2.4 GHz | at least 40 | 62.3 | 46.7 | 68.3 | 19823 um2 |
 | vco_tail | tail current into 0.15 V | 450 to 550 uA | 495.7 | 492.2 | 498.2 | 5415 um2 |
 
-The calibration logic routes to 218 cells in 2278 um2 of cell area on a 5692 um2 die (flow bench).
+The calibration logic routes to 212 cells in 2208 um2 of cell area on a 5439 um2 die (flow bench).
 
 The phase noise is a Leeson estimate. ngspice has no periodic noise analysis, so the pn bench takes the
 tank's noise current from `.noise` at the balanced operating point, Rp and the loaded Q from the passive
@@ -87,7 +93,8 @@ bench that starts the oscillator carries a seeded noise current across the tank,
 which the oscillation grows.
 
 The planted faults, each a patch that sign-off applies to a copy, are caught in the same run: the buffer's
-feedback resistor ten times too long (buffer_startup), the tail's gate line cut short in the layout (LVS of
+feedback resistor ten times too long (buffer_startup), the wiring MIM on the buffer's self-biased stage
+output drawn 4 um square instead of 1 um (buffer_stability), the tail's gate line cut short in the layout (LVS of
 vco_tail), the bank's unit MIM drawn 5.0 um instead of 3.6 um in both views (bank_step) and a keep rule of
 "above 75" instead of "75 or above" in the logic (fsm_bench).
 
@@ -96,9 +103,9 @@ vco_tail), the bank's unit MIM drawn 5.0 um instead of 3.6 um in both views (ban
     make typical     # whole circuit at tt with the calibration logic in d_cosim, ending in one summary line
     make test        # tests of the measurements and the model's fit, then signoff run on each configuration
 
-`make typical` takes 11 to 14 minutes and ends in a line such as "cal at tt: code 1000, 2.3864 GHz at mid
-control, margin 52.9 MHz, DONE 1393.8 ns after EN, CAL_ERR low, power 1.91 mW (logic 0.41 mW of it
-estimated)" (run of 2026-12-25). `make test` is the test command that CI runs; on this 8-core machine it
+`make typical` takes 11 to 14 minutes and ends in a line such as "cal at tt: code 1000, 2.3842 GHz at mid
+control, margin 52.6 MHz, DONE 1406.3 ns after EN, 0 wrong decisions, CAL_ERR low, power 1.85 mW (logic
+0.44 mW of it estimated)" (run of 2026-12-25 with the differential buffer). `make test` is the test command that CI runs; on this 8-core machine it
 takes about 25 minutes. Other
 targets, with their time on this machine:
 
@@ -113,6 +120,7 @@ targets, with their time on this machine:
 | `make flow` | the logic through the stock OpenROAD flow, with slack, violations and power | 2 min |
 | `make flow-record` | the same, and rewrites flow/logic_power.txt and doc/layout_cal_fsm.png | 2 min |
 | `make tank` | the tank bench at tt, slow and fast (results in the design notes) | not timed |
+| `make buffer-drive` | the buffer alone through common-mode and amplitude steps of an ideal drive at tt, slow and fast (results in the design notes) | 2 min |
 | `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges (results in the design notes) | not timed |
 | `make plots` | the PNG of each drawn block in doc/, from build/layout | 20 s |
 | `make datasheet RUN="..."` | the datasheet's curves in doc/, from build/signoff/dill_tank of a `make test` and build/model/fit of a `make model`; RUN names those runs in the captions | 30 s |
@@ -133,7 +141,7 @@ OPEN means that everything that failed is on the list of open items in `signoff/
 | IBIAS | input | 50 uA into a diode | reference for the tail and the VG and VB bias |
 | VCTRL | analog input | 0.2 to 1.0 V | varactor control, held at 0.6 V during calibration |
 | EN | input | VDDD CMOS | starts the oscillator and a calibration; low clears the logic |
-| REF | input | VDDD CMOS, 32 MHz | calibration time base |
+| REF | input | VDDD CMOS, 32 MHz, high for at least 14.0 ns (45% duty cycle) | calibration time base; the logic reads each count and sets the next trial code on its falling edge |
 | LO_P, LO_N | analog output | tank nodes | to the mixer; at most 20 fF of external load per side |
 | DIV8 | output | VDDD CMOS | oscillator divided by 8 |
 | CODE[3:0] | output | VDDD CMOS | selected bank code |
