@@ -17,13 +17,13 @@ XNM mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.
 XNO pair_out mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as XNM
 XRL pair_out mirror vss sky130_fd_pr__res_high_po w=0.35 l=5  $ about 5 kohm, see below
 
-* The load resistor holds the pair's output to about 0.35 V peak to peak, centred on the mirror level.
+* The load resistor holds the pair's output to about 0.33 V peak to peak, centred on the mirror level.
 * Without it the output clipped unevenly against the tail and ground, so its mean followed the tank's
 * swing and each bank switch stepped the bias of the stage below.
 
 * SELF-BIASED STAGE
-XC pair_out stage_in sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ about 20 fF, three times the stage's gate load
-XR loop_in stage_in vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 400 kohm, puts the loop pole low enough for 60 deg at slow
+XC pair_out stage_in sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ about 20 fF, about twice the two units' gate load
+XR loop_in stage_in vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 400 kohm, loads the stage little at 2.4 GHz and settles its bias within 15 ns
 XP1A loop_out stage_in vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit pfet, lvt so the trip point keeps current at ss, 1.62 V, 0 C
 XN1A loop_out stage_in foot1 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit nfet, ratio to the pfet puts the trip near 0.8 V
 XF1A foot1 en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit footer, twice the nfet so it drops little
