@@ -48,6 +48,9 @@ xerror_load cal_err 0 0 vddd vddd error_load sky130_fd_sc_hd__inv_1
 * and do not see it, but its edge terms do. The top of the tuning range reads 3.5 MHz nearer 2.40 GHz
 * than it is and the bottom 3.5 MHz farther, so a margin set by the bottom edge can read up to 3.5 MHz
 * high, and one set by the top edge up to 3.5 MHz low.
+* KLU solves the matrix in 14% less CPU time than the default solver, with the same printed figures
+* (EN-pulse run at tt, both solvers side by side on copies, 588 s against 682 s). There is no .noise here.
+.options klu
 .tran 10p {restart+1750n} 0 10p
 
 .control
