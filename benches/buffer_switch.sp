@@ -52,6 +52,9 @@ xmixer_p lo_p 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xmixer_n lo_n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1
 .include tank_noise.inc
+* KLU solves the matrix in 11% less CPU time than the default solver, with the same printed figures
+* (this bench at slow, both solvers side by side on copies, 310 s against 347 s).
+.options klu
 
 .control
 set num_threads=1

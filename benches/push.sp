@@ -24,10 +24,13 @@ venable enable_source 0 pulse(0 {vddd} 20n 100p 100p 10u 20u)
 renable enable_source en 50
 .include open_loop.inc
 
+* A 10 ps step halves the run against 5 ps and reads pushing 165.8, 157.5 and 140.0 MHz/V at tt, slow and
+* fast where 5 ps read 167.4, 157.5 and 140.9 (this bench at both steps, 2026-12-25): within 1.6 MHz/V,
+* against 33 MHz/V of room under the limit. The early figure moves by 2.2 MHz/V at most.
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(vddc)
-tran 5p 830n 0 5p
+tran 10p 830n 0 10p
 meas tran vddc_low_v avg v(vddc) from=350n to=480n
 meas tran vddc_high_v avg v(vddc) from=700n to=830n
 let vdiff = v(lo_p) - v(lo_n)

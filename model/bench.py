@@ -16,7 +16,11 @@ from model import fit
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "dill_tank_vco.va"
-JOBS = int(os.environ.get("MODEL_JOBS", os.cpu_count() or 1))
+# Every run of a pool starts at once unless MODEL_JOBS caps it. In CI the bench starts while other benches
+# hold the cores; in waves of eight, its last four oscillating runs then ran alone for 3.5 minutes with half
+# the machine idle (design notes, CI time and sign-off runs). Started together, they share the cores with
+# the other runs and end with them.
+MODEL_JOBS = os.environ.get("MODEL_JOBS", "")
 
 REFERENCE_CODE = 8
 LARGE_SIGNAL_CODES = (0, 15)
@@ -182,8 +186,10 @@ def oscillating_frequency(folder, code, supply):
 
 
 def parallel(jobs):
-    """Run (function, args) pairs on JOBS workers and return their results in order."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+    """Run (function, args) pairs, all at once or on MODEL_JOBS workers, and return their results in order."""
+    if MODEL_JOBS and not (MODEL_JOBS.isdigit() and int(MODEL_JOBS) > 0):
+        raise MeasureError(f"MODEL_JOBS={MODEL_JOBS!r} is not a positive whole number of workers")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=int(MODEL_JOBS) if MODEL_JOBS else len(jobs)) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]
 

@@ -172,3 +172,15 @@ def test_compiled_model_follows_its_equations(tmp_path):
     time, (vdiff,) = read_wrdata(tmp_path / "lo.txt", 1)
     expected = fit.frequency(fit.model_capacitance(PARAMETERS, code, control, supply, celsius))
     assert fit_frequency(time, vdiff, 5e-9, 30e-9) == pytest.approx(expected, abs=50e3)
+
+
+def test_model_bench_workers(monkeypatch):
+    from model import bench
+    jobs = [(lambda value: value * 2, (value,)) for value in range(5)]
+    assert bench.parallel(jobs) == [0, 2, 4, 6, 8]
+    monkeypatch.setattr(bench, "MODEL_JOBS", "2")
+    assert bench.parallel(jobs) == [0, 2, 4, 6, 8]
+    for wrong in ("0", "two", "-1", "1.5"):
+        monkeypatch.setattr(bench, "MODEL_JOBS", wrong)
+        with pytest.raises(MeasureError, match="MODEL_JOBS"):
+            bench.parallel(jobs)
