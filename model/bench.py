@@ -5,6 +5,8 @@ import json
 import os
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -16,11 +18,17 @@ from model import fit
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "dill_tank_vco.va"
-# Every run of a pool starts at once unless MODEL_JOBS caps it. In CI the bench starts while other benches
-# hold the cores; in waves of eight, its last four oscillating runs then ran alone for 3.5 minutes with half
-# the machine idle (design notes, CI time and sign-off runs). Started together, they share the cores with
-# the other runs and end with them.
+# Every run of a pool is queued at once unless MODEL_JOBS caps the pool, and each starts when a core is free
+# (run_deck). In CI the bench starts while other benches hold the cores. In waves of eight its last four
+# oscillating runs ran alone for 3.5 minutes with half the machine idle; all started at once, they slowed
+# every other run and took a third more CPU time each (design notes, CI time and sign-off runs).
 MODEL_JOBS = os.environ.get("MODEL_JOBS", "")
+CORES = os.cpu_count() or 1
+START_CHECK_S = 2.0
+START_SETTLE_S = 0.2
+_start = threading.Lock()
+_count = threading.Lock()
+_running = 0
 
 REFERENCE_CODE = 8
 LARGE_SIGNAL_CODES = (0, 15)
@@ -153,13 +161,45 @@ def model_deck(osdi, card, code, supply, control=fit.MID_CONTROL):
 
 
 # RUNS
+def runnable_processes(loadavg=Path("/proc/loadavg")):
+    """Processes that are running or waiting for a core now, from the kernel's /proc/loadavg."""
+    fields = loadavg.read_text().split()
+    if len(fields) < 4 or "/" not in fields[3] or not fields[3].split("/")[0].isdigit():
+        raise MeasureError(f"/proc/loadavg reads {' '.join(fields)!r}, with no count of running processes")
+    return int(fields[3].split("/")[0])
+
+
+def start_on_free_core(command, folder, stream):
+    """Start a run once fewer processes want a core than the machine has, counting the one that asks.
+
+    A run of this bench always starts when none of its others is running, so the bench goes on whatever
+    else the machine does. The check sees the run just started before it lets the next one go.
+    """
+    global _running
+    with _start:
+        while _running and runnable_processes() > CORES:
+            time.sleep(START_CHECK_S)
+        process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        with _count:
+            _running += 1
+        time.sleep(START_SETTLE_S)
+    return process
+
+
 def run_deck(folder, text):
     """Run a deck in its own folder and return the path of its log."""
+    global _running
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
     log = folder / "run.log"
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        process = start_on_free_core(["ngspice", "-b", "run.sp"], folder, stream)
+        try:
+            process.wait()
+        finally:
+            with _count:
+                _running -= 1
+    result = process
     output = log.read_text(errors="replace")
     if result.returncode != 0 or "\nError" in output or "error:" in output.lower():
         raise MeasureError(f"{log}: ngspice failed (exit {result.returncode})")

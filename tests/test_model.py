@@ -184,3 +184,34 @@ def test_model_bench_workers(monkeypatch):
         monkeypatch.setattr(bench, "MODEL_JOBS", wrong)
         with pytest.raises(MeasureError, match="MODEL_JOBS"):
             bench.parallel(jobs)
+
+
+def test_runnable_processes_read_or_refused(tmp_path):
+    from model import bench
+    loadavg = tmp_path / "loadavg"
+    loadavg.write_text("21.54 12.37 8.58 31/261 20050\n")
+    assert bench.runnable_processes(loadavg) == 31
+    for garbled in ("21.54 12.37 8.58\n", "21.54 12.37 8.58 31 20050\n", "21.54 12.37 8.58 x/261 20050\n", ""):
+        loadavg.write_text(garbled)
+        with pytest.raises(MeasureError, match="loadavg"):
+            bench.runnable_processes(loadavg)
+    assert bench.runnable_processes() >= 1
+
+
+def test_run_waits_for_a_free_core(tmp_path, monkeypatch):
+    # the machine reads as full, so a second run must wait until the first has ended
+    from model import bench
+    monkeypatch.setattr(bench, "runnable_processes", lambda: bench.CORES + 1)
+    monkeypatch.setattr(bench, "START_CHECK_S", 0.05)
+    deck = "wait test\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    started = []
+    real_popen = bench.subprocess.Popen
+
+    def popen(*arguments, **keywords):
+        started.append(bench._running)
+        return real_popen(*arguments, **keywords)
+
+    monkeypatch.setattr(bench.subprocess, "Popen", popen)
+    bench.parallel([(bench.run_deck, (tmp_path / f"run{index}", deck)) for index in range(3)])
+    assert started == [0, 0, 0]
+    assert bench._running == 0
