@@ -153,7 +153,7 @@ Minimum, typical and maximum are taken over the three sign-off corners: tt (0.60
 (ss, resistors and capacitors high, 0.57 V, 1.62 V, 0 C) and fast (ff, resistors and capacitors low,
 0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means that the pair, varactors, bank and tail
 were simulated from their extracted layouts and the rest from schematics. "CI run" is ``.ci/run`` in a
-clean clone on 2026-12-25 with the differential buffer. Every figure is after calibration unless it says
+clean clone on 2026-12-25 with the differential buffer and the push bench at 10 ps. Every figure is after calibration unless it says
 otherwise.
 
 .. list-table::
@@ -229,17 +229,17 @@ otherwise.
      - mV
      - extracted, startup bench (CI run)
    * - pushing by VDDC at mid control, settled
-     - 141
-     - 167
-     - 167
+     - 140
+     - 166
+     - 166
      - MHz/V
-     - extracted, push bench (CI run)
+     - extracted, push bench at 10 ps (CI run)
    * - pushing 15 to 25 ns after a VDDC step
      - 336
-     - 365
-     - 365
+     - 363
+     - 363
      - MHz/V
-     - extracted, push bench (CI run)
+     - extracted, push bench at 10 ps (CI run)
    * - phase noise at 1 MHz offset
      - -111.0
      - -110.8

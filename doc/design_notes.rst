@@ -222,6 +222,12 @@ sits DC-coupled on the tank nodes, whose mean is VDDC, where the old buffer took
 so its input capacitance follows the core rail. That is the likely cause, but no run has separated it. The
 200 MHz/V limit is still met and the stretch row stays in signoff/pending with the new figures.
 
+The push bench now takes a 10 ps step, which halves its run (CI time and sign-off runs, below). At 10 ps it
+reads 165.8, 157.5 and 140.0 MHz/V at tt, slow and fast (``signoff sim signoff/dill_tank.toml push`` at each
+corner, 2026-12-25) where the CI run after the machine's restart read 167.4, 157.5 and 140.9 at 5 ps, and
+the early figure 363.3, 356.7 and 336.1 where 5 ps read 365.4, 357.2 and 336.5. The CI run with the push
+bench at 10 ps gives the same 166, 158 and 140 MHz/V, settled, and 363, 357 and 336 MHz/V early.
+
 The model's fit puts all of the settled pushing in its large-signal term: the oscillating tank lacks about
 112 fF/V more capacitance per volt of core rail, which gives about 150 MHz/V at 2.39 GHz (Behavioural
 model, below). Three attempts at the 100 MHz/V stretch goal were run on copies of the project, each with
@@ -769,12 +775,144 @@ and supply are held at tt and 0.60 V.
 CI time and sign-off runs
 -------------------------
 
-``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 25 min 21 s of wall time and
-186 minutes of CPU time (run of 2026-12-25, with the model, the logic and the flow). Before the model it
-took 19 min 14 s and 125 CPU minutes. The longest single run is the cal bench with the EN pulse (about
-20 minutes), so the configurations run side by side. The model bench starts about 13 minutes in, behind
-the rows ahead of it in the locked limits, and takes about 12 minutes on every core. Failures met on the
-way:
+``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 28 min 60 s of wall time and
+215.5 CPU minutes, user and system (CI run of 2026-12-25 with the differential buffer and the push bench at
+10 ps, the last in the second table). The first table gives every kind of run in it, read from /proc every
+3 s while it ran: ngspice, the flow's tools, Magic and KLayout, 208.4 CPU minutes between them. Python's post
+steps, signoff itself, the installs and the tests take the rest. Runs shorter than 3 s are missed or read
+short, which the sums for the short runs show.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - CPU minutes each
+     - Wall minutes each
+     - CPU minutes in all
+   * - cal bench at tt, slow and fast
+     - 3
+     - 11.9 to 12.4
+     - 13.4 to 14.0
+     - 36.5
+   * - cal bench with the EN pulse, tt
+     - 1
+     - 14.1
+     - 15.9
+     - 14.1
+   * - startup bench, three corners and 30 mismatch samples
+     - 33
+     - 1.3 to 1.9
+     - 1.5 to 2.1
+     - 50.2
+   * - push bench
+     - 3
+     - 4.7 to 5.1
+     - 5.3 to 5.4
+     - 14.6
+   * - pn bench
+     - 3
+     - 2.0 to 2.1
+     - 2.2 to 2.3
+     - 6.2
+   * - buffer_switch bench
+     - 3
+     - 4.7 to 5.0
+     - 4.7 to 5.2
+     - 14.6
+   * - buffer_loop bench
+     - 3
+     - under 0.1
+     - 0.1
+     - 0.2
+   * - model bench, oscillating runs
+     - 20
+     - 3.2 to 3.9
+     - 3.2 to 3.9
+     - 69.1
+   * - model and model_fit benches, AC runs and compiled-model runs
+     - 6 and 32
+     - under 0.3
+     - under 0.3
+     - 0.9
+   * - flow bench (Yosys and OpenROAD)
+     - 1
+     - 1.6
+     - 2.2
+     - 1.6
+   * - fsm bench and reset test (Icarus)
+     - 2
+     - under 0.1
+     - under 0.2
+     - 0.1
+   * - drawn blocks: DRC in Magic and KLayout, extraction, block benches
+     - 4 configurations
+     - under 0.3
+     - under 0.3
+     - 0.6
+   * - planted faults, each on a patched copy
+     - 5
+     - under 0.3
+     - under 0.3
+     - 0.7
+
+No run took 20 minutes, of CPU or of wall time; the longest is the cal bench with the EN pulse. The
+configurations run side by side under ``make -k -j``, and the model bench starts about 15 minutes in,
+behind the rows ahead of it in the locked limits.
+
+Every CI run of this project whose time was kept, each a clean clone with an empty HOME on this 8-core
+machine, in the order run; runs that failed before their end are in the notes below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI run (2026-12-25)
+     - Wall
+     - CPU minutes in all
+     - Longest run
+   * - EN pulse rows in the whole macro's configuration
+     - 26.7 min
+     - not recorded
+     - not recorded
+   * - before the model
+     - 19 min 14 s
+     - 125
+     - not recorded
+   * - with the model, the logic and the flow; model bench on four workers
+     - 26.8 min
+     - 166
+     - not recorded; the model bench took 14.7 min
+   * - the same, model bench on every core
+     - 25 min 21 s
+     - 186
+     - cal bench with the EN pulse, about 20 min
+   * - first with the differential buffer
+     - 28 min 18 s
+     - 205
+     - cal bench with the EN pulse, 23.7 min
+   * - EN pulse in the first search step, buffer switches 50 ns apart
+     - 25 min 48 s
+     - 190
+     - cal bench with the EN pulse, 20.7 min of wall time, 14.1 of CPU
+   * - after the machine restarted; cal bench with KLU
+     - 30 min 46 s
+     - 227
+     - cal bench with the EN pulse, 14.5 min of wall time, 11.9 of CPU
+   * - push bench at 10 ps, buffer_switch bench with KLU, model runs all started at once
+     - stopped at 33.5 min
+     - about 258 by then
+     - cal bench with the EN pulse, 24.6 min of wall time, 16.4 of CPU
+   * - model runs each started on a free core
+     - 28 min 60 s
+     - 215.5
+     - cal bench with the EN pulse, 15.9 min of wall time, 14.1 of CPU
+
+Up to the run with the EN pulse in the first search step, the CPU minutes are the shell's user time; the
+two runs after the restart that ended add system time, and the stopped run's figure is the sum of its
+sampled processes. This machine's speed varies from run to run: the same cal deck took 10.1 to 10.4 CPU
+minutes in the first run after the restart, 13.5 to 14.4 in the next and 11.9 to 12.4 in the last, with the
+same runs beside it in the first twelve minutes of each. A CI run near 29
+minutes here can therefore pass 30 on a slower day. Failures met on the way:
 
 - Extraction and the noise seed doubled the bench times. The startup bench at tt took 86 s on the schematic
   without noise, 140 s extracted, 188 s with 50 ps noise samples and 343 s with 10 ps samples; every sample
@@ -794,5 +932,23 @@ way:
   flow's make without the parent's flags (a run by hand with MAKEFLAGS set to ``-k -j6`` went through).
 - In that run the model bench started 11.6 minutes in, after the rows ahead of it in the locked limits, and
   its 20 oscillating runs on four workers took 14.7 minutes, so CI took 26.8 minutes (166 CPU minutes).
-  The bench now runs as many workers as the machine has cores, since the other runs have mostly ended by
-  the time it starts.
+  The bench then ran as many workers as the machine has cores, since the other runs have mostly ended by
+  the time it starts (it now starts each run on a free core, below).
+- The first CI run with the differential buffer took 28 min 18 s, and its cal run with the EN pulse 23.7
+  minutes, over the 20 allowed to one run. The pulse moved from the second search step to the first, which
+  shortens that run by 344 ns of transient, and the buffer_switch bench's switches moved 50 ns apart.
+- After the machine restarted, the next CI run took 30 min 46 s and 227 CPU minutes, with the same benches
+  as the run before it but for KLU in the cal bench. The model bench started 12.5 minutes in, and in
+  waves of eight its last four oscillating runs (codes 12 to 15) ran alone from 26.7 to 30.3 minutes with
+  half the machine idle. Three changes followed, each tried at one corner first. KLU, ngspice's other
+  matrix solver, gives the same printed figures in 14% less CPU time in the cal bench (588 against 682 s for
+  the EN pulse run at tt) and 11% less in the buffer_switch bench (310 against 347 s at slow), but nothing
+  in the startup bench (104 against 102 s at tt) or the push bench (507 against 522 s at fast), so only
+  those two benches take it. The push bench went to a 10 ps step, which halves it (Pushing, above). The
+  model bench started all its runs at once.
+- That run was stopped at 33.5 minutes. With about 30 processes on 8 cores the model's oscillating runs took
+  up to 5.0 CPU minutes each, where they take 3.5 alone, and the cal run with the EN pulse took 24.6
+  minutes of wall time. The model bench now queues its runs at once and starts each when fewer processes
+  want a core than the machine has (the run count of /proc/loadavg), and always one when none of its own is
+  running. In the last CI run its oscillating runs took 3.2 to 3.9 CPU minutes each, in as much wall time,
+  and CI took 28 min 60 s.

@@ -185,9 +185,9 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        search_error_flag); buffer_drive bench outside CI; fsm bench (decisions on the falling edge only,
        worst EN phase and a forced synchroniser miss within 1.5 us, REF high 14.0 ns); measurement tests
        of the steps and of the edge pairing
-     - buffer_switch at tt, slow and fast: 0 edges missed; cal at tt, slow and fast and with the EN pulse:
-       0 wrong decisions, CAL_ERR low, slow now at 0101; buffer_drive at three corners: 0 edges missed, 65 at
-       slow on the old buffer; fsm bench in CI
+     - CI run of 2026-12-25 with the push bench at 10 ps: buffer_switch at tt, slow and fast, 0 edges
+       missed; cal at tt, slow and fast and with the EN pulse, 0 wrong decisions, CAL_ERR low, slow now at
+       0101; fsm bench. ``make buffer-drive`` at three corners: 0 edges missed, 65 at slow on the old buffer
    * - D2
      - The buffer_loop bench took the phase margin from a hand copy of the lo_p half, so a 200 kohm feedback
        resistor in the buffer still read 73 deg.
@@ -198,8 +198,9 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        square instead of 1 um.
      - buffer_loop bench (buffer_stability, buffer_startup); faults buffer_stage_wire_large
        (buffer_stability) and buffer_feedback_resistor_long (buffer_startup)
-     - buffer_loop at three corners (68 to 88 deg); the wiring fault read 53 deg at slow and the long
-       resistor 237 to 266 ns, each on a patched copy; both faults in CI
+     - CI run of 2026-12-25 with the push bench at 10 ps: buffer_loop at three corners (68 to 88 deg), both
+       faults caught on their patched copies: the wiring fault read 53 deg at slow and the long resistor 237
+       to 266 ns
    * - D6
      - The cal bench's comment said that the 10 ps step leaves the margin untouched, while its edge terms see
        the 3.5 MHz offset.

@@ -21,7 +21,8 @@ SOURCE = ROOT / "model" / "dill_tank_vco.va"
 # Every run of a pool is queued at once unless MODEL_JOBS caps the pool, and each starts when a core is free
 # (run_deck). In CI the bench starts while other benches hold the cores. In waves of eight its last four
 # oscillating runs ran alone for 3.5 minutes with half the machine idle; all started at once, they slowed
-# every other run and took a third more CPU time each (design notes, CI time and sign-off runs).
+# every other run and took up to 5.0 CPU minutes each, against 3.5 alone (design notes, CI time and
+# sign-off runs).
 MODEL_JOBS = os.environ.get("MODEL_JOBS", "")
 CORES = os.cpu_count() or 1
 START_CHECK_S = 2.0

@@ -26,8 +26,8 @@ varactor range before the radio's PLL takes the control voltage.
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone on 2026-12-25 with the differential buffer, which runs `signoff run` on each
-configuration in signoff/, at the corners tt (0.60 V, 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V,
+The figures below are from `.ci/run` in a clean clone on 2026-12-25 with the differential buffer and the push
+bench at 10 ps, which runs `signoff run` on each configuration in signoff/, at the corners tt (0.60 V, 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V,
 1.62 V, 0 C) and fast (ff, res and cap low, 0.66 V, 1.98 V, 70 C). The pair, varactors, bank and tail are
 simulated from their extracted layouts. The tank inductor, the buffer, the divider, the bank drivers and the
 routing between the drawn blocks stay schematic with estimated wire loads, so the tool labels the whole-macro
@@ -42,8 +42,8 @@ the same figures as minimum, typical and maximum.
 | startup | at most 200 ns | 122.4 ns | 137.7 ns | 106.9 ns | met | extracted core, startup bench |
 | startup_mismatch | at most 200 ns, 10 samples | 120.3 to 127.2 ns | 135.0 to 142.8 ns | 102.9 to 108.0 ns | met | extracted core, startup bench |
 | swing | at least 300 mV | 1113 mV | 1036 mV | 1198 mV | met | extracted core, startup bench |
-| pushing | at most 200 MHz/V | 167 MHz/V | 158 MHz/V | 141 MHz/V | met | extracted core, push bench |
-| pushing_stretch | at most 100 MHz/V (stretch) | 167 MHz/V | 158 MHz/V | 141 MHz/V | missed, gates nothing | extracted core, push bench |
+| pushing | at most 200 MHz/V | 166 MHz/V | 158 MHz/V | 140 MHz/V | met | extracted core, push bench |
+| pushing_stretch | at most 100 MHz/V (stretch) | 166 MHz/V | 158 MHz/V | 140 MHz/V | missed, gates nothing | extracted core, push bench |
 | power | at most 2.8 mW, tt only | 1.85 mW | | | met | extracted core, cal bench, with 0.44 mW of logic estimated by the flow |
 | phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -110.8 | -111.0 | -110.6 | met, an estimate | extracted core, pn bench (Leeson from .noise) |
 | buffer_stability | at least 60 deg | 80.2 deg | 67.8 deg | 87.8 deg | met | schematic, buffer_loop bench, loop opened at the buffer's own ports |
@@ -103,18 +103,19 @@ vco_tail), the bank's unit MIM drawn 5.0 um instead of 3.6 um in both views (ban
     make typical     # whole circuit at tt with the calibration logic in d_cosim, ending in one summary line
     make test        # tests of the measurements and the model's fit, then signoff run on each configuration
 
-`make typical` takes 11 to 14 minutes and ends in a line such as "cal at tt: code 1000, 2.3842 GHz at mid
+`make typical` took 11.3 minutes alone on 2026-12-25 and 13 to 14 beside the other runs of a CI run, and
+ends in a line such as "cal at tt: code 1000, 2.3842 GHz at mid
 control, margin 52.6 MHz, DONE 1406.3 ns after EN, 0 wrong decisions, CAL_ERR low, power 1.85 mW (logic
 0.44 mW of it estimated)" (run of 2026-12-25 with the differential buffer). `make test` is the test command that CI runs; on this 8-core machine it
-takes about 25 minutes. Other
-targets, with their time on this machine:
+took 29 minutes in the CI run of the results above, and this machine's speed varies by up to a third from run to run (design
+notes, CI time and sign-off runs). Other targets, with their time on this machine:
 
 | Target | Runs | Time |
 |---|---|---|
 | `make cal CORNER=ss TEMP=0 VDDC=0.57` | the cal bench at one corner, with temperature and core rail overridden; tt, ss and ff select the sign-off corners tt, slow and fast with their resistor, capacitor and VDDD settings; ends in one summary line | 11 to 14 min |
-| `make push CORNER=ff TEMP=70` | the push bench at one corner | 7 min |
+| `make push CORNER=ff TEMP=70` | the push bench at one corner | 4.5 min |
 | `make layout` | draws the pair, varactors, bank and tail in Magic into build/layout | 10 s |
-| `make model` | fits the Verilog-A model to the extracted tank in AC at tt, slow and fast, then fits it at tt with oscillating runs and compares it with every code oscillating; parameters in build/model/parameters_tt.json | 17 min |
+| `make model` | fits the Verilog-A model to the extracted tank in AC at tt, slow and fast, then fits it at tt with oscillating runs and compares it with every code oscillating; parameters in build/model/parameters_tt.json | 17 min, before its runs started on free cores |
 | `make replay` | the calibration logic around the model, calibrated at 0, 27 and 70 C and held over 0 to 70 C, 100 bank mismatch samples (results in the design notes) | 2.5 min after `make model` |
 | `make logic` | the fsm bench and the reset test in Icarus | 5 s |
 | `make flow` | the logic through the stock OpenROAD flow, with slack, violations and power | 2 min |
