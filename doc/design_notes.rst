@@ -906,12 +906,18 @@ machine, in the order run; runs that failed before their end are in the notes be
      - 28 min 60 s
      - 215.5
      - cal bench with the EN pulse, 15.9 min of wall time, 14.1 of CPU
+   * - the same benches again, after the machine restarted, on the commit that brought the docs up to date
+     - 24 min 46 s
+     - 177.7
+     - cal bench with the EN pulse, 13.0 min of wall time (its configuration's spec check); CPU per run not
+       sampled
 
 Up to the run with the EN pulse in the first search step, the CPU minutes are the shell's user time; the
-two runs after the restart that ended add system time, and the stopped run's figure is the sum of its
+runs after the first restart that ended add system time, and the stopped run's figure is the sum of its
 sampled processes. This machine's speed varies from run to run: the same cal deck took 10.1 to 10.4 CPU
-minutes in the first run after the restart, 13.5 to 14.4 in the next and 11.9 to 12.4 in the last, with the
-same runs beside it in the first twelve minutes of each. A CI run near 29
+minutes in the first run after the restart, 13.5 to 14.4 in the next and 11.9 to 12.4 in the one after, with
+the same runs beside it in the first twelve minutes of each. The last run, with the same benches and the same
+printed figures as the one before it, took 24 min 46 s against 28 min 60 s. A CI run near 29
 minutes here can therefore pass 30 on a slower day. Failures met on the way:
 
 - Extraction and the noise seed doubled the bench times. The startup bench at tt took 86 s on the schematic
