@@ -200,10 +200,9 @@ def run_deck(folder, text):
         finally:
             with _count:
                 _running -= 1
-    result = process
     output = log.read_text(errors="replace")
-    if result.returncode != 0 or "\nError" in output or "error:" in output.lower():
-        raise MeasureError(f"{log}: ngspice failed (exit {result.returncode})")
+    if process.returncode != 0 or "\nError" in output or "error:" in output.lower():
+        raise MeasureError(f"{log}: ngspice failed (exit {process.returncode})")
     return log
 
 
