@@ -911,14 +911,19 @@ machine, in the order run; runs that failed before their end are in the notes be
      - 177.7
      - cal bench with the EN pulse, 13.0 min of wall time (its configuration's spec check); CPU per run not
        sampled
+   * - the same benches, after a tidy of the model bench's run_deck that changes no behaviour
+     - 24 min 37 s
+     - 180.4
+     - cal bench with the EN pulse, 13.0 min of wall time (its configuration's spec check, 777 s); CPU per run
+       not sampled
 
 Up to the run with the EN pulse in the first search step, the CPU minutes are the shell's user time; the
 runs after the first restart that ended add system time, and the stopped run's figure is the sum of its
 sampled processes. This machine's speed varies from run to run: the same cal deck took 10.1 to 10.4 CPU
 minutes in the first run after the restart, 13.5 to 14.4 in the next and 11.9 to 12.4 in the one after, with
-the same runs beside it in the first twelve minutes of each. The last run, with the same benches and the same
-printed figures as the one before it, took 24 min 46 s against 28 min 60 s. A CI run near 29
-minutes here can therefore pass 30 on a slower day. Failures met on the way:
+the same runs beside it in the first twelve minutes of each. The two runs after it, with the same benches and
+the same printed figures, took 24 min 46 s and 24 min 37 s against its 28 min 60 s. A CI run near 29 minutes
+here can therefore pass 30 on a slower day. Failures met on the way:
 
 - Extraction and the noise seed doubled the bench times. The startup bench at tt took 86 s on the schematic
   without noise, 140 s extracted, 188 s with 50 ps noise samples and 343 s with 10 ps samples; every sample
