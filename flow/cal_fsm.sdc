@@ -1,8 +1,15 @@
 # CLOCKS
 # REF is timed at its least high time, so every path from a rising to a
 # falling edge, the count read included, is checked at the shortest high phase.
+# The paths from a falling to a rising edge, the code to the bank drivers
+# included, lose the rest of the period to uncertainty, so they are checked at
+# the least low time.
+set ref_period 31.25
 set ref_high 14.0
-create_clock -name REF -period 31.25 -waveform [list 0 $ref_high] [get_ports ref_clk]
+set ref_low 15.6
+create_clock -name REF -period $ref_period -waveform [list 0 $ref_high] [get_ports ref_clk]
+set_clock_uncertainty -setup [expr {$ref_period - $ref_high - $ref_low}] \
+    -fall_from [get_clocks REF] -rise_to [get_clocks REF]
 
 # The fast tank oscillates at up to about 2.80 GHz (code 0, VCTRL 0.2 V), so
 # DIV8 is timed at 370 MHz, which covers an oscillator of 2.96 GHz.
@@ -40,6 +47,13 @@ set_false_path -from [get_clocks REF] -to [get_pins window_sync*/D]
 # next window opens, at least a low phase after the read, so hold is not timed.
 set_max_delay [expr {$ref_high - 11.5}] -ignore_clock_latency -from [get_clocks DIV8] -to [get_clocks REF]
 set_false_path -hold -from [get_clocks DIV8] -to [get_clocks REF]
+
+# CALIBRATION ERROR
+# The over-range flag leaves the DIV8 domain through the CAL_ERR gate alone,
+# so that a stopped REF still raises the pin. It is a status that holds until EN
+# falls and is set at least 50 ns before DONE, so the path is bounded to half a
+# REF period rather than to the count read.
+set_max_delay [expr {$ref_period / 2}] -ignore_clock_latency -from [get_clocks DIV8] -to [get_ports cal_err]
 
 # ENABLE
 # EN clears every register without a clock. Its release is synchronised to REF

@@ -6,7 +6,8 @@ module cal_fsm #(
     parameter int TARGET_COUNT  = 75,   // 2.40 GHz in one window
     parameter int HIGH_LIMIT    = 77,   // 1111 still this fast: beyond the bank
     parameter int LOW_LIMIT     = 73,   // 0001 this slow: beyond the bank
-    parameter int DEAD_LIMIT    = 50    // no oscillation below this
+    parameter int DEAD_LIMIT    = 50,   // no oscillation below this
+    parameter int OVER_LIMIT    = 88    // beyond every code at mid control
 ) (
     input  logic       ref_clk,
     input  logic       en,
@@ -34,6 +35,7 @@ module cal_fsm #(
     logic [1:0]  window_sync;
     logic [6:0]  count;
     logic        at_target;      // count at TARGET_COUNT or above
+    logic        over_range;     // some count reached OVER_LIMIT
     logic        start_toggle;   // flips at each counted window start
     logic [1:0]  start_sync;
     logic        start_last;     // start_sync[1] at the previous read
@@ -43,6 +45,7 @@ module cal_fsm #(
     logic [6:0]  measured;
     logic        keep;
     logic [3:0]  decided;
+    logic        limit_err;      // CAL_ERR from the rules read at REPORT
 
     // Every flop is cleared by EN low without a clock. Only en_sync has a
     // changing input at the release. The rest hold their reset values until
@@ -66,12 +69,12 @@ module cal_fsm #(
     // and never while a count runs. The first trial code is the reset code.
     always_ff @(posedge ref_clk or negedge en) begin
         if (!en) begin
-            state    <= IDLE;
-            timer    <= '0;
-            window   <= 1'b0;
-            low_seen <= 1'b0;
-            done     <= 1'b0;
-            cal_err  <= 1'b0;
+            state     <= IDLE;
+            timer     <= '0;
+            window    <= 1'b0;
+            low_seen  <= 1'b0;
+            done      <= 1'b0;
+            limit_err <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
@@ -111,11 +114,11 @@ module cal_fsm #(
                 end
 
                 REPORT: begin
-                    state   <= HOLD;
-                    done    <= 1'b1;
-                    cal_err <= low_seen
-                             | (code == 4'b1111 && last_count >= 7'(HIGH_LIMIT))
-                             | (code == 4'b0000 && last_count <= 7'(LOW_LIMIT));
+                    state     <= HOLD;
+                    done      <= 1'b1;
+                    limit_err <= low_seen
+                               | (code == 4'b1111 && last_count >= 7'(HIGH_LIMIT))
+                               | (code == 4'b0000 && last_count <= 7'(LOW_LIMIT));
                 end
 
                 default: ;
@@ -152,6 +155,12 @@ module cal_fsm #(
         end
     end
 
+    // CALIBRATION ERROR
+    // The over-range flag comes straight from the DIV8 side, so CAL_ERR still
+    // rises when REF stops with a window open. Both flops only rise while EN is
+    // high, so the OR cannot glitch.
+    assign cal_err = limit_err | over_range;
+
     // WINDOW SYNCHRONISER
     always_ff @(posedge div8 or negedge en) begin
         if (!en) window_sync <= 2'b00;
@@ -183,6 +192,18 @@ module cal_fsm #(
             at_target <= 1'b0;
         else if (window_sync[1] && count == 7'(TARGET_COUNT - 1))
             at_target <= 1'b1;
+    end
+
+    // OVER-RANGE FLAG
+    // No code reaches 2.82 GHz at mid control, so a count of OVER_LIMIT can only
+    // come from a window that REF stretched or left open. Like the target flag,
+    // it is set on the DIV8 edge that brings the count there, and it holds until
+    // EN falls.
+    always_ff @(posedge div8 or negedge en) begin
+        if (!en)
+            over_range <= 1'b0;
+        else if (window_sync[1] && count == 7'(OVER_LIMIT - 1))
+            over_range <= 1'b1;
     end
 
 endmodule

@@ -9,11 +9,14 @@ module fsm_tb;
     localparam int  HIGH_LIMIT   = 77;
     localparam int  LOW_LIMIT    = 73;
     localparam int  DEAD_LIMIT   = 50;
+    localparam int  OVER_LIMIT   = 88;
     localparam int  FIRST_OPEN   = 8;        // REF edge after EN that opens the first window
     localparam int  STEP_EDGES   = 9;
     localparam int  DONE_EDGE    = 45;
     localparam real DONE_LIMIT   = 1500.0;   // ns from the last EN rise
     localparam int  FREEZE_DIV8  = 3;        // DIV8 periods from a close to the count's last change
+    localparam int  WINDOW_EDGES = 8;
+    localparam real STOP_NS      = 1200.0;   // REF held in a window for this long
 
     // A count may read the floor or the ceiling of f/32 MHz. The ideal count is
     // widened by 1e-6 either side to cover the 1 fs rounding of the DIV8 edges.
@@ -43,15 +46,19 @@ module fsm_tb;
     );
 
     // REF rises every period at the same times whatever its high time, which a
-    // case may change between calibrations.
-    real ref_high = REF_PERIOD / 2;   // ns
+    // case may change between calibrations. A case may also leave pulses out or
+    // hold REF where it is; it then resumes on the same grid.
+    real ref_high    = REF_PERIOD / 2;   // ns
+    int  ref_missing = 0;                // pulses still to leave out
+    bit  ref_stopped = 1'b0;
 
     initial begin
         #(REF_PERIOD / 2);
         forever begin
-            ref_clk = 1'b1;
+            if (ref_missing > 0) ref_missing--;
+            else if (!ref_stopped) ref_clk = 1'b1;
             #(ref_high);
-            ref_clk = 1'b0;
+            if (!ref_stopped) ref_clk = 1'b0;
             #(REF_PERIOD - ref_high);
         end
     end
@@ -187,6 +194,17 @@ module fsm_tb;
             if (div8_rises[index] > after && div8_rises[index] <= upto)
                 found++;
         return found;
+    endfunction
+
+    // 0 when the divider never got that far
+    function automatic real nth_div8_rise(real after, int nth);
+        int found = 0;
+        foreach (div8_rises[index])
+            if (div8_rises[index] > after) begin
+                found++;
+                if (found == nth) return div8_rises[index];
+            end
+        return 0.0;
     endfunction
 
     // CODE CHANGES
@@ -384,8 +402,133 @@ module fsm_tb;
             $display("DONE %0.2f ns after EN, code %b, CAL_ERR %b: %s", done_ns, code, cal_err, name);
     endtask
 
+    // REF FAULTS
+    // A pulse left out of a window stretches it by one REF period. REF held low
+    // or high leaves the window open, and the DIV8 side counts on to its ceiling.
+    // The edges are numbered as the logic sees them, so after a missing pulse or
+    // a stop DONE is still due on edge 45. A count of OVER_LIMIT in any window
+    // must raise CAL_ERR from the DIV8 side on the DIV8 rise that brings the
+    // logic's count there, two rises after the window's OVER_LIMIT-th, because two
+    // flops bring the window to the counter. CAL_ERR then holds until EN falls.
+    // While REF is stopped DONE stays low and CODE holds.
+    typedef enum {MISSING_PULSE, HELD_LOW, HELD_HIGH} ref_fault_t;
+
+    real err_rise_at;
+    bit  err_fell;
+    int  ref_fault_cases;
+    int  outside_use;          // missing pulses whose windows stayed under OVER_LIMIT
+    int  outside_wrong;        // of those, results that are no search result of the bank
+    int  stop_cycles_most;     // DIV8 rises from a REF stop to CAL_ERR
+
+    always @(posedge cal_err) if (err_rise_at == 0.0) err_rise_at = $realtime;
+    always @(negedge cal_err) if (en === 1'b1) err_fell = 1'b1;
+
+    task automatic disturb(string name, ref_fault_t fault, int step);
+        real        rise_at [DONE_EDGE + 2];
+        real        stop_at, open_at, over_at;
+        int         open_edge, fault_edge, open, stretched, counts [1:4], over_step, stop_cycles, read_count;
+        logic [3:0] code_at_stop;
+        bit         on_time;
+        string      outcome;
+
+        label = name;
+        calibrations++;
+        ref_fault_cases++;
+        en       = 1'b0;
+        stalled  = 1'b0;
+        stall_ns = 0.0;
+        -> restart;
+        repeat (3) @(posedge ref_clk);
+        unknown_seen = 1'b0;
+        div8_rises.delete();
+        done_rise_at = 0.0;
+        err_rise_at  = 0.0;
+        err_fell     = 1'b0;
+
+        phase_ns = 0.1 + 31.05 * uniform();
+        #(REF_PERIOD - phase_ns) en = 1'b1;
+
+        // the missing pulse or the last REF rise before the stop, inside the window
+        open_edge  = FIRST_OPEN + STEP_EDGES * (step - 1);
+        fault_edge = open_edge + 1 + $urandom_range(6);
+
+        on_time = 1'b1;
+        for (int n = 1; n <= DONE_EDGE + 1; n++) begin
+            @(posedge ref_clk);
+            rise_at[n] = $realtime;
+            #1;
+            if (outputs_unknown()) unknown_seen = 1'b1;
+            on_time &= done === (n >= DONE_EDGE);
+
+            if (fault == MISSING_PULSE && n == fault_edge - 1)
+                ref_missing = 1;
+            if (n == open_edge + STEP_EDGES)
+                read_count = dut.last_count;
+
+            if (fault != MISSING_PULSE && n == fault_edge) begin
+                if (fault == HELD_LOW) @(negedge ref_clk);
+                stop_at      = $realtime;
+                ref_stopped  = 1'b1;
+                code_at_stop = code;
+                #(STOP_NS);
+                check(done === 1'b0 && done_rise_at == 0.0, "DONE rose while REF was stopped");
+                check(code === code_at_stop, $sformatf("code went from %b to %b while REF was stopped",
+                                                       code_at_stop, code));
+                check(cal_err === 1'b1, $sformatf("CAL_ERR low %0.1f ns after REF stopped", STOP_NS));
+                stop_cycles = div8_rises_between(stop_at, err_rise_at);
+                if (err_rise_at > stop_at && stop_cycles > stop_cycles_most)
+                    stop_cycles_most = stop_cycles;
+                ref_stopped = 1'b0;
+            end
+        end
+
+        // each window's count from the bench's DIV8 rises, and the first to reach the limit
+        over_step = 0;
+        for (int window_step = 1; window_step <= 4; window_step++) begin
+            open = FIRST_OPEN + STEP_EDGES * (window_step - 1);
+            counts[window_step] = div8_rises_between(rise_at[open], rise_at[open + WINDOW_EDGES]);
+            if (counts[window_step] >= OVER_LIMIT && over_step == 0)
+                over_step = window_step;
+        end
+        stretched = counts[step];
+        check(read_count == (stretched > 127 ? 127 : stretched),
+              $sformatf("the disturbed window read %0d, where it held %0d DIV8 rises", read_count, stretched));
+
+        if (over_step > 0) begin
+            open_at = rise_at[FIRST_OPEN + STEP_EDGES * (over_step - 1)];
+            over_at = nth_div8_rise(open_at, OVER_LIMIT + 2);
+            check(err_rise_at > en_rise_at && err_rise_at == over_at,
+                  $sformatf("CAL_ERR rose at %0.3f ns, not on the window's DIV8 rise %0d at %0.3f ns",
+                            err_rise_at, OVER_LIMIT + 2, over_at));
+            check(cal_err === 1'b1, $sformatf("CAL_ERR low at the end after a count of %0d", counts[over_step]));
+        end else begin
+            check(err_rise_at == 0.0 || err_rise_at == done_rise_at,
+                  $sformatf("CAL_ERR rose at %0.3f ns, before DONE, with counts %0d %0d %0d %0d",
+                            err_rise_at, counts[1], counts[2], counts[3], counts[4]));
+        end
+        check(!err_fell, "CAL_ERR fell with EN high");
+        check(on_time, "DONE not raised exactly on REF edge 45 as the logic counts them");
+        check(!unknown_seen, "an output was unknown");
+
+        if (fault == MISSING_PULSE && stretched < OVER_LIMIT) begin
+            outside_use++;
+            if (result_allowed(code)) begin
+                outcome = "a search result of this bank";
+            end else begin
+                outcome = "not a search result of this bank";
+                outside_wrong++;
+            end
+            $display("outside REF's stated use, %s: stretched count %0d, code %b (%s), CAL_ERR %b",
+                     name, stretched, code, outcome, cal_err);
+        end else begin
+            $display("%s: %0d DIV8 rises in the window, code %b, CAL_ERR %b", name, stretched, code, cal_err);
+        end
+    endtask
+
     // CASES
     int    widths [4] = '{2, 10, 20, 40};   // ns
+    real   flat_hz [3] = '{2.472e9, 2.504e9, 2.70e9};
+    real   bank_hz [3] = '{2.35e9, 2.45e9, 2.56e9};
     string where;
 
     initial begin
@@ -478,6 +621,35 @@ module fsm_tb;
         calibrate("REF high 14.0 ns, EN 0.5 ns after a REF rise, first EN flop misses the next",
                   .phase(REF_PERIOD - 0.5), .sync_miss(1), .show_done(1));
         ref_high = REF_PERIOD / 2;
+
+        // REF faults. A flat bank holds every trial at one frequency, so that the
+        // later steps can count 88 too. Stretched by a missing pulse, 2.472 GHz
+        // counts 86 or 87, 2.504 GHz 88, 2.70 GHz 95, and a real bank at 2.56 GHz
+        // counts 90 in step 1 and under 88 after it.
+        for (int step = 1; step <= 4; step++) begin
+            for (int index = 0; index < 3; index++) begin
+                for (int c = 0; c < 16; c++) freq[c] = flat_hz[index];
+                disturb($sformatf("REF pulse missing in step %0d, %0.3f GHz at every code", step, flat_hz[index] / 1.0e9),
+                        MISSING_PULSE, step);
+            end
+            for (int index = 0; index < 3; index++) begin
+                set_bank(bank_hz[index]);
+                disturb($sformatf("REF pulse missing in step %0d, f(1000) %0.2f GHz", step, bank_hz[index] / 1.0e9),
+                        MISSING_PULSE, step);
+            end
+        end
+        for (int step = 1; step <= 4; step++) begin
+            set_bank(2.45e9);
+            disturb($sformatf("REF held low in step %0d, f(1000) 2.45 GHz", step), HELD_LOW, step);
+            disturb($sformatf("REF held high in step %0d, f(1000) 2.45 GHz", step), HELD_HIGH, step);
+            for (int c = 0; c < 16; c++) freq[c] = 2.09e9;
+            disturb($sformatf("REF held low in step %0d, 2.09 GHz at every code", step), HELD_LOW, step);
+            disturb($sformatf("REF held high in step %0d, 2.09 GHz at every code", step), HELD_HIGH, step);
+        end
+        $display("most DIV8 rises from a REF stop to CAL_ERR: %0d", stop_cycles_most);
+        $display("REF fault cases = %0d", ref_fault_cases);
+        $display("missing pulses outside REF's stated use = %0d, of which %0d ended off the bank's search results",
+                 outside_use, outside_wrong);
 
         $display("DONE %0.2f to %0.2f ns after the last EN rise over all calibrations", done_least, done_most);
         $display("calibrations = %0d", calibrations);
