@@ -71,7 +71,8 @@ Ports
      - starts the oscillator and a calibration; low clears the logic
    * - REF
      - input
-     - VDDD CMOS, 32 MHz, high for at least 14.0 ns (45% duty cycle)
+     - VDDD CMOS, 32 MHz without gaps from EN to DONE, high for at least 14.0 ns and low for at least
+       15.6 ns (duty cycle 45 to 50%)
      - calibration time base
    * - LO_P, LO_N
      - analog output

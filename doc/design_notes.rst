@@ -169,6 +169,50 @@ Calibration logic
   uses it. The fsm bench gives the same codes and CAL_ERR as the first form of the schedule over all 623 of
   its calibrations, and the flow meets timing with 0.156 ns of setup slack at the slow corner (``make flow``). The logic's
   power estimate then rose 5.0% and was recorded again (``make flow-record``).
+- REF gaps not flagged. A window lasts eight REF rising edges, so a REF pulse missing inside it stretched
+  the window to nine periods and the trial read 9/8 of its count. A REF that stopped inside a window, low or
+  high, left the window open, the count saturated at 127, DONE never rose and CAL_ERR stayed low (design
+  review, D11). No bank code reaches 2.82 GHz at mid control, so a count of 88 (OVER_LIMIT) or more can only
+  come from a stretched or open window. The DIV8 side now sets a flag on the edge that brings any count to
+  88, and the flag holds until EN falls. It reaches CAL_ERR through an OR with the REF side's own result and
+  no REF flop, because a stopped REF gives no edge to register it. Both inputs of the OR only rise while EN
+  is high, so the pin cannot glitch. The flow bounds the flag's path to the pin to half a REF period (the
+  flag is set at least 50 ns ahead of DONE).
+- DONE with a REF fault. DONE keeps its meaning and rises on the 45th REF edge after EN, as the logic counts
+  them, with CAL_ERR valid. We chose this over raising DONE from the DIV8 side, which would let CODE change
+  after DONE whenever REF was still running.
+
+  - REF stopped in a window: CAL_ERR rises on the 90th DIV8 edge after the window opened, 344 ns later
+    with the oscillator at 2.09 GHz. DONE stays low and CODE holds for as long as REF stays stopped. If REF
+    comes back, the search runs on and DONE rises on the 45th edge with CAL_ERR high.
+  - One pulse missing in a window whose stretched count reaches 88: CAL_ERR rises in that window, and DONE
+    comes one REF period late with CAL_ERR high.
+  - One pulse missing where the stretched count stays under 88: this is outside the port's use, since REF
+    must run without gaps from EN to DONE. DONE comes one period late. A trial between 2.13 and 2.40 GHz
+    keeps its bit on the stretched count, so the search can end on a code that is too high, with CAL_ERR
+    low. In the fsm bench, 2 of these 15 cases ended on a code that is no search result of the bank.
+  - REF stopped outside a window (in the wait, or between a window's closing edge and the next one's
+    opening edge), or with DIV8 stopped too: no count runs, so nothing is flagged and DONE does not rise.
+    The host has to time the calibration out. No case of the fsm bench covers these stops.
+
+- REF's least low time. The code is set on the REF falling edge and the next window opens on the following
+  rising edge, so the low phase is all the time the bank has to switch and settle before it is counted. The
+  logic alone needs 8.8 ns of it at the slow corner, which is 2.8 ns from the falling edge to the CODE pins
+  plus the 6 ns that the flow keeps for the bank drivers. The bank's settling has only been simulated with
+  REF at 50% duty cycle in the cal bench, that is with 15.6 ns of low phase, where the released switch nodes
+  move the frequency by under 1 MHz averaged over the count (design review of the differential buffer and
+  the falling-edge search). REF must therefore stay low for at least 15.6 ns. No shorter low phase has been
+  run. The SDC now times every path from a falling to a rising REF edge at 15.6 ns, by a clock uncertainty
+  of 1.65 ns on those paths alone.
+- Runs with the REF fault fix, 2026-12-25. The fsm bench (``bash benches/logic/run.sh fsm``) gives 0
+  failures in 21348 checks over 663 calibrations. Of these, 40 have a REF fault: a pulse missing at a random edge inside each
+  step's window at six frequencies, and REF held low and held high in each step at two. The flow
+  (``make flow-record``) gives 0 violations, 0.078 ns of setup slack at the slow corner and 0.205 ns at the
+  fast corner, with 211 cells. The slow slack was 0.156 ns before. Its path is still the count's increment
+  at the 2.7 ns DIV8 period. The flag is not on that path, but synthesis and placement came out differently
+  with it. The logic's power estimate after DONE rose 5.2% to 0.458 mW and was recorded again. In scratch flow runs on
+  copies, two other forms of the flag's compare (a count of 88 or more, and its top three bits alone) left
+  0.037 and -0.025 ns on the same path, so the kept form is the one that matches the target flag.
 
 Whole circuit
 -------------

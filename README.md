@@ -142,7 +142,7 @@ OPEN means that everything that failed is on the list of open items in `signoff/
 | IBIAS | input | 50 uA into a diode | reference for the tail and the VG and VB bias |
 | VCTRL | analog input | 0.2 to 1.0 V | varactor control, held at 0.6 V during calibration |
 | EN | input | VDDD CMOS | starts the oscillator and a calibration; low clears the logic |
-| REF | input | VDDD CMOS, 32 MHz, high for at least 14.0 ns (45% duty cycle) | calibration time base; the logic reads each count and sets the next trial code on its falling edge |
+| REF | input | VDDD CMOS, 32 MHz without gaps from EN to DONE, high for at least 14.0 ns and low for at least 15.6 ns (duty cycle 45 to 50%) | calibration time base; the logic reads each count and sets the next trial code on its falling edge |
 | LO_P, LO_N | analog output | tank nodes | to the mixer; at most 20 fF of external load per side |
 | DIV8 | output | VDDD CMOS | oscillator divided by 8 |
 | CODE[3:0] | output | VDDD CMOS | selected bank code |
