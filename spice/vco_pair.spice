@@ -1,28 +1,42 @@
 * Topology: NMOS cross-coupled pair, each gate MIM-coupled to the opposite drain and biased at VG through a poly resistor
+* The pair runs in weak inversion (inversion coefficient about 0.15 at 16 uA a finger), where gm/Id is within
+* 12% of its limit, so the 0.39 mA tail buys the most gm it can. Past that, gm comes only from the coupling
+* divider and from gds, hence the long channel and the two large MIMs per gate.
 .subckt vco_pair lo_p lo_n vg tail vss
 
 * CROSS-COUPLED PAIR
-xpair_p0 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ eight 10 um fingers per side, 250 uA, effective gm twice the loaded tank's at ff and 70 C
-xpair_p1 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
-xpair_p2 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
-xpair_p3 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
-xpair_p4 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
-xpair_p5 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
-xpair_p6 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
-xpair_p7 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
+xpair_p0 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ twelve 8.4 um fingers per side, 0.2 um for a quarter of the gds of 0.15 um at ff and 70 C
+xpair_p1 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_p2 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_p3 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_p4 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_p5 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_p6 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_p7 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_p8 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_p9 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_p10 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_p11 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
 
-xpair_n0 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ eight 10 um fingers per side, 250 uA, effective gm twice the loaded tank's at ff and 70 C
-xpair_n1 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
-xpair_n2 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
-xpair_n3 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
-xpair_n4 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
-xpair_n5 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
-xpair_n6 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
-xpair_n7 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ repeated finger for matching
+xpair_n0 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ twelve 8.4 um fingers per side, 0.2 um for a quarter of the gds of 0.15 um at ff and 70 C
+xpair_n1 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_n2 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_n3 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_n4 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_n5 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_n6 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_n7 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_n8 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_n9 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_n10 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_n11 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
 
 * GATE COUPLING AND BIAS
-xcouple_p lo_n gate_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 980 fF, keeps 0.88 of the swing on the gate against Cgs at ff and 70 C
-xcouple_n lo_p gate_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ same as xcouple_p
-xbias_p gate_p vg vss sky130_fd_pr__res_high_po w=0.35 l=38  $ about 36 kohm, loss well below the inductor's
-xbias_n gate_n vg vss sky130_fd_pr__res_high_po w=0.35 l=38  $ same as xbias_p
+* Two 30 um MIMs per gate, the generator's largest, keep 0.95 of the opposite drain's swing on the gate.
+xcouple_p0 lo_n gate_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
+xcouple_p1 lo_n gate_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ second half of the 3.6 pF
+xcouple_n0 lo_p gate_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ same as xcouple_p0
+xcouple_n1 lo_p gate_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ same as xcouple_p1
+xbias_p gate_p vg vss sky130_fd_pr__res_high_po w=0.35 l=13  $ about 12 kohm, 45 ns against the coupling MIMs at start-up
+xbias_n gate_n vg vss sky130_fd_pr__res_high_po w=0.35 l=13  $ same as xbias_p
 .ends vco_pair

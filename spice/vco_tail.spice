@@ -1,4 +1,4 @@
-* Topology: NMOS tail mirror 1:10 with EN gate clamp, PMOS-fed replica VG bias and resistor VB bias
+* Topology: NMOS tail mirror 2:17 with EN gate clamp, PMOS-fed replica VG bias and resistor VB bias
 .subckt vco_tail tail vg vb ibias en vddd vss
 
 * ENABLE
@@ -8,24 +8,32 @@ xclamp ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xpclamp pbias en vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the PMOS copies off when EN is low
 
 * TAIL MIRROR
-* Eleven output units, not ten. At 0.15 V the lvt output is still in its knee and each unit carries
-* about 10% less than the diode, so the eleventh restores the 500 uA tail.
-xref ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ unit of the 1:10 mirror at 50 uA
-xtail0 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ moderate inversion at 50 uA per unit
-xtail1 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
-xtail2 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
-xtail3 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
-xtail4 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
-xtail5 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
-xtail6 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
-xtail7 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
-xtail8 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
-xtail9 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
-xtail10 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ repeated unit
+* 17 output units against two reference units. At 0.15 V the lvt output runs about 9% under the diode,
+* so the 8.5 ratio gives 0.38 to 0.39 mA, inside 0.3 to 0.4 mA at every corner.
+xref0 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ unit of the 2:17 mirror at 25 uA
+xref1 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ second reference unit
+xtail0 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ moderate inversion at 25 uA per unit
+xtail1 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail2 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail3 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail4 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail5 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail6 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail7 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail8 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail9 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail10 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail11 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail12 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail13 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail14 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail15 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
+xtail16 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ repeated unit
 xdecouple_mirror ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ filters IBIAS noise ahead of the tail
 
 * PMOS COPIES
-xcopy pbias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ unit, 50 uA into the PMOS diode
+xcopy0 pbias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ two units, 50 uA into the PMOS diode
+xcopy1 pbias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ second unit
 xpdiode0 pbias pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 25 uA unit, long channel for matching
 xpdiode1 pbias pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 25 uA unit, long channel for matching
 xpvg0 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 25 uA unit, 75 uA into the replica
@@ -34,10 +42,10 @@ xpvg2 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xpvb vb pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 25 uA unit into the VB resistor
 
 * PAIR REPLICA
-* Two pair fingers at 37.5 uA each, 20% above the pair's 31 uA, because the copies come in 25 uA units.
-* The tail node then sits about 7 mV above the foot, which only adds to the mirror's headroom.
-xreplica0 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pair finger
-xreplica1 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pair finger
+* Two pair fingers at 37.5 uA each, over twice the pair's 16 uA, because the copies come in 25 uA units.
+* The tail node then sits about 25 mV above the foot, which only adds to the mirror's headroom.
+xreplica0 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ pair finger
+xreplica1 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ pair finger
 xfoot foot vss vss sky130_fd_pr__res_high_po w=1.41 l=7.9  $ 2.0 kohm, 0.15 V at 75 uA, at a width that the kit's generator draws
 xdecouple_vg vg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 200 fF against the gate resistors
 
