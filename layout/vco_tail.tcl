@@ -12,7 +12,7 @@ source layout/shapes.tcl
 # Every net has one metal2 track under the devices. Terminals come down on metal1 and
 # the MIM plates on metal4, so nothing crosses a track on its own layer.
 set left -1.5
-set right 137
+set right 128
 set track {}
 set y -1.6
 foreach net {vss vddd tail ibias pbias vg vb foot en en_b} {
@@ -49,17 +49,19 @@ proc gatedrop {x y pad ringtop ringright net} {
 }
 
 # TAIL MIRROR
-# Fifteen two-finger units in one diffusion: dummy, IBIAS copy, five tail units,
-# reference, six tail units, dummy. Even strips are sources.
+# Twenty-three fingers in one diffusion: dummy, two IBIAS copies, eight tail units, the two
+# reference units, nine tail units, dummy. Odd strips are sources. The ninth unit on the
+# right has the last drain strip to itself, so the right dummy is shorted to the tail.
 set pitch 1.29
-place 0 0 nfet_01v8_lvt mirror w 20 l 1 nf 30 topc 1 botc 0 guard 1 viagl 100 viagr 100
-set drains {1 vss 3 pbias 15 ibias 29 vss}
-for {set s 0} {$s <= 30} {incr s} {
+set fingers 23
+place 0 0 nfet_01v8_lvt mirror w 20 l 1 nf $fingers topc 1 botc 0 guard 1 viagl 100 viagr 100
+set drains {0 vss 2 pbias 12 ibias 22 tail 23 tail}
+for {set s 0} {$s <= $fingers} {incr s} {
     set x0 [expr {0.455 + $pitch * $s}]
-    if {$s % 2 == 0} {
-        set net vss
-    } elseif {[dict exists $drains $s]} {
+    if {[dict exists $drains $s]} {
         set net [dict get $drains $s]
+    } elseif {$s % 2 == 1} {
+        set net vss
     } else {
         set net tail
     }
@@ -67,36 +69,36 @@ for {set s 0} {$s <= 30} {incr s} {
 }
 
 # mirror gate line and reference diode
-rect metal1 [expr {0.735 + $pitch * 2}] 20.635 [expr {1.695 + $pitch * 27}] 20.865
-set x0 [expr {0.455 + $pitch * 15}]
+rect metal1 [expr {0.735 + $pitch}] 20.635 [expr {1.695 + $pitch * 21}] 20.865
+set x0 [expr {0.455 + $pitch * 12}]
 rect metal1 $x0 20.4 [expr {$x0 + 0.23}] 20.7
 
-# dummy gates and ring to the end sources
+# dummy gates to the end strips, ring to the left one
+set x0 [expr {0.455 + $pitch * $fingers}]
 rect metal1 0.455 20.4 0.685 20.865
-rect metal1 0.455 20.635 2.985 20.865
-rect metal1 36.855 20.635 39.385 20.865
-rect metal1 39.155 20.4 39.385 20.865
+rect metal1 0.455 20.635 1.695 20.865
+rect metal1 [expr {0.735 + $pitch * 22}] 20.635 [expr {$x0 + 0.23}] 20.865
+rect metal1 $x0 20.4 [expr {$x0 + 0.23}] 20.865
 rect metal1 -0.115 10.0 0.685 10.5
-rect metal1 39.155 10.0 39.955 10.5
 
 # PAIR REPLICA
-# The generator alternates the gate pads of l = 0.15 fingers, so the drain reaches
+# The generator alternates the gate pads of l = 0.2 fingers, so the drain reaches
 # one pad at each end, and the left source joins the right one on metal2.
-set x 42.5
-place $x 0 nfet_01v8_lvt replica w 10 l 0.15 nf 2 topc 1 botc 0 guard 1 viagl 100
-rect metal1 [expr {$x + 0.935}] 10.7 [expr {$x + 1.165}] 11.175
-rect metal1 [expr {$x + 0.935}] 10.945 [expr {$x + 1.435}] 11.175
-rect metal1 [expr {$x + 0.665}] 0.395 [expr {$x + 1.165}] 0.625
-drop [expr {$x + 0.935}] [expr {$x + 1.165}] 0.8 vg
-drop [expr {$x + 1.415}] [expr {$x + 1.645}] 0.8 foot
-via1 [expr {$x + 0.57}] 5.785
-via1 [expr {$x + 1.53}] 5.785
-rect metal2 [expr {$x + 0.44}] 5.655 [expr {$x + 1.66}] 5.915
+set x 33.5
+place $x 0 nfet_01v8_lvt replica w 8.4 l 0.2 nf 2 topc 1 botc 0 guard 1 viagl 100
+rect metal1 [expr {$x + 0.945}] 9.1 [expr {$x + 1.175}] 9.575
+rect metal1 [expr {$x + 0.945}] 9.345 [expr {$x + 1.45}] 9.575
+rect metal1 [expr {$x + 0.67}] 0.395 [expr {$x + 1.175}] 0.625
+drop [expr {$x + 0.945}] [expr {$x + 1.175}] 0.8 vg
+drop [expr {$x + 1.435}] [expr {$x + 1.665}] 0.8 foot
+via1 [expr {$x + 0.57}] 4.985
+via1 [expr {$x + 1.55}] 4.985
+rect metal2 [expr {$x + 0.44}] 4.855 [expr {$x + 1.68}] 5.115
 drop [expr {$x - 0.115}] [expr {$x + 0.115}] 0.1 vss
 
 # RESISTORS
 # top terminal and guard ring on VSS
-foreach {x name length net} {46.5 xfoot 7.9 foot 50.5 xvb 19.9 vb} {
+foreach {x name length net} {37.5 xfoot 7.9 foot 41.5 xvb 19.9 vb} {
     place $x 0 res_high_po_1p41 $name l $length viagl 100
     set link [expr {$length + 3.35}]
     rect metal1 [expr {$x - 0.115}] $link [expr {$x + 0.8}] [expr {$link + 0.5}]
@@ -106,7 +108,7 @@ foreach {x name length net} {46.5 xfoot 7.9 foot 50.5 xvb 19.9 vb} {
 
 # PMOS COPIES
 # eight two-finger units: dummy, VB, VG, diode, VG, diode, VG, dummy
-set x 55.5
+set x 46.5
 place $x 0 pfet_01v8 copies w 2 l 1 nf 16 topc 1 botc 0 guard 1 viagl 100 viagr 100
 set drains {1 vddd 3 vb 5 vg 7 pbias 9 vg 11 pbias 13 vg 15 vddd}
 for {set s 0} {$s <= 16} {incr s} {
@@ -129,10 +131,10 @@ rect metal1 [expr {$x + 21.095}] 1.3 [expr {$x + 21.895}] 1.7
 # ENABLE AND CLAMPS
 # left strip is the source, tied to the ring
 foreach {x device name width source drain gate pad ringtop} {
-    80.5 pfet_01v8 xpclamp 1    vddd pbias en   {0.645 1.68 0.935 1.91}  2.395
-    84.5 pfet_01v8 xen_invp 0.84 vddd en_b  en   {0.645 1.52 0.935 1.75}  2.235
-    88.5 nfet_01v8 xen_invn 0.42 vss  en_b  en   {0.645 1.055 0.935 1.285} 1.765
-    92.5 nfet_01v8 xclamp 2    vss  ibias en_b {0.645 2.635 0.935 2.865} 3.345
+    71.5 pfet_01v8 xpclamp 1    vddd pbias en   {0.645 1.68 0.935 1.91}  2.395
+    75.5 pfet_01v8 xen_invp 0.84 vddd en_b  en   {0.645 1.52 0.935 1.75}  2.235
+    79.5 nfet_01v8 xen_invn 0.42 vss  en_b  en   {0.645 1.055 0.935 1.285} 1.765
+    83.5 nfet_01v8 xclamp 2    vss  ibias en_b {0.645 2.635 0.935 2.865} 3.345
 } {
     place $x 0 $device $name w $width l 0.15 nf 1 topc 1 botc 0 guard 1 viagl 100
     rect metal1 [expr {$x - 0.115}] 0.55 [expr {$x + 0.685}] 0.85
@@ -144,7 +146,7 @@ foreach {x device name width source drain gate pad ringtop} {
 # DECOUPLING
 # The bottom plate comes out on the generator's metal4 strip at the right. The caps
 # stand 1.5 um up because the via stack on the VSS track must keep capm.11 from the plate.
-foreach {x name net} {97.5 xdecouple_mirror ibias 110.5 xdecouple_vg vg 123.5 xdecouple_vb vb} {
+foreach {x name net} {88.5 xdecouple_mirror ibias 101.5 xdecouple_vg vg 114.5 xdecouple_vb vb} {
     place $x 1.5 cap_mim_m3_1 $name w 10 l 10
     capdrop [expr {$x + 5.2}] [expr {$x + 4.9}] [expr {$x + 5.5}] 2.5 $net
     capdrop [expr {$x + 11.6}] [expr {$x + 11.36}] [expr {$x + 11.84}] 2.5 vss
