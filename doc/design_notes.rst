@@ -385,9 +385,9 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
      - Area (um2)
      - Row
    * - vco_pair
-     - one diffusion, dummy, ABBAABBA in two-finger units, dummy; coupling MIMs, shields and bias resistors
-       mirrored about the centre
-     - 1691
+     - one diffusion, dummy, ABBAABBAABBA in two-finger units, dummy; two stacked coupling MIMs a side,
+       shields and bias resistors mirrored about the centre
+     - 5505
      - effective gm at least 3.28 mS
    * - vco_varactor
      - one six-finger device a side, mirrored, shorted dummies at both ends; MIMs and resistors mirrored
@@ -399,12 +399,15 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
      - 19823
      - Q of the switched capacitance at 2.4 GHz, at least 40
    * - vco_tail
-     - mirror units on both sides of the reference with dummies, the PMOS copies interdigitated about their
-       diode with dummies, the replica beside the mirror
-     - 5415
-     - tail current 450 to 550 uA into 0.15 V
+     - one diffusion, dummy, two copy units, eight tail units, two reference units, nine tail units, dummy;
+       the PMOS copies interdigitated about their diode with dummies, the replica beside the mirror
+     - 5063
+     - tail current 350 to 400 uA into 0.15 V
 
-Areas and rows are from the CI run of 2026-12-25; the README gives the rows at each corner. The pictures
+The areas of vco_varactor and vco_bank are from the CI run of 2026-12-25, and those of vco_pair and vco_tail
+from ``signoff run signoff/vco_pair.toml`` and ``signoff run signoff/vco_tail.toml`` on the redrawn layouts
+(2026-12-25). In those runs the extracted pair gave 3.75, 3.99 and 3.35 mS at tt, slow and fast, and the
+extracted tail 383, 381 and 385 uA. The README gives the other rows at each corner. The pictures
 are doc/layout_BLOCK.png, made by ``make plots``. Failures met while drawing:
 
 - Magic's ``move by`` with a negative distance moved nothing and left the instances piled up. The scripts
@@ -426,6 +429,11 @@ are doc/layout_BLOCK.png, made by ``make plots``. Failures met while drawing:
   capacitance into coupling.
 - Two ``signoff sim`` runs of one bench at once share a run folder and the second stops. Each run gets its
   own ``--out``.
+- The pair's two MIMs a side first stood 1 um apart and broke capm.2b (1.2 um between bottom plates), capm.11
+  (1.34 um from a MIM to the other plate's metal3) and met3.3c at the gate tab. They now stand 1.4 um apart.
+- The 2:17 mirror of single fingers has an odd number of tail units, and fingers share drain strips in
+  pairs. The ninth tail unit on the right takes the last drain strip alone, and the right dummy is shorted to
+  the tail rather than to VSS, so that it still drops out of LVS as a shorted device.
 
 The pull-ups of the bank extract as res_high_po_0p35 bars of about 119 kohm against the schematic's 97 kohm
 (the generic res_high_po model). LVS does not compare resistor bodies, so this stands as a difference between
