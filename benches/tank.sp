@@ -43,11 +43,13 @@ xtail tail vg_spare vb_spare ibias_tail en_tail vddd 0 vco_tail
 xbias 0 vg vb ibias_bias en_bias vddd 0 vco_tail
 
 * LOADS
+* The buffer is enabled with the bias, so its input pair loads the tank at its operating point whether the
+* pair's tail is on or off, and the divider and the DIV8 load stand behind it as in the macro.
 xlo_load_p lo_p 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xlo_load_n lo_n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xbuffer_p lo_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xbuffer_n lo_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-xkick lo_p 0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xbuffer lo_p lo_n en_bias buffer_out buffer_loop buffer_loop vddd 0 vco_buffer
+xdivider buffer_out div8 vddd 0 vco_div8
+xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1
 
 * DIFFERENTIAL INJECTION
 iinject lo_n lo_p dc 0 ac 1
