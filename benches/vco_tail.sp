@@ -22,8 +22,8 @@ rtail tail_source tail 10
 xdut tail vg vb ibias en vddd 0 vco_tail
 
 * PAIR GATE BIAS LOAD
-xload_vg_p gate_p vg 0 sky130_fd_pr__res_high_po w=0.35 l=13
-xload_vg_n gate_n vg 0 sky130_fd_pr__res_high_po w=0.35 l=13
+xload_vg_p gate_p vg 0 sky130_fd_pr__res_high_po w=0.35 l=8.5
+xload_vg_n gate_n vg 0 sky130_fd_pr__res_high_po w=0.35 l=8.5
 xgate_p0 gate_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xgate_p1 gate_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xgate_n0 gate_n 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

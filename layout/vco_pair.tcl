@@ -152,12 +152,13 @@ rect metal2 [expr {$inner + 0.05}] [expr {$mim_bottom - 0.485}] [expr {$outer + 
 rect metal2 $band_end 6.585 [expr {$inner + 0.05}] 8.985
 
 # BIAS RESISTORS
-# One 13 um resistor a side beside the upper MIM. The lower end takes a metal3 tab to the
+# One resistor a side beside the upper MIM. The lower end takes a metal3 tab to the
 # bottom plate's outer edge, and the upper end rises to the VG line.
+set res_length 8.5
 set leg [expr {$outer + 1.29}]
-set res_bottom [expr {$shield_top - 17.16}]
-place [expr {-$leg - 0.35}] $res_bottom res_high_po_0p35 bias_p w 0.35 l 13 guard 0
-place $leg $res_bottom res_high_po_0p35 bias_n w 0.35 l 13 guard 0
+set res_bottom [expr {$shield_top - $res_length - 4.16}]
+place [expr {-$leg - 0.35}] $res_bottom res_high_po_0p35 bias_p w 0.35 l $res_length guard 0
+place $leg $res_bottom res_high_po_0p35 bias_n w 0.35 l $res_length guard 0
 
 foreach x [list [expr {-$leg - 0.175}] [expr {$leg + 0.175}]] {
     via1 $x [expr {$res_bottom + 1.46}]
@@ -171,7 +172,7 @@ mirrored metal3 [expr {-$leg - 0.425}] [expr {$res_bottom + 0.11}] [expr {-$oute
 set vg_bottom [expr {$shield_top + 1.2}]
 set vg_top [expr {$vg_bottom + 0.5}]
 set vg_end [expr {$leg + 0.3}]
-mirrored metal1 -$vg_end [expr {$res_bottom + 15.3}] [expr {-$leg - 0.05}] $vg_top
+mirrored metal1 -$vg_end [expr {$res_bottom + $res_length + 2.3}] [expr {-$leg - 0.05}] $vg_top
 rect metal1 -$vg_end $vg_bottom $vg_end $vg_top
 
 # PORTS

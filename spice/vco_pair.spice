@@ -37,6 +37,6 @@ xcouple_p0 lo_n gate_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
 xcouple_p1 lo_n gate_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ second half of the 3.6 pF
 xcouple_n0 lo_p gate_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ same as xcouple_p0
 xcouple_n1 lo_p gate_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ same as xcouple_p1
-xbias_p gate_p vg vss sky130_fd_pr__res_high_po w=0.35 l=13  $ about 12 kohm, 45 ns against the coupling MIMs at start-up
-xbias_n gate_n vg vss sky130_fd_pr__res_high_po w=0.35 l=13  $ same as xbias_p
+xbias_p gate_p vg vss sky130_fd_pr__res_high_po w=0.35 l=8.5  $ about 8 kohm, so the gates follow VG within 40 ns through the coupling MIMs
+xbias_n gate_n vg vss sky130_fd_pr__res_high_po w=0.35 l=8.5  $ same as xbias_p
 .ends vco_pair
