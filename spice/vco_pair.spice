@@ -1,35 +1,36 @@
 * Topology: NMOS cross-coupled pair, each gate MIM-coupled to the opposite drain and biased at VG through a poly resistor
-* The pair runs in weak inversion (inversion coefficient about 0.15 at 16 uA a finger), where gm/Id is within
-* 12% of its limit, so the 0.39 mA tail buys the most gm it can. Past that, gm comes only from the coupling
-* divider and from gds, hence the long channel and the two large MIMs per gate.
+* The pair runs in weak inversion (inversion coefficient about 0.2 at 16 uA a finger), where gm/Id is within
+* 12% of its limit at ff and 70 C, so more width buys little gm and costs about 3 fF per um on each tank node.
+* 84 um a side is the least that keeps twice the loaded conductance at that corner. The rest of the gm comes
+* from the coupling divider and from gds, hence the 0.2 um channel and the two large MIMs per gate.
 .subckt vco_pair lo_p lo_n vg tail vss
 
 * CROSS-COUPLED PAIR
-xpair_p0 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ twelve 8.4 um fingers per side, 0.2 um for a quarter of the gds of 0.15 um at ff and 70 C
-xpair_p1 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_p2 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_p3 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_p4 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_p5 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_p6 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_p7 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_p8 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_p9 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_p10 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_p11 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_p0 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ twelve 7 um fingers per side, 0.2 um for a third of the gds of 0.15 um at ff and 70 C
+xpair_p1 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_p2 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_p3 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_p4 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_p5 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_p6 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_p7 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_p8 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_p9 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_p10 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_p11 lo_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
 
-xpair_n0 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ twelve 8.4 um fingers per side, 0.2 um for a quarter of the gds of 0.15 um at ff and 70 C
-xpair_n1 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_n2 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_n3 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_n4 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_n5 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_n6 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_n7 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_n8 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_n9 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_n10 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
-xpair_n11 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ repeated finger for matching
+xpair_n0 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ twelve 7 um fingers per side, 0.2 um for a third of the gds of 0.15 um at ff and 70 C
+xpair_n1 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_n2 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_n3 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_n4 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_n5 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_n6 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_n7 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_n8 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_n9 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_n10 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
+xpair_n11 lo_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ repeated finger for matching
 
 * GATE COUPLING AND BIAS
 * Two 30 um MIMs per gate, the generator's largest, keep 0.95 of the opposite drain's swing on the gate.

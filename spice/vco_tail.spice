@@ -44,8 +44,8 @@ xpvb vb pbias vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * PAIR REPLICA
 * Two pair fingers at 37.5 uA each, over twice the pair's 16 uA, because the copies come in 25 uA units.
 * The tail node then sits about 25 mV above the foot, which only adds to the mirror's headroom.
-xreplica0 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ pair finger
-xreplica1 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.2 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ pair finger
+xreplica0 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ pair finger
+xreplica1 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ pair finger
 xfoot foot vss vss sky130_fd_pr__res_high_po w=1.41 l=7.9  $ 2.0 kohm, 0.15 V at 75 uA, at a width that the kit's generator draws
 xdecouple_vg vg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 200 fF against the gate resistors
 
