@@ -14,11 +14,13 @@ source layout/shapes.tcl
 # tail, and each unit shares its drain strip.
 set order {p n n p p n n p p n n p}
 set fingers [expr {2 * [llength $order] + 2}]
+set width 7
 set pitch 0.49
 set edge [expr {$pitch * $fingers / 2.0}]   ;# strip centre at each end
-set top 9.185                               ;# top of the diffusion
-set middle 4.985
-place [expr {-$edge - 0.57}] 0 nfet_01v8_lvt pair w 8.4 l 0.2 nf $fingers topc 1 botc 1 guard 1 viagl 100 viagr 100
+set bottom 0.785                            ;# the generator's diffusion edge above the origin
+set top [expr {$bottom + $width}]
+set middle [expr {$bottom + $width / 2.0}]
+place [expr {-$edge - 0.57}] 0 nfet_01v8_lvt pair w $width l 0.2 nf $fingers topc 1 botc 1 guard 1 viagl 100 viagr 100
 
 proc strip {s} {
     global edge pitch
@@ -32,7 +34,7 @@ proc finger {k} {
 # dummy gates to their outer strips
 set x [strip 0]
 rect metal1 [expr {$x - 0.115}] 0.395 [expr {[finger 0] + 0.145}] 0.625
-rect metal1 [expr {$x - 0.115}] 0.395 [expr {$x + 0.115}] 0.785
+rect metal1 [expr {$x - 0.115}] 0.395 [expr {$x + 0.115}] $bottom
 set x [strip $fingers]
 rect metal1 [expr {[finger [expr {$fingers - 1}]] - 0.145}] [expr {$top + 0.16}] [expr {$x + 0.115}] [expr {$top + 0.39}]
 rect metal1 [expr {$x - 0.115}] $top [expr {$x + 0.115}] [expr {$top + 0.39}]
@@ -40,7 +42,12 @@ rect metal1 [expr {$x - 0.115}] $top [expr {$x + 0.115}] [expr {$top + 0.39}]
 # DRAIN AND SOURCE BANDS
 # One metal2 band per net across the fingers. Each strip drops a via column in its own band.
 set band_end [expr {$edge + 0.28}]
-set band [dict create lo_n {0.985 3.385} tail {3.885 6.085} lo_p {6.585 8.985}]
+set tail_half 1.1
+set inner_edge [expr {$tail_half + 0.5}]
+set band [dict create \
+    lo_n [list [expr {$bottom + 0.2}] [expr {$middle - $inner_edge}]] \
+    tail [list [expr {$middle - $tail_half}] [expr {$middle + $tail_half}]] \
+    lo_p [list [expr {$middle + $inner_edge}] [expr {$top - 0.2}]]]
 dict for {net span} $band {
     lassign $span y0 y1
     rect metal2 -$band_end $y0 $band_end $y1
@@ -121,13 +128,15 @@ foreach {net x0 x1} [list lo_n -$band_end -1.05 lo_p 1.05 $band_end] {
     rect via2 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
     rect via3 [expr {$x0 + 0.25}] [expr {$y0 + 0.25}] [expr {$x1 - 0.25}] [expr {$y1 - 0.25}]
 }
-rect metal4 [expr {-$inner - 0.5}] 0.985 -1.05 3.385
-rect metal4 1.05 6.585 [expr {$inner + 0.5}] 8.985
-mirrored metal4 [expr {-$inner - 1.0}] 0.985 [expr {-$inner - 0.1}] 8.985
+lassign [dict get $band lo_n] low_bottom low_top
+lassign [dict get $band lo_p] high_bottom high_top
+rect metal4 [expr {-$inner - 0.5}] $low_bottom -1.05 $low_top
+rect metal4 1.05 $high_bottom [expr {$inner + 0.5}] $high_top
+mirrored metal4 [expr {-$inner - 1.0}] $low_bottom [expr {-$inner - 0.1}] $high_top
 
 # TAIL STRAP
 # runs well past both drain bands to pass them alike
-rect metal3 -0.6 [expr {$middle - 9.6}] 0.6 [expr {$middle + 9.6}]
+rect metal3 -0.6 [expr {$bottom - 5.4}] 0.6 [expr {$top + 5.4}]
 lassign [dict get $band tail] y0 y1
 rect via2 -0.45 [expr {$y0 + 0.2}] 0.45 [expr {$y1 - 0.2}]
 
@@ -147,9 +156,9 @@ foreach {index y} [list 0 [expr {$middle + $split / 2.0}] 1 $mim_bottom] {
 # the fast corner needs.
 set shield_top [expr {$mim_top + 0.515}]
 rect metal2 [expr {-$outer - 0.54}] [expr {$mim_bottom - 0.485}] [expr {-$inner - 0.05}] $shield_top
-rect metal2 [expr {-$inner - 0.05}] 0.985 -$band_end 3.385
+rect metal2 [expr {-$inner - 0.05}] $low_bottom -$band_end $low_top
 rect metal2 [expr {$inner + 0.05}] [expr {$mim_bottom - 0.485}] [expr {$outer + 0.54}] $shield_top
-rect metal2 $band_end 6.585 [expr {$inner + 0.05}] 8.985
+rect metal2 $band_end $high_bottom [expr {$inner + 0.05}] $high_top
 
 # BIAS RESISTORS
 # One resistor a side beside the upper MIM. The lower end takes a metal3 tab to the
@@ -176,8 +185,10 @@ mirrored metal1 -$vg_end [expr {$res_bottom + $res_length + 2.3}] [expr {-$leg -
 rect metal1 -$vg_end $vg_bottom $vg_end $vg_top
 
 # PORTS
-label_port lo_p metal4 2.5 7.285 3.5 8.285
-label_port lo_n metal4 -3.5 1.685 -2.5 2.685
+set y [expr {($high_bottom + $high_top) / 2.0}]
+label_port lo_p metal4 2.5 [expr {$y - 0.5}] 3.5 [expr {$y + 0.5}]
+set y [expr {($low_bottom + $low_top) / 2.0}]
+label_port lo_n metal4 -3.5 [expr {$y - 0.5}] -2.5 [expr {$y + 0.5}]
 label_port vg metal1 -0.5 $vg_bottom 0.5 $vg_top
 label_port tail metal3 -0.5 -4.2 0.5 -3.2
 set x [expr {-$edge - 0.57}]
