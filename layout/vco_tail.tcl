@@ -85,15 +85,18 @@ rect metal1 -0.115 10.0 0.685 10.5
 # The generator alternates the gate pads of l = 0.2 fingers, so the drain reaches
 # one pad at each end, and the left source joins the right one on metal2.
 set x 33.5
-place $x 0 nfet_01v8_lvt replica w 8.4 l 0.2 nf 2 topc 1 botc 0 guard 1 viagl 100
-rect metal1 [expr {$x + 0.945}] 9.1 [expr {$x + 1.175}] 9.575
-rect metal1 [expr {$x + 0.945}] 9.345 [expr {$x + 1.45}] 9.575
+set width 7
+set top [expr {0.785 + $width}]
+set middle [expr {0.785 + $width / 2.0}]
+place $x 0 nfet_01v8_lvt replica w $width l 0.2 nf 2 topc 1 botc 0 guard 1 viagl 100
+rect metal1 [expr {$x + 0.945}] [expr {$top - 0.085}] [expr {$x + 1.175}] [expr {$top + 0.39}]
+rect metal1 [expr {$x + 0.945}] [expr {$top + 0.16}] [expr {$x + 1.45}] [expr {$top + 0.39}]
 rect metal1 [expr {$x + 0.67}] 0.395 [expr {$x + 1.175}] 0.625
 drop [expr {$x + 0.945}] [expr {$x + 1.175}] 0.8 vg
 drop [expr {$x + 1.435}] [expr {$x + 1.665}] 0.8 foot
-via1 [expr {$x + 0.57}] 4.985
-via1 [expr {$x + 1.55}] 4.985
-rect metal2 [expr {$x + 0.44}] 4.855 [expr {$x + 1.68}] 5.115
+via1 [expr {$x + 0.57}] $middle
+via1 [expr {$x + 1.55}] $middle
+rect metal2 [expr {$x + 0.44}] [expr {$middle - 0.13}] [expr {$x + 1.68}] [expr {$middle + 0.13}]
 drop [expr {$x - 0.115}] [expr {$x + 0.115}] 0.1 vss
 
 # RESISTORS
