@@ -4,7 +4,7 @@ cellname rename (UNNAMED) vco_bank
 # DEVICE SIZES
 set switch_width 14
 set unit_side 3.6
-set fixed_side 4.4  ;# centres the bank on 2.40 GHz with the core extracted
+set fixed_side 0  ;# one MIM per side to vss, 0 for none
 
 source layout/shapes.tcl
 
@@ -298,18 +298,23 @@ rect metal4 [expr {$pitch_x + $plate - 1.0}] [expr {$bottom_bar - 1.0}] [expr {4
 
 # FIXED CAPACITANCE
 # The bottom plates reach vss through a via2 beside the capm, where the generator leaves metal3 bare.
-set fixed_top 18.0
-set fixed_bottom [expr {2 * $centre - $fixed_top}]
-set tie_x [expr {$middle + $fixed_side / 2.0 + 0.85}]
-foreach name {fixed_p fixed_n} y "$fixed_top $fixed_bottom" bar "$top_bar $bottom_bar" {
-    place_mim $middle $y $fixed_side $name
-    rect metal4 [expr {$middle - 1.0}] [expr {min($y, $bar) + 0.5}] [expr {$middle + 1.0}] [expr {max($y, $bar) - 0.5}]
-    hwire metal2 [joiner -1 vss 0] [joiner 1 vss 0] $y
-    rect metal2 [expr {$tie_x - 0.25}] [expr {$y - 0.2}] [expr {$tie_x + 0.25}] [expr {$y + 0.2}]
-    cut via2 $tie_x $y 0.14
+# The vss joiners beside the array span the vss tracks, and the fixed MIMs' ties when there are any.
+set vss_top [vss_track -1]
+set vss_bottom [vss_track 5]
+if {$fixed_side > 0} {
+    set vss_top 18.0
+    set vss_bottom [expr {2 * $centre - $vss_top}]
+    set tie_x [expr {$middle + $fixed_side / 2.0 + 0.85}]
+    foreach name {fixed_p fixed_n} y "$vss_top $vss_bottom" bar "$top_bar $bottom_bar" {
+        place_mim $middle $y $fixed_side $name
+        rect metal4 [expr {$middle - 1.0}] [expr {min($y, $bar) + 0.5}] [expr {$middle + 1.0}] [expr {max($y, $bar) - 0.5}]
+        hwire metal2 [joiner -1 vss 0] [joiner 1 vss 0] $y
+        rect metal2 [expr {$tie_x - 0.25}] [expr {$y - 0.2}] [expr {$tie_x + 0.25}] [expr {$y + 0.2}]
+        cut via2 $tie_x $y 0.14
+    }
 }
 foreach side {-1 1} {
-    vwire metal2 [joiner $side vss 0] $fixed_bottom $fixed_top
+    vwire metal2 [joiner $side vss 0] $vss_bottom $vss_top
 }
 
 # PORTS
@@ -326,7 +331,7 @@ for {set bit 3} {$bit >= 0} {incr bit -1} {
 for {set bit 3} {$bit >= 0} {incr bit -1} {
     port_box off$bit metal1 $off_x(-1,$bit) [expr {$off_bottom - 0.6 * $bit}]
 }
-port_box vss metal2 [joiner -1 vss 0] $fixed_top
+port_box vss metal2 [joiner -1 vss 0] $vss_top
 
 select top cell
 gds write build/layout/vco_bank.gds
