@@ -385,8 +385,9 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
      - Area (um2)
      - Row
    * - vco_pair
-     - one diffusion, dummy, ABBAABBAABBA in two-finger units, dummy; two stacked coupling MIMs a side,
-       shields and bias resistors mirrored about the centre
+     - one diffusion of 7 x 0.2 um fingers, dummy, ABBAABBAABBA in two-finger units sharing drain strips,
+       dummy; drain bands at the two ends of the fingers, the tail band between them; two stacked coupling
+       MIMs a side, shields and bias resistors mirrored about the centre
      - 5505
      - effective gm at least 3.28 mS
    * - vco_varactor
@@ -395,20 +396,57 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
      - smaller share of the swing either side of 0.6 V, at least 0.30
    * - vco_bank
      - identical unit cells in a 6 x 6 array, the 4 x 4 core about a common centroid with a spare in the
-       middle, a ring of shorted dummy units, lo_p and lo_n on straps of equal length
-     - 19823
+       middle, a ring of shorted dummy units, lo_p and lo_n on straps of equal length; no fixed MIM
+     - 19149
      - Q of the switched capacitance at 2.4 GHz, at least 40
    * - vco_tail
      - one diffusion, dummy, two copy units, eight tail units, two reference units, nine tail units, dummy;
-       the PMOS copies interdigitated about their diode with dummies, the replica beside the mirror
+       the PMOS copies interdigitated about their diode with dummies, the replica (two 7 x 0.2 um fingers)
+       beside the mirror
      - 5063
      - tail current 350 to 400 uA into 0.15 V
 
-The areas of vco_varactor and vco_bank are from the CI run of 2026-12-25, and those of vco_pair and vco_tail
-from ``signoff run signoff/vco_pair.toml`` and ``signoff run signoff/vco_tail.toml`` on the redrawn layouts
-(2026-12-25). In those runs the extracted pair gave 3.75, 3.99 and 3.35 mS at tt, slow and fast, and the
-extracted tail 383, 381 and 385 uA. The README gives the other rows at each corner. The pictures
-are doc/layout_BLOCK.png, made by ``make plots``. Failures met while drawing:
+The area of vco_varactor is from the CI run of 2026-12-25. Those of vco_pair, vco_tail and vco_bank are from
+``signoff run signoff/vco_pair.toml``, ``signoff/vco_tail.toml`` and ``signoff/vco_bank.toml`` on the pair
+and replica redrawn for 7 um fingers and the bank without its fixed MIM (2026-12-25). In those runs the
+extracted pair gave 3.70, 3.92 and 3.32 mS at tt, slow and fast, the extracted tail 383, 381 and 385 uA,
+and the bank's switch Q 62.3, 46.7 and 68.3. The README's table of these rows is from an older CI run.
+The extracted pair at the five crossings (``signoff sim signoff/crossings/vco_pair.toml pair``, same day)
+gave 3.29, 3.38, 3.94, 3.81 and 3.41 mS at fast_hot_low, slow_hot_high, fast_cold, slow_passives_low and
+fast_passives_high. The first is within 0.3% of the 3.28 mS row.
+The pictures are doc/layout_BLOCK.png, made by ``make plots``.
+
+The fixed MIM is removed by ``FIXED_SIDE = 0`` in spice/make_bank.py and ``fixed_side 0`` in
+layout/vco_bank.tcl, which draw and netlist none. The whole macro's tank bench has not been run on this
+bank yet.
+
+The tank nodes of the extracted pair carry the following wiring capacitance per side (``signoff extract
+signoff/vco_pair.toml vco_pair``, 2026-12-25). The metal2 shields account for about 42 fF of each drain's
+capacitance to vss. A scratch copy without them had 5.5 fF there but 39 fF from each gate to vss, the
+load that the shields were drawn to remove (below). Narrowing the drain bands to 1.0 um at the ends
+of the fingers and the tail band to 1.6 um took 1.8 fF off each drain to the tail and 0.7 fF off lo_p to
+lo_n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance (fF)
+     - 8.4 um fingers
+     - 7 um fingers
+   * - lo_p / lo_n to vss
+     - 47.3 / 47.4
+     - 47.1 / 47.1
+   * - lo_p / lo_n to tail
+     - 21.3 / 21.3
+     - 16.0 / 16.1
+   * - lo_p to lo_n
+     - 2.7
+     - 1.4
+   * - gate_p / gate_n to vss
+     - 13.8 / 13.6
+     - 13.9 / 13.6
+
+Failures met while drawing:
 
 - Magic's ``move by`` with a negative distance moved nothing and left the instances piled up. The scripts
   move by direction or place each device at the box.
