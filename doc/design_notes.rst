@@ -429,9 +429,10 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
      - Area (um2)
      - Row
    * - vco_pair
-     - one diffusion, dummy, ABBAABBA in two-finger units, dummy; coupling MIMs, shields and bias resistors
-       mirrored about the centre
-     - 1691
+     - one diffusion of 7 x 0.2 um fingers, dummy, ABBAABBAABBA in two-finger units sharing drain strips,
+       dummy; drain bands at the two ends of the fingers, the tail band between them; two stacked coupling
+       MIMs a side, shields and bias resistors mirrored about the centre
+     - 5505
      - effective gm at least 3.28 mS
    * - vco_varactor
      - one six-finger device a side, mirrored, shorted dummies at both ends; MIMs and resistors mirrored
@@ -439,17 +440,57 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
      - smaller share of the swing either side of 0.6 V, at least 0.30
    * - vco_bank
      - identical unit cells in a 6 x 6 array, the 4 x 4 core about a common centroid with a spare in the
-       middle, a ring of shorted dummy units, lo_p and lo_n on straps of equal length
-     - 19823
+       middle, a ring of shorted dummy units, lo_p and lo_n on straps of equal length; no fixed MIM
+     - 19149
      - Q of the switched capacitance at 2.4 GHz, at least 40
    * - vco_tail
-     - mirror units on both sides of the reference with dummies, the PMOS copies interdigitated about their
-       diode with dummies, the replica beside the mirror
-     - 5415
-     - tail current 450 to 550 uA into 0.15 V
+     - one diffusion, dummy, two copy units, eight tail units, two reference units, nine tail units, dummy;
+       the PMOS copies interdigitated about their diode with dummies, the replica (two 7 x 0.2 um fingers)
+       beside the mirror
+     - 5063
+     - tail current 350 to 400 uA into 0.15 V
 
-Areas and rows are from the CI run of 2026-12-25; the README gives the rows at each corner. The pictures
-are doc/layout_BLOCK.png, made by ``make plots``. Failures met while drawing:
+The area of vco_varactor is from the CI run of 2026-12-25. Those of vco_pair, vco_tail and vco_bank are from
+``signoff run signoff/vco_pair.toml``, ``signoff/vco_tail.toml`` and ``signoff/vco_bank.toml`` on the pair
+and replica redrawn for 7 um fingers and the bank without its fixed MIM (2026-12-25). In those runs the
+extracted pair gave 3.70, 3.92 and 3.32 mS at tt, slow and fast, the extracted tail 383, 381 and 385 uA,
+and the bank's switch Q 62.3, 46.7 and 68.3. The README's table of these rows is from an older CI run.
+The extracted pair at the five crossings (``signoff sim signoff/crossings/vco_pair.toml pair``, same day)
+gave 3.29, 3.38, 3.94, 3.81 and 3.41 mS at fast_hot_low, slow_hot_high, fast_cold, slow_passives_low and
+fast_passives_high. The first is within 0.3% of the 3.28 mS row.
+The pictures are doc/layout_BLOCK.png, made by ``make plots``.
+
+The fixed MIM is removed by ``FIXED_SIDE = 0`` in spice/make_bank.py and ``fixed_side 0`` in
+layout/vco_bank.tcl, which draw and netlist none. The whole macro's tank bench has not been run on this
+bank yet.
+
+The tank nodes of the extracted pair carry the following wiring capacitance per side (``signoff extract
+signoff/vco_pair.toml vco_pair``, 2026-12-25). The metal2 shields account for about 42 fF of each drain's
+capacitance to vss. A scratch copy without them had 5.5 fF there but 39 fF from each gate to vss, the
+load that the shields were drawn to remove (below). Narrowing the drain bands to 1.0 um at the ends
+of the fingers and the tail band to 1.6 um took 1.8 fF off each drain to the tail and 0.7 fF off lo_p to
+lo_n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance (fF)
+     - 8.4 um fingers
+     - 7 um fingers
+   * - lo_p / lo_n to vss
+     - 47.3 / 47.4
+     - 47.1 / 47.1
+   * - lo_p / lo_n to tail
+     - 21.3 / 21.3
+     - 16.0 / 16.1
+   * - lo_p to lo_n
+     - 2.7
+     - 1.4
+   * - gate_p / gate_n to vss
+     - 13.8 / 13.6
+     - 13.9 / 13.6
+
+Failures met while drawing:
 
 - Magic's ``move by`` with a negative distance moved nothing and left the instances piled up. The scripts
   move by direction or place each device at the box.
@@ -470,6 +511,11 @@ are doc/layout_BLOCK.png, made by ``make plots``. Failures met while drawing:
   capacitance into coupling.
 - Two ``signoff sim`` runs of one bench at once share a run folder and the second stops. Each run gets its
   own ``--out``.
+- The pair's two MIMs a side first stood 1 um apart and broke capm.2b (1.2 um between bottom plates), capm.11
+  (1.34 um from a MIM to the other plate's metal3) and met3.3c at the gate tab. They now stand 1.4 um apart.
+- The 2:17 mirror of single fingers has an odd number of tail units, and fingers share drain strips in
+  pairs. The ninth tail unit on the right takes the last drain strip alone, and the right dummy is shorted to
+  the tail rather than to VSS, so that it still drops out of LVS as a shorted device.
 
 The pull-ups of the bank extract as res_high_po_0p35 bars of about 119 kohm against the schematic's 97 kohm
 (the generic res_high_po model). LVS does not compare resistor bodies, so this stands as a difference between
