@@ -21,7 +21,7 @@ Block diagram
    LO_P ------+------+------ LO_N                      |
    | vco_pair      NMOS pair, MIM cross-coupled
    | vco_varactor  AC-coupled varactors <-------- VCTRL (0.2 to 1.0 V)
-   | vco_bank      fixed and 4-bit switched MIM <- CODE[3:0] <------------+
+   | vco_bank      4-bit switched MIM <---------- CODE[3:0] <------------+
    | vco_tail      lvt mirror, VG and VB bias <-- IBIAS, EN               |
               |                                                          |
         vco_buffer (CML-to-CMOS) --> vco_div8                            |
@@ -93,7 +93,7 @@ Ports
    * - CAL_ERR
      - output
      - VDDD CMOS
-     - valid with DONE: 2.40 GHz beyond the bank, or no oscillation
+     - valid with DONE: 2.40 GHz beyond the bank, or no oscillation; may rise before DONE on a REF fault
 
 Operating conditions
 --------------------
@@ -138,6 +138,11 @@ Operating conditions
      - MHz
    * - REF high time
      - 14.0
+     -
+     -
+     - ns
+   * - REF low time
+     - 15.6
      -
      -
      - ns
@@ -344,6 +349,9 @@ starts a new calibration from its rising edge.
 CAL_ERR is valid when DONE rises. It is set when:
 
 - any count read below 50, which means no oscillation, or a divider that stopped during a search window;
+- any count reaches 88, which no code reaches at mid control, so REF dropped a pulse or stopped inside a
+  window. This flag comes from the DIV8 side and reaches CAL_ERR at once, before DONE and even with REF
+  stopped;
 - the result is 1111 and its count read 77 or more, so 2.40 GHz lies below the bank's reach;
 - the result is 0000 and the count at 0001 read 73 or less, so 2.40 GHz lies above the bank's reach.
 
@@ -365,6 +373,11 @@ Integration rules
   raise it again.
 - An oscillator that stops after the last window opened, or after DONE, is not flagged. The radio's PLL lock
   detect must cover that case.
+- Time the calibration out in the host. A REF that stops outside a search window, or a DIV8 and REF that
+  stop together, leave DONE low and CAL_ERR low. A REF that stops inside a window raises CAL_ERR within
+  90 DIV8 periods while DONE stays low.
+- Keep REF running without gaps from EN to DONE. A single missing pulse stretches a window to nine periods,
+  and below 2.50 GHz the stretched count stays under 88 and can keep a bit that should be dropped.
 - The REF frequency sets the target. An error of 100 ppm on REF moves it by 0.24 MHz.
 
 Behavioural model

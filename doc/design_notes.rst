@@ -15,8 +15,8 @@ tt, ss and ff with nominal passives) made while the blocks were sized. The later
 - Tail mirror short by 11%. A 1:8 lvt mirror gave 324 to 357 uA at a tail Vds of 0.14 V, even at L of 1 to
   2 um, because the lvt output is still in its knee there (about 45 uA against 50 uA per unit) and DIBL adds
   to it. A ninth output unit restored 397 uA at tt. The plan's Vds(sat) of at most 0.1 V is not met in the
-  strict sense; the startup bench prints the tail Vds at each corner. The tail is now 500 uA from eleven
-  units (see the pair's start-up margin below).
+  strict sense; the startup bench prints the tail Vds at each corner. The tail later went to 500 uA from
+  eleven units (see the pair's start-up margin below), and then back to 0.38 mA (Core at 0.38 mA).
 - Varactor midpoint high. With VB at 0.2 V the kit's C-V midpoint sat near VCTRL 0.68 V, with a third of the
   range below mid control. VB was lowered to 0.12 V, which centres the range on 0.6 V at tt and leaves at
   least 42% on each side at the three corners (scratch tank runs). VB does not track process.
@@ -48,6 +48,47 @@ tt, ss and ff with nominal passives) made while the blocks were sized. The later
   against 45 on the schematic (``signoff run signoff/vco_bank.toml``). Trimming the channel wiring won little
   in scratch copies of the extracted netlist. The switch is now 14 um wide: Q 46.7 at slow and 45.5 at the
   crossing ss, 70 C, 0.66 V, extracted. At 12 um it read 40.9 at slow and 39.8 at that crossing.
+
+Core at 0.38 mA
+---------------
+
+The tail went from 500 uA back into the specification's 0.3 to 0.4 mA (design review, D9). It is now a
+2:17 mirror of 20 x 1 um lvt units, which gives 381 to 385 uA into 0.15 V at the three corners and 374 to
+396 uA in the pair's bench at the crossings. The pair's row (effective gm at least 3.28 mS, twice the loaded
+conductance) then sets the pair's size, and its margin at fast is thin. The runs behind this section are
+scratch ``signoff sim`` runs on copies of the project (pair and tail as schematics, the rest extracted) and
+the named runs on the drawn blocks, all of 2026-12-25.
+
+- Eight units of the old pair at 0.36 mA. With the old pair (eight 10 x 0.15 um fingers a side, 22 um
+  coupling MIMs) and eight mirror units, the pair's row read 3.11, 3.45 and 2.58 mS at tt, slow and fast
+  (``signoff sim signoff/vco_pair.toml pair``, extracted pair). The operating point at fast showed why: each
+  finger ran at a gm/Id of 18.5 S/A, within 15% of the weak-inversion limit of the lvt device at 70 C
+  (about 21.5 S/A, with n near 1.85), gds took 0.37 mS a side at L = 0.15 um, and the divider kept 0.88 of
+  the swing. Wider or longer fingers alone moved the row by under 0.1 mS, because gm/Id hardly grows in
+  weak inversion while Cgs eats the divider.
+- Pair sized at fast. The row needs all three terms: the largest current that the range allows (the 2:17
+  mirror), L = 0.2 um for a third of the gds, and two 30 um MIMs a gate (3.6 pF, the generator's largest
+  is 30 um) for a divider of 0.95. At 0.39 mA, twelve fingers a side of 8.4 um gave 3.36 mS at fast on the
+  schematic and 3.35 mS extracted, but lowered code 0 of the extracted tank at tt from 2.552 to 2.354 GHz
+  (``signoff sim signoff/dill_tank.toml tank``), beyond what the fixed MIM could return. Each um of pair
+  width costs about 3 fF on each tank node, so the fingers went to 7 um (84 um a side), the least that keeps
+  the row at fast: 3.70, 3.92 and 3.32 mS extracted, and 3.29 mS at the crossing ff, 70 C, 0.57 V
+  (design notes, Drawn blocks). Narrower fingers in larger numbers gave the same gm per um.
+- Gate bias too slow. With 3.6 pF per gate the replica, which feeds the gates through their bias resistors
+  with 75 uA, took about 80 ns to charge them after EN, and the gates then settled through 12 kohm and the
+  replica's 2.7 kohm with about 65 ns. In the push bench at tt the frequency still drifted by 509 kHz across
+  the first window, over 10% of the 4.55 MHz shift, and the bench refused it. The bias resistors are now
+  8.5 um (about 8 kohm): the same window drifts under 0.2 MHz, start-up is faster, and the resistors'
+  conductance lowers Rp by about 5%.
+- Band lowered by the pair. The new pair and its wiring add about 100 fF to each tank node over the old
+  one, most of it Cgs through the larger divider, the extra fingers' drain and overlap capacitance, and the
+  metal2 shields under the larger MIMs (47 fF from each drain to vss). The fixed MIM is gone from the bank,
+  and the tank bench (with the buffer itself as load) gives code 0 at 2.491, 2.468 and 2.515 GHz and code 15
+  at 2.170, 2.101 and 2.239 GHz at tt, slow and fast (``signoff sim signoff/dill_tank.toml tank``, core
+  extracted, the buffer before its tail was redrawn). The band's centre is about 45 MHz lower than before,
+  but 2.40 GHz still lies 68 MHz below code 0 at slow. Nothing else in the tank was touched, because the
+  varactor's swing and the bank's step follow the specification. The bank's own wiring (157 fF a side) is
+  where the span's next capacitance must come from.
 
 Buffer and divider
 ------------------
@@ -314,6 +355,41 @@ At 300 uA start-up comes within 15 ns of its limit at tt. A smaller coupling MIM
 pair's nonlinear capacitance from the tank, costs the gate swing that start-up needs. The stretch goal is
 therefore traded against the start-up margin, and the design keeps the 500 uA tail. An amplitude loop or
 the core-rail regulator of a later version would remove this path.
+
+With the tail at 0.38 mA (Core at 0.38 mA) the settled pushing fell to 135, 119 and 112 MHz/V at tt, slow
+and fast, and the early figure stayed at 367, 367 and 324 MHz/V (``signoff sim signoff/dill_tank.toml push
+--corner tt,slow,fast``, core extracted, 2026-12-25, before the buffer's tail was redrawn). The swing is
+817 mV at tt, so the pair is no longer voltage-limited, but the larger pair now carries the path: at the
+trough of its drain each device enters the triode region, where its gate-drain capacitance grows with
+Cox W L, and VDDC sets how deep. The 400 uA copy above had the old, smaller pair. Three attempts at the
+stretch goal on this core, each on a copy with ``signoff sim ... push --corner tt`` and the pair's own row
+(2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - pushing at tt (MHz/V)
+     - pair row at fast (mS, at least 3.28)
+   * - as built, core extracted
+     - 135
+     - 3.32
+   * - VG 55 mV lower (replica foot 1.3 kohm instead of 2.0), tail as a schematic
+     - 92
+     - 3.22
+   * - one 30 um coupling MIM a gate instead of two, pair as a schematic
+     - 201 (the schematic pair as built reads about 173)
+     - 3.19
+   * - ten fingers a side instead of twelve, pair as a schematic
+     - 194
+     - 3.27
+
+Lowering VG keeps the drains out of triode and meets the stretch goal at tt, but the tail node falls to
+about 136 mV, the mirror loses 3% of its current in its knee, and the pair's row fails at fast. A smaller
+divider or a smaller pair lowers the gate swing or the triode capacitance less than it lowers the gm. The
+stretch goal is therefore traded against the pair's start-up row, as it was at 500 uA, and stays in
+signoff/pending. An amplitude loop, or a core rail that does not move with the board (the regulated mode),
+removes the path.
 
 Start-up seed
 -------------

@@ -14,7 +14,7 @@ varactor range before the radio's PLL takes the control voltage.
    LO_P ------+------+------ LO_N                      |
    | vco_pair      NMOS pair, MIM cross-coupled
    | vco_varactor  AC-coupled varactors <-------- VCTRL (0.2 to 1.0 V)
-   | vco_bank      fixed and 4-bit switched MIM <- CODE[3:0] <------------+
+   | vco_bank      4-bit switched MIM <---------- CODE[3:0] <------------+
    | vco_tail      lvt mirror, VG and VB bias <-- IBIAS, EN               |
               |                                                          |
         vco_buffer (CML-to-CMOS) --> vco_div8                            |
