@@ -18,7 +18,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: all deps fsm logic flow flow-record typical cal push tank buffer-drive crossings test layout plots datasheet model replay clean $(CONFIGS:%=signoff-%)
+.PHONY: all deps fsm logic flow flow-record typical cal push tank buffer-drive buffer-sweep crossings test layout plots datasheet model replay clean $(CONFIGS:%=signoff-%)
 
 all: test
 
@@ -62,10 +62,16 @@ tank: deps layout
 buffer-drive: deps
 	signoff sim $(CONFIG) buffer_drive --corner tt,slow,fast
 
+# the buffer and divider through a rising drive frequency at slow and the mixed supply points, outside CI
+MIXED := slow_core_high_logic_low,slow_core_low_logic_high,fast_core_high_logic_low,fast_core_low_logic_high
+buffer-sweep: deps
+	signoff sim signoff/crossings/dill_tank.toml buffer_sweep --corner slow,$(MIXED) --out build/buffer_sweep
+
 # the crossings of the specification's ranges beyond the three sign-off corners, outside CI
 CROSSINGS := fast_hot_low,slow_hot_high,fast_cold,slow_passives_low,fast_passives_high
 crossings: deps fsm layout
-	signoff sim signoff/crossings/dill_tank.toml startup push buffer_loop tank --corner $(CROSSINGS) --samples 0
+	signoff sim signoff/crossings/dill_tank.toml startup push buffer_loop tank buffer_headroom div8_edges --corner $(CROSSINGS),$(MIXED) --samples 0 --out build/crossings/macro
+	signoff sim signoff/crossings/dill_tank.toml cal buffer_switch --corner $(MIXED) --samples 0 --out build/crossings/mixed
 	signoff sim signoff/crossings/vco_pair.toml pair --corner $(CROSSINGS)
 	signoff sim signoff/crossings/vco_varactor.toml varactor --corner $(CROSSINGS)
 	signoff sim signoff/crossings/vco_bank.toml bank --corner $(CROSSINGS)

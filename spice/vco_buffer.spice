@@ -4,14 +4,42 @@
 .subckt vco_buffer lo_p lo_n en out loop_out loop_in vddd vss
 
 * BIAS
-XPB bias bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror reference, long so the tail copies it closely
-XRB bias bias_r vss sky130_fd_pr__res_high_po w=0.35 l=50  $ about 50 kohm, 17 uA at tt
+* Two reference units against the tail's 24 keep the mirror near 0.15 V of overdrive (about 4 uA a unit
+* at tt), so the tail stays saturated with VDDC high and VDDD low.
+XPB1 bias bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ reference unit, diode-connected
+XPB2 bias bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRB bias bias_r vss sky130_fd_pr__res_high_po w=0.35 l=167  $ about 165 kohm, 8 uA at tt
 XNB bias_r en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN switch, drops under 20 mV
 XUB bias en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, turns the tail off while disabled
 
+* TAIL
+XPT1 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail unit, twelve for each reference unit, 97 uA in all at tt
+XPT2 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT3 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT4 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT5 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT6 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT7 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT8 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT9 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT10 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT11 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT12 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT13 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT14 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT15 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT16 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT17 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT18 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT19 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT20 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT21 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT22 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT23 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPT24 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * INPUT PAIR
-XPT tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ six references, 85 uA at tt
-XPP mirror lo_p tail tail sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt at minimum length, steers the whole tail at 0.15 V per side, about 7 fF on the tank
+XPP mirror lo_p tail tail sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt at minimum length, steers the whole tail at 0.15 V per side, about 10 fF on the tank against the tail's drains
 XPN pair_out lo_n tail tail sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ same as XPP, bulk on the tail in its own well so the threshold stays low
 XNM mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt keeps the mirror level near 0.75 V, so the pair stays out of triode
 XNO pair_out mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as XNM
