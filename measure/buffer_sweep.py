@@ -9,7 +9,7 @@ from measure.div8_edges import CYCLES_PER_EDGE, slips
 from measure.frequency import crossings
 from measure.waveform import log_value, read_transient, report
 
-SETTLE_S = 30e-9                  # the buffer's bias loop settles within 15 ns of EN
+SETTLE_S = 50e-9                  # the buffer's bias loop settles within 25 ns of EN
 MIN_EDGES = 100
 
 

@@ -6,14 +6,14 @@
 * BIAS
 * Two reference units against the tail's 24 keep the mirror near 0.15 V of overdrive (about 4 uA a unit
 * at tt), so the tail stays saturated with VDDC high and VDDD low.
-XPB1 bias bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ reference unit, diode-connected
+XPB1 bias bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ reference unit, the same as a tail unit so the tail copies it closely
 XPB2 bias bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRB bias bias_r vss sky130_fd_pr__res_high_po w=0.35 l=167  $ about 165 kohm, 8 uA at tt
+XRB bias bias_r vss sky130_fd_pr__res_high_po w=0.35 l=167  $ about 167 kohm, 8 uA at tt
 XNB bias_r en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN switch, drops under 20 mV
 XUB bias en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, turns the tail off while disabled
 
 * TAIL
-XPT1 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail unit, twelve for each reference unit, 97 uA in all at tt
+XPT1 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail unit, twelve for each reference unit, 96 uA in all at tt
 XPT2 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPT3 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPT4 tail bias vddd vddd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -50,8 +50,8 @@ XRL pair_out mirror vss sky130_fd_pr__res_high_po w=0.35 l=5  $ about 5 kohm, se
 * swing and each bank switch stepped the bias of the stage below.
 
 * SELF-BIASED STAGE
-XC pair_out stage_in sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ about 20 fF, about twice the two units' gate load
-XR loop_in stage_in vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 400 kohm, loads the stage little at 2.4 GHz and settles its bias within 15 ns
+XC pair_out stage_in sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 35 fF, so the stage sees most of the pair's swing at 2.9 GHz
+XR loop_in stage_in vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 400 kohm, loads the stage little at 2.4 GHz and settles its bias within 30 ns
 XP1A loop_out stage_in vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit pfet, lvt so the trip point keeps current at ss, 1.62 V, 0 C
 XN1A loop_out stage_in foot1 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit nfet, ratio to the pfet puts the trip near 0.8 V
 XF1A foot1 en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit footer, twice the nfet so it drops little
