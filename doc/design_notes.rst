@@ -131,6 +131,242 @@ stage), because a short resistor merges the input pole with the output one. The 
 stability row is therefore a slip in the stage's output load: a 4 um wiring MIM instead of 1 um gives 53 deg
 at slow.
 
+Buffer tail headroom
+--------------------
+
+The buffer's tail stands between VDDD and the pair's common source, which sits one pair Vsg above the
+tank's common mode at VDDC. Its source-drain voltage is therefore least with VDDC high and VDDD low, at the
+slow process. The design review found the earlier 1:6 mirror (one 1/0.5 um reference, one 6/0.5 um tail) at
+about 0.45 V of overdrive, in triode at ss, 0 C, VDDC 0.66 V and VDDD 1.62 V (design review, D10).
+
+The mirror now runs at about 0.15 V of overdrive. Two reference units and 24 tail units, all
+pfet_01v8_lvt of 5/0.5 um, give a ratio of 1:12, and a 167 kohm reference resistor sets about 8 uA, so
+the tail carries 96 uA at tt, 55 uA at slow and 151 uA at fast. The ratio went from 6 to 12 because the
+current saved in the reference pays for the tail. The MIM that couples the pair into the self-biased stage
+went from 3 x 3 to 4 x 4 um (about 35 fF), which raised the buffer's speed at slow (Frequency sweep,
+below). The buffer's ports, the pair and the stages are unchanged.
+
+The buffer_headroom bench holds both tank nodes at VDDC through the tank inductor, loads the buffer with the
+divider, and prints the tail's source-drain voltage less its Vdsat at the operating point. Device parameters
+are not read, because signoff renumbers the devices of a drawn block. The tail shares its gate, source and
+length with the diode-connected reference, so the bench takes the reference's gm/Id from a 10 mV step of VDDD
+(the reference current is the voltage across its resistor) and uses 2 Id/gm as Vdsat. That is the overdrive in
+strong inversion. It reads 27 to 49 mV above the model's vdsat on the new mirror and 78 to 111 mV above it on
+the earlier one, because the model counts velocity saturation, so the row is conservative. The own row
+buffer_tail_headroom holds the figure at 100 mV or more at tt, slow and fast. The bench also prints the
+buffer's static power and the input capacitance of each side at 2.4 GHz. Runs: ``signoff sim
+signoff/crossings/dill_tank.toml buffer_headroom --corner tt,slow,fast`` and the four mixed points,
+2026-12-25, on the earlier buffer (the bench on the previous commit's vco_buffer) and on the new one. The
+model's vdsat and the tail current come from the same bench on a scratch copy that prints them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply point
+     - Vsd, earlier / new (mV)
+     - 2 Id/gm, earlier / new (mV)
+     - headroom, earlier / new (mV, row at least 100)
+     - model vdsat, earlier / new (mV)
+     - static power, earlier / new (uW)
+     - input C, lo_p / lo_n, new (fF)
+   * - tt
+     - 561 / 550
+     - 542 / 161
+     - 19 / 389
+     - 440 / 121
+     - 593 / 588
+     - 9.75 / 9.95
+   * - slow
+     - 347 / 348
+     - 445 / 138
+     - -98 / 211
+     - 334 / 89
+     - 221 / 210
+     - 8.68 / 8.76
+   * - fast
+     - 758 / 723
+     - 659 / 195
+     - 99 / 528
+     - 579 / 168
+     - 1153 / 1173
+     - 10.08 / 10.37
+   * - ss, 0 C, 0.66 V, 1.62 V
+     - 276 / 274
+     - 445 / 138
+     - -170 / 136
+     - 335 / 89
+     - 213 / 204
+     - 8.40 / 8.48
+   * - ss, 0 C, 0.57 V, 1.98 V
+     - 636 / 644
+     - 520 / 147
+     - 116 / 497
+     -
+     - 692 / 665
+     - 9.30 / 9.49
+   * - ff, 70 C, 0.66 V, 1.62 V
+     - 480 / 437
+     - 590 / 181
+     - -111 / 256
+     - 512 / 153
+     - 510 / 531
+     - 10.17 / 10.35
+   * - ff, 70 C, 0.57 V, 1.98 V
+     - 832 / 794
+     - 659 / 195
+     - 173 / 599
+     -
+     - 1157 / 1182
+     - 10.21 / 10.47
+
+The static power is the buffer's own VDDD power at the operating point, where the self-biased stages sit at
+their trip points. It is lower at tt and the slow points and 21 to 25 uW (about 2%) higher at the fast points,
+where the low resistor corner raises the reference current more than before. Driven by 0.2 V per side at 2.4
+GHz (mean over 30 to 60 ns of the buffer_sweep runs below), it is 10 to 93 uW lower at every point but ff, 70
+C, 0.66 V, 1.62 V, where it is 9 uW (1.4%) higher. Most of that drop comes with the larger coupling MIM, which
+drives the self-biased stage harder and so shortens its crowbar current: at ss, 0 C, 0.66 V, 1.62 V the same
+bench gave 367 uW with the 3 x 3 um MIM and 315 uW with the 4 x 4 um one. The power row, at tt, sees the
+buffer 6 uW lower static and 14 uW lower driven. The five other crossings of the specification's ranges hold
+171 to 592 mV of headroom (same bench at the ``make crossings`` points, 2026-12-25).
+
+Two costs come with the wider mirror:
+
+- Input load. The drains of the 24 tail units (120 um of width) hold the pair's common source still, so
+  each side sees more of the pair's gate capacitance: 8.4 to 10.5 fF per side against 5.9 to 8.1 fF
+  before, still within the 15 fF of the plan. Each 10 fF per side moves the band about 14 MHz down, so the
+  band moves about 4 MHz. lo_n carries 0.07 to 0.35 fF more than lo_p.
+- Bias settling. The 26 units' gates charge from the 8 uA reference, and the larger coupling MIM sits on
+  the self-biased stage's input, so the stage settles 19.7, 28.0 and 14.6 ns after EN at tt, slow and
+  fast, against 11.9, 14.2 and 9.9 ns before. The phase margin rose to 83.9, 72.7 and 90.2 deg from 80.2,
+  67.8 and 87.8 (``signoff sim signoff/dill_tank.toml buffer_loop --corner tt,slow,fast``, 2026-12-25).
+
+Two earlier cuts were dropped. Four reference units (1:6, 95 kohm) met the headroom row with 154 mV at the
+worst point, but the tail carried 48 uA at slow against 56 uA before, and the sweep below lost its first
+edge at 2.846 GHz at slow, under the earlier buffer's 2.923 GHz. The 1:12 mirror with the 3 x 3 um MIM
+lost its first edge at 2.925 GHz at slow but at 2.898 GHz at ss, 0 C, 0.66 V, 1.62 V, 9.6% above that
+point's top. A 6 kohm pair load instead of the larger MIM reached 2.956 GHz there, at 3 uW more.
+
+The other buffer benches are still met (2026-12-25): buffer_switch loses no edge at tt, slow, fast and ss, 0
+C, 0.66 V, 1.62 V (``signoff sim signoff/dill_tank.toml buffer_switch --corner tt,slow,fast``, the last on
+signoff/crossings), buffer_drive loses none at tt, slow and fast, and the two planted buffer faults, with
+their patches regenerated against the new file, are still caught on copies of the project. The long feedback
+resistor gives buffer_startup of 261 to 266 ns at tt, slow and fast, and the large stage wire gives
+buffer_stability of 58.2 deg at slow, 1.8 deg inside the row's limit where it gave 53 deg before.
+
+DIV8 against the tank
+~~~~~~~~~~~~~~~~~~~~~
+
+The div8_edges bench runs the whole macro at its highest frequency (code 0000, VCTRL 0.2 V, seeded tank
+noise, real sources) and counts, between each pair of DIV8 rising edges, the tank's cycles against eight.
+The window runs from 380 to 480 ns, five time constants of the varactor's bias node after start-up, and
+holds 32 to 34 DIV8 periods. It takes 2.2 CPU minutes at slow, and its own row div8_edges holds the
+count at zero at tt, slow and fast. Every run lost or added no cycle, and the
+tank frequency it prints is the top of each corner (``signoff sim signoff/dill_tank.toml div8_edges --corner
+tt,slow,fast`` and the mixed points on signoff/crossings, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply point
+     - tank at code 0000, VCTRL 0.2 V (GHz)
+     - cycles lost or added
+   * - tt
+     - 2.684
+     - 0
+   * - slow
+     - 2.621
+     - 0
+   * - fast
+     - 2.751
+     - 0
+   * - ss, 0 C, 0.66 V, 1.62 V
+     - 2.644
+     - 0
+   * - ss, 0 C, 0.57 V, 1.98 V
+     - 2.618
+     - 0
+   * - ff, 70 C, 0.66 V, 1.62 V
+     - 2.750
+     - 0
+   * - ff, 70 C, 0.57 V, 1.98 V
+     - 2.730
+     - 0
+
+Frequency sweep
+~~~~~~~~~~~~~~~
+
+``make buffer-sweep`` drives the buffer and divider alone with an ideal differential sine of 0.2 V peak per
+side through 50 ohm, held at 2.4 GHz for 60 ns and then swept up at 2 MHz/ns to 4.0 GHz, and reports the
+drive frequency at which the buffer, or DIV8 against the drive's cycles over 8, first loses an edge. The
+amplitude leaves margin for a core with less tail current. Runs: ``signoff sim
+signoff/crossings/dill_tank.toml buffer_sweep`` at each point, 2026-12-25, on the earlier and the new
+buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply point
+     - tank top (GHz)
+     - first lost edge, earlier buffer (GHz)
+     - first lost edge, new buffer (GHz)
+     - new, above the tank top
+     - driven power, earlier / new (uW)
+   * - tt
+     - 2.684
+     - none to 4.0
+     - none to 4.0
+     - over 49%
+     - 687 / 673
+   * - slow
+     - 2.621
+     - 2.923 (buffer 2.995)
+     - 3.015 (buffer 3.088)
+     - 15.0%
+     - 386 / 322
+   * - fast
+     - 2.751
+     - none to 4.0
+     - none to 4.0
+     - over 45%
+     - 1144 / 1129
+   * - ss, 0 C, 0.66 V, 1.62 V
+     - 2.644
+     - 2.883 (buffer 2.958)
+     - 2.988 (buffer 3.060)
+     - 13.0%
+     - 379 / 315
+   * - ss, 0 C, 0.57 V, 1.98 V
+     - 2.618
+     - none to 4.0
+     - none to 4.0
+     - over 53%
+     - 804 / 712
+   * - ff, 70 C, 0.66 V, 1.62 V
+     - 2.750
+     - none to 4.0
+     - none to 4.0
+     - over 45%
+     - 594 / 603
+   * - ff, 70 C, 0.57 V, 1.98 V
+     - 2.730
+     - none to 4.0
+     - none to 4.0
+     - over 47%
+     - 1154 / 1144
+
+At the slow points the divider is first to lose an edge. The buffer's output stops reaching ground above
+about 2.95 GHz (its low level is 0.21 V at 3.0 GHz at slow and 0.38 V at ss, 0 C, 0.66 V, 1.62 V, same
+runs), and the divider misses an edge before the buffer's output stops crossing VDDD/2 at 3.06 to 3.09 GHz.
+The first lost edge is 15.0% above the tank's top at slow and 13.0% above it at ss, 0 C, 0.66 V, 1.62 V,
+where the earlier buffer stood at 9.1%. The tank tops in the table are those of the new buffer (div8_edges
+runs above).
+
+The review's failing case, 20 edges lost in 900 ns with a 2.7 GHz drive at ss, 0 C, 0.66 V, 1.62 V, was
+not reproduced with this bench's drive held at 2.7 GHz for 930 ns: neither the earlier buffer nor the new one
+(nor the cut with the 3 x 3 um MIM) lost an edge at 0.15 V or 0.26 V per side (scratch copies of buffer_sweep.sp with the sweep rate at zero, run through ``signoff
+sim`` on signoff/crossings, 2026-12-25). The earlier buffer's tail was in triode there all the same, and the
+headroom row now holds it out of triode at every supply point.
+
 Calibration logic
 -----------------
 
@@ -519,6 +755,13 @@ Two blocks missed their rows at the first crossing run and were mended before th
 70 C, 0.57 V (3.22 mS with 20 x 20 um coupling MIMs, now 22 x 22 um) and the bank at ss, 70 C, 0.66 V
 (Q 39.8 with 12 um switches, now 14 um). The tail's Vds falls to 112 mV with ss transistors and low
 resistors, where the mirror is deep in its knee, but the tail still carries 468 uA in the pair's bench.
+
+The crossings now also hold the four mixed supply points, VDDC 0.66 V with VDDD 1.62 V and the reverse, at
+ss, 0 C with res and cap high and at ff, 70 C with res and cap low. ``make crossings`` runs buffer_headroom
+and div8_edges at every crossing and cal and buffer_switch at the mixed points as well. The table above
+predates them. The buffer's figures at the mixed points are under Buffer tail headroom, and buffer_switch
+lost no edge at ss, 0 C, 0.66 V, 1.62 V. The cal bench has not been run at the mixed points yet, nor have
+startup, push, buffer_loop and tank.
 
 Calibration at the corners
 --------------------------
