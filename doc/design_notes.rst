@@ -256,13 +256,13 @@ buffer_stability of 58.2 deg at slow, 1.8 deg inside the row's limit where it ga
 DIV8 against the tank
 ~~~~~~~~~~~~~~~~~~~~~
 
-The div8_edges bench runs the whole macro at its highest frequency (code 0000, VCTRL 0.2 V, seeded tank
-noise, real sources) and counts, between each pair of DIV8 rising edges, the tank's cycles against eight.
-The window runs from 380 to 480 ns, five time constants of the varactor's bias node after start-up, and
-holds 32 to 34 DIV8 periods. It takes 2.2 CPU minutes at slow, and its own row div8_edges holds the
-count at zero at tt, slow and fast. Every run lost or added no cycle, and the
-tank frequency it prints is the top of each corner (``signoff sim signoff/dill_tank.toml div8_edges --corner
-tt,slow,fast`` and the mixed points on signoff/crossings, 2026-12-25):
+The div8_edges bench runs the whole macro at its highest frequency (code 0000, VCTRL 0.2 V, seeded tank noise,
+real sources) and counts, between each pair of DIV8 rising edges, the tank's cycles against eight. The window
+runs from 380 to 480 ns, five time constants of the varactor's bias node after start-up, and holds 32 to 34
+DIV8 periods. It takes 2.2 CPU minutes at slow, and its own row div8_edges holds the count at zero at tt, slow
+and fast. No run lost or added a cycle, and the tank frequency that the bench prints is the top of each supply
+point (``signoff sim signoff/dill_tank.toml div8_edges --corner tt,slow,fast`` and the mixed points on
+signoff/crossings, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
