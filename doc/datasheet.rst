@@ -159,8 +159,8 @@ Minimum, typical and maximum are taken over the three sign-off corners: tt (0.60
 (ss, resistors and capacitors high, 0.57 V, 1.62 V, 0 C) and fast (ff, resistors and capacitors low,
 0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means that the pair, varactors, bank and tail
 were simulated from their extracted layouts and the rest from schematics. "CI run" is ``.ci/run`` in a
-clean clone on 2026-12-25 with the differential buffer and the push bench at 10 ps. Every figure is after calibration unless it says
-otherwise.
+clean clone on 2026-12-25 with the core at 0.38 mA and the buffer's low-overdrive tail. Every figure is
+after calibration unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -174,46 +174,52 @@ otherwise.
      - Source
    * - frequency at code 0, VCTRL 0.6 V, oscillating
      -
-     - 2.586
+     - 2.535
      -
      - GHz
      - extracted, model bench at tt (CI run)
    * - frequency at code 15, VCTRL 0.6 V, oscillating
      -
-     - 2.249
+     - 2.206
      -
      - GHz
      - extracted, model bench at tt (CI run)
    * - small-signal resonance at code 0, VCTRL 0.6 V
-     - 2.498
-     - 2.543
-     - 2.591
+     - 2.468
+     - 2.490
+     - 2.514
      - GHz
-     - extracted, tank bench in AC (make tank, with the earlier buffer); the oscillating tank runs 31 to 38 MHz
-       higher at tt
+     - extracted, tank bench in AC with the buffer as load (make tank on the CI run's commit); the
+       oscillating tank runs about 45 MHz higher at tt
    * - small-signal resonance at code 15, VCTRL 0.6 V
-     - 2.120
-     - 2.205
-     - 2.292
+     - 2.101
+     - 2.170
+     - 2.238
      - GHz
      - as above
+   * - highest frequency, code 0 at VCTRL 0.2 V, oscillating
+     - 2.591
+     - 2.636
+     - 2.683
+     - GHz
+     - extracted, div8_edges bench (CI run)
    * - largest step between neighbouring codes
-     - 23.7
-     - 26.9
-     - 30.9
+     - 21.7
+     - 25.1
+     - 29.3
      - MHz
-     - model fitted in AC to the extracted tank: tt from the CI run, slow and fast from make model with the
-       earlier buffer
+     - model fitted in AC to the extracted tank: tt from the CI run, slow and fast from model_fit on
+       the CI run's commit
    * - varactor range of the selected code, VCTRL 0.2 to 1.0 V
-     - 173
-     - 176
      - 179
+     - 188
+     - 188
      - MHz
      - extracted, cal bench (CI run)
    * - calibration margin (least distance from 2.40 GHz to an edge of the range, reach included)
-     - 40.5
-     - 52.6
-     - 52.6
+     - 39.3
+     - 60.0
+     - 60.0
      - MHz
      - extracted, cal bench (CI run)
    * - calibration time, EN to DONE
@@ -223,57 +229,76 @@ otherwise.
      - ns
      - extracted, cal bench (CI run), EN 0.5 ns after a REF edge
    * - start-up, EN to 90% of the final swing
-     - 106.9
-     - 122.4
+     - 120.1
      - 137.7
+     - 150.3
      - ns
-     - extracted, startup bench (CI run); 142.8 ns worst over 10 mismatch samples a corner
+     - extracted, startup bench (CI run); 154.3 ns worst over 10 mismatch samples a corner
    * - differential swing, peak to peak
-     - 1036
-     - 1113
-     - 1198
+     - 766
+     - 817
+     - 856
      - mV
      - extracted, startup bench (CI run)
+   * - core tail current
+     - 381
+     - 383
+     - 385
+     - uA
+     - extracted vco_tail into 0.15 V (CI run)
    * - pushing by VDDC at mid control, settled
-     - 140
-     - 166
-     - 166
+     - 112
+     - 135
+     - 135
      - MHz/V
      - extracted, push bench at 10 ps (CI run)
    * - pushing 15 to 25 ns after a VDDC step
-     - 336
-     - 363
-     - 363
+     - 327
+     - 366
+     - 366
      - MHz/V
      - extracted, push bench at 10 ps (CI run)
    * - phase noise at 1 MHz offset
-     - -111.0
-     - -110.8
-     - -110.6
+     - -109.6
+     - -109.3
+     - -108.9
      - dBc/Hz
      - estimate: Leeson from .noise and the tank Q, extracted, pn bench (CI run)
    * - total power after DONE
      -
-     - 1.85
+     - 1.80
      -
      - mW
-     - extracted, cal bench at tt (CI run): 1.42 mW of the transistors' supplies plus 0.44 mW estimated
-       for the logic by the flow at the typical corner
+     - extracted, cal bench at tt (CI run): 1.34 mW of the transistors' supplies plus 0.46 mW
+       estimated for the logic by the flow at the typical corner
    * - buffer bias-loop phase margin
-     - 67.8
-     - 80.2
-     - 87.8
+     - 72.7
+     - 83.9
+     - 90.2
      - deg
      - schematic, buffer_loop bench (CI run), loop opened at the buffer's own ports
    * - buffer bias settling from EN, within 5%
-     - 9.9
-     - 11.9
-     - 14.2
+     - 14.6
+     - 19.7
+     - 28.0
      - ns
      - schematic, buffer_loop bench (CI run)
+   * - buffer tail Vsd less Vdsat, tank at rest
+     - 211
+     - 389
+     - 528
+     - mV
+     - schematic, buffer_headroom bench (CI run); 136 mV at ss, 0 C, VDDC 0.66 V, VDDD 1.62 V
+       (design notes)
+   * - buffer input load on each tank side
+     - 8.7
+     - 9.8
+     - 10.4
+     - fF
+     - schematic, buffer_headroom bench (CI run), lo_n side up to 0.3 fF above lo_p
    * - model against transistors, every code at mid control
      -
-     - 0.90
+     - 0.93
      -
      - MHz
      - model and extracted core, model bench at tt (CI run), largest difference
@@ -283,10 +308,16 @@ otherwise.
      - 0
      - edges
      - extracted core, buffer_switch bench (CI run), switches at LO phases spread over the period
+   * - tank cycles lost or added at DIV8 at the highest frequency
+     - 0
+     - 0
+     - 0
+     - cycles
+     - extracted core, div8_edges bench (CI run), 32 DIV8 periods
 
 The calibration logic, through the stock OpenROAD flow on sky130_fd_sc_hd (flow bench, CI run), with REF
-at 32 MHz with a high phase of 14.0 ns, its least, and DIV8 timed at 370 MHz, which covers an oscillator of
-2.96 GHz:
+at 32 MHz with a high phase of 14.0 ns and a low phase of 15.6 ns, their least, and DIV8 timed at 370 MHz,
+which covers an oscillator of 2.96 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -294,23 +325,23 @@ at 32 MHz with a high phase of 14.0 ns, its least, and DIV8 timed at 370 MHz, wh
    * - Figure
      - Value
    * - worst slack at ss_n40C_1v60 with 5% derate (setup / hold)
-     - 0.156 / 0.689 ns
+     - 0.078 / 0.687 ns
    * - worst slack at ff_n40C_1v95 with 5% derate (setup / hold)
-     - 1.951 / 0.206 ns
+     - 1.927 / 0.205 ns
    * - routing DRC, antenna and unrouted nets
      - 0
    * - cells, cell area, die area
-     - 212, 2208 um2, 5439 um2
+     - 211, 2311 um2, 5582 um2
    * - power estimate at tt_025C_1v80, after DONE / while searching
-     - 0.44 / 0.58 mW
-   * - failed checks in the fsm bench (623 calibrations, 20643 checks)
+     - 0.46 / 0.61 mW
+   * - failed checks in the fsm bench (663 calibrations, 21348 checks)
      - 0
    * - outputs unknown after reset in Icarus
      - 0
 
 The specification's limits on these figures and their status are in the README's results table. The
-pushing figure meets the 200 MHz/V limit and misses the 100 MHz/V stretch goal, which a smaller tail current
-would meet only at the cost of the start-up margin (design notes, Pushing).
+pushing figure meets the 200 MHz/V limit and misses the 100 MHz/V stretch goal, which a lower gate bias would
+meet only at the cost of the pair's start-up margin at fast (design notes, Pushing).
 
 Calibration
 -----------
@@ -331,7 +362,7 @@ so the search ends on the largest code whose frequency is at or above 2.40 GHz.
    * - 1 to 2
      - EN release synchronised
    * - 3 to 7
-     - wait for the oscillator (start-up takes at most 143 ns)
+     - wait for the oscillator (start-up takes at most 155 ns)
    * - 8 to 16
      - step 1: code 1000, count over 8 cycles, read on the falling edge after edge 16, where the next
        trial code is set

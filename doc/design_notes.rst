@@ -83,11 +83,11 @@ the named runs on the drawn blocks, all of 2026-12-25.
 - Band lowered by the pair. The new pair and its wiring add about 100 fF to each tank node over the old
   one, most of it Cgs through the larger divider, the extra fingers' drain and overlap capacitance, and the
   metal2 shields under the larger MIMs (47 fF from each drain to vss). The fixed MIM is gone from the bank,
-  and the tank bench (with the buffer itself as load) gives code 0 at 2.491, 2.468 and 2.515 GHz and code 15
-  at 2.170, 2.101 and 2.239 GHz at tt, slow and fast (``signoff sim signoff/dill_tank.toml tank``, core
-  extracted, the buffer before its tail was redrawn). The band's centre is about 45 MHz lower than before,
-  but 2.40 GHz still lies 68 MHz below code 0 at slow. Nothing else in the tank was touched, because the
-  varactor's swing and the bank's step follow the specification. The bank's own wiring (157 fF a side) is
+  and the tank bench (with the buffer itself as load) gives code 0 at 2.490, 2.468 and 2.514 GHz and code 15
+  at 2.170, 2.101 and 2.238 GHz at tt, slow and fast (Tank bench, below). The band's centre is about 45 MHz
+  lower than before, but 2.40 GHz still lies 68 MHz below code 0 at slow. Nothing else in the tank was
+  touched, because the varactor's swing and the bank's step follow the specification. The bank's own wiring
+  (157 fF a side) is
   where the span's next capacitance must come from.
 
 Buffer and divider
@@ -672,11 +672,12 @@ also draws its own noise.
 Tank bench
 ----------
 
-``signoff sim signoff/dill_tank.toml tank --corner tt,slow,fast`` (the tank bench runs outside the rows), with
-the pair, varactors, bank and tail extracted, 2026-12-25. C and f come from an AC sweep with the pair biased,
-whose negative conductance moves only the real part. Rp and Q come from the same sweep with the pair's tail
-off. Each side carries the 20 fF LO load and a 15 fF stand-in for the buffer. C and Rp are per side, at
-VCTRL 0.6 V unless given.
+``signoff sim signoff/dill_tank.toml tank --corner tt,slow,fast`` (the tank bench runs outside the rows), in a
+clean clone of the commit of the CI run of 2026-12-25 with the core at 0.38 mA, the pair, varactors, bank
+and tail extracted. C and f come from an AC sweep with the pair biased, whose negative conductance moves only
+the real part. Rp and Q come from the same sweep with the pair's tail off. Each side carries the 20 fF LO
+load, and the buffer itself loads both sides, with the divider and the DIV8 load behind it (design review,
+D12). C and Rp are per side, at VCTRL 0.6 V unless given.
 
 .. list-table::
    :header-rows: 1
@@ -686,29 +687,29 @@ VCTRL 0.6 V unless given.
      - slow
      - fast
    * - C at code 0 / 15 (fF)
-     - 776 / 1030
-     - 805 / 1113
-     - 748 / 954
+     - 809 / 1063
+     - 824 / 1133
+     - 794 / 1000
    * - f at code 0 / 15 (GHz)
-     - 2.543 / 2.205
-     - 2.498 / 2.120
-     - 2.591 / 2.292
+     - 2.490 / 2.170
+     - 2.468 / 2.101
+     - 2.514 / 2.238
    * - largest step (fF / MHz)
-     - 19.8 / 28.7
-     - 23.9 / 32.3
-     - 16.2 / 25.2
+     - 19.8 / 27.1
+     - 23.9 / 31.2
+     - 16.2 / 23.2
    * - Rp at codes 0 / 8 / 15 (ohm)
-     - 823 / 685 / 609
-     - 792 / 638 / 556
-     - 863 / 736 / 664
+     - 758 / 640 / 573
+     - 745 / 607 / 533
+     - 780 / 675 / 614
    * - loaded Q at codes 0 / 8 / 15
-     - 10.1 / 9.1 / 8.6
-     - 9.9 / 8.8 / 8.2
-     - 10.3 / 9.5 / 9.0
+     - 9.4 / 8.6 / 8.2
+     - 9.3 / 8.4 / 7.9
+     - 9.5 / 8.8 / 8.4
    * - f at code 8, VCTRL 0.2 / 0.6 / 1.0 (GHz)
-     - 2.438 / 2.341 / 2.248
-     - 2.339 / 2.269 / 2.165
-     - 2.538 / 2.414 / 2.338
+     - 2.391 / 2.299 / 2.211
+     - 2.315 / 2.246 / 2.145
+     - 2.465 / 2.351 / 2.281
    * - varactor swing (fF)
      - 147
      - 152
@@ -718,11 +719,13 @@ VCTRL 0.6 V unless given.
      - 0.38 / 0.62
      - 0.59 / 0.41
 
-The bank straddles 2.40 GHz at all three corners, with code 0 at least 98 MHz above it and code 15 at least
-108 MHz below, and the largest step stays under the 35 MHz that the search allows. The span at tt is 2.21 to
-2.54 GHz, narrower than the 2.20 to 2.60 GHz of the first cut's schematic, because the drawn bank's
-parasitics add to its fixed part (design review, R7). The varactor's share of its swing on each side of mid
-control stays above 30% at the three corners, though VB does not track process.
+The bank straddles 2.40 GHz at all three corners, with code 0 at least 68 MHz above it and code 15 at least
+162 MHz below, and the largest step stays under the 35 MHz that the search allows. Against the tank of the
+500 uA core (2.543 and 2.205 GHz at tt, with a 15 fF stand-in for the buffer), the band sits about 45 MHz
+lower, because the pair that meets its row at 0.38 mA is heavier and the bank's fixed MIM was all that could
+be taken out (Core at 0.38 mA). Rp is about 8% lower, mostly from the pair's 8 kohm bias resistors. The
+varactor's share of its swing on each side of mid control stays above 30% at the three corners, though VB
+does not track process.
 
 Drawn blocks
 ------------
@@ -932,15 +935,13 @@ startup, push, buffer_loop and tank.
 Calibration at the corners
 --------------------------
 
-Runs of 2026-12-25 with the differential buffer and the falling-edge schedule (``signoff sim
-signoff/dill_tank.toml cal --corner tt``, ``slow`` and ``fast``, and ``signoff sim
-signoff/dill_tank_enable_pulse.toml cal --corner tt --at en_pulse=1`` with the pulse in step 1), core
-extracted. The CI run with the differential buffer gave the same figures at the three corners. EN rises 0.5 ns after a
-REF rising edge, the latest phase. power_mw holds the flow's 0.44 mW estimate for the logic at every corner,
-although the estimate is the typical corner's. The cal bench takes a 10 ps maximum step, which reads every
-frequency about 3.5 MHz low against 5 ps (startup bench at tt). The reach terms of the margin are
-differences and do not see it. The edge terms do, so a margin set by the bottom edge could read up to
-3.5 MHz high and one set by the top edge up to 3.5 MHz low (design review, D6).
+Figures from the CI run of 2026-12-25 with the core at 0.38 mA (``signoff run signoff/dill_tank.toml`` and
+``signoff/dill_tank_enable_pulse.toml``, core extracted). EN rises 0.5 ns after a REF rising edge, the latest
+phase, and the EN pulse run pulls EN low for 20 ns in the first search step. power_mw holds the flow's
+0.46 mW estimate for the logic at every corner, although the estimate is the typical corner's. The cal bench
+takes a 10 ps maximum step, which reads every frequency about 3.5 MHz low against 5 ps (startup bench at tt).
+The reach terms of the margin are differences and do not see it. The edge terms do, so a margin set by the
+bottom edge could read up to 3.5 MHz high and one set by the top edge up to 3.5 MHz low (design review, D6).
 
 .. list-table::
    :header-rows: 1
@@ -953,39 +954,39 @@ differences and do not see it. The edge terms do, so a margin set by the bottom 
      - done_ns
      - power_mw
    * - tt
-     - 1000
-     - 2.3842
-     - 2.4688 / 2.2926
-     - 52.6
-     - 1406.3
-     - 1.85
-   * - slow
      - 0101
-     - 2.3921
-     - 2.4655 / 2.2865
-     - 41.4
+     - 2.4059
+     - 2.4979 / 2.3100
+     - 60.0
      - 1406.3
-     - 1.47
+     - 1.80
+   * - slow
+     - 0100
+     - 2.3855
+     - 2.4617 / 2.2755
+     - 44.1
+     - 1406.3
+     - 1.42
    * - fast
-     - 1011
-     - 2.3989
-     - 2.4962 / 2.3234
-     - 40.5
+     - 1000
+     - 2.3903
+     - 2.4953 / 2.3161
+     - 39.3
      - 1406.2
-     - 2.39
+     - 2.35
    * - tt, EN low 20 ns in step 1
-     - 0111
-     - 2.4098
-     - 2.4964 / 2.3162
-     - 54.5
+     - 0110
+     - 2.3835
+     - 2.4736 / 2.2900
+     - 58.0
      - 1406.3 from the last EN rise
      -
 
-The reach above and below mid control is 73 to 106 MHz at every corner, against the 42 and 45 MHz that the
+The reach above and below mid control is 74 to 110 MHz at every corner, against the 42 and 45 MHz that the
 search needs, so margin_mhz is set by a reach term at every corner. With the pulse the search starts again
 from the last EN rise and lands on the code next to the one without it, since the DIV8 phase and the noise
-differ between the two runs and 2.40 GHz lies between f(0111) and f(1000). DONE comes 12.5 ns later than in
-the earlier bench, whose EN rose 18 ns before a REF edge.
+differ between the two runs and 2.40 GHz lies between f(0101) and f(0110). The band is lower than with the
+500 uA core, so the codes are lower too (1000, 0101 and 1011 before at tt, slow and fast).
 
 The cal post sets each step's count, as the logic read it, against the tank's rising crossings over 8 in
 the same window, read from the waveform (same runs):
@@ -1000,39 +1001,34 @@ the same window, read from the waveform (same runs):
      - step 4
      - wrong decisions
    * - tt
-     - 75 / 74.51
-     - 1100: 72 / 71.96
-     - 1010: 73 / 73.19
-     - 1001: 74 / 73.84
+     - 73 / 73.06
+     - 0100: 76 / 75.86
+     - 0110: 74 / 74.49
+     - 0101: 76 / 75.19
      - 0
    * - slow
-     - 73 / 72.34
-     - 0100: 75 / 75.51
-     - 0110: 74 / 73.96
-     - 0101: 75 / 74.76
+     - 71 / 71.33
+     - 0100: 75 / 74.49
+     - 0110: 73 / 72.94
+     - 0101: 74 / 73.73
      - 0
    * - fast
-     - 76 / 76.72
-     - 1100: 74 / 74.41
-     - 1010: 75 / 75.53
-     - 1011: 75 / 74.97
+     - 75 / 74.70
+     - 1100: 72 / 72.50
+     - 1010: 73 / 73.56
+     - 1001: 74 / 74.12
      - 0
    * - tt, EN pulse
-     - 74 / 74.51
-     - 0100: 77 / 77.39
-     - 0110: 76 / 76.00
-     - 0111: 76 / 75.31
+     - 73 / 73.04
+     - 0100: 76 / 75.87
+     - 0110: 75 / 74.48
+     - 0111: 74 / 73.84
      - 0
 
-A count may read either integer next to the tank's figure, because the window and DIV8 are not in phase. At
-slow the search now keeps bit 2 in step 2 and ends at 0101, where the review's run had lost it and ended at
-0011 (design review, D1).
+A count may read either integer next to the tank's figure, because the window and DIV8 are not in phase.
 
-With the earlier buffer, the CI run of 2026-12-25 had given codes 1000, 0011 and 1011, margins of 52.9, 45.9
-and 40.7 MHz and 1.91 mW at tt, and 2.3864 GHz at mid control at tt against 2.3842 GHz now. The
-transistors' power after DONE at tt fell from 1.49 to 1.42 mW with nothing else changed in the analog part,
-so the new buffer spends about 0.07 mW less than the old one. The logic's estimate rose from 0.41 to
-0.44 mW with the new schedule, and the total is 1.85 mW.
+The transistors draw 1.34 mW after DONE at tt (1.42 mW with the 500 uA core and the earlier buffer tail), and
+the logic's estimate rose from 0.44 to 0.46 mW with the over-range flag, so the total is 1.80 mW.
 
 Behavioural model
 -----------------
@@ -1050,20 +1046,18 @@ runs, one for each code at mid control.
   first model took the lack of capacitance as a constant and a supply slope, both from code 8, and missed
   code 0 by 15.6 MHz (``signoff sim signoff/dill_tank.toml model --corner tt``, first form). The lack grows
   from 18 fF at code 0 to 33 fF at code 15, about 1 fF for each unit switched on, so the term now has a part
-  for each unit on, fitted at codes 0 and 15. The largest error is then 0.92 MHz (code 5); the table is
-  below.
+  for each unit on, fitted at codes 0 and 15. The largest error was then 0.92 MHz (code 5).
 - C-V as a cubic. A cubic in VCTRL left 2.5 fF of residual at the ends of the control range, which the
   calibration replay reads. A tanh step leaves 0.77 fF.
 - Temperature runs at 27 C. ``option temp`` in the control block, followed by ``reset``, went back to the
   header's ``.temp``, so the first 0 and 70 C runs gave the 27 C values. The decks now carry their own
   ``.temp`` line after the header.
 
-The figures in this section are from the earlier buffer. In the CI run with the differential buffer the
-model bench gives a largest error of 0.90 MHz (code 12), 2.5856 and 2.2494 GHz at codes 0 and 15, and a
-largest step of 26.9 MHz at tt.
-
-``signoff sim signoff/dill_tank.toml model --corner tt`` (the comparison step of ``make model``),
-2026-12-25, core extracted, 5 ps maximum step, frequency between 350 and 400 ns from enable:
+The first two items were found with the 500 uA core, where the largest error was 0.92 MHz (code 5). With
+the core at 0.38 mA the model bench of the CI run of 2026-12-25 gives a largest error of 0.93 MHz (code 5),
+2.5348 and 2.2060 GHz at codes 0 and 15 and a largest step of 25.1 MHz at tt (``signoff run
+signoff/dill_tank.toml``, model bench at tt, core extracted, 5 ps maximum step, frequency between 350 and
+400 ns from enable):
 
 .. list-table::
    :header-rows: 1
@@ -1078,23 +1072,23 @@ largest step of 26.9 MHz at tt.
      - 6
      - 7
    * - transistors (GHz)
-     - 2.5877
-     - 2.5613
-     - 2.5350
-     - 2.5111
-     - 2.4834
-     - 2.4596
-     - 2.4368
-     - 2.4152
+     - 2.5348
+     - 2.5090
+     - 2.4833
+     - 2.4600
+     - 2.4327
+     - 2.4096
+     - 2.3872
+     - 2.3662
    * - model less transistors (MHz)
-     - -0.15
-     - -0.10
-     - 0.19
-     - -0.69
-     - 0.50
-     - 0.92
-     - 0.67
-     - 0.18
+     - -0.17
+     - -0.18
+     - 0.20
+     - -0.74
+     - 0.64
+     - 0.93
+     - 0.68
+     - 0.09
    * - Code
      - 8
      - 9
@@ -1105,29 +1099,31 @@ largest step of 26.9 MHz at tt.
      - 14
      - 15
    * - transistors (GHz)
-     - 2.3895
-     - 2.3678
-     - 2.3470
-     - 2.3273
-     - 2.3075
-     - 2.2878
-     - 2.2695
-     - 2.2514
+     - 2.3408
+     - 2.3196
+     - 2.2993
+     - 2.2801
+     - 2.2607
+     - 2.2414
+     - 2.2236
+     - 2.2060
    * - model less transistors (MHz)
-     - -0.30
-     - 0.52
-     - 0.69
-     - 0.63
-     - -0.89
-     - 0.11
-     - -0.29
+     - 0.05
+     - 0.78
+     - 0.92
+     - 0.75
+     - -0.57
+     - 0.28
+     - -0.11
      - -0.09
 
-The fit's terms in that run: lack of 19.4 fF at code 0 and 0.60 V, 1.02 fF for each unit on and 112 fF/V
-of core rail; temperature 0.11 fF/K at mid control. The bench that the bank_step row reads fits the model in
-AC alone (the large-signal terms at zero), which shifts every code alike and leaves the steps nearly as
-they are: its largest step is 27.0, 30.9 and 23.7 MHz at tt, slow and fast (``signoff sim
-signoff/dill_tank.toml model_fit --corner tt,slow,fast``, 2026-12-25).
+The fit's terms in that run: lack of 29.2 fF at code 0 and 0.60 V, 0.40 fF for each unit on and 109 fF/V
+of core rail; temperature 0.11 fF/K at mid control. The lack per unit fell from 1.02 fF with the 500 uA
+core, whose larger swing drove the bank's switches harder. The bench that the bank_step row reads fits
+the model in AC alone (the large-signal terms at zero), which shifts every code alike and leaves the steps
+nearly as they are: its largest step is 25.1, 29.3 and 21.7 MHz at tt, slow and fast (the CI run at tt,
+and ``signoff sim signoff/dill_tank.toml model_fit --corner tt,slow,fast`` in a clean clone of its commit,
+2026-12-25).
 
 Calibration replay
 ------------------
@@ -1325,6 +1321,16 @@ machine, in the order run; runs that failed before their end are in the notes be
      - 180.4
      - cal bench with the EN pulse, 13.0 min of wall time (its configuration's spec check, 777 s); CPU per run
        not sampled
+   * - the core at 0.38 mA, the buffer's low-overdrive tail with the buffer_headroom and div8_edges benches,
+       and the over-range flag in the logic
+     - 26 min 10 s
+     - 190.4
+     - cal bench with the EN pulse, 13.1 min of wall time (its configuration's spec check, 786 s); CPU per run
+       not sampled
+
+The last run adds the div8_edges bench (three runs of about 2.2 CPU minutes each, from ``signoff sim`` at
+slow) and the buffer_headroom bench (three operating points of seconds) to the first table, which was not
+sampled again; its figures for the other runs are from the earlier run.
 
 Up to the run with the EN pulse in the first search step, the CPU minutes are the shell's user time; the
 runs after the first restart that ended add system time, and the stopped run's figure is the sum of its

@@ -5,7 +5,8 @@ The plan was reviewed before design work in three independent passes (ordinary o
 changes, budgets) by hand calculation, with no simulation. A second reading of the plan against the
 specification added cases C1 to C3. A review of the first cut, made with ``signoff sim`` on a copy of the
 landed project, added V1 to V5. A design review of the built specification (netlists, layout scripts,
-benches and a CI run's waveforms) found D1 to D8. D1, D2 and D6 are repaired and below. D3 to D5, D7 and D8
+benches and a CI run's waveforms) found D1 to D8, and a review of the differential buffer and the
+falling-edge search found D9 to D12. D1, D2, D6 and D9 to D12 are repaired and below. D3 to D5, D7 and D8
 (the bank's span, the supply paths, the model, the pushing stretch row and the routing between the drawn
 blocks) are not repaired yet. Each finding, its fix and the bench or run that covers it are below. The
 column "Run" says whether that bench has been run on the current circuit, and where.
@@ -210,3 +211,52 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        not see it.
      - cal bench comment; design notes, Calibration at the corners
      - no run needed
+   * - D9
+     - The tail ran at 500 uA from eleven mirror units, outside the specification's 0.3 to 0.4 mA, and the
+       pair was voltage-limited at 1.1 V peak to peak on the 0.6 V rail.
+     - serious
+     - A 2:17 mirror of 20 x 1 um lvt units, 381 to 385 uA into 0.15 V. The pair meets its unchanged
+       3.28 mS row by its own sizing: twelve 7 x 0.2 um fingers a side in weak inversion (a third of the
+       gds of 0.15 um), two 30 um coupling MIMs a gate (divider 0.95) and 8 kohm bias resistors so that the
+       gates follow VG within the push bench's first window. The larger pair lowers the band by about
+       45 MHz after the bank's fixed MIM was removed (design notes, Core at 0.38 mA). Both blocks redrawn
+       with the same matching.
+     - vco_tail row (350 to 400 uA) and vco_pair row at every corner; startup, startup_mismatch, swing,
+       pushing and its stretch row, cal rows; tank bench (make tank); pushing stretch attempts in the design
+       notes
+     - CI run of 2026-12-25 with the core at 0.38 mA: vco_tail 381 to 385 uA, vco_pair 3.70, 3.92 and
+       3.32 mS, t90 120 to 150 ns (154 ns worst sample), swing 766 mV at slow, pushing 112 to 135 MHz/V
+       (stretch missed, three attempts recorded), cal rows met with 0 wrong decisions; pair crossings
+       3.29 mS at ff, 70 C, 0.57 V
+   * - D10
+     - The buffer's tail PMOS mirrored at about 0.45 V of overdrive and fell into triode with VDDC high and
+       VDDD low (0.27 V against a Vdsat of 0.35 V at ss, 0 C, 0.66 V, 1.62 V), with under 4% of margin to the
+       slow tank's top. The crossings never paired VDDC high with VDDD low, nor ran cal or buffer_switch.
+     - serious
+     - A 2:24 mirror of 5 x 0.5 um lvt units at about 0.15 V of overdrive, and a 4 um coupling MIM into the
+       self-biased stage. Four mixed supply points in signoff/crossings, where ``make crossings`` also runs
+       cal and buffer_switch, and ``make buffer-sweep`` sweeps the drive frequency.
+     - own rows buffer_tail_headroom (at least 100 mV) and div8_edges (0 cycles lost at code 0000,
+       VCTRL 0.2 V) at every corner; buffer_sweep and crossings in the design notes
+     - CI run of 2026-12-25: headroom 211 to 528 mV, div8_edges 0 at 2.591 to 2.683 GHz; buffer_sweep at
+       slow and the mixed points, first lost edge 13% above the top at ss, 0 C, 0.66 V, 1.62 V; crossings
+       with cal and buffer_switch (design notes, Crossings)
+   * - D11
+     - A REF that stopped in a window saturated the count with DONE low and CAL_ERR low, and a missing REF
+       pulse stretched a window, kept its bit and left CAL_ERR low.
+     - moderate
+     - A count of 88 or more, which no code reaches at mid control, raises CAL_ERR from the DIV8 side at
+       once, even with REF stopped. The port table asks for REF without gaps from EN to DONE, high for at
+       least 14.0 ns and low for at least 15.6 ns; the datasheet asks the host for a time-out.
+     - fsm bench: a dropped REF pulse in each step at six frequencies and REF stopped low and high in each
+       step; flow slack with the new path
+     - CI run of 2026-12-25: fsm bench 0 failures in 21348 checks (663 calibrations, 40 with a REF
+       fault), flow slack 0.078 ns at slow
+   * - D12
+     - The tank bench loaded the tank with a 15 fF MIM in place of the buffer, and the datasheet's
+       small-signal and step figures came from the earlier buffer.
+     - minor
+     - The tank bench loads the tank with vco_buffer itself, its divider and the DIV8 load. Every datasheet
+       figure names a run on the current circuit.
+     - tank bench (make tank); datasheet
+     - tank bench on the CI run's commit, 2026-12-25; datasheet figures from that CI run

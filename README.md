@@ -26,63 +26,66 @@ varactor range before the radio's PLL takes the control voltage.
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone on 2026-12-25 with the differential buffer and the push
-bench at 10 ps, which runs `signoff run` on each configuration in signoff/, at the corners tt (0.60 V, 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V,
-1.62 V, 0 C) and fast (ff, res and cap low, 0.66 V, 1.98 V, 70 C). The pair, varactors, bank and tail are
-simulated from their extracted layouts. The tank inductor, the buffer, the divider, the bank drivers and the
-routing between the drawn blocks stay schematic with estimated wire loads, so the tool labels the whole-macro
-rows "on the schematic". Mismatch rows give the range over their 10 fixed-seed samples. The datasheet gives
-the same figures as minimum, typical and maximum.
+The figures below are from `.ci/run` in a clean clone on 2026-12-25 with the core at 0.38 mA and the buffer's
+low-overdrive tail, which runs `signoff run` on each configuration in signoff/, at the corners tt (0.60 V,
+1.80 V, 27 C), slow (ss, res and cap high, 0.57 V, 1.62 V, 0 C) and fast (ff, res and cap low, 0.66 V,
+1.98 V, 70 C). The pair, varactors, bank and tail are simulated from their extracted layouts. The tank
+inductor, the buffer, the divider, the bank drivers and the routing between the drawn blocks stay schematic
+with estimated wire loads, so the tool labels the whole-macro rows "on the schematic". Mismatch rows give the
+range over their 10 fixed-seed samples. The datasheet gives the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
-| tuned_typical | margin at least 10 MHz, tt only | 52.6 MHz | | | met | extracted core, cal bench |
+| tuned_typical | margin at least 10 MHz, tt only | 60.0 MHz | | | met | extracted core, cal bench |
 | calibration_time | at most 1500 ns | 1406.3 ns | 1406.3 ns | 1406.2 ns | met | extracted core, cal bench, EN 0.5 ns after a REF edge |
-| calibration_margin | at least 10 MHz | 52.6 MHz | 41.4 MHz | 40.5 MHz | met | extracted core, cal bench |
-| startup | at most 200 ns | 122.4 ns | 137.7 ns | 106.9 ns | met | extracted core, startup bench |
-| startup_mismatch | at most 200 ns, 10 samples | 120.3 to 127.2 ns | 135.0 to 142.8 ns | 102.9 to 108.0 ns | met | extracted core, startup bench |
-| swing | at least 300 mV | 1113 mV | 1036 mV | 1198 mV | met | extracted core, startup bench |
-| pushing | at most 200 MHz/V | 166 MHz/V | 158 MHz/V | 140 MHz/V | met | extracted core, push bench |
-| pushing_stretch | at most 100 MHz/V (stretch) | 166 MHz/V | 158 MHz/V | 140 MHz/V | missed, gates nothing | extracted core, push bench |
-| power | at most 2.8 mW, tt only | 1.85 mW | | | met | extracted core, cal bench, with 0.44 mW of logic estimated by the flow |
-| phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -110.8 | -111.0 | -110.6 | met, an estimate | extracted core, pn bench (Leeson from .noise) |
-| buffer_stability | at least 60 deg | 80.2 deg | 67.8 deg | 87.8 deg | met | schematic, buffer_loop bench, loop opened at the buffer's own ports |
-| buffer_startup | at most 150 ns | 11.9 ns | 14.2 ns | 9.9 ns | met | schematic, buffer_loop bench |
-| model_agreement | at most 10 MHz, tt only | 0.90 MHz | | | met | model against the extracted core oscillating, model bench |
-| fsm_bench | 0 failed checks | 0 of 20643 | | | met | logic, fsm bench in Icarus (623 calibrations) |
+| calibration_margin | at least 10 MHz | 60.0 MHz | 44.1 MHz | 39.3 MHz | met | extracted core, cal bench |
+| startup | at most 200 ns | 137.7 ns | 150.3 ns | 120.1 ns | met | extracted core, startup bench |
+| startup_mismatch | at most 200 ns, 10 samples | 133.1 to 137.5 ns | 145.5 to 154.3 ns | 115.4 to 121.5 ns | met | extracted core, startup bench |
+| swing | at least 300 mV | 817 mV | 766 mV | 856 mV | met | extracted core, startup bench |
+| pushing | at most 200 MHz/V | 135 MHz/V | 117 MHz/V | 112 MHz/V | met | extracted core, push bench |
+| pushing_stretch | at most 100 MHz/V (stretch) | 135 MHz/V | 117 MHz/V | 112 MHz/V | missed, gates nothing | extracted core, push bench |
+| power | at most 2.8 mW, tt only | 1.80 mW | | | met | extracted core, cal bench, with 0.46 mW of logic estimated by the flow |
+| phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -109.3 | -109.6 | -108.9 | met, an estimate | extracted core, pn bench (Leeson from .noise) |
+| buffer_stability | at least 60 deg | 83.9 deg | 72.7 deg | 90.2 deg | met | schematic, buffer_loop bench, loop opened at the buffer's own ports |
+| buffer_startup | at most 150 ns | 19.7 ns | 28.0 ns | 14.6 ns | met | schematic, buffer_loop bench |
+| model_agreement | at most 10 MHz, tt only | 0.93 MHz | | | met | model against the extracted core oscillating, model bench |
+| fsm_bench | 0 failed checks | 0 of 21348 | | | met | logic, fsm bench in Icarus (663 calibrations, 40 with a REF fault) |
 | fsm_reset | 0 unknown outputs | 0 | | | met | logic, reset test in Icarus |
 | flow_violations | 0 | 0 | | | met | logic, stock OpenROAD flow (routing DRC, antenna, unrouted nets) |
-| flow_slack_slow | at least 0 ns | 0.156 ns | | | met | logic, ss_n40C_1v60 Liberty, 5% derate |
-| flow_slack_fast | at least 0 ns | 0.206 ns | | | met | logic, ff_n40C_1v95 Liberty, 5% derate |
-| calibration_after_enable_pulse | at least 10 MHz, tt only | 54.5 MHz | | | met | extracted core, cal bench with EN low 20 ns in step 1 |
+| flow_slack_slow | at least 0 ns | 0.078 ns | | | met | logic, ss_n40C_1v60 Liberty, 5% derate |
+| flow_slack_fast | at least 0 ns | 0.205 ns | | | met | logic, ff_n40C_1v95 Liberty, 5% derate |
+| calibration_after_enable_pulse | at least 10 MHz, tt only | 58.0 MHz | | | met | extracted core, cal bench with EN low 20 ns in step 1 |
 | calibration_time_after_enable_pulse | at most 1500 ns from the last EN rise, tt only | 1406.3 ns | | | met | as above |
 | search_decisions_after_enable_pulse | 0, tt only | 0 | | | met | as above |
-| bank_step | at most 40 MHz, tt only | 26.9 MHz | | | met | model fitted in AC to the extracted tank |
+| bank_step | at most 40 MHz, tt only | 25.1 MHz | | | met | model fitted in AC to the extracted tank |
 | logic_power_record | -20 to 5% | 0.00% | | | met | logic, flow estimate against flow/logic_power.txt |
 | search_decisions | 0 | 0 | 0 | 0 | met | extracted core, cal bench: steps whose count differs by one or more from the tank's cycles over 8 in its window |
 | search_error_flag | CAL_ERR low | low | low | low | met | extracted core, cal bench |
 | buffer_switch_edges | 0 | 0 | 0 | 0 | met | extracted core, buffer_switch bench: edges lost or added through eight bank switches |
+| buffer_tail_headroom | at least 100 mV | 389 mV | 211 mV | 528 mV | met | schematic, buffer_headroom bench: the buffer tail's Vsd less its Vdsat, on the divider with the tank at rest |
+| div8_edges | 0 | 0 | 0 | 0 | met | extracted core, div8_edges bench: tank cycles lost or added at DIV8 at code 0000 and VCTRL 0.2 V (2.636, 2.591 and 2.683 GHz) |
 
-The last eight rows are the project's own. The EN pulse rows (design review, R4) run in
+The last ten rows are the project's own. The EN pulse rows (design review, R4) run in
 signoff/dill_tank_enable_pulse.toml. search_decisions, search_error_flag and buffer_switch_edges (design
 review, D1) hold every search step against the tank's own cycles and the buffer through the bank's largest
-switch. bank_step holds the specification's 40 MHz step on the model and is the
-row that the planted bank fault must trip. logic_power_record keeps the recorded logic power, which the power
-row adds, from falling behind the flow's estimate. The only row not met is the pushing stretch goal, which
-stands in `signoff/pending` with its figures. Three recorded attempts (design notes, Pushing) met it only with
-a smaller tail current that breaks the pair's start-up budget, so the design keeps the 500 uA tail.
+switch. buffer_tail_headroom and div8_edges (design review, D10) hold the buffer's tail out of triode and the
+divider's count at the tank's highest frequency. bank_step holds the specification's 40 MHz step on the model
+and is the row that the planted bank fault must trip. logic_power_record keeps the recorded logic power,
+which the power row adds, from falling behind the flow's estimate. The only row not met is the pushing
+stretch goal, which stands in `signoff/pending` with its figures. Three recorded attempts on the 0.38 mA core
+(design notes, Pushing) met it only by lowering VG, which leaves the pair's own gm row short at fast.
 
 Each drawn block is also signed off on its own, with zero DRC errors in both decks, an LVS match and one row
 on its extracted netlist (same run):
 
 | Block | Row | Limit | tt | slow | fast | Area |
 |---|---|---|---|---|---|---|
-| vco_pair | effective gm of each device at 2.4 GHz | at least 3.28 mS | 4.10 | 4.54 | 3.41 | 1691 um2 |
+| vco_pair | effective gm of each device at 2.4 GHz | at least 3.28 mS | 3.70 | 3.92 | 3.32 | 5505 um2 |
 | vco_varactor | smaller share of the swing either side of 0.6 V | at least 0.30 | 0.48 | 0.38 | 0.41 | 2344 um2 |
-| vco_bank | Q of the switched capacitance at 2.4 GHz | at least 40 | 62.3 | 46.7 | 68.3 | 19823 um2 |
-| vco_tail | tail current into 0.15 V | 450 to 550 uA | 495.7 | 492.2 | 498.2 | 5415 um2 |
+| vco_bank | Q of the switched capacitance at 2.4 GHz | at least 40 | 62.3 | 46.7 | 68.3 | 19149 um2 |
+| vco_tail | tail current into 0.15 V | 350 to 400 uA | 383.4 | 380.6 | 385.4 | 5063 um2 |
 
-The calibration logic routes to 212 cells in 2208 um2 of cell area on a 5439 um2 die (flow bench).
+The calibration logic routes to 211 cells in 2311 um2 of cell area on a 5582 um2 die (flow bench).
 
 The phase noise is a Leeson estimate. ngspice has no periodic noise analysis, so the pn bench takes the
 tank's noise current from `.noise` at the balanced operating point, Rp and the loaded Q from the passive
@@ -103,12 +106,12 @@ vco_tail), the bank's unit MIM drawn 5.0 um instead of 3.6 um in both views (ban
     make typical     # whole circuit at tt with the calibration logic in d_cosim, ending in one summary line
     make test        # tests of the measurements and the model's fit, then signoff run on each configuration
 
-`make typical` took 11.3 minutes alone on 2026-12-25 and 13 to 14 beside the other runs of a CI run, and
-ends in a line such as "cal at tt: code 1000, 2.3842 GHz at mid
-control, margin 52.6 MHz, DONE 1406.3 ns after EN, 0 wrong decisions, CAL_ERR low, power 1.85 mW (logic
-0.44 mW of it estimated)" (run of 2026-12-25 with the differential buffer). `make test` is the test command that CI runs; on this 8-core machine it
-took 29 minutes in the CI run of the results above, and this machine's speed varies by up to a third from run to run (design
-notes, CI time and sign-off runs). Other targets, with their time on this machine:
+`make typical` took 11.3 minutes alone on 2026-12-25 with the 500 uA core, and ends in a line such as "cal at
+tt: code 0101, 2.4059 GHz at mid control, margin 60.0 MHz, DONE 1406.3 ns after EN, 0 wrong decisions,
+CAL_ERR low, power 1.80 mW (logic 0.46 mW of it estimated)" (the figures of the tt cal run in the CI run
+above). `make test` is the test command that CI runs; on this 8-core machine it took 26 minutes in the CI run
+of the results above, and this machine's speed varies by up to a third from run to run (design notes, CI
+time and sign-off runs). Other targets, with their time on this machine:
 
 | Target | Runs | Time |
 |---|---|---|
@@ -122,7 +125,8 @@ notes, CI time and sign-off runs). Other targets, with their time on this machin
 | `make flow-record` | the same, and rewrites flow/logic_power.txt and doc/layout_cal_fsm.png | 2 min |
 | `make tank` | the tank bench at tt, slow and fast (results in the design notes) | not timed |
 | `make buffer-drive` | the buffer alone through common-mode and amplitude steps of an ideal drive at tt, slow and fast (results in the design notes) | 2 min |
-| `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges (results in the design notes) | not timed |
+| `make buffer-sweep` | the buffer and divider alone under an ideal drive swept from 2.4 to 4.0 GHz at slow and the four mixed supply points, up to the first lost edge (results in the design notes) | not timed |
+| `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges, and cal and buffer_switch at the four points with one rail high and the other low (results in the design notes) | not timed |
 | `make plots` | the PNG of each drawn block in doc/, from build/layout | 20 s |
 | `make datasheet RUN="..."` | the datasheet's curves in doc/, from build/signoff/dill_tank of a `make test` and build/model/fit of a `make model`; RUN names those runs in the captions | 30 s |
 
@@ -146,7 +150,7 @@ OPEN means that everything that failed is on the list of open items in `signoff/
 | LO_P, LO_N | analog output | tank nodes | to the mixer; at most 20 fF of external load per side |
 | DIV8 | output | VDDD CMOS | oscillator divided by 8 |
 | CODE[3:0] | output | VDDD CMOS | selected bank code |
-| DONE, CAL_ERR | output | VDDD CMOS | calibration finished; 2.40 GHz beyond the bank, or no oscillation |
+| DONE, CAL_ERR | output | VDDD CMOS | calibration finished; 2.40 GHz beyond the bank, no oscillation, or a REF fault (CAL_ERR may then rise before DONE) |
 
 Every bench that contains the tank loads each LO port with 20 fF to stand for the mixer. A heavier load moves
 the bank's range down and can leave 2.40 GHz out of reach.
