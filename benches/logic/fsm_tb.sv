@@ -235,6 +235,18 @@ module fsm_tb;
     real done_most   = 0.0;
     real read_margin = 1.0e9;   // ns from the count's last change to its read
 
+    // EN low for three REF edges and the records cleared, ahead of each case
+    task automatic clear_case();
+        en       = 1'b0;
+        stalled  = 1'b0;
+        stall_ns = 0.0;
+        -> restart;
+        repeat (3) @(posedge ref_clk);
+        unknown_seen = 1'b0;
+        div8_rises.delete();
+        done_rise_at = 0.0;
+    endtask
+
     task automatic calibrate(string name, real pulse_width = 0.0, int pulse_part = 0,
                              int stall_edge = 0, real stall_delay = 0.0, int expect_err = -1,
                              real phase = -1.0, bit sync_miss = 1'b0, bit show_done = 1'b0);
@@ -248,14 +260,7 @@ module fsm_tb;
 
         label = name;
         calibrations++;
-        en       = 1'b0;
-        stalled  = 1'b0;
-        stall_ns = 0.0;
-        -> restart;
-        repeat (3) @(posedge ref_clk);
-        unknown_seen = 1'b0;
-        div8_rises.delete();
-        done_rise_at = 0.0;
+        clear_case();
 
         // release at least 0.1 ns from a REF edge, which Icarus would settle as a race
         phase_ns = phase >= 0.0 ? phase : 0.1 + 31.05 * uniform();
@@ -434,14 +439,7 @@ module fsm_tb;
         label = name;
         calibrations++;
         ref_fault_cases++;
-        en       = 1'b0;
-        stalled  = 1'b0;
-        stall_ns = 0.0;
-        -> restart;
-        repeat (3) @(posedge ref_clk);
-        unknown_seen = 1'b0;
-        div8_rises.delete();
-        done_rise_at = 0.0;
+        clear_case();
         err_rise_at  = 0.0;
         err_fell     = 1'b0;
 
