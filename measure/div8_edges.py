@@ -42,11 +42,15 @@ def count(time, tank, div8, vddd, window=WINDOW_S):
     if time[-1] < window[1]:
         raise MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the window closes at "
                            f"{window[1] * 1e9:.1f} ns")
+    reference = crossings(time, tank)
     edges = window_edges(time, div8, vddd / 2, window)
+    # DIV8 lags the tank by the buffer and divider, so an edge at the end of the run can follow the last
+    # tank crossing. Only edges with tank crossings on both sides are counted.
+    if len(reference):
+        edges = edges[(edges >= reference[0]) & (edges <= reference[-1])]
     if len(edges) < MIN_PERIODS + 1:
         raise MeasureError(f"{len(edges)} DIV8 edges in the window, fewer than {MIN_PERIODS + 1} "
                            f"(no oscillation, or the divider stopped)")
-    reference = crossings(time, tank)
     found = slips(reference, edges, CYCLES_PER_EDGE)
     inside = reference[(reference >= edges[0]) & (reference <= edges[-1])]
     frequency = (len(inside) - 1) / (inside[-1] - inside[0])

@@ -59,6 +59,13 @@ def test_slips_keep_their_sign():
     assert list(slips(reference, [0, 8, 17, 24], 8)) == [0, 1, -1]
 
 
+@pytest.mark.parametrize("end", np.linspace(479.6e-9, 480.0e-9, 9))
+def test_an_edge_after_the_last_tank_crossing_is_left_out(end):
+    time, tank, div8 = macro(delay=300e-12, end=end)
+    found = count(time, tank, div8, VDDD, window=(380e-9, time[-1]))
+    assert (found["lost"], found["added"]) == (0, 0)
+
+
 def test_a_stopped_divider_fails():
     time, tank, div8 = macro()
     div8[time > 300e-9] = 0
