@@ -1134,9 +1134,9 @@ ngspice, calibrates at 0, 27 and 70 C, and then holds the code while the tempera
 1.0 V) with at least 10 MHz to each edge. Each of the 100 samples draws every bank unit from the kit's MIM
 mismatch (sw_mm_cmim of 0.0047 um over the square root of the area, 0.13% for a 3.6 um unit) with seed 1.
 The kit gives no mismatch for the unit cell's switch and wiring, which the replay leaves out. The replay
-of 2026-12-25 with the falling-edge logic and its 14-output vector, on the parameters that the model bench
-fitted in the CI run with the differential buffer (``python3 -m model.replay PARAMETERS --samples 100
---seed 1``, the command of ``make replay``):
+of 2026-12-25 with the over-range flag in the logic, on the parameters that the model bench fitted in the CI
+run with the core at 0.38 mA (``python3 -m model.replay PARAMETERS --samples 100 --seed 1``, the command of
+``make replay``, in a clean clone of that run's commit):
 
 .. list-table::
    :header-rows: 1
@@ -1151,23 +1151,23 @@ fitted in the CI run with the differential buffer (``python3 -m model.replay PAR
      - 100 of 100
      - 100 of 100
      - 0
-     - 79.5 MHz
+     - 80.8 MHz
      - 1393.7 ns
    * - 27 C
      - 100 of 100
      - 100 of 100
      - 0
-     - 79.5 MHz
+     - 87.1 MHz
      - 1393.7 ns
    * - 70 C
      - 100 of 100
      - 100 of 100
      - 0
-     - 84.3 MHz
+     - 80.8 MHz
      - 1393.7 ns
 
-The earlier ``make replay`` of 2026-12-25, with the first logic and buffer, had the same landings and 58.8,
-82.1 and 82.1 MHz. The replay's EN rises 18 ns before a REF edge, so its DONE is not the latest.
+The earlier replays of 2026-12-25 had the same landings, with 79.5, 79.5 and 84.3 MHz on the 500 uA core and
+the differential buffer, and 58.8, 82.1 and 82.1 MHz with the first logic and buffer. The replay's EN rises 18 ns before a REF edge, so its DONE is not the latest.
 
 The first ``make replay`` stopped at its first run, because ngspice runs in each sample's folder and the
 compiled model's path was relative to the project's root. The script now resolves its output folder first.
