@@ -400,7 +400,10 @@ about 2.95 GHz (its low level is 0.21 V at 3.0 GHz at slow and 0.38 V at ss, 0 C
 runs), and the divider misses an edge before the buffer's output stops crossing VDDD/2 at 3.06 to 3.09 GHz.
 The first lost edge is 15.0% above the tank's top at slow and 13.0% above it at ss, 0 C, 0.66 V, 1.62 V,
 where the earlier buffer stood at 9.1%. The tank tops in the table are those of the new buffer (div8_edges
-runs above).
+runs above). They are those of the 500 uA core. With the core at 0.38 mA the band is lower, and the
+div8_edges bench gives tops of 2.591 GHz at slow (CI run of 2026-12-25) and 2.613 GHz at ss, 0 C, 0.66 V,
+1.62 V (``make crossings`` on that run's commit), so the same first lost edges stand 16.4% and 14.4% above
+them.
 
 The review's failing case, 20 edges lost in 900 ns with a 2.7 GHz drive at ss, 0 C, 0.66 V, 1.62 V, was
 not reproduced with this bench's drive held at 2.7 GHz for 930 ns: neither the earlier buffer nor the new one
@@ -592,9 +595,9 @@ pair's nonlinear capacitance from the tank, costs the gate swing that start-up n
 therefore traded against the start-up margin, and the design keeps the 500 uA tail. An amplitude loop or
 the core-rail regulator of a later version would remove this path.
 
-With the tail at 0.38 mA (Core at 0.38 mA) the settled pushing fell to 135, 119 and 112 MHz/V at tt, slow
-and fast, and the early figure stayed at 367, 367 and 324 MHz/V (``signoff sim signoff/dill_tank.toml push
---corner tt,slow,fast``, core extracted, 2026-12-25, before the buffer's tail was redrawn). The swing is
+With the tail at 0.38 mA (Core at 0.38 mA) the settled pushing fell to 135, 117 and 112 MHz/V at tt, slow
+and fast, and the early figure stayed at 366, 365 and 327 MHz/V (CI run of 2026-12-25 with the core at
+0.38 mA, core extracted). The swing is
 817 mV at tt, so the pair is no longer voltage-limited, but the larger pair now carries the path: at the
 trough of its drain each device enters the triode region, where its gate-drain capacitance grows with
 Cox W L, and VDDC sets how deep. The 400 uA copy above had the old, smaller pair. Three attempts at the
@@ -607,7 +610,7 @@ stretch goal on this core, each on a copy with ``signoff sim ... push --corner t
    * - Copy
      - pushing at tt (MHz/V)
      - pair row at fast (mS, at least 3.28)
-   * - as built, core extracted
+   * - as built, core extracted (CI run)
      - 135
      - 3.32
    * - VG 55 mV lower (replica foot 1.3 kohm instead of 2.0), tail as a schematic
@@ -840,9 +843,10 @@ Crossings
 ---------
 
 ``make crossings`` ran each block's shortest bench once at the crossings of the specification's ranges that
-the three sign-off corners leave out (``signoff sim`` on signoff/crossings, core extracted, 2026-12-25, no
-mismatch samples). Slow and cold is the slow corner itself. Every row held at every crossing, so none became
-a row of its own or a pending item.
+the three sign-off corners leave out, and the whole macro's benches, the cal bench and buffer_switch included,
+at the four supply points where one rail is high and the other low (``signoff sim`` on signoff/crossings, in
+a clean clone of the commit of the CI run of 2026-12-25 with the core at 0.38 mA, core extracted, no mismatch
+samples). Slow and cold is the slow corner itself.
 
 .. list-table::
    :header-rows: 1
@@ -854,53 +858,65 @@ a row of its own or a pending item.
      - ss, res and cap low
      - ff, res and cap high
    * - t90 (ns)
-     - 112.2
-     - 141.8
-     - 100.5
-     - 107.2
-     - 135.0
+     - 125.6
+     - 160.0
+     - 112.5
+     - 120.0
+     - 151.8
    * - swing (mV peak-to-peak)
-     - 1123
-     - 1044
-     - 1249
-     - 1164
-     - 1038
+     - 818
+     - 745
+     - 905
+     - 851
+     - 762
    * - tail Vds (mV) / gm times Rp
-     - 128 / 2.38
-     - 179 / 2.38
-     - 136 / 3.04
-     - 112 / 3.06
-     - 187 / 2.26
+     - 163 / 2.18
+     - 215 / 2.01
+     - 163 / 2.66
+     - 143 / 2.52
+     - 221 / 2.05
    * - pushing, settled / early (MHz/V)
-     - 165 / 345
-     - 131 / 330
-     - 126 / 355
-     - 160 / 361
-     - 135 / 343
+     - 163 / 338
+     - 95 / 333
+     - 100 / 368
+     - 127 / 366
+     - 114 / 343
    * - buffer phase margin (deg) / bias settling (ns)
-     - 87.1 / 7.5
-     - 81.9 / 12.6
-     - 88.6 / 7.9
-     - 70.8 / 5.6
-     - 90.8 / 15.1
-   * - f at code 0 / 15 (GHz)
-     - 2.582 / 2.288
-     - 2.478 / 2.106
-     - 2.618 / 2.311
-     - 2.586 / 2.298
-     - 2.504 / 2.114
+     - 87.5 / 13.7
+     - 82.9 / 25.1
+     - 89.2 / 15.2
+     - 67.9 / 17.9
+     - 92.2 / 25.2
+   * - buffer tail headroom (mV)
+     - 326
+     - 458
+     - 508
+     - 171
+     - 592
+   * - DIV8 cycles lost at code 0, VCTRL 0.2 V / tank (GHz)
+     - 0 / 2.660
+     - 0 / 2.583
+     - 0 / 2.718
+     - 0 / 2.669
+     - 0 / 2.612
+   * - f at code 0 / 15 in AC (GHz)
+     - 2.506 / 2.234
+     - 2.448 / 2.087
+     - 2.539 / 2.256
+     - 2.518 / 2.249
+     - 2.465 / 2.091
    * - largest step (MHz)
-     - 24.8
-     - 31.8
-     - 26.0
-     - 24.2
-     - 33.4
+     - 22.9
+     - 30.7
+     - 23.9
+     - 22.5
+     - 32.0
    * - pair effective gm (mS, row at least 3.28)
-     - 3.32
-     - 3.84
-     - 4.15
-     - 4.27
-     - 3.60
+     - 3.29
+     - 3.38
+     - 3.94
+     - 3.81
+     - 3.41
    * - varactor share, smaller side (row at least 0.30)
      - 0.39
      - 0.47
@@ -913,24 +929,85 @@ a row of its own or a pending item.
      - 116
      - 63.0
      - 50.2
-   * - tail current (uA, row 450 to 550)
-     - 498
-     - 495
-     - 496
-     - 492
-     - 498
+   * - tail current (uA, row 350 to 400)
+     - 385
+     - 383
+     - 383
+     - 381
+     - 385
 
-Two blocks missed their rows at the first crossing run and were mended before this one: the pair at ff,
-70 C, 0.57 V (3.22 mS with 20 x 20 um coupling MIMs, now 22 x 22 um) and the bank at ss, 70 C, 0.66 V
-(Q 39.8 with 12 um switches, now 14 um). The tail's Vds falls to 112 mV with ss transistors and low
-resistors, where the mirror is deep in its knee, but the tail still carries 468 uA in the pair's bench.
+.. list-table::
+   :header-rows: 1
 
-The crossings now also hold the four mixed supply points, VDDC 0.66 V with VDDD 1.62 V and the reverse, at
-ss, 0 C with res and cap high and at ff, 70 C with res and cap low. ``make crossings`` runs buffer_headroom
-and div8_edges at every crossing and cal and buffer_switch at the mixed points as well. The table above
-predates them. The buffer's figures at the mixed points are under Buffer tail headroom, and buffer_switch
-lost no edge at ss, 0 C, 0.66 V, 1.62 V. The cal bench has not been run at the mixed points yet, nor have
-startup, push, buffer_loop and tank.
+   * - Figure
+     - ss, 0 C, 0.66 V, 1.62 V
+     - ss, 0 C, 0.57 V, 1.98 V
+     - ff, 70 C, 0.66 V, 1.62 V
+     - ff, 70 C, 0.57 V, 1.98 V
+   * - t90 (ns)
+     - 149.4
+     - 141.3
+     - 124.8
+     - 120.5
+   * - swing (mV peak-to-peak)
+     - 780
+     - 773
+     - 850
+     - 818
+   * - pushing, settled / early (MHz/V)
+     - refused (high window drifting); 74 / 360 with later windows
+     - 140 / 357
+     - 97 / 322
+     - 182 / 346
+   * - buffer phase margin (deg) / bias settling (ns)
+     - 72.8 / 28.2
+     - 81.7 / 26.6
+     - 87.5 / 13.7
+     - 90.2 / 14.6
+   * - buffer tail headroom (mV)
+     - 136
+     - 497
+     - 256
+     - 599
+   * - DIV8 cycles lost at code 0, VCTRL 0.2 V / tank (GHz)
+     - 0 / 2.613
+     - 0 / 2.588
+     - 0 / 2.682
+     - 0 / 2.659
+   * - f at code 0 / 15 in AC (GHz)
+     - 2.471 / 2.103
+     - 2.477 / 2.105
+     - 2.509 / 2.236
+     - 2.511 / 2.236
+   * - cal: code, margin (MHz), wrong decisions, CAL_ERR
+     - 0100, 47.6, 0, low
+     - 0100, 39.0, 0, low
+     - 1000, 37.3, 0, low
+     - 0111, 38.0, 0, low
+   * - cal: done (ns), power (mW)
+     - 1406.3, 1.45
+     - 1406.3, 1.96
+     - 1406.3, 1.69
+     - 1406.2, 2.33
+   * - buffer_switch edges lost or added
+     - 0
+     - 0
+     - 0
+     - 0
+
+Every row held at every point but one bench. At ss, 0 C, VDDC 0.66 V, VDDD 1.62 V the push bench refused its
+high window, whose halves differ by 241 kHz against 10% of a 2.28 MHz shift: the varactor's bias node, behind
+36 kohm that is higher still at this resistor corner, has not settled in the 220 ns after the step. The same bench with
+its step at 600 ns and its windows at 470 and 820 ns reads 74 MHz/V settled and 360 MHz/V early there (a
+scratch copy of the bench, ``signoff sim signoff/crossings/dill_tank.toml push``, same day). This refusal
+stands in signoff/pending. The first run of ``make crossings`` also stopped on the div8_edges post at
+ff, 0 C, 0.66 V, 1.98 V and at ff with high passives: DIV8 lags the tank by the buffer and divider, and
+the window's last DIV8 edge came after the run's last tank crossing. The post now counts only the edges with
+tank crossings on both sides (with a test), and both runs read 0 cycles lost.
+
+The pair's row is the tightest at ff, 70 C, 0.57 V (3.29 mS against 3.28), where the weak-inversion gm/Id
+at 70 C and the low core rail meet (Core at 0.38 mA). The tail Vds falls to 143 mV with ss transistors and
+low resistors, where the mirror runs in its knee, but the tail still carries 374 uA in the pair's bench.
 
 Calibration at the corners
 --------------------------
