@@ -73,7 +73,7 @@ the named runs on the drawn blocks, all of 2026-12-25.
   (``signoff sim signoff/dill_tank.toml tank``), beyond what the fixed MIM could return. Each um of pair
   width costs about 3 fF on each tank node, so the fingers went to 7 um (84 um a side), the least that keeps
   the row at fast: 3.70, 3.92 and 3.32 mS extracted, and 3.29 mS at the crossing ff, 70 C, 0.57 V
-  (design notes, Drawn blocks). Narrower fingers in larger numbers gave the same gm per um.
+  (Drawn blocks, below). Narrower fingers in larger numbers gave the same gm per um.
 - Gate bias too slow. With 3.6 pF per gate the replica, which feeds the gates through their bias resistors
   with 75 uA, took about 80 ns to charge them after EN, and the gates then settled through 12 kohm and the
   replica's 2.7 kohm with about 65 ns. In the push bench at tt the frequency still drifted by 509 kHz across
@@ -768,19 +768,15 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
      - 5063
      - tail current 350 to 400 uA into 0.15 V
 
-The area of vco_varactor is from the CI run of 2026-12-25. Those of vco_pair, vco_tail and vco_bank are from
-``signoff run signoff/vco_pair.toml``, ``signoff/vco_tail.toml`` and ``signoff/vco_bank.toml`` on the pair
-and replica redrawn for 7 um fingers and the bank without its fixed MIM (2026-12-25). In those runs the
-extracted pair gave 3.70, 3.92 and 3.32 mS at tt, slow and fast, the extracted tail 383, 381 and 385 uA,
-and the bank's switch Q 62.3, 46.7 and 68.3. The README's table of these rows is from an older CI run.
-The extracted pair at the five crossings (``signoff sim signoff/crossings/vco_pair.toml pair``, same day)
-gave 3.29, 3.38, 3.94, 3.81 and 3.41 mS at fast_hot_low, slow_hot_high, fast_cold, slow_passives_low and
-fast_passives_high. The first is within 0.3% of the 3.28 mS row.
+The areas and rows are from the CI run of 2026-12-25 with the core at 0.38 mA: the extracted pair gave 3.70,
+3.92 and 3.32 mS at tt, slow and fast, the extracted tail 383, 381 and 385 uA, and the bank's switch Q 62.3,
+46.7 and 68.3. At the five crossings the pair gave 3.29, 3.38, 3.94, 3.81 and 3.41 mS (Crossings, below),
+the first within 0.3% of the 3.28 mS row.
 The pictures are doc/layout_BLOCK.png, made by ``make plots``.
 
 The fixed MIM is removed by ``FIXED_SIDE = 0`` in spice/make_bank.py and ``fixed_side 0`` in
-layout/vco_bank.tcl, which draw and netlist none. The whole macro's tank bench has not been run on this
-bank yet.
+layout/vco_bank.tcl, which draw and netlist none. The tank bench gives the band without it (Tank bench,
+above).
 
 The tank nodes of the extracted pair carry the following wiring capacitance per side (``signoff extract
 signoff/vco_pair.toml vco_pair``, 2026-12-25). The metal2 shields account for about 42 fF of each drain's
