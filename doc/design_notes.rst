@@ -1400,6 +1400,11 @@ machine, in the order run; runs that failed before their end are in the notes be
      - 190.4
      - cal bench with the EN pulse, 13.1 min of wall time (its configuration's spec check, 786 s); CPU per run
        not sampled
+   * - the same, with the div8_edges post's fix, the fsm bench's shared case set-up and the docs brought up to
+       date
+     - 24 min 21 s
+     - 176.2
+     - not sampled; every figure the same as the run before
 
 The last run adds the div8_edges bench (three runs of about 2.2 CPU minutes each, from ``signoff sim`` at
 slow) and the buffer_headroom bench (three operating points of seconds) to the first table, which was not
