@@ -190,7 +190,7 @@ after calibration unless it says otherwise.
      - 2.514
      - GHz
      - extracted, tank bench in AC with the buffer as load (make tank on the CI run's commit); the
-       oscillating tank runs about 45 MHz higher at tt
+       oscillating tank runs 36 to 45 MHz higher at tt
    * - small-signal resonance at code 15, VCTRL 0.6 V
      - 2.101
      - 2.170

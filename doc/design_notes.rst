@@ -1001,6 +1001,10 @@ ff, 0 C, 0.66 V, 1.98 V and at ff with high passives: DIV8 lags the tank by the 
 the window's last DIV8 edge came after the run's last tank crossing. The post now counts only the edges with
 tank crossings on both sides (with a test), and both runs read 0 cycles lost.
 
+At the first crossing run of the 500 uA core two blocks missed their rows and were mended: the pair at ff,
+70 C, 0.57 V (3.22 mS with 20 x 20 um coupling MIMs, then 22 x 22 um) and the bank at ss, 70 C, 0.66 V (Q 39.8
+with 12 um switches, now 14 um).
+
 The pair's row is the tightest at ff, 70 C, 0.57 V (3.29 mS against 3.28), where the weak-inversion gm/Id
 at 70 C and the low core rail meet (Core at 0.38 mA). The tail Vds falls to 143 mV with ss transistors and
 low resistors, where the mirror runs in its knee, but the tail still carries 374 uA in the pair's bench.
@@ -1099,6 +1103,9 @@ the same window, read from the waveform (same runs):
      - 0
 
 A count may read either integer next to the tank's figure, because the window and DIV8 are not in phase.
+In the design review's run at slow, before the differential buffer, the search lost bit 2 in step 2 and
+ended at 0011; it now keeps every bit that the tank's own count keeps (design review, D1). DONE comes
+12.5 ns later than in the bench before the falling-edge schedule, whose EN rose 18 ns before a REF edge.
 
 The transistors draw 1.34 mW after DONE at tt (1.42 mW with the 500 uA core and the earlier buffer tail), and
 the logic's estimate rose from 0.44 to 0.46 mW with the over-range flag, so the total is 1.80 mW.
@@ -1240,7 +1247,8 @@ run with the core at 0.38 mA (``python3 -m model.replay PARAMETERS --samples 100
      - 1393.7 ns
 
 The earlier replays of 2026-12-25 had the same landings, with 79.5, 79.5 and 84.3 MHz on the 500 uA core and
-the differential buffer, and 58.8, 82.1 and 82.1 MHz with the first logic and buffer. The replay's EN rises 18 ns before a REF edge, so its DONE is not the latest.
+the differential buffer, and 58.8, 82.1 and 82.1 MHz with the first logic and buffer. The replay's EN rises 18 ns
+before a REF edge, so its DONE is not the latest. The replay's EN rises 18 ns before a REF edge, so its DONE is not the latest.
 
 The first ``make replay`` stopped at its first run, because ngspice runs in each sample's folder and the
 compiled model's path was relative to the project's root. The script now resolves its output folder first.
