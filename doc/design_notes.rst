@@ -1413,6 +1413,10 @@ machine, in the order run; runs that failed before their end are in the notes be
      - 24 min 21 s
      - 176.2
      - not sampled; every figure the same as the run before
+   * - the same, after three dropped records were restored to these notes (docs only)
+     - 23 min 29 s
+     - 168.9
+     - not sampled; every figure the same as the run before
 
 The last run adds the div8_edges bench (three runs of about 2.2 CPU minutes each, from ``signoff sim`` at
 slow) and the buffer_headroom bench (three operating points of seconds) to the first table, which was not
