@@ -108,10 +108,12 @@ model: deps layout
 	signoff sim $(CONFIG) model --corner tt --out build/model/compare
 	cp build/model/compare/spec/model/tt/parameters.json build/model/parameters_tt.json
 
-# Calibration replay on the model, outside CI: 100 bank mismatch samples over 0 to 70 C
-replay: deps fsm
+# Calibration replay on the model, outside CI: 50 extracted bank mismatch samples at each of tt, slow and
+# fast, calibrated at five points and judged over 0 to 70 C and VDDC 0.57 to 0.66 V
+replay: deps fsm layout
 	test -f build/model/parameters_tt.json || $(MAKE) model
-	$(PYTHON) -m model.replay build/model/parameters_tt.json --samples 100 --seed 1 --out build/replay
+	signoff sim signoff/vco_bank.toml bank --corner tt,slow,fast --samples 50 --out build/bank_mismatch
+	$(PYTHON) -m model.replay build/model/parameters_tt.json --bank build/bank_mismatch --samples 50 --out build/replay
 
 clean:
 	$(MAKE) -C rtl clean

@@ -80,6 +80,16 @@ foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 echo "largest_step_ff = $&largest_step_ff"
+
+* BIT WEIGHTS
+let c_bit0_ff = 1e15*(c_side[1]-c_side[0])
+let c_bit1_ff = 1e15*(c_side[2]-c_side[0])
+let c_bit2_ff = 1e15*(c_side[4]-c_side[0])
+let c_bit3_ff = 1e15*(c_side[8]-c_side[0])
+echo "c_bit0_ff = $&c_bit0_ff"
+echo "c_bit1_ff = $&c_bit1_ff"
+echo "c_bit2_ff = $&c_bit2_ff"
+echo "c_bit3_ff = $&c_bit3_ff"
 let switched_g = g_bank[15]-g_bank[0]
 let switched_b = 2*pi*2.4e9*(c_side[15]-c_side[0])/2
 if switched_g > 0

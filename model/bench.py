@@ -33,7 +33,10 @@ _running = 0
 
 REFERENCE_CODE = 8
 LARGE_SIGNAL_CODES = (0, 15)
-CONTROL_POINTS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+END_CODES = (0, 8, 15)
+CONTROL_ENDS = (0.2, 1.0)
+# The C-V is fitted 0.4 V beyond each end of the control range, which the tank's swing reaches.
+CONTROL_POINTS = [round(-0.2 + 0.1 * step, 1) for step in range(17)]
 TEMPERATURE_POINTS = [0.0, 70.0]
 TEMPERATURE_CONTROLS = [0.2, 0.6, 1.0]
 
@@ -213,15 +216,15 @@ def resonance(log, name):
     return value
 
 
-def oscillating_frequency(folder, code, supply):
-    run_deck(folder, oscillating_deck(code, supply))
+def oscillating_frequency(folder, code, supply, control=fit.MID_CONTROL):
+    run_deck(folder, oscillating_deck(code, supply, control))
     time, (vdiff,) = read_wrdata(folder / "lo.txt", 1)
     if time[-1] < WINDOW[1] * (1 - 1e-6):
         raise MeasureError(f"{folder}/lo.txt ends at {time[-1] * 1e9:.1f} ns (truncated run)")
     drift = window_drift(time, vdiff, *WINDOW)
     if abs(drift) > DRIFT_LIMIT_HZ:
-        raise MeasureError(f"code {code} at {supply} V drifts by {drift / 1e6:.2f} MHz across its window, "
-                           "so it is not settled")
+        raise MeasureError(f"code {code} at {supply} V and VCTRL {control} V drifts by {drift / 1e6:.2f} MHz "
+                           "across its window, so it is not settled")
     return fit_frequency(time, vdiff, *WINDOW)
 
 
@@ -232,6 +235,10 @@ def parallel(jobs):
     with concurrent.futures.ThreadPoolExecutor(max_workers=int(MODEL_JOBS) if MODEL_JOBS else len(jobs)) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]
+
+
+def end_points():
+    return [(code, level) for code in END_CODES for level in CONTROL_ENDS]
 
 
 def supply_points():
@@ -258,6 +265,9 @@ def simulate(folder, mode):
                                       (folder / f"fit_code{code}_{round(supply * 1000)}mv", code, supply))
         for code in range(16):
             jobs[f"code{code}"] = (oscillating_frequency, (folder / f"code{code}", code, vdd))
+        for code, level in end_points():
+            jobs[code, "vctrl", level] = (oscillating_frequency,
+                                          (folder / f"code{code}_vctrl{round(level * 1000)}mv", code, vdd, level))
     return dict(zip(jobs, parallel(list(jobs.values()))))
 
 
@@ -282,19 +292,24 @@ def fit_model(folder, results, large_signal):
     # The fit bench leaves the large-signal terms at zero. They shift every code alike, so the bank's
     # steps barely move, and the fit bench stays free of long oscillating runs.
     # The small-signal side of the lack is the model's own, at the corner's temperature.
-    small = {**parameters, "c_large0": 0.0, "c_large_unit": 0.0, "c_large1": 0.0}
+    small = {**parameters, "c_large0": 0.0, "c_large_unit": 0.0, "c_large1": 0.0, "control_swing": 0.0}
     if large_signal:
-        celsius = float(os.environ["SIGNOFF_TEMP"])
-        oscillating = {(code, v): results[code, v] for code in LARGE_SIGNAL_CODES for v in supply_points()}
-        small_signal = {code: fit.model_capacitance(small, code, celsius=celsius) for code in LARGE_SIGNAL_CODES}
-        large, large_residual = fit.fit_large_signal(small_signal, oscillating)
+        # Code 8's runs at the control ends set the varactor's swing, so they are fit points as well as
+        # comparison points; codes 0 and 15 at the ends are not fitted.
+        oscillating = {(code, v, fit.MID_CONTROL): results[code, v] for code in LARGE_SIGNAL_CODES
+                       for v in supply_points()}
+        oscillating.update({(REFERENCE_CODE, float(os.environ["SIGNOFF_VDD"]), level):
+                            results[REFERENCE_CODE, "vctrl", level] for level in CONTROL_ENDS})
+        large, large_residual = fit.fit_large_signal(small, oscillating, float(os.environ["SIGNOFF_TEMP"]))
         parameters.update(large)
         report("c_large_ff", parameters["c_large0"] * 1e15)
         report("c_large_unit_ff", parameters["c_large_unit"] * 1e15)
         report("c_large_ff_per_v", parameters["c_large1"] * 1e15)
+        report("control_swing_v", parameters["control_swing"])
         report("large_signal_residual_ff", large_residual * 1e15)
-        for (code, v), f in oscillating.items():
-            report(f"fit_code{code}_{round(v * 1000)}mv_ghz", f / 1e9)
+        for (code, v, level), f in oscillating.items():
+            if level == fit.MID_CONTROL:
+                report(f"fit_code{code}_{round(v * 1000)}mv_ghz", f / 1e9)
     else:
         parameters.update(small)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
@@ -309,16 +324,18 @@ def compile_model(folder):
     return osdi
 
 
-def model_frequencies(folder, osdi, parameters, supply):
+def model_frequencies(folder, osdi, parameters, supply, points):
+    """The compiled model's frequency at each (code, control) point."""
     card = fit.model_card("vco", parameters)
 
-    def one(code):
-        run_folder = folder / f"model_code{code}"
-        run_deck(run_folder, model_deck(osdi, card, code, supply))
+    def one(code, control):
+        name = f"model_code{code}" if control == fit.MID_CONTROL else f"model_code{code}_vctrl{round(control * 1000)}mv"
+        run_folder = folder / name
+        run_deck(run_folder, model_deck(osdi, card, code, supply, control))
         time, (vdiff,) = read_wrdata(run_folder / "lo.txt", 1)
         return fit_frequency(time, vdiff, *MODEL_WINDOW)
 
-    return parallel([(one, (code,)) for code in range(16)])
+    return parallel([(one, point) for point in points])
 
 
 def print_model_figures(frequencies):
@@ -330,6 +347,19 @@ def print_model_figures(frequencies):
 
 
 # COMPARISON
+def compare_ends(model, results):
+    """The model against the transistors at both control ends, the worst code at each end."""
+    for level, side in zip(CONTROL_ENDS, ("low", "high")):
+        errors = []
+        for code in END_CODES:
+            f_circuit = results[code, "vctrl", level]
+            error = model[code, level] - f_circuit
+            errors.append(abs(error))
+            report(f"f_code{code}_vctrl{round(level * 1000)}mv_ghz", f_circuit / 1e9)
+            report(f"error_code{code}_vctrl{round(level * 1000)}mv_mhz", error / 1e6)
+        report(f"control_{side}_max_error_mhz", max(errors) / 1e6)
+
+
 def compare(model, results):
     circuit = [results[f"code{code}"] for code in range(16)]
     errors = [m - c for m, c in zip(model, circuit)]
@@ -341,20 +371,36 @@ def compare(model, results):
     report("worst_code", worst)
 
 
+def span(folder):
+    """The bank's ends oscillating at mid control, for the corners where the model is not compared."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    top, bottom = parallel([(oscillating_frequency, (folder / f"code{code}", code, vdd)) for code in (0, 15)])
+    report("f_code0_ghz", top / 1e9)
+    report("f_code15_ghz", bottom / 1e9)
+
+
 def main(mode):
-    if mode not in ("fit", "compare"):
-        raise MeasureError(f"unknown mode {mode!r}: use fit or compare")
+    if mode not in ("fit", "compare", "span"):
+        raise MeasureError(f"unknown mode {mode!r}: use fit, compare or span")
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
             raise MeasureError(f"{name} is not set; the model bench runs under signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
+    if mode == "span":
+        span(folder)
+        return
     results = simulate(folder, mode)
     parameters = fit_model(folder, results, large_signal=mode == "compare")
     osdi = compile_model(folder)
-    model = model_frequencies(folder, osdi, parameters, float(os.environ["SIGNOFF_VDD"]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    mid_points = [(code, fit.MID_CONTROL) for code in range(16)]
+    points = mid_points + (end_points() if mode == "compare" else [])
+    frequencies = dict(zip(points, model_frequencies(folder, osdi, parameters, vdd, points)))
+    model = [frequencies[point] for point in mid_points]
     print_model_figures(model)
     if mode == "compare":
         compare(model, results)
+        compare_ends(frequencies, results)
 
 
 if __name__ == "__main__":

@@ -15,10 +15,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 PARAMETERS = {
     "c_code0": 776e-15, "c_bit0": 16.5e-15, "c_bit1": 34e-15, "c_bit2": 69e-15, "c_bit3": 138e-15,
-    "c_control": 80e-15, "control_center": 0.62, "control_width": 0.24,
+    "c_control": 67e-15, "control_center": 0.595, "control_width": 0.22,
+    "c_control2": 13e-15, "control_center2": 0.82, "control_width2": 0.36,
     "c_temp0": 0.05e-15, "c_temp1": -0.02e-15, "c_large0": 18e-15, "c_large_unit": 1.3e-15,
-    "c_large1": 110e-15,
+    "c_large1": 110e-15, "control_swing": 0.33,
 }
+CURVE = {key: PARAMETERS[key] for key in ("c_control", "control_center", "control_width", "c_control2",
+                                          "control_center2", "control_width2")}
 
 
 # TANK ARITHMETIC
@@ -41,7 +44,8 @@ def test_no_resonance_fails():
 
 # BANK
 def test_bank_weights_recovered():
-    table = {code: fit.model_capacitance(PARAMETERS, code) + PARAMETERS["c_large0"]
+    still = {**PARAMETERS, "control_swing": 0.0}
+    table = {code: fit.model_capacitance(still, code) + PARAMETERS["c_large0"]
              + PARAMETERS["c_large_unit"] * fit.units_on(code) for code in range(16)}
     found, residual = fit.fit_bank(table)
     for key in ("c_code0", "c_bit0", "c_bit1", "c_bit2", "c_bit3"):
@@ -64,24 +68,45 @@ def test_bank_needs_every_code():
 
 
 # CONTROL
-def test_control_step_recovered():
-    levels = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
-    table = {level: 900e-15 + fit.control_change(level - 0.6, 80e-15, 0.62, 0.24) for level in levels}
+def test_control_curve_recovered():
+    levels = [round(-0.2 + 0.1 * step, 1) for step in range(17)]
+    table = {level: 900e-15 + fit.control_curve(level, CURVE) for level in levels}
     found, residual = fit.fit_control(table)
-    assert found["c_control"] == pytest.approx(80e-15, rel=1e-3)
-    assert found["control_center"] == pytest.approx(0.62, abs=1e-3)
-    assert found["control_width"] == pytest.approx(0.24, rel=1e-3)
-    assert residual < 1e-18
+    for level in levels + [0.25, 0.95]:
+        assert fit.control_curve(level, found) - fit.control_curve(0.6, found) == pytest.approx(
+            fit.control_curve(level, CURVE) - fit.control_curve(0.6, CURVE), abs=0.3e-15)
+    assert residual < 0.3e-15
 
 
 def test_control_needs_mid_point_and_a_slope():
+    levels = [round(-0.2 + 0.1 * step, 1) for step in range(17)]
     with pytest.raises(MeasureError):
-        fit.fit_control({0.2: 1e-12, 0.4: 1e-12, 0.8: 1e-12, 1.0: 1e-12})
+        fit.fit_control({level: 1e-12 + level * 1e-13 for level in levels if level != 0.6})
     with pytest.raises(MeasureError):
-        fit.fit_control({0.2: 1e-12, 0.4: 1e-12, 0.6: 1e-12, 0.8: 1e-12, 1.0: 1e-12})
+        fit.fit_control({level: 1e-12 for level in levels})
+    with pytest.raises(MeasureError):
+        fit.fit_control({0.2: 1e-12, 0.4: 1.1e-12, 0.6: 1.2e-12, 0.8: 1.3e-12, 1.0: 1.4e-12})
 
 
-# TEMPERATURE
+# SWING AVERAGE
+def test_average_of_a_straight_curve_is_its_value():
+    straight = {"c_control": 1e-12, "control_center": 0.6, "control_width": 100.0}
+    assert fit.averaged_curve(0.3, 0.25, straight) == pytest.approx(fit.control_curve(0.3, straight), rel=1e-9)
+
+
+def test_average_lifts_the_foot_and_lowers_the_shoulder():
+    for level, sign in ((0.2, 1), (1.0, -1)):
+        change = fit.averaged_curve(level, 0.2, CURVE) - fit.control_curve(level, CURVE)
+        assert sign * change > 1e-15
+    assert fit.averaged_curve(0.2, 0.0, CURVE) == pytest.approx(fit.control_curve(0.2, CURVE))
+
+
+def test_swing_grows_as_frequency_squared():
+    at_reference = fit.capacitance(2.4e9)
+    assert fit.varactor_swing({"control_swing": 0.3}, at_reference) == pytest.approx(0.3, rel=1e-9)
+    assert fit.varactor_swing({"control_swing": 0.3}, fit.capacitance(4.8e9)) == pytest.approx(1.2, rel=1e-9)
+
+
 def test_temperature_terms_recovered():
     room = {0.2: 840e-15, 0.6: 905e-15, 1.0: 980e-15}
     warm = {}
@@ -105,37 +130,42 @@ def test_units_on_counts_binary_weights():
     assert [fit.units_on(code) for code in (0, 1, 2, 8, 15)] == [0, 1, 2, 8, 15]
 
 
-def lacking(code, supply):
-    return 18e-15 + 1.3e-15 * code + 110e-15 * (supply - 0.6)
+def oscillating_points(truth):
+    points = {(code, v, 0.6): fit.frequency(fit.model_capacitance(truth, code, 0.6, v))
+              for code in (0, 15) for v in (0.585, 0.615)}
+    points.update({(8, 0.6, level): fit.frequency(fit.model_capacitance(truth, 8, level, 0.6)) for level in (0.2, 1.0)})
+    return points
 
 
 def test_large_signal_terms_recovered_in_either_order():
-    small = {0: 770e-15, 15: 1025e-15}
-    points = {(code, v): fit.frequency(small[code] - lacking(code, v)) for code in (0, 15) for v in (0.585, 0.615)}
+    small = {**PARAMETERS, "c_large0": 0.0, "c_large_unit": 0.0, "c_large1": 0.0, "control_swing": 0.0}
+    points = oscillating_points(PARAMETERS)
     for table in (points, dict(reversed(list(points.items())))):
         found, residual = fit.fit_large_signal(small, table)
-        assert found["c_large0"] == pytest.approx(18e-15, rel=1e-6)
-        assert found["c_large_unit"] == pytest.approx(1.3e-15, rel=1e-6)
-        assert found["c_large1"] == pytest.approx(110e-15, rel=1e-6)
-        assert residual < 1e-20
+        assert found["c_large0"] == pytest.approx(18e-15, rel=1e-3)
+        assert found["c_large_unit"] == pytest.approx(1.3e-15, rel=1e-2)
+        assert found["c_large1"] == pytest.approx(110e-15, rel=1e-3)
+        assert found["control_swing"] == pytest.approx(0.33, rel=1e-3)
+        assert residual < 0.01e-15
 
 
 def test_large_signal_sign_is_a_lack():
     # an oscillating tank faster than the small-signal one lacks capacitance: positive terms
-    small = {0: 770e-15, 15: 1025e-15}
-    points = {(code, v): fit.frequency(small[code]) * 1.01 for code in (0, 15) for v in (0.585, 0.615)}
+    small = {**PARAMETERS, "c_large0": 0.0, "c_large_unit": 0.0, "c_large1": 0.0, "control_swing": 0.0}
+    points = {point: f * 1.01 for point, f in oscillating_points(small).items()}
     found, _ = fit.fit_large_signal(small, points)
     assert found["c_large0"] > 0
 
 
-def test_large_signal_needs_two_codes_and_two_supplies():
-    small = {0: 770e-15, 15: 1025e-15}
-    with pytest.raises(MeasureError):
-        fit.fit_large_signal(small, {(0, 0.585): 2.58e9, (0, 0.615): 2.59e9, (0, 0.6): 2.585e9})
-    with pytest.raises(MeasureError):
-        fit.fit_large_signal({**small, 8: 900e-15}, {(0, 0.6): 2.58e9, (15, 0.6): 2.25e9, (8, 0.6): 2.39e9})
-    with pytest.raises(MeasureError):
-        fit.fit_large_signal({0: 770e-15}, {(0, 0.585): 2.58e9, (15, 0.585): 2.25e9, (15, 0.615): 2.26e9})
+def test_large_signal_needs_two_codes_two_supplies_and_both_ends():
+    small = {**PARAMETERS, "c_large0": 0.0, "c_large_unit": 0.0, "c_large1": 0.0, "control_swing": 0.0}
+    points = oscillating_points(PARAMETERS)
+    one_supply = {point: f for point, f in points.items() if point[1] != 0.585}
+    one_code = {point: f for point, f in points.items() if point[0] != 15}
+    one_end = {point: f for point, f in points.items() if point[2] != 1.0}
+    for table in (one_supply, one_code, one_end):
+        with pytest.raises(MeasureError):
+            fit.fit_large_signal(small, table)
 
 
 # COMPILED MODEL
