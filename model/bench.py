@@ -47,6 +47,11 @@ WINDOW = (350e-9, 400e-9)
 DRIFT_LIMIT_HZ = 1e6
 MODEL_WINDOW = (10e-9, 40e-9)
 
+# A 0.4 V step of VCTRL kicks the varactor's tank-side node, which then settles like the start-up. A run that
+# steps VCTRL to both ends after its mid-control window opens each next window five time constants (at
+# about 53 ns at tt) after its step; the first end read 0.65 MHz off a run of its own (code 8 at 0.2 V).
+CONTROL_STEP_S = 265e-9
+
 
 # DECKS
 def deck_head(title):
@@ -120,15 +125,30 @@ def ac_deck(points, celsius=None):
     return text + "\n" + "\n".join(control)
 
 
-def oscillating_deck(code, supply, control=fit.MID_CONTROL):
+def control_source(controls):
+    """VCTRL held at the first level, then stepped to each next one CONTROL_STEP_S after the last window."""
+    if len(controls) == 1:
+        return f"{controls[0]}"
+    points = [f"0 {controls[0]}"]
+    for index, level in enumerate(controls[1:]):
+        at = WINDOW[1] + index * CONTROL_STEP_S
+        points.append(f"{at * 1e9:g}n {controls[index]} {at * 1e9 + 0.1:g}n {level}")
+    return f"pwl({' '.join(points)})"
+
+
+def windows(count):
+    return [(WINDOW[0] + index * CONTROL_STEP_S, WINDOW[1] + index * CONTROL_STEP_S) for index in range(count)]
+
+
+def oscillating_deck(code, supply, controls=(fit.MID_CONTROL,)):
     return "\n".join([
         deck_head(f"code {code} oscillating at {supply} V"),
-        macro(supply, "pulse(0 {vddd} 20n 100p 100p 10u 20u)", fit.bits(code), control),
+        macro(supply, "pulse(0 {vddd} 20n 100p 100p 10u 20u)", fit.bits(code), control_source(controls)),
         f".include {ROOT}/benches/tank_noise.inc",
         ".control",
         "set num_threads=1",
         "save v(lo_p) v(lo_n)",
-        f"tran 5p {WINDOW[1] * 1e9:g}n 0 5p",
+        f"tran 5p {windows(len(controls))[-1][1] * 1e9:g}n 0 5p",
         "let vdiff = v(lo_p) - v(lo_n)",
         "wrdata lo.txt vdiff",
         ".endc",
@@ -216,16 +236,25 @@ def resonance(log, name):
     return value
 
 
-def oscillating_frequency(folder, code, supply, control=fit.MID_CONTROL):
-    run_deck(folder, oscillating_deck(code, supply, control))
+def oscillating_frequencies(folder, code, supply, controls=(fit.MID_CONTROL,)):
+    """Frequency in each control level's window of one run, refusing a window that still drifts."""
+    run_deck(folder, oscillating_deck(code, supply, controls))
     time, (vdiff,) = read_wrdata(folder / "lo.txt", 1)
-    if time[-1] < WINDOW[1] * (1 - 1e-6):
+    spans = windows(len(controls))
+    if time[-1] < spans[-1][1] * (1 - 1e-6):
         raise MeasureError(f"{folder}/lo.txt ends at {time[-1] * 1e9:.1f} ns (truncated run)")
-    drift = window_drift(time, vdiff, *WINDOW)
-    if abs(drift) > DRIFT_LIMIT_HZ:
-        raise MeasureError(f"code {code} at {supply} V and VCTRL {control} V drifts by {drift / 1e6:.2f} MHz "
-                           "across its window, so it is not settled")
-    return fit_frequency(time, vdiff, *WINDOW)
+    found = []
+    for level, span in zip(controls, spans):
+        drift = window_drift(time, vdiff, *span)
+        if abs(drift) > DRIFT_LIMIT_HZ:
+            raise MeasureError(f"code {code} at {supply} V and VCTRL {level} V drifts by {drift / 1e6:.2f} MHz "
+                               "across its window, so it is not settled")
+        found.append(fit_frequency(time, vdiff, *span))
+    return found
+
+
+def oscillating_frequency(folder, code, supply):
+    return oscillating_frequencies(folder, code, supply)[0]
 
 
 def parallel(jobs):
@@ -259,16 +288,24 @@ def simulate(folder, mode):
     for celsius in TEMPERATURE_POINTS:
         jobs[celsius] = (run_deck, (folder / f"ac_{celsius:g}c", ac_deck(warm_points, celsius)))
     if mode == "compare":
+        # Codes 0, 8 and 15 step VCTRL to both ends after their mid-control window, so their runs are the
+        # longest and start first.
+        for code in END_CODES:
+            jobs["chain", code] = (oscillating_frequencies, (folder / f"code{code}", code, vdd,
+                                                             (fit.MID_CONTROL,) + CONTROL_ENDS))
         for code in LARGE_SIGNAL_CODES:
             for supply in supply_points():
                 jobs[code, supply] = (oscillating_frequency,
                                       (folder / f"fit_code{code}_{round(supply * 1000)}mv", code, supply))
         for code in range(16):
-            jobs[f"code{code}"] = (oscillating_frequency, (folder / f"code{code}", code, vdd))
-        for code, level in end_points():
-            jobs[code, "vctrl", level] = (oscillating_frequency,
-                                          (folder / f"code{code}_vctrl{round(level * 1000)}mv", code, vdd, level))
-    return dict(zip(jobs, parallel(list(jobs.values()))))
+            if code not in END_CODES:
+                jobs[f"code{code}"] = (oscillating_frequency, (folder / f"code{code}", code, vdd))
+    results = dict(zip(jobs, parallel(list(jobs.values()))))
+    for code in END_CODES if mode == "compare" else ():
+        middle, *ends = results.pop(("chain", code))
+        results[f"code{code}"] = middle
+        results.update({(code, "vctrl", level): f for level, f in zip(CONTROL_ENDS, ends)})
+    return results
 
 
 # FIT

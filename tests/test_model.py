@@ -245,3 +245,18 @@ def test_run_waits_for_a_free_core(tmp_path, monkeypatch):
     bench.parallel([(bench.run_deck, (tmp_path / f"run{index}", deck)) for index in range(3)])
     assert started == [0, 0, 0]
     assert bench._running == 0
+
+
+def test_control_steps_follow_each_window(monkeypatch):
+    from model import bench
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    assert bench.control_source((0.6,)) == "0.6"
+    assert bench.control_source((0.6, 0.2, 1.0)) == "pwl(0 0.6 400n 0.6 400.1n 0.2 665n 0.2 665.1n 1.0)"
+    spans = bench.windows(3)
+    assert spans[0] == pytest.approx((350e-9, 400e-9))
+    assert spans[2] == pytest.approx((880e-9, 930e-9))
+    deck = bench.oscillating_deck(8, 0.6, (0.6, 0.2, 1.0))
+    assert "tran 5p 930n 0 5p" in deck
+    assert "vcontrol control_source 0 pwl(0 0.6 400n" in deck
+    assert "tran 5p 400n 0 5p" in bench.oscillating_deck(8, 0.6)
