@@ -11,10 +11,12 @@ dill-tank frequency pushing by the core rail at mid control
 .param vcore_high={vcore_low+0.03}
 
 * SUPPLIES
-* The slowest bias node is the varactor's tank side, 36 kohm against about 1.2 pF (43 ns); the pair's gates
-* follow with 34 ns. The oscillation is up by about 130 ns, so the low window opens at 350 ns, five time
-* constants later, and the high window at 700 ns, five after the step at 480 ns.
-vcore core_source 0 pwl(0 {vcore_low} 480n {vcore_low} 485n {vcore_high})
+* The slowest settling is the frequency's after the step at ss, 0 C, res high, VDDC 0.66 V, VDDD 1.62 V:
+* 72 ns (an exponential fitted to 5 ns bins of a run with the step at 600 ns), against 43 ns for the
+* varactor's bias node at nominal. The oscillation is up by about 160 ns at every corner and crossing, so
+* the low window opens at 520 ns and the high window at 980 ns, each five of those time constants after
+* start-up and after the step at 620 ns. 100 ns windows keep the run short.
+vcore core_source 0 pwl(0 {vcore_low} 620n {vcore_low} 625n {vcore_high})
 rcore core_source vddc 0.5
 vlogic logic_source 0 {vddd}
 rlogic logic_source vddd 0.5
@@ -30,9 +32,9 @@ renable enable_source en 50
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(vddc)
-tran 10p 830n 0 10p
-meas tran vddc_low_v avg v(vddc) from=350n to=480n
-meas tran vddc_high_v avg v(vddc) from=700n to=830n
+tran 10p 1080n 0 10p
+meas tran vddc_low_v avg v(vddc) from=520n to=620n
+meas tran vddc_high_v avg v(vddc) from=980n to=1080n
 let vdiff = v(lo_p) - v(lo_n)
 wrdata push.txt vdiff
 .endc

@@ -1,5 +1,6 @@
-"""Pushing by the core rail from the push bench, settled and 20 ns after the step."""
+"""Pushing by a supply rail from the push benches, settled and 20 ns after the step."""
 
+import argparse
 import sys
 
 from measure import MeasureError
@@ -7,20 +8,26 @@ from measure.figures import pushing
 from measure.frequency import fit_frequency, window_drift
 from measure.waveform import log_value, read_transient, report
 
-END_S = 830e-9
-STEP_S = 480e-9
-LOW_WINDOW = (350e-9, 480e-9)
-HIGH_WINDOW = (700e-9, 830e-9)
+END_S = 1080e-9
+STEP_S = 620e-9
+LOW_WINDOW = (520e-9, 620e-9)
+HIGH_WINDOW = (980e-9, 1080e-9)
 EARLY_WINDOW = (STEP_S + 15e-9, STEP_S + 25e-9)
 
 # A window whose halves differ by more than this share of the measured shift is still settling.
 DRIFT_SHARE = 0.1
 
+# LEAST SHIFT FOR THE DRIFT CHECK, IN HZ PER VOLT OF STEP
+# The logic rail moves the frequency by a few MHz/V or less, where the halves of a settled window scatter
+# by tens of kHz. Its drift is therefore held to 10% of the shift that the row's 10 MHz/V would give, which
+# moves the figure by well under 1 MHz/V. The core rail keeps the measured shift alone.
+LEAST_SHIFT_HZ_PER_V = {"vddc": 0.0, "vddd": 10e6}
 
-def settled_frequencies(time, value, windows):
+
+def settled_frequencies(time, value, windows, least_shift=0.0):
     """Frequency in each window, refused where a window still drifts against the shift between them."""
     (low, high) = [fit_frequency(time, value, *window) for window in windows]
-    shift = abs(high - low)
+    shift = max(abs(high - low), least_shift)
     for name, window in zip(("low", "high"), windows):
         drift = window_drift(time, value, *window)
         if abs(drift) > DRIFT_SHARE * shift:
@@ -31,10 +38,15 @@ def settled_frequencies(time, value, windows):
 
 
 def main():
+    parser = argparse.ArgumentParser(prog="python3 -m measure.push")
+    parser.add_argument("--rail", choices=sorted(LEAST_SHIFT_HZ_PER_V), default="vddc")
+    rail = parser.parse_args().rail
+
     time, (vdiff,) = read_transient("push.txt", 1, END_S)
-    f_low, f_high = settled_frequencies(time, vdiff, (LOW_WINDOW, HIGH_WINDOW))
+    v_low, v_high = log_value(f"{rail}_low_v"), log_value(f"{rail}_high_v")
+    least_shift = LEAST_SHIFT_HZ_PER_V[rail] * abs(v_high - v_low)
+    f_low, f_high = settled_frequencies(time, vdiff, (LOW_WINDOW, HIGH_WINDOW), least_shift)
     f_early = fit_frequency(time, vdiff, *EARLY_WINDOW)
-    v_low, v_high = log_value("vddc_low_v"), log_value("vddc_high_v")
 
     report("f_low_ghz", f_low / 1e9)
     report("f_high_ghz", f_high / 1e9)
