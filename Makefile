@@ -5,6 +5,7 @@ CORNER ?= tt
 TEMP ?=
 VDDC ?=
 PYTHON ?= python3
+JOBS ?=
 
 # signoff's corner for each process name that the make targets take
 corner_tt := tt
@@ -18,7 +19,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: all deps fsm logic flow flow-record typical cal push tank buffer-drive buffer-sweep crossings test layout plots datasheet model replay clean $(CONFIGS:%=signoff-%)
+.PHONY: all deps fsm logic flow flow-record typical cal push push-vddd-codes ripple tank buffer-drive buffer-sweep crossings test layout plots datasheet model replay clean $(CONFIGS:%=signoff-%)
 
 all: test
 
@@ -54,6 +55,14 @@ cal: deps fsm layout
 
 push: deps layout
 	signoff sim $(CONFIG) push --corner $(signoff_corner) $(at)
+
+# the logic rail's pushing at both ends of the bank, outside CI (CI runs code 1000); JOBS caps the cores
+push-vddd-codes: deps layout
+	signoff sim $(CONFIG) push_vddd --corner tt,slow,fast --at code=0,15 $(if $(JOBS),-j $(JOBS)) --out build/push_vddd_codes
+
+# the LO's deviation under a 5 mV sine on the core rail at 3, 10 and 30 MHz, tt, outside CI
+ripple: deps layout
+	signoff sim $(CONFIG) ripple --corner tt --at ripple_mhz=3,10,30 $(if $(JOBS),-j $(JOBS)) --out build/ripple
 
 tank: deps layout
 	signoff sim $(CONFIG) tank --corner tt,slow,fast
