@@ -11,12 +11,12 @@ dill-tank frequency pushing by the core rail at mid control
 .param vcore_high={vcore_low+0.03}
 
 * SUPPLIES
-* The slowest settling is the frequency's after the step at ss, 0 C, res high, VDDC 0.66 V, VDDD 1.62 V:
-* 72 ns (an exponential fitted to 5 ns bins of a run with the step at 600 ns), against 43 ns for the
-* varactor's bias node at nominal. The oscillation is up by about 160 ns at every corner and crossing, so
-* the low window opens at 520 ns and the high window at 980 ns, each five of those time constants after
-* start-up and after the step at 620 ns. 100 ns windows keep the run short.
-vcore core_source 0 pwl(0 {vcore_low} 620n {vcore_low} 625n {vcore_high})
+* The frequency settles after the step with up to 73 ns (slow corner; 72 ns at ss, 0 C, res high, VDDC
+* 0.66 V, VDDD 1.62 V, 60 ns at tt), an exponential fitted to 5 ns bins by measure.ripple --transfer, where the
+* varactor's bias node alone gives 43 ns at nominal. With 75 ns and the oscillation up by 160 ns at every
+* corner and crossing, the low window opens at 535 ns and the high window at 1010 ns, each five time
+* constants after start-up and after the step at 635 ns. 100 ns windows keep the run short.
+vcore core_source 0 pwl(0 {vcore_low} 635n {vcore_low} 640n {vcore_high})
 rcore core_source vddc 0.5
 vlogic logic_source 0 {vddd}
 rlogic logic_source vddd 0.5
@@ -32,9 +32,9 @@ renable enable_source en 50
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(vddc)
-tran 10p 1080n 0 10p
-meas tran vddc_low_v avg v(vddc) from=520n to=620n
-meas tran vddc_high_v avg v(vddc) from=980n to=1080n
+tran 10p 1110n 0 10p
+meas tran vddc_low_v avg v(vddc) from=535n to=635n
+meas tran vddc_high_v avg v(vddc) from=1010n to=1110n
 let vdiff = v(lo_p) - v(lo_n)
 wrdata push.txt vdiff
 .endc

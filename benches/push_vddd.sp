@@ -18,24 +18,24 @@ dill-tank frequency pushing by the logic rail at mid control
 * The step and the windows are the push bench's.
 vcore core_source 0 {vdd}
 rcore core_source vddc 0.5
-vlogic logic_source 0 pwl(0 {vlogic_low} 620n {vlogic_low} 625n {vlogic_high})
+vlogic logic_source 0 pwl(0 {vlogic_low} 635n {vlogic_low} 640n {vlogic_high})
 rlogic logic_source vddd 0.5
 
 * INPUTS
 * EN and CODE come from logic on VDDD, so their high level follows the rail's step.
-venable enable_source 0 pwl(0 0 20n 0 20.1n {vlogic_low} 620n {vlogic_low} 625n {vlogic_high})
+venable enable_source 0 pwl(0 0 20n 0 20.1n {vlogic_low} 635n {vlogic_low} 640n {vlogic_high})
 renable enable_source en 50
 ibias 0 ibias 50u
 rbias ibias 0 1meg
 vcontrol control_source 0 0.6
 rcontrol control_source vctrl 1k
-vcode3 code3_source 0 pwl(0 {bit3*vlogic_low} 620n {bit3*vlogic_low} 625n {bit3*vlogic_high})
+vcode3 code3_source 0 pwl(0 {bit3*vlogic_low} 635n {bit3*vlogic_low} 640n {bit3*vlogic_high})
 rcode3 code3_source code3 1k
-vcode2 code2_source 0 pwl(0 {bit2*vlogic_low} 620n {bit2*vlogic_low} 625n {bit2*vlogic_high})
+vcode2 code2_source 0 pwl(0 {bit2*vlogic_low} 635n {bit2*vlogic_low} 640n {bit2*vlogic_high})
 rcode2 code2_source code2 1k
-vcode1 code1_source 0 pwl(0 {bit1*vlogic_low} 620n {bit1*vlogic_low} 625n {bit1*vlogic_high})
+vcode1 code1_source 0 pwl(0 {bit1*vlogic_low} 635n {bit1*vlogic_low} 640n {bit1*vlogic_high})
 rcode1 code1_source code1 1k
-vcode0 code0_source 0 pwl(0 {bit0*vlogic_low} 620n {bit0*vlogic_low} 625n {bit0*vlogic_high})
+vcode0 code0_source 0 pwl(0 {bit0*vlogic_low} 635n {bit0*vlogic_low} 640n {bit0*vlogic_high})
 rcode0 code0_source code0 1k
 
 * MACRO
@@ -52,15 +52,15 @@ xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(vddd) v(xdut.vb) v(xdut.vg)
-tran 10p 1080n 0 10p
-meas tran vddd_low_v avg v(vddd) from=520n to=620n
-meas tran vddd_high_v avg v(vddd) from=980n to=1080n
+tran 10p 1110n 0 10p
+meas tran vddd_low_v avg v(vddd) from=535n to=635n
+meas tran vddd_high_v avg v(vddd) from=1010n to=1110n
 
 * bias copies on VDDD, for the cause
-meas tran vb_low_v avg v(xdut.vb) from=520n to=620n
-meas tran vb_high_v avg v(xdut.vb) from=980n to=1080n
-meas tran vg_low_v avg v(xdut.vg) from=520n to=620n
-meas tran vg_high_v avg v(xdut.vg) from=980n to=1080n
+meas tran vb_low_v avg v(xdut.vb) from=535n to=635n
+meas tran vb_high_v avg v(xdut.vb) from=1010n to=1110n
+meas tran vg_low_v avg v(xdut.vg) from=535n to=635n
+meas tran vg_high_v avg v(xdut.vg) from=1010n to=1110n
 
 let vdiff = v(lo_p) - v(lo_n)
 wrdata push.txt vdiff

@@ -8,10 +8,10 @@ from measure.figures import pushing
 from measure.frequency import fit_frequency, window_drift
 from measure.waveform import log_value, read_transient, report
 
-END_S = 1080e-9
-STEP_S = 620e-9
-LOW_WINDOW = (520e-9, 620e-9)
-HIGH_WINDOW = (980e-9, 1080e-9)
+END_S = 1110e-9
+STEP_S = 635e-9
+LOW_WINDOW = (535e-9, 635e-9)
+HIGH_WINDOW = (1010e-9, 1110e-9)
 EARLY_WINDOW = (STEP_S + 15e-9, STEP_S + 25e-9)
 
 # A window whose halves differ by more than this share of the measured shift is still settling.

@@ -42,7 +42,7 @@ def test_a_window_outside_the_waveform_fails():
         fit_frequency(time, value, 10e-9, 30e-9)
 
 
-def sine_of(frequency, step=5e-12, end=1100e-9):
+def sine_of(frequency, step=5e-12, end=1130e-9):
     """A unit sine whose instantaneous frequency is frequency(time)."""
     time = np.arange(0, end, step)
     phase = 2 * np.pi * np.cumsum(frequency(time)) * step

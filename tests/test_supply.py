@@ -9,7 +9,7 @@ from measure.ripple import (cycle_frequencies, fit_settling, ripple_main, ripple
                             step_transfer, transfer_gain, whole_periods)
 
 
-def sine_of(frequency, step=5e-12, start=0.0, end=1100e-9):
+def sine_of(frequency, step=5e-12, start=0.0, end=1130e-9):
     """A unit sine whose instantaneous frequency is frequency(time)."""
     time = np.arange(start, end, step)
     phase = 2 * np.pi * np.cumsum(frequency(time)) * step
