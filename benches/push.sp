@@ -11,7 +11,7 @@ dill-tank frequency pushing by the core rail at mid control
 .param vcore_high={vcore_low+0.03}
 
 * SUPPLIES
-* The frequency settles after the step with up to 73 ns (slow corner; 72 ns at ss, 0 C, res high, VDDC
+* The frequency settles after the step with up to 74 ns (slow corner; 72 ns at ss, 0 C, res high, VDDC
 * 0.66 V, VDDD 1.62 V, 60 ns at tt), an exponential fitted to 5 ns bins by measure.ripple --transfer, where the
 * varactor's bias node alone gives 43 ns at nominal. With 75 ns and the oscillation up by 160 ns at every
 * corner and crossing, the low window opens at 535 ns and the high window at 1010 ns, each five time

@@ -1468,3 +1468,300 @@ here can therefore pass 30 on a slower day. Failures met on the way:
   want a core than the machine has (the run count of /proc/loadavg), and always one when none of its own is
   running. In the last CI run its oscillating runs took 3.2 to 3.9 CPU minutes each, in as much wall time,
   and CI took 28 min 60 s.
+
+Supply paths
+------------
+
+The LO follows both supply rails. VDDC is the tank's common mode, through the inductor's centre tap. The
+varactor's channel node is held at VB by 36 kohm against its coupling MIM, so a step of VDDC reaches that
+node at once and leaves it over the following tens of ns, and ripple above a few MHz meets the varactor
+before its bias follows. VDDD feeds the VG and VB bias copies, the bank drivers (the on-state switch gates,
+and the off-state switch nodes through 100 kohm pull-ups), the buffer and the divider. The design review
+asked for both paths to be measured (design review, D4). The design fix for core-rail ripple is the
+regulated mode. Every run in this section is a ``signoff sim`` run of 2026-12-25 on the extracted core, at
+mid control (VCTRL 0.6 V) and code 1000 unless a code is named, each in its own output folder.
+
+Push bench timing
+~~~~~~~~~~~~~~~~~
+
+The push bench's high window was refused at ss, 0 C, VDDC 0.66 V, VDDD 1.62 V (Crossings, above). A copy of
+the bench with its step at 600 ns, run to 1150 ns with VB and VG saved (``signoff sim`` on a scratch
+configuration that includes signoff/crossings/dill_tank.toml, at that crossing), showed the cause. The
+frequency settles after the step with a time constant of 72 ns there, fitted as one exponential to 5 ns
+bins from 5 ns after the step (``python3 -m measure.ripple --transfer RUN``), and still lay 0.5 MHz from
+its final value 220 ns after the step. VG settled after EN with about 75 ns and reached its final value
+only near 500 ns. The same fit on the bench's own runs gives the settling time constant at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Time constant after the step (ns)
+   * - tt
+     - 60.9
+   * - slow
+     - 73.6
+   * - fast
+     - 49.2
+   * - ss, 0 C, VDDC 0.66 V, VDDD 1.62 V
+     - 72.0
+
+The bench now takes 75 ns as its time constant. The oscillation is up by 160 ns at every corner and
+crossing (the slowest t90 is 160.0 ns, Crossings), so the low window opens at 535 ns, five time constants
+later, and the high window at 1010 ns, five after the step at 635 ns. The windows shrank from 130 to 100 ns
+to keep the run short, and the run ends at 1110 ns instead of 830 ns. An intermediate form with 72 ns (step
+at 620 ns, end at 1080 ns) read within 0.8 MHz/V of the final one, settled, and within 2.5 MHz/V, early, at every point. The drift
+check is unchanged, and the largest drift between a window's halves in the runs below is 71 kHz, in the high
+window at the crossing, against 203 kHz allowed there.
+
+With the new timing (``signoff sim signoff/dill_tank.toml push --corner tt``, likewise slow and fast, and
+``signoff sim signoff/crossings/dill_tank.toml push --corner slow_core_high_logic_low``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - f_low / f_high / f_early (GHz)
+     - pushing, settled (MHz/V)
+     - pushing, early (MHz/V)
+   * - tt
+     - 2.33551 / 2.33968 / 2.34664
+     - 139.0 (135 in the CI run)
+     - 370.7 (366)
+   * - slow
+     - 2.28252 / 2.28616 / 2.29372
+     - 121.4 (117)
+     - 373.3 (365)
+   * - fast
+     - 2.38729 / 2.39066 / 2.39714
+     - 112.2 (112)
+     - 328.2 (327)
+   * - ss, 0 C, VDDC 0.66 V, VDDD 1.62 V
+     - 2.28885 / 2.29088 / 2.29972
+     - 67.6 (refused)
+     - 362.3 (360 in the scratch copy)
+
+The figures in parentheses are the CI run of 2026-12-25 with the core at 0.38 mA and, at the crossing, the
+runs in Crossings. The settled figure rose by 4 MHz/V at tt and slow and stayed at fast, and the early
+figure rose by 1 to 8 MHz/V. Neither of the old windows had settled. The old deck, run once more at tt on a
+scratch copy, read 135.4 and 366.3 MHz/V with f_low, f_high and f_early at 2.33573, 2.33979 and
+2.34672 GHz, so its low window lay 0.22 MHz above the new one and its high window, 220 ns after its step,
+0.11 MHz above. At slow the old low window lay 0.30 MHz above the new one (read from the new run, whose
+waveform is the old bench's up to 480 ns). At the crossing the settled figure is 67.6 MHz/V, against the
+74 MHz/V of the scratch copy whose high window opened only 220 ns after its step.
+
+Core rail: early pushing and ripple
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pushing_early row holds the specification's 200 MHz/V against the frequency 15 to 25 ns after the VDDC
+step, which is what ripple faster than the varactor's bias sees. It reads 371, 373 and 328 MHz/V at tt, slow
+and fast and 362 MHz/V at the crossing (runs above), so it is not met. The path is the varactor's channel
+node: a common-mode step reaches it through the coupling MIM, which lowers the varactor's gate-to-channel
+voltage as a fall of VCTRL would. It then returns to VB with the time constants above.
+
+A step response of this shape gives the transfer from VDDC to frequency as the settled gain G0 plus the
+excess at the step, G1 - G0, through a high-pass at the time constant tau:
+H(f) = G0 + (G1 - G0) j2pi f tau / (1 + j2pi f tau). The fit on the push bench's runs, with the gain at the
+step extrapolated from the exponential:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - G0, settled (MHz/V)
+     - G1, at the step (MHz/V)
+     - tau (ns)
+   * - tt
+     - 139.2
+     - 463.4
+     - 60.9
+   * - slow
+     - 120.5
+     - 450.6
+     - 73.6
+   * - fast
+     - 111.8
+     - 436.1
+     - 49.2
+   * - ss, 0 C, VDDC 0.66 V, VDDD 1.62 V
+     - 66.5
+     - 457.2
+     - 72.0
+
+The ripple bench checks the fit at tt with a 5 mV peak sine on VDDC from the start, and its post reads the
+LO's frequency cycle by cycle from interpolated zero crossings and fits a sine at the ripple frequency over
+whole ripple periods from 400 ns (``make ripple``, which is ``signoff sim signoff/dill_tank.toml ripple
+--corner tt --at ripple_mhz=3,10,30``). The ripple limit is the largest VDDC ripple that keeps the LO within
+100 kHz of peak deviation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple (MHz)
+     - Pushing, ripple run (MHz/V)
+     - Pushing, fit at tt (MHz/V)
+     - Lead of the deviation, run / fit (deg)
+     - Ripple limit (mV peak)
+     - Run
+   * - 0.1
+     -
+     - 140
+     - / 5
+     - 0.71
+     - fit only
+   * - 1
+     -
+     - 211
+     - / 31
+     - 0.47
+     - fit only
+   * - 3
+     - 351.3
+     - 361.2
+     - 26.2 / 26.4
+     - 0.285
+     - ``make ripple``, ripple_mhz 3
+   * - 10
+     - 441.1
+     - 449.7
+     - 10.4 / 10.2
+     - 0.227
+     - ``make ripple``, ripple_mhz 10
+   * - 30
+     - 456.4
+     - 461.8
+     - 3.5 / 3.5
+     - 0.219
+     - ``make ripple``, ripple_mhz 30
+   * - 100
+     -
+     - 463.3
+     - / 1.0
+     - 0.216
+     - fit only
+
+The fit rows are from the push bench's run at tt above. The measured ripple was 5.00 mV peak at the VDDC pin
+in every run.
+
+The ripple runs read 1 to 3% below the fit and lead the supply by the phase that the high-pass gives, so
+the single time constant describes the path from 3 to 30 MHz. Above about 10 MHz the ripple on VDDC must
+stay within 0.22 mV peak for 100 kHz of deviation, and only well below 2.6 MHz (1 / (2 pi tau) at tt) does
+the settled gain's 0.72 mV apply. At slow and fast the fit gives 0.27 and 0.33 mV at 3 MHz and 0.23 and
+0.24 mV at 10 MHz (the push runs above, no ripple run made there).
+
+Logic rail
+~~~~~~~~~~
+
+The push_vddd bench holds VDDC at the corner's own vdd and steps VDDD from 1.62 to 1.98 V, so every corner
+measures across the whole logic range. EN and the code bits follow the rail, since they come from logic on
+VDDD. Its step, windows and early window are the push bench's, and its post is the push bench's with one
+difference: the drift check takes at least the shift that the rows' 10 MHz/V would give (3.6 MHz), because
+the logic rail's shift of 1.5 to 3 MHz is not far above the scatter of a 50 ns half-window. The deck also
+prints VB and VG in both windows. The rows pushing_vddd and pushing_vddd_early hold the 10 MHz/V that the
+architecture budgets for pushing by VDDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point and code
+     - f_low (GHz)
+     - pushing_vddd, settled (MHz/V)
+     - pushing_vddd_early (MHz/V)
+     - VB / VG rise over the step (mV)
+   * - tt, 1000
+     - 2.3366
+     - 5.40
+     - 0.36
+     - 8.9 / 18.0
+   * - slow, 1000
+     - 2.2825
+     - 4.49
+     - 1.48
+     - 10.8 / 21.6
+   * - fast, 1000
+     - 2.3885
+     - 6.01
+     - 1.68
+     - 6.9 / 14.8
+   * - tt, 0000
+     - 2.5292
+     - 7.24
+     - 0.33
+     - 8.9 / 18.0
+   * - tt, 1111
+     - 2.2028
+     - 4.70
+     - 1.08
+     - 8.8 / 18.0
+   * - slow, 0000
+     - 2.5021
+     - 6.38
+     - 0.70
+     - 10.8 / 21.6
+   * - slow, 1111
+     - 2.1327
+     - 4.34
+     - 2.05
+     - 10.8 / 21.6
+   * - fast, 0000
+     - 2.5567
+     - 7.68
+     - 2.17
+     - 7.0 / 14.8
+   * - fast, 1111
+     - 2.2700
+     - 4.81
+     - 0.63
+     - 6.9 / 14.8
+
+The code 1000 rows are ``signoff sim signoff/dill_tank.toml push_vddd --corner tt`` (likewise slow and fast).
+The other codes are ``make push-vddd-codes`` (``--at code=0,15`` at the three corners); the fast
+corner's two codes ran in a second ``signoff sim`` with the same arguments and ``--corner fast`` beside it,
+and the make run was stopped when it reached them. Every figure meets the rows' 10 MHz/V. The largest, 7.68 MHz/V settled and 2.17
+MHz/V early, are at code 0000 at fast.
+
+The settled figure has two parts:
+
+- The bias copies. VB and VG rise by 19 to 30 mV and 41 to 60 mV per volt of VDDD, the same at every code,
+  as the PMOS copies on VDDD pass more current with more source-drain voltage. VB reaches the
+  varactor's channel node through 36 kohm, and the frequency settles after the step with 40 to 68 ns (the
+  exponential fit from 25 ns after the step), as that node does. At code 1111, where no pull-up sits at VDDD and every switch gate does, the figure is 4.3
+  to 4.8 MHz/V, which sets the bias copies' share, switch gates included, at about that much.
+- The bank's off-state pull-ups. They add with the number of units off: 2.0 to 2.9 MHz/V more at code 0000
+  than at 1111, and 0.2 to 1.2 MHz/V more at code 1000.
+
+The switch gates cannot be told apart from the bias copies in these runs, since no code has the gates at
+VDDD without the copies. The early figure is small because the window falls where two paths cancel: within
+10 ns of the step the frequency dips by up to 1.7 MHz (4.7 MHz/V, code 0000 at slow, read in 5 ns bins of the
+same runs) and then rises with VB, passing near its starting value 15 to 25 ns after the step. The dip is largest
+with the bank off and absent at fast with codes 1000 and 1111, and no run has separated its path. The regulated mode
+must either move the copies and pull-ups to its rail or count them against this budget, as the
+architecture says.
+
+CPU time
+~~~~~~~~
+
+User and system CPU time of each ``signoff sim`` above, from the shell's time, with two to five other
+ngspice runs on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Transient (ns)
+     - CPU minutes a run
+   * - push, before (830 ns, one run at tt on a scratch copy of the old deck, which read 135.4 and 366.3 MHz/V)
+     - 830
+     - 4.1
+   * - push, now (tt, slow, fast, crossing)
+     - 1110
+     - 5.3 to 5.7
+   * - push_vddd (tt, slow, fast)
+     - 1110
+     - 5.3 to 5.9
+   * - ripple (three runs at tt)
+     - 1070
+     - 5.5 on average
+
+In CI the push bench grows by about 1.5 CPU minutes a run, 4.5 in all, and the push_vddd bench adds three
+runs, about 17 CPU minutes. No CI run has been made with them.

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.push import HIGH_WINDOW, LOW_WINDOW, STEP_S, settled_frequencies
+from measure.push import HIGH_WINDOW, LOW_WINDOW, STEP_S, check_step, settled_frequencies
 from measure.ripple import (cycle_frequencies, fit_settling, ripple_main, ripple_pushing, sine_fit, step_bins,
                             step_transfer, transfer_gain, whole_periods)
 
@@ -39,6 +39,18 @@ def test_the_least_shift_still_refuses_a_large_drift():
     time, value = drifting_step(1e6)
     with pytest.raises(MeasureError, match="not settled"):
         settled_frequencies(time, value, (LOW_WINDOW, HIGH_WINDOW), least_shift=3.6e6)
+
+
+def test_supply_points_must_be_the_decks_step():
+    check_step("vddc", 0.5848, 0.6148)
+    check_step("vddd", 1.6197, 1.9796)
+    # a meas that failed in the high window and kept the low one's value, and the rails swapped
+    with pytest.raises(MeasureError, match="step"):
+        check_step("vddd", 1.6197, 1.6197)
+    with pytest.raises(MeasureError, match="step"):
+        check_step("vddc", 1.6197, 1.9796)
+    with pytest.raises(MeasureError, match="step"):
+        check_step("vddd", 1.9796, 1.6197)
 
 
 # RIPPLE
