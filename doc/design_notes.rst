@@ -1478,7 +1478,7 @@ node at once and leaves it over the following tens of ns, and ripple above a few
 before its bias follows. VDDD feeds the VG and VB bias copies, the bank drivers (the on-state switch gates,
 and the off-state switch nodes through 100 kohm pull-ups), the buffer and the divider. The design review
 asked for both paths to be measured (design review, D4). The design fix for core-rail ripple is the
-regulated mode. Every run in this section is a ``signoff sim`` run of 2026-12-25 on the extracted core, at
+regulated mode. Every run in this section is a ``signoff sim`` run of 2026-12-25 or 26 on the extracted core, at
 mid control (VCTRL 0.6 V) and code 1000 unless a code is named, each in its own output folder.
 
 Push bench timing
