@@ -2,8 +2,8 @@ drc off
 cellname rename (UNNAMED) vco_bank
 
 # DEVICE SIZES
-set switch_width 14
-set unit_side 3.6
+set switch_width 12.5
+set unit_side 3.9
 set fixed_side 0  ;# one MIM per side to vss, 0 for none
 
 source layout/shapes.tcl
@@ -48,7 +48,7 @@ load vco_bank_unit
 set ring_y [expr {3.37 - $switch_width}]  ;# substrate tap strip below the switch
 set plate [expr {2.38 + $unit_side / 2.0}]  ;# plate centres from the switch
 
-place 0 0 0.79 [expr {-$ring_y}] nfet_01v8 switch w $switch_width l 0.15 nf 1 topc 1 botc 0 viagb 100
+place 0 0 0.79 [expr {-$ring_y}] nfet_01v8_lvt switch w $switch_width l 0.15 nf 1 topc 1 botc 0 viagb 100
 foreach side {-1 1} name {down_a down_b} {
     place [expr {$side * 2.45}] 3.79 0.79 0.84 nfet_01v8 $name w 0.42 l 0.15 nf 1 topc 1 botc 0 viagb 100
 }
@@ -88,9 +88,16 @@ set middle [expr {2.5 * $pitch_x}]
 # Bits about a common centroid. S is the spare, tied off like the ring of dummies around the array.
 set pattern {
     {2 3 3 2}
-    {3 0 1 3}
-    {3 1 S 3}
+    {3 1 1 3}
+    {3 S 0 3}
     {2 3 3 2}
+}
+
+# Every other column is mirrored, so that neighbouring columns face each other with plates of one
+# tank net and lo_p and lo_n meet only across a switch.
+proc facing {x} {
+    global pitch_x
+    return [expr {round($x / $pitch_x) % 2 ? 1 : -1}]
 }
 
 # Channel above each row, from the cells up: a tracks (a bit with one unit shares its track with
@@ -115,10 +122,10 @@ proc joiner {side kind bit} {
 # PULL-UP BARS
 # Each pull-up is two 53.5 um bars folded at the bottom, in an order that nests the folds. The
 # switch node end leaves at the height of its bit's track in row 2, or of a track free on that side.
-set bars(-1) {off0 off1 off3 off2 a2 a3 a1 a0}
-set bars(1) {off0 off1 off2 off3 b3 b2 b1 b0}
-set terminal_height(-1) {0 5.6 1 7.1 2 10.1 3 8.6}
-set terminal_height(1) {0 5.6 1 7.1 2 10.1 3 11.6}
+set bars(-1) {off1 off3 off0 off2 a2 a0 a3 a1}
+set bars(1) {off0 off2 off1 off3 b3 b1 b2 b0}
+set terminal_height(-1) {0 8.6 1 5.6 2 10.1 3 7.1}
+set terminal_height(1) {0 5.6 1 10.1 2 7.1 3 11.6}
 set terminal_row 2
 set block_y [expr {[row_y $terminal_row] - 52.45}]
 proc bar_x {side name} {
@@ -141,7 +148,8 @@ for {set row 1} {$row <= 4} {incr row} {
     set height 5.6
     foreach bit $bits {
         dict set heights $bit a $height
-        if {[llength [dict get $units $bit]] == 1} {dict set heights $bit b $height}
+        set columns [dict get $units $bit]
+        if {[llength $columns] == 1 && [facing $columns] > 0} {dict set heights $bit b $height}
         set height [expr {$height + 1.5}]
     }
     set height [expr {$height + 1.5}]
@@ -158,15 +166,16 @@ for {set row 1} {$row <= 4} {incr row} {
         foreach side {-1 1} net {a b} {
             set height [dict get $heights $bit $net]
             set y [expr {[row_y $row] + $height}]
-            set near [expr {($side < 0 ? [tcl::mathfunc::max {*}$columns] : [tcl::mathfunc::min {*}$columns]) + $side * 1.3}]
+            set stubs {}
+            foreach x $columns {lappend stubs [expr {$x + $side * [facing $x] * 1.3}]}
+            set near [expr {$side < 0 ? [tcl::mathfunc::max {*}$stubs] : [tcl::mathfunc::min {*}$stubs]}]
             set end [joiner $side node $bit]
             if {$row == $terminal_row && $y == [terminal_y $side $bit]} {
                 set end [bar_x $side $net$bit]
             }
             hwire metal1 $end $near $y
             lappend node_y($side,$bit) $y
-            foreach x $columns {
-                set stub [expr {$x + $side * 1.3}]
+            foreach stub $stubs {
                 vwire metal2 $stub [expr {[row_y $row] + 3.63}] $y
                 cut via1 $stub $y
             }
@@ -193,14 +202,16 @@ for {set row 0} {$row < 6} {incr row} {
     cut via1 [joiner 1 vss 0] [vss_track $row]
     for {set column 0} {$column < 6} {incr column} {
         set x [expr {$column * $pitch_x}]
-        getcell vco_bank_unit child 0 0 parent ${x}um ${y}um
+        if {[facing $x] > 0} {
+            getcell vco_bank_unit child 0 0 parent ${x}um ${y}um
+        } else {
+            getcell vco_bank_unit h child 0 0 parent ${x}um ${y}um
+        }
         set bit D
         if {$row >= 1 && $row <= 4 && $column >= 1 && $column <= 4} {
             set bit [lindex $pattern [expr {$row - 1}] [expr {$column - 1}]]
         }
         if {[string is integer $bit]} {
-            cut via4 [expr {$x - $plate}] [expr {$y + 2.0}] 0.59
-            cut via4 [expr {$x + $plate}] [expr {$y + 2.0}] 0.59
             continue
         }
         set top [vss_track [expr {$row - 1}]]
@@ -279,22 +290,43 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 
 # TANK STRAPS
-# Metal5 straps over the active columns run from a metal4 bar above the array (lo_p) or below it
-# (lo_n) to the far active row. Both bars stand at the same distance from the array's centre, so
-# both sides carry the same wiring.
-set centre [expr {([row_y 1] + [row_y 4]) / 2.0 + 2.0}]
-set top_bar 7.0
-set bottom_bar [expr {2 * $centre - $top_bar}]
-for {set column 1} {$column <= 4} {incr column} {
-    set x [expr {$column * $pitch_x - $plate}]
-    rect metal5 [expr {$x - 0.8}] [expr {[row_y 4] + 1.2}] [expr {$x + 0.8}] [expr {$top_bar + 1.0}]
-    cut via4 $x $top_bar 0.59
-    set x [expr {$column * $pitch_x + $plate}]
-    rect metal5 [expr {$x - 0.8}] [expr {$bottom_bar - 1.0}] [expr {$x + 0.8}] [expr {[row_y 1] + 2.8}]
-    cut via4 $x $bottom_bar 0.59
+# Metal4 straps run down the plate columns over the active rows only, from a bar in the channel above
+# row 1 (lo_p) or above row 5 (lo_n), so that neither strap nor bar runs over the dummies. The straps
+# are narrow because their edges, not their width, carry most of their capacitance.
+set strap_half 0.3
+set top_bar [expr {[row_y 1] + 9.0}]
+set bottom_bar [expr {[row_y 5] + 9.0}]
+# The spare's plates are tied to vss, so the straps of its column hop over it on metal5.
+proc strap {x y0 y1 column} {
+    global strap_half pattern
+    set hops {}
+    for {set row 1} {$row <= 4} {incr row} {
+        if {[lindex $pattern [expr {$row - 1}] [expr {$column - 1}]] eq "S"} {lappend hops [expr {[row_y $row] + 2.0}]}
+    }
+    set bottom [expr {min($y0, $y1)}]
+    foreach y $hops {
+        rect metal4 [expr {$x - $strap_half}] $bottom [expr {$x + $strap_half}] [expr {$y - 4.6}]
+        foreach end {-4.6 4.6} {
+            rect metal4 [expr {$x - 0.8}] [expr {$y + $end - 0.8}] [expr {$x + 0.8}] [expr {$y + $end + 0.8}]
+            cut via4 $x [expr {$y + $end}] 0.59
+        }
+        rect metal5 [expr {$x - 0.8}] [expr {$y - 5.4}] [expr {$x + 0.8}] [expr {$y + 5.4}]
+        set bottom [expr {$y + 4.6}]
+    }
+    rect metal4 [expr {$x - $strap_half}] $bottom [expr {$x + $strap_half}] [expr {max($y0, $y1)}]
 }
-rect metal4 [expr {$pitch_x - $plate - 1.0}] [expr {$top_bar - 1.0}] [expr {4 * $pitch_x - $plate + 1.0}] [expr {$top_bar + 1.0}]
-rect metal4 [expr {$pitch_x + $plate - 1.0}] [expr {$bottom_bar - 1.0}] [expr {4 * $pitch_x + $plate + 1.0}] [expr {$bottom_bar + 1.0}]
+
+set strap_left [expr {$pitch_x - $plate - $strap_half}]
+set strap_right [expr {4 * $pitch_x + $plate + $strap_half}]
+for {set column 1} {$column <= 4} {incr column} {
+    set x [expr {$column * $pitch_x}]
+    set x_p [expr {$x - [facing $x] * $plate}]
+    set x_n [expr {$x + [facing $x] * $plate}]
+    strap $x_p [expr {[row_y 4] + 2.0}] $top_bar $column
+    strap $x_n $bottom_bar [expr {[row_y 1] + 2.0}] $column
+}
+rect metal4 $strap_left [expr {$top_bar - $strap_half}] $strap_right [expr {$top_bar + $strap_half}]
+rect metal4 $strap_left [expr {$bottom_bar - $strap_half}] $strap_right [expr {$bottom_bar + $strap_half}]
 
 # FIXED CAPACITANCE
 # The bottom plates reach vss through a via2 beside the capm, where the generator leaves metal3 bare.
@@ -323,8 +355,8 @@ proc port_box {net layer x y {half 0.13}} {
     label $net c $layer
     port make
 }
-port_box lo_p metal4 $middle $top_bar 0.5
-port_box lo_n metal4 $middle $bottom_bar 0.5
+port_box lo_p metal4 $middle $top_bar 0.3
+port_box lo_n metal4 $middle $bottom_bar 0.3
 for {set bit 3} {$bit >= 0} {incr bit -1} {
     port_box on$bit metal2 [joiner -1 on $bit] [lindex [lsort -real $gate_y($bit)] end]
 }

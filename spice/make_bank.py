@@ -2,8 +2,8 @@
 
 from pathlib import Path
 
-SWITCH_WIDTH = 14  # um, one finger
-UNIT_SIDE = 3.6  # um
+SWITCH_WIDTH = 12.5  # um, one finger
+UNIT_SIDE = 3.9  # um
 FIXED_SIDE = 0  # um, one MIM per side from the tank to vss, 0 for none
 
 
@@ -50,7 +50,7 @@ def unit(bit, index):
         "  $ 28 fF unit, sized for the step with the drawn switch node",
         f"xunit_n{bit}_{index} lo_n b{bit} sky130_fd_pr__cap_mim_m3_1 {mim}"
         "  $ 28 fF unit, sized for the step with the drawn switch node",
-        f"xswitch{bit}_{index} a{bit} on{bit} b{bit} vss sky130_fd_pr__nfet_01v8 w={SWITCH_WIDTH} l=0.15 "
+        f"xswitch{bit}_{index} a{bit} on{bit} b{bit} vss sky130_fd_pr__nfet_01v8_lvt w={SWITCH_WIDTH} l=0.15 "
         f"{junction(SWITCH_WIDTH)}"
         "  $ Ron for a switch Q above 40 at slow with the drawn switch-node capacitance",
         f"xdown_a{bit}_{index} a{bit} on{bit} vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {junction(0.42)}"
