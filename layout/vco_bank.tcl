@@ -2,9 +2,9 @@ drc off
 cellname rename (UNNAMED) vco_bank
 
 # DEVICE SIZES
-set switch_width 12.5
-set unit_side 3.9
-set fixed_side 0  ;# one MIM per side to vss, 0 for none
+set switch_width 14.2
+set unit_side 3.8
+set lsb_side 3.85
 
 source layout/shapes.tcl
 
@@ -43,39 +43,47 @@ proc place_mim {x y side name {flip 0}} {
 # Origin on the switch's axis. The bottom plates sit high so that one via stack at the
 # pull-down drain reaches them, and a, b and on leave upwards to the channel above the row. The
 # switch grows downwards with its width, so its gate pad and drain taps stay where they are.
-load vco_bank_unit
-
 set ring_y [expr {3.37 - $switch_width}]  ;# substrate tap strip below the switch
 set plate [expr {2.38 + $unit_side / 2.0}]  ;# plate centres from the switch
 
-place 0 0 0.79 [expr {-$ring_y}] nfet_01v8_lvt switch w $switch_width l 0.15 nf 1 topc 1 botc 0 viagb 100
-foreach side {-1 1} name {down_a down_b} {
-    place [expr {$side * 2.45}] 3.79 0.79 0.84 nfet_01v8 $name w 0.42 l 0.15 nf 1 topc 1 botc 0 viagb 100
+proc unit_cell {name side} {
+    global ring_y plate switch_width
+    load $name
+
+    place 0 0 0.79 [expr {-$ring_y}] nfet_01v8_lvt switch w $switch_width l 0.15 nf 1 topc 1 botc 0 viagb 100
+    foreach dir {-1 1} device {down_a down_b} {
+        place [expr {$dir * 2.45}] 3.79 0.79 0.84 nfet_01v8 $device w 0.42 l 0.15 nf 1 topc 1 botc 0 viagb 100
+    }
+    place_mim [expr {-$plate}] 2.0 $side mim_p
+    place_mim $plate 2.0 $side mim_n 1
+
+    # gate line
+    rect metal1 -2.595 4.0 2.595 4.32
+    cut via1 0 4.16
+
+    foreach dir {-1 1} {
+        # switch to pull-down drain and bottom plate
+        rect metal1 [expr {$dir * 0.105}] 3.425 [expr {$dir * 2.345}] 3.845
+        cut via1 [expr {$dir * 1.3}] 3.63
+        rect metal2 [expr {$dir * 1.3 - 0.2}] 3.38 [expr {$dir * 1.3 + 0.2}] 3.88
+        cut via2 [expr {$dir * 1.3}] 3.63 0.14
+
+        # pull-down source to its ring, ring to the switch ring
+        rect metal1 [expr {$dir * 2.555}] 2.9 [expr {$dir * 2.785}] 3.5
+        rect locali [expr {$dir * 0.8}] 4.545 [expr {$dir * 1.7}] 4.715
+
+        # switch ring down to the vss track
+        rect metal1 [expr {$dir * 0.55 - 0.2}] [expr {$ring_y - 0.13}] [expr {$dir * 0.55 + 0.2}] [expr {$ring_y + 0.13}]
+        cut via1 [expr {$dir * 0.55}] $ring_y
+        vwire metal2 [expr {$dir * 0.55}] $ring_y [expr {$ring_y - 0.87}]
+        cut via1 [expr {$dir * 0.55}] [expr {$ring_y - 0.87}]
+    }
 }
-place_mim [expr {-$plate}] 2.0 $unit_side mim_p
-place_mim $plate 2.0 $unit_side mim_n 1
 
-# gate line
-rect metal1 -2.595 4.0 2.595 4.32
-cut via1 0 4.16
-
-foreach side {-1 1} {
-    # switch to pull-down drain and bottom plate
-    rect metal1 [expr {$side * 0.105}] 3.425 [expr {$side * 2.345}] 3.845
-    cut via1 [expr {$side * 1.3}] 3.63
-    rect metal2 [expr {$side * 1.3 - 0.2}] 3.38 [expr {$side * 1.3 + 0.2}] 3.88
-    cut via2 [expr {$side * 1.3}] 3.63 0.14
-
-    # pull-down source to its ring, ring to the switch ring
-    rect metal1 [expr {$side * 2.555}] 2.9 [expr {$side * 2.785}] 3.5
-    rect locali [expr {$side * 0.8}] 4.545 [expr {$side * 1.7}] 4.715
-
-    # switch ring down to the vss track
-    rect metal1 [expr {$side * 0.55 - 0.2}] [expr {$ring_y - 0.13}] [expr {$side * 0.55 + 0.2}] [expr {$ring_y + 0.13}]
-    cut via1 [expr {$side * 0.55}] $ring_y
-    vwire metal2 [expr {$side * 0.55}] $ring_y [expr {$ring_y - 0.87}]
-    cut via1 [expr {$side * 0.55}] [expr {$ring_y - 0.87}]
-}
+# The single unit of bit 0 carries a whole track each side on its own, more wiring than a unit of
+# the other bits, so its MIMs are a little larger to keep its step with theirs.
+unit_cell vco_bank_unit $unit_side
+unit_cell vco_bank_unit_lsb $lsb_side
 
 # TOP CELL
 load vco_bank
@@ -87,10 +95,10 @@ set middle [expr {2.5 * $pitch_x}]
 
 # Bits about a common centroid. S is the spare, tied off like the ring of dummies around the array.
 set pattern {
-    {2 3 3 2}
-    {3 1 1 3}
-    {3 S 0 3}
-    {2 3 3 2}
+    {3 3 3 3}
+    {2 S 0 2}
+    {2 1 1 2}
+    {3 3 3 3}
 }
 
 # Every other column is mirrored, so that neighbouring columns face each other with plates of one
@@ -122,10 +130,10 @@ proc joiner {side kind bit} {
 # PULL-UP BARS
 # Each pull-up is two 53.5 um bars folded at the bottom, in an order that nests the folds. The
 # switch node end leaves at the height of its bit's track in row 2, or of a track free on that side.
-set bars(-1) {off1 off3 off0 off2 a2 a0 a3 a1}
-set bars(1) {off0 off2 off1 off3 b3 b1 b2 b0}
-set terminal_height(-1) {0 8.6 1 5.6 2 10.1 3 7.1}
-set terminal_height(1) {0 5.6 1 10.1 2 7.1 3 11.6}
+set bars(-1) {off0 off2 off1 off3 a3 a1 a2 a0}
+set bars(1) {off0 off1 off3 off2 b2 b3 b1 b0}
+set terminal_height(-1) {0 5.6 1 8.0 2 6.8 3 9.2}
+set terminal_height(1) {0 5.6 1 6.8 2 9.8 3 8.0}
 set terminal_row 2
 set block_y [expr {[row_y $terminal_row] - 52.45}]
 proc bar_x {side name} {
@@ -150,13 +158,13 @@ for {set row 1} {$row <= 4} {incr row} {
         dict set heights $bit a $height
         set columns [dict get $units $bit]
         if {[llength $columns] == 1 && [facing $columns] > 0} {dict set heights $bit b $height}
-        set height [expr {$height + 1.5}]
+        set height [expr {$height + 1.2}]
     }
-    set height [expr {$height + 1.5}]
+    set height [expr {$height + 1.8}]
     foreach bit $bits {
         if {![dict exists $heights $bit b]} {
             dict set heights $bit b $height
-            set height [expr {$height + 1.5}]
+            set height [expr {$height + 1.2}]
         }
     }
 
@@ -202,14 +210,15 @@ for {set row 0} {$row < 6} {incr row} {
     cut via1 [joiner 1 vss 0] [vss_track $row]
     for {set column 0} {$column < 6} {incr column} {
         set x [expr {$column * $pitch_x}]
-        if {[facing $x] > 0} {
-            getcell vco_bank_unit child 0 0 parent ${x}um ${y}um
-        } else {
-            getcell vco_bank_unit h child 0 0 parent ${x}um ${y}um
-        }
         set bit D
         if {$row >= 1 && $row <= 4 && $column >= 1 && $column <= 4} {
             set bit [lindex $pattern [expr {$row - 1}] [expr {$column - 1}]]
+        }
+        set cell [expr {$bit eq "0" ? "vco_bank_unit_lsb" : "vco_bank_unit"}]
+        if {[facing $x] > 0} {
+            getcell $cell child 0 0 parent ${x}um ${y}um
+        } else {
+            getcell $cell h child 0 0 parent ${x}um ${y}um
         }
         if {[string is integer $bit]} {
             continue
@@ -328,25 +337,9 @@ for {set column 1} {$column <= 4} {incr column} {
 rect metal4 $strap_left [expr {$top_bar - $strap_half}] $strap_right [expr {$top_bar + $strap_half}]
 rect metal4 $strap_left [expr {$bottom_bar - $strap_half}] $strap_right [expr {$bottom_bar + $strap_half}]
 
-# FIXED CAPACITANCE
-# The bottom plates reach vss through a via2 beside the capm, where the generator leaves metal3 bare.
-# The vss joiners beside the array span the vss tracks, and the fixed MIMs' ties when there are any.
-set vss_top [vss_track -1]
-set vss_bottom [vss_track 5]
-if {$fixed_side > 0} {
-    set vss_top 18.0
-    set vss_bottom [expr {2 * $centre - $vss_top}]
-    set tie_x [expr {$middle + $fixed_side / 2.0 + 0.85}]
-    foreach name {fixed_p fixed_n} y "$vss_top $vss_bottom" bar "$top_bar $bottom_bar" {
-        place_mim $middle $y $fixed_side $name
-        rect metal4 [expr {$middle - 1.0}] [expr {min($y, $bar) + 0.5}] [expr {$middle + 1.0}] [expr {max($y, $bar) - 0.5}]
-        hwire metal2 [joiner -1 vss 0] [joiner 1 vss 0] $y
-        rect metal2 [expr {$tie_x - 0.25}] [expr {$y - 0.2}] [expr {$tie_x + 0.25}] [expr {$y + 0.2}]
-        cut via2 $tie_x $y 0.14
-    }
-}
+# VSS JOINERS
 foreach side {-1 1} {
-    vwire metal2 [joiner $side vss 0] $vss_bottom $vss_top
+    vwire metal2 [joiner $side vss 0] [vss_track 5] [vss_track -1]
 }
 
 # PORTS
@@ -363,7 +356,7 @@ for {set bit 3} {$bit >= 0} {incr bit -1} {
 for {set bit 3} {$bit >= 0} {incr bit -1} {
     port_box off$bit metal1 $off_x(-1,$bit) [expr {$off_bottom - 0.6 * $bit}]
 }
-port_box vss metal2 [joiner -1 vss 0] $vss_top
+port_box vss metal2 [joiner -1 vss 0] [vss_track -1]
 
 select top cell
 gds write build/layout/vco_bank.gds
