@@ -24,8 +24,8 @@ module fsm_tb;
 
     // Per-side tank capacitance in fF at codes 0 to 15: drawn tank at tt, 27 C, mid
     // control, from "signoff sim signoff/dill_tank.toml tank"
-    real tank_ff [16] = '{776.2, 793.0, 810.5, 826.5, 845.9, 862.6, 879.3, 895.2,
-                          915.0, 931.8, 948.5, 964.5, 981.0, 997.8, 1013.7, 1029.7};
+    real tank_ff [16] = '{766.7, 787.2, 808.2, 828.5, 848.4, 868.0, 887.7, 907.1,
+                          929.9, 950.2, 970.9, 991.0, 1010.5, 1030.0, 1049.3, 1068.6};
 
     int unsigned seed = 2400;
 
