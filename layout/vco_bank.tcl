@@ -93,7 +93,9 @@ set pitch_x [expr {2 * $unit_side + 6.4}]  ;# 1.2 um between neighbouring bottom
 set pitch_y [expr {$switch_width + 13.1}]
 set middle [expr {2.5 * $pitch_x}]
 
-# Bits about a common centroid. S is the spare, tied off like the ring of dummies around the array.
+# Bits about a common centroid. Bit 3 fills the outer rows and bit 2 the ends of the inner rows, so
+# that each of them needs one track a side in only two rows. S is the spare, tied off like the ring of
+# dummies around the array.
 set pattern {
     {3 3 3 3}
     {2 S 0 2}
@@ -108,10 +110,10 @@ proc facing {x} {
     return [expr {round($x / $pitch_x) % 2 ? 1 : -1}]
 }
 
-# Channel above each row, from the cells up: a tracks (a bit with one unit shares its track with
-# b), a gap, b tracks, the gate tracks, and the vss track of the row above. Switch node tracks
-# stand 1.5 um apart and the gap keeps the a and b groups 3 um apart, because the off-state
-# capacitance of these nodes sets the bank's Q.
+# Channel above each row, from the cells up: a tracks (a bit with one unit in a column that is not
+# mirrored shares its track with b), a gap, b tracks, the gate tracks, and the vss track of the row
+# above. Switch node tracks stand 1.2 um apart and the gap keeps the a and b groups 3 um apart,
+# because the off-state capacitance of these nodes sets the bank's span and Q.
 proc row_y {row} {global pitch_y; return [expr {-$row * $pitch_y}]}
 proc gate_track {row index} {return [expr {[row_y $row] + 13.1 + 0.6 * $index}]}
 proc vss_track {row} {global ring_y; return [expr {[row_y $row] + $ring_y - 0.87}]}
