@@ -1468,3 +1468,143 @@ here can therefore pass 30 on a slower day. Failures met on the way:
   want a core than the machine has (the run count of /proc/loadavg), and always one when none of its own is
   running. In the last CI run its oscillating runs took 3.2 to 3.9 CPU minutes each, in as much wall time,
   and CI took 28 min 60 s.
+
+Bank span
+---------
+
+The specification asks the bank to span 2.20 to 2.60 GHz at mid control in steps of at most 40 MHz. The
+extracted bank gave 2.535 and 2.206 GHz oscillating at tt in the model bench of the last CI run, because its
+drawn wiring kept too much of each unit's capacitance in the off state. Off, a unit is its MIM in series
+with the capacitance of its switch nodes, and that node capacitance sets both the code-0 capacitance and
+the part of the unit that the code switches. The bank is now drawn as follows:
+
+- Every other column of the 6 x 6 array is mirrored, so that neighbouring columns face each other with
+  plates of one tank net, and lo_p and lo_n meet only across a switch.
+- lo_p and lo_n run on 0.6 um metal4 straps down the plate columns of the four active rows, from a bar in
+  the channel above row 1 (lo_p) or above row 5 (lo_n). Nothing of lo_p or lo_n runs over the dummies. The
+  two straps of the spare's column hop over its tied plates on metal5.
+- Bit 3 fills rows 1 and 4 and bit 2 the ends of rows 2 and 3, so that each of them needs one track a side
+  in two rows only. Bits 1 and 0 and the spare hold the middle of rows 2 and 3.
+- The switches are nfet_01v8_lvt, 14.2 um, for a lower Ron per um and so less node capacitance for the
+  same switch Q. The unit MIM is 3.8 um, and bit 0's unit 3.85 um (below).
+
+The extracted bank (``signoff run signoff/vco_bank.toml --only drc,lvs,pex``, 2026-12-25) carries these
+wiring capacitances per side, and the following table the bank's own figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance (fF)
+     - before
+     - now
+   * - lo_p to lo_n
+     - 17.8
+     - 3.5
+   * - lo_p / lo_n to vss
+     - 37.8 / 38.0
+     - 24.8 / 24.6
+   * - a / b of one bit 3 unit, a to b counted twice
+     - 13.6 / 13.9
+     - 12.3 / 12.3
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - code 0 / code 15, fF per side
+     - 227.1 / 529.1
+     - 242.8 / 608.3
+     - 211.4 / 457.8
+   * - switch Q (row at least 40)
+     - 64.0
+     - 49.3
+     - 79.3
+
+The five crossings gave a switch Q of 63.4 (fast_hot_low), 44.3 (slow_hot_high), 110.8 (fast_cold), 67.7
+(slow_passives_low) and 56.6 (fast_passives_high) (``signoff sim signoff/crossings/vco_bank.toml bank`` at
+those corners, 2026-12-25). The bank alone figures above are from ``signoff sim signoff/vco_bank.toml bank``
+at each corner, 2026-12-25. The drawn area is 19622 um2.
+
+The tank bench (``signoff sim signoff/dill_tank.toml tank``, 2026-12-25) gives the AC tank with the new bank:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - code 0 / code 15 (GHz)
+     - 2.5593 / 2.1640
+     - 2.5377 / 2.0895
+     - 2.5826 / 2.2387
+   * - largest step (MHz)
+     - 33.7
+     - 39.6
+     - 28.5
+
+Oscillating at tt (``signoff sim signoff/dill_tank.toml model --corner tt``, 2026-12-25), code 0 runs at
+2.6036 GHz and code 15 at 2.1991 GHz. The largest step is 33.5 MHz, between codes 0 and 1, and the model
+agrees with the transistors within 2.92 MHz (code 7). The oscillating tank runs 44.3 MHz above the AC tank
+at code 0 and 35.1 MHz at code 15. The model fitted in AC gives a largest step of 32.8 MHz for the bank_step
+row (``signoff sim signoff/dill_tank.toml model_fit --corner tt``, 2026-12-25).
+
+The calibration still holds at the corners (``signoff sim signoff/dill_tank.toml cal``, 2026-12-25): at slow
+it settles on code 0101 with a margin of 45.0 MHz, and at fast on code 1001 with 39.9 MHz, with no wrong
+search decision and CAL_ERR low at both. The fsm bench's oscillator table now holds the tank bench's
+capacitances at tt, and the bench passes all 21351 checks of its 663 calibrations (``signoff sim
+signoff/dill_tank.toml fsm``, 2026-12-25). None of its fixed cases needed a change. The planted fault
+bank_unit_oversized, regenerated for the new sizes, gives a largest step of 57.5 MHz in model_fit at tt on a
+patched copy of the tree, over the bank_step row's 40 MHz.
+
+The span and the step at slow leave little room to each other. At the cap-high corner the MIM has 2.231
+fF/um2 and 0.35 fF/um of edge against 2.00 and 0.19 at tt, so a 3.8 um unit gains 18%, and its switched
+part more, since the node capacitance in series with it does not follow. Every step at slow is thus about
+17% larger than at tt, while the tank's other capacitance barely moves. For a given band at tt, the
+code-0 step at slow follows f0 (R^2 - 1), R being the ratio of the band's ends (38.8 MHz per GHz from three
+sizes in the tank bench), and at the band that the specification asks for oscillating (2.556 and 2.164 GHz
+in the AC tank) it comes to about 39.2 MHz at the least.
+The bank is sized for the middle of that narrow room, with 3.6 MHz at code 0 and 0.9 MHz at code 15
+oscillating, and 0.4 MHz on the 40 MHz step at slow. A step of 38 MHz at slow is out of reach for this band.
+
+Failures met on the way (scratch runs are ``signoff run signoff/vco_bank.toml --only drc,lvs,pex`` and
+``signoff sim signoff/vco_bank.toml bank`` on intermediate drawings, 2026-12-25):
+
+- Straps side by side. The old metal5 straps ran the array's whole height, lo_n of one column 3.6 um from
+  lo_p of the next, and over the dummy rows. Mirroring the columns and ending the straps at the active rows
+  took lo_p to lo_n from 17.8 to 7.4 fF and lo to vss from 38 to 25 and 26 fF. The narrow metal4 straps took
+  them to 3.2 and 23 fF, and code 0 from 225 to 215 fF at the same sizes.
+- Shared track in a mirrored column. A bit with one unit in a row shares one track height for a and b. In a
+  mirrored column the a stub stands right of the b stub, so each track ran over the other's via and LVS
+  found a0 and b0, and a1 and b1, shorted. Such a unit now has a b track of its own.
+- Channel too full. That extra track pushed the b tracks of a row with three bits onto the gate tracks, and
+  LVS found on0 shorted to a0 and b0. The pattern now keeps single units out of mirrored columns where the
+  channel has no room.
+- Straps onto the spare. The metal4 straps ran over the spare's plates, which are tied to vss like the
+  dummies', and LVS found lo_p, lo_n and vss shorted. The straps of that column hop over it on metal5.
+- Via4 with no cut. The hops' via4 drawn 0.8 um square made no cut in Magic, so two plates lost lo_n and
+  lo_p; at 1.18 um, as elsewhere in the script, they connect.
+- Switch wiring as a floor. The kit's nfet with metal1 over both rails has 2.3 fF from drain to source and
+  1.4 fF from each to the substrate at 14 um (scratch extraction of the generator alone). A unit alone has
+  2.7 fF from a to b and 2.9 fF from a to vss, so about 8 fF of each unit's node capacitance is in the
+  device and its own cell. Rails of local interconnect alone would take the coupling to 0.9 fF but add
+  hundreds of ohms along the finger, so the rails stay.
+- Regular switches. With nfet_01v8 the switch width that holds Q above 40 at slow left code 0 near 236 fF
+  and the band too low. The lvt switch of the same size (14 um, 3.6 um unit) raised Q from 63.0 to 68.8 at
+  tt and from about 47 to 52.6 at slow, and lowered code 0 by 4 fF.
+- lvt at the hot crossing. A 12.5 um lvt switch gave Q 41.6 at slow but 37.5 at slow_hot_high, where the
+  lvt device loses more to temperature. The switch is now 14.2 um (44.3 there).
+- Tracks across the array. With bits 3 and 2 spread over all rows, each unit's nodes carried about 5 fF of
+  track and joiner, most of it in tracks that cross the array. The new pattern took code 0 from 231.4 to
+  228.0 fF with a 3.9 um unit and a 14 um switch.
+- Bit 0 short. Bit 0's single unit carries a whole track each side on its own and had a step 5% below bit
+  1's, so the step from code 1 to 2 (twice bit 1 less bit 0) was the largest. Bit 0's MIM is 0.05 um
+  larger, which took the largest step from 34.3 to 33.5 MHz at tt and from 39.9 to 39.4 MHz at slow in the
+  tank bench.
+- Steps at slow. With the band centred as the brief's margins asked (code 0 at 2.567 and code 15 at 2.155
+  GHz in the AC tank at tt), the tank bench at slow gave a largest step of 42.1 MHz, over the
+  specification's 40 MHz (above). The band's ends were then brought to the specification's with small
+  margins.
