@@ -36,9 +36,10 @@ let zdiff = v(lo_p) - v(lo_n)
 wrdata tank_off.txt real(zdiff) imag(zdiff)
 
 * START-UP
-* A 10 ps step leaves the envelope as it is at 5 ps (t90 within 1.1 ns at tt) and halves the run.
+* A 20 ps step reads t90 within 1.0 ns and the swing within 0.6% of a 10 ps step at tt, slow and fast (this
+* bench at both steps, 2026-12-26), in about 60% of the run time; 10 ps was within 1.1 ns of 5 ps.
 save v(lo_p) v(lo_n)
-tran 10p 280n 0 10p
+tran 20p 280n 0 20p
 let vdiff = v(lo_p) - v(lo_n)
 wrdata startup.txt vdiff
 .endc

@@ -40,17 +40,18 @@ CONTROL_POINTS = [round(-0.2 + 0.1 * step, 1) for step in range(17)]
 TEMPERATURE_POINTS = [0.0, 70.0]
 TEMPERATURE_CONTROLS = [0.2, 0.6, 1.0]
 
-# The varactor's tank-side node settles with about 43 ns and the oscillation is up by about 130 ns, so the
-# window opens five time constants later. A window whose halves differ by more than a tenth of the agreement
-# limit is still settling and is refused.
-WINDOW = (350e-9, 400e-9)
+# WINDOWS
+# After start-up the frequency settles with the bias nodes, slowest at code 0: a time constant of 72 ns at tt,
+# 99 ns at slow and 56 ns at fast, fitted to windows of a 700 ns run of codes 0 and 15 at each corner
+# (span bench with a late window, 2026-12-26). The oscillation is up by about 160 ns, so the first window
+# opens five time constants later, and each step of code, control or supply waits five more. A window whose
+# halves differ by more than a tenth of the agreement limit is still settling and is refused.
+SETTLING_S = {"tt": 72e-9, "slow": 99e-9, "fast": 56e-9}
+STARTUP_S = 160e-9
+WINDOW_S = 50e-9
 DRIFT_LIMIT_HZ = 1e6
 MODEL_WINDOW = (10e-9, 40e-9)
-
-# A 0.4 V step of VCTRL kicks the varactor's tank-side node, which then settles like the start-up. A run that
-# steps VCTRL to both ends after its mid-control window opens each next window five time constants (at
-# about 53 ns at tt) after its step; the first end read 0.65 MHz off a run of its own (code 8 at 0.2 V).
-CONTROL_STEP_S = 265e-9
+SUPPLY_STEP_V = 0.03
 
 
 # DECKS
@@ -84,7 +85,8 @@ def macro(supply, enable, levels, control):
         "rcontrol control_source vctrl 1k",
     ]
     for bit, level in enumerate(levels):
-        lines.append(f"vcode{bit} code{bit}_source 0 {{{level}*vddd}}")
+        source = level if str(level).startswith("pwl(") else f"{{{level}*vddd}}"
+        lines.append(f"vcode{bit} code{bit}_source 0 {source}")
         lines.append(f"rcode{bit} code{bit}_source code{bit} 1k")
     lines += [
         "xdut vddc vddd 0 ibias vctrl en code3 code2 code1 code0 lo_p lo_n div8 vco_analog",
@@ -125,30 +127,45 @@ def ac_deck(points, celsius=None):
     return text + "\n" + "\n".join(control)
 
 
-def control_source(controls):
-    """VCTRL held at the first level, then stepped to each next one CONTROL_STEP_S after the last window."""
-    if len(controls) == 1:
-        return f"{controls[0]}"
-    points = [f"0 {controls[0]}"]
-    for index, level in enumerate(controls[1:]):
-        at = WINDOW[1] + index * CONTROL_STEP_S
-        points.append(f"{at * 1e9:g}n {controls[index]} {at * 1e9 + 0.1:g}n {level}")
-    return f"pwl({' '.join(points)})"
+def settling():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in SETTLING_S:
+        raise MeasureError(f"no measured settling time for corner {corner!r}; the oscillating runs know "
+                           f"{', '.join(SETTLING_S)}")
+    return 5 * SETTLING_S[corner]
 
 
 def windows(count):
-    return [(WINDOW[0] + index * CONTROL_STEP_S, WINDOW[1] + index * CONTROL_STEP_S) for index in range(count)]
+    """The window of each point of a run: the first after start-up, each next after the step that ends the one before."""
+    first = STARTUP_S + settling()
+    return [(first + index * (settling() + WINDOW_S), first + WINDOW_S + index * (settling() + WINDOW_S))
+            for index in range(count)]
 
 
-def oscillating_deck(code, supply, controls=(fit.MID_CONTROL,)):
+def stepped(values):
+    """A source that holds each value through its window and steps to the next at that window's end."""
+    if len(set(values)) == 1:
+        return f"{values[0]}"
+    points = [f"0 {values[0]}"]
+    for (_, end), before, after in zip(windows(len(values)), values, values[1:]):
+        points.append(f"{end * 1e9:g}n {before} {end * 1e9 + 0.1:g}n {after}")
+    return f"pwl({' '.join(points)})"
+
+
+def oscillating_deck(points):
+    """One run through (code, control, supply) points, each held until its window ends."""
+    codes, controls, supplies = zip(*points)
+    bits = [stepped(["{vddd}" if fit.bits(code)[bit] else "0" for code in codes]) for bit in range(4)]
+    bits = [level if level.startswith("pwl(") else ("1" if level == "{vddd}" else "0") for level in bits]
+    title = ", then ".join(f"code {code} at VCTRL {control} V and VDDC {supply} V" for code, control, supply in points)
     return "\n".join([
-        deck_head(f"code {code} oscillating at {supply} V"),
-        macro(supply, "pulse(0 {vddd} 20n 100p 100p 10u 20u)", fit.bits(code), control_source(controls)),
+        deck_head(title),
+        macro(stepped(supplies), "pulse(0 {vddd} 20n 100p 100p 10u 20u)", bits, stepped(controls)),
         f".include {ROOT}/benches/tank_noise.inc",
         ".control",
         "set num_threads=1",
         "save v(lo_p) v(lo_n)",
-        f"tran 5p {windows(len(controls))[-1][1] * 1e9:g}n 0 5p",
+        f"tran 5p {windows(len(points))[-1][1] * 1e9:g}n 0 5p",
         "let vdiff = v(lo_p) - v(lo_n)",
         "wrdata lo.txt vdiff",
         ".endc",
@@ -236,25 +253,21 @@ def resonance(log, name):
     return value
 
 
-def oscillating_frequencies(folder, code, supply, controls=(fit.MID_CONTROL,)):
-    """Frequency in each control level's window of one run, refusing a window that still drifts."""
-    run_deck(folder, oscillating_deck(code, supply, controls))
+def oscillating_frequencies(folder, points):
+    """Frequency in the window of each (code, control, supply) point of one run, refusing a window that still drifts."""
+    run_deck(folder, oscillating_deck(points))
     time, (vdiff,) = read_wrdata(folder / "lo.txt", 1)
-    spans = windows(len(controls))
+    spans = windows(len(points))
     if time[-1] < spans[-1][1] * (1 - 1e-6):
         raise MeasureError(f"{folder}/lo.txt ends at {time[-1] * 1e9:.1f} ns (truncated run)")
-    found = []
-    for level, span in zip(controls, spans):
+    found = {}
+    for point, span in zip(points, spans):
         drift = window_drift(time, vdiff, *span)
         if abs(drift) > DRIFT_LIMIT_HZ:
-            raise MeasureError(f"code {code} at {supply} V and VCTRL {level} V drifts by {drift / 1e6:.2f} MHz "
-                               "across its window, so it is not settled")
-        found.append(fit_frequency(time, vdiff, *span))
+            raise MeasureError(f"code {point[0]} at VCTRL {point[1]} V and {point[2]} V drifts by {drift / 1e6:.2f} "
+                               "MHz across its window, so it is not settled")
+        found[point] = fit_frequency(time, vdiff, *span)
     return found
-
-
-def oscillating_frequency(folder, code, supply):
-    return oscillating_frequencies(folder, code, supply)[0]
 
 
 def parallel(jobs):
@@ -266,45 +279,42 @@ def parallel(jobs):
         return [future.result() for future in futures]
 
 
-def end_points():
-    return [(code, level) for code in END_CODES for level in CONTROL_ENDS]
-
-
-def supply_points():
-    """Both points stay inside 0.57 to 0.66 V, as in the push bench."""
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    low = max(0.57, min(vdd - 0.015, 0.63))
-    return low, low + 0.03
-
-
 # SIMULATIONS
+def fit_supply(vdd):
+    return vdd + SUPPLY_STEP_V if vdd + SUPPLY_STEP_V <= 0.66 else vdd - SUPPLY_STEP_V
+
+
+def chains(vdd):
+    """The oscillating points of the comparison, three to a run at most so that no run takes 20 minutes.
+
+    Codes 0, 8 and 15 go to both control ends after mid control, and the last run ends at the fit's second
+    supply.
+    """
+    middle = fit.MID_CONTROL
+    runs = [[(code, middle, vdd)] + [(code, level, vdd) for level in CONTROL_ENDS] for code in END_CODES]
+    others = [(code, middle, vdd) for code in range(16) if code not in END_CODES]
+    others.append((REFERENCE_CODE, middle, fit_supply(vdd)))
+    runs += [others[start:start + 3] for start in range(0, len(others), 3)]
+    return runs
+
+
 def simulate(folder, mode):
     """Every transistor run of the mode, on one pool: AC fits, and in compare mode the oscillating runs."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     mid_points = [(code, fit.MID_CONTROL) for code in range(16)]
     control_points = [(REFERENCE_CODE, level) for level in CONTROL_POINTS if level != fit.MID_CONTROL]
     warm_points = [(REFERENCE_CODE, level) for level in TEMPERATURE_CONTROLS]
-    jobs = {"room": (run_deck, (folder / "ac", ac_deck(mid_points + control_points, fit.ROOM_C)))}
+    jobs = {}
+    if mode == "compare":
+        # the longest runs first
+        for index, chain in enumerate(chains(vdd)):
+            jobs["chain", index] = (oscillating_frequencies, (folder / f"run{index}", chain))
+    jobs["room"] = (run_deck, (folder / "ac", ac_deck(mid_points + control_points, fit.ROOM_C)))
     for celsius in TEMPERATURE_POINTS:
         jobs[celsius] = (run_deck, (folder / f"ac_{celsius:g}c", ac_deck(warm_points, celsius)))
-    if mode == "compare":
-        # Codes 0, 8 and 15 step VCTRL to both ends after their mid-control window, so their runs are the
-        # longest and start first.
-        for code in END_CODES:
-            jobs["chain", code] = (oscillating_frequencies, (folder / f"code{code}", code, vdd,
-                                                             (fit.MID_CONTROL,) + CONTROL_ENDS))
-        for code in LARGE_SIGNAL_CODES:
-            for supply in supply_points():
-                jobs[code, supply] = (oscillating_frequency,
-                                      (folder / f"fit_code{code}_{round(supply * 1000)}mv", code, supply))
-        for code in range(16):
-            if code not in END_CODES:
-                jobs[f"code{code}"] = (oscillating_frequency, (folder / f"code{code}", code, vdd))
     results = dict(zip(jobs, parallel(list(jobs.values()))))
-    for code in END_CODES if mode == "compare" else ():
-        middle, *ends = results.pop(("chain", code))
-        results[f"code{code}"] = middle
-        results.update({(code, "vctrl", level): f for level, f in zip(CONTROL_ENDS, ends)})
+    for key in [key for key in results if isinstance(key, tuple) and key[0] == "chain"]:
+        results.update(results.pop(key))
     return results
 
 
@@ -331,12 +341,14 @@ def fit_model(folder, results, large_signal):
     # The small-signal side of the lack is the model's own, at the corner's temperature.
     small = {**parameters, "c_large0": 0.0, "c_large_unit": 0.0, "c_large1": 0.0, "control_swing": 0.0}
     if large_signal:
-        # Code 8's runs at the control ends set the varactor's swing, so they are fit points as well as
-        # comparison points; codes 0 and 15 at the ends are not fitted.
-        oscillating = {(code, v, fit.MID_CONTROL): results[code, v] for code in LARGE_SIGNAL_CODES
-                       for v in supply_points()}
-        oscillating.update({(REFERENCE_CODE, float(os.environ["SIGNOFF_VDD"]), level):
-                            results[REFERENCE_CODE, "vctrl", level] for level in CONTROL_ENDS})
+        # The lack is fitted to codes 0 and 15 at mid control and code 8 at the second supply, and the swing
+        # to code 8 at both control ends. Those points are comparison points too; the other thirteen codes
+        # at mid control and codes 0 and 15 at the ends are not fitted.
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        fitted = [(code, fit.MID_CONTROL, vdd) for code in LARGE_SIGNAL_CODES]
+        fitted += [(REFERENCE_CODE, fit.MID_CONTROL, fit_supply(vdd))]
+        fitted += [(REFERENCE_CODE, level, vdd) for level in CONTROL_ENDS]
+        oscillating = {(code, supply, control): results[code, control, supply] for code, control, supply in fitted}
         large, large_residual = fit.fit_large_signal(small, oscillating, float(os.environ["SIGNOFF_TEMP"]))
         parameters.update(large)
         report("c_large_ff", parameters["c_large0"] * 1e15)
@@ -344,9 +356,8 @@ def fit_model(folder, results, large_signal):
         report("c_large_ff_per_v", parameters["c_large1"] * 1e15)
         report("control_swing_v", parameters["control_swing"])
         report("large_signal_residual_ff", large_residual * 1e15)
-        for (code, v, level), f in oscillating.items():
-            if level == fit.MID_CONTROL:
-                report(f"fit_code{code}_{round(v * 1000)}mv_ghz", f / 1e9)
+        report(f"fit_code{REFERENCE_CODE}_{round(fit_supply(vdd) * 1000)}mv_ghz",
+               results[REFERENCE_CODE, fit.MID_CONTROL, fit_supply(vdd)] / 1e9)
     else:
         parameters.update(small)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
@@ -389,7 +400,7 @@ def compare_ends(model, results):
     for level, side in zip(CONTROL_ENDS, ("low", "high")):
         errors = []
         for code in END_CODES:
-            f_circuit = results[code, "vctrl", level]
+            f_circuit = results[code, level, float(os.environ["SIGNOFF_VDD"])]
             error = model[code, level] - f_circuit
             errors.append(abs(error))
             report(f"f_code{code}_vctrl{round(level * 1000)}mv_ghz", f_circuit / 1e9)
@@ -398,7 +409,8 @@ def compare_ends(model, results):
 
 
 def compare(model, results):
-    circuit = [results[f"code{code}"] for code in range(16)]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    circuit = [results[code, fit.MID_CONTROL, vdd] for code in range(16)]
     errors = [m - c for m, c in zip(model, circuit)]
     for code, (f_model, f_circuit) in enumerate(zip(model, circuit)):
         report(f"f_code{code}_ghz", f_circuit / 1e9)
@@ -411,7 +423,9 @@ def compare(model, results):
 def span(folder):
     """The bank's ends oscillating at mid control, for the corners where the model is not compared."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    top, bottom = parallel([(oscillating_frequency, (folder / f"code{code}", code, vdd)) for code in (0, 15)])
+    points = [(code, fit.MID_CONTROL, vdd) for code in (0, 15)]
+    jobs = [(oscillating_frequencies, (folder / f"code{point[0]}", [point])) for point in points]
+    top, bottom = [found[point] for found, point in zip(parallel(jobs), points)]
     report("f_code0_ghz", top / 1e9)
     report("f_code15_ghz", bottom / 1e9)
 
@@ -431,7 +445,8 @@ def main(mode):
     osdi = compile_model(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     mid_points = [(code, fit.MID_CONTROL) for code in range(16)]
-    points = mid_points + (end_points() if mode == "compare" else [])
+    ends = [(code, level) for code in END_CODES for level in CONTROL_ENDS]
+    points = mid_points + (ends if mode == "compare" else [])
     frequencies = dict(zip(points, model_frequencies(folder, osdi, parameters, vdd, points)))
     model = [frequencies[point] for point in mid_points]
     print_model_figures(model)

@@ -247,16 +247,36 @@ def test_run_waits_for_a_free_core(tmp_path, monkeypatch):
     assert bench._running == 0
 
 
-def test_control_steps_follow_each_window(monkeypatch):
+def test_each_step_follows_a_window(monkeypatch):
     from model import bench
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    assert bench.control_source((0.6,)) == "0.6"
-    assert bench.control_source((0.6, 0.2, 1.0)) == "pwl(0 0.6 400n 0.6 400.1n 0.2 665n 0.2 665.1n 1.0)"
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     spans = bench.windows(3)
-    assert spans[0] == pytest.approx((350e-9, 400e-9))
-    assert spans[2] == pytest.approx((880e-9, 930e-9))
-    deck = bench.oscillating_deck(8, 0.6, (0.6, 0.2, 1.0))
-    assert "tran 5p 930n 0 5p" in deck
-    assert "vcontrol control_source 0 pwl(0 0.6 400n" in deck
-    assert "tran 5p 400n 0 5p" in bench.oscillating_deck(8, 0.6)
+    assert spans[0] == pytest.approx((520e-9, 570e-9))
+    assert spans[2] == pytest.approx((1340e-9, 1390e-9))
+    assert bench.stepped([0.6, 0.6]) == "0.6"
+    assert bench.stepped([0.6, 0.2, 1.0]) == "pwl(0 0.6 570n 0.6 570.1n 0.2 980n 0.2 980.1n 1.0)"
+    deck = bench.oscillating_deck([(14, 0.6, 0.6), (8, 0.6, 0.63)])
+    assert "tran 5p 980n 0 5p" in deck
+    assert "vcore core_source 0 pwl(0 0.6 570n 0.6 570.1n 0.63)" in deck
+    assert "vcode1 code1_source 0 pwl(0 {vddd} 570n {vddd} 570.1n 0)" in deck
+    assert "vcode0 code0_source 0 {0*vddd}" in deck
+    assert "vcode3 code3_source 0 {1*vddd}" in deck
+
+
+def test_unknown_corner_has_no_settling(monkeypatch):
+    from model import bench
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    with pytest.raises(MeasureError):
+        bench.windows(1)
+
+
+def test_chains_cover_every_code_and_both_ends():
+    from model import bench
+    points = [point for chain in bench.chains(0.6) for point in chain]
+    assert len(points) == len(set(points)) == 16 + 6 + 1
+    assert {code for code, control, supply in points if control == 0.6 and supply == 0.6} == set(range(16))
+    assert max(len(chain) for chain in bench.chains(0.6)) <= 3
+    assert (8, 0.6, 0.63) in points and (8, 0.6, 0.63) in [point for point in points if point[2] != 0.6]
+    assert bench.fit_supply(0.66) == pytest.approx(0.63)
