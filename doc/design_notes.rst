@@ -523,8 +523,9 @@ Pushing
 The first cut's push bench stepped VDDC at 235 ns, while the varactor's tank-side node was still settling
 from start-up (36 kohm against about 1.2 pF, 43 ns), and the step itself reached that node at once through
 the coupling MIM. It reported 259, 339 and 159 MHz/V at tt, slow and fast. The bench now steps at 480 ns,
-opens its windows at 350 and 700 ns (five time constants after start-up and after the step), and refuses a
-window whose two halves differ by more than 10% of the shift. On the first cut's schematic it gives
+opened its windows at 350 and 700 ns (five time constants of the 43 ns estimate after start-up and after the
+step), and refuses a window whose two halves differ by more than 10% of the shift. Its timing now follows the
+measured settling (Supply paths, Push bench timing). On the first cut's schematic it gives
 64.8 MHz/V at tt (``signoff sim signoff/dill_tank.toml push --corner tt`` on the first bench of this kind,
 with its step at 600 ns).
 
@@ -995,8 +996,9 @@ Every row held at every point but one bench. At ss, 0 C, VDDC 0.66 V, VDDD 1.62 
 high window, whose halves differ by 241 kHz against 10% of a 2.28 MHz shift: the varactor's bias node, behind
 36 kohm that is higher still at this resistor corner, has not settled in the 220 ns after the step. The same bench with
 its step at 600 ns and its windows at 470 and 820 ns reads 74 MHz/V settled and 360 MHz/V early there (a
-scratch copy of the bench, ``signoff sim signoff/crossings/dill_tank.toml push``, same day). This refusal
-stands in signoff/pending. The first run of ``make crossings`` also stopped on the div8_edges post at
+scratch copy of the bench, ``signoff sim signoff/crossings/dill_tank.toml push``, same day). The push bench
+now opens its windows five measured time constants after start-up and after its step, and reads 67.6 MHz/V
+settled at that crossing (Supply paths, below). The first run of ``make crossings`` also stopped on the div8_edges post at
 ff, 0 C, 0.66 V, 1.98 V and at ff with high passives: DIV8 lags the tank by the buffer and divider, and
 the window's last DIV8 edge came after the run's last tank crossing. The post now counts only the edges with
 tank crossings on both sides (with a test), and both runs read 0 cycles lost.

@@ -6,9 +6,9 @@ changes, budgets) by hand calculation, with no simulation. A second reading of t
 specification added cases C1 to C3. A review of the first cut, made with ``signoff sim`` on a copy of the
 landed project, added V1 to V5. A design review of the built specification (netlists, layout scripts,
 benches and a CI run's waveforms) found D1 to D8, and a review of the differential buffer and the
-falling-edge search found D9 to D12. D1, D2, D6 and D9 to D12 are repaired and below. D3 to D5, D7 and D8
-(the bank's span, the supply paths, the model, the pushing stretch row and the routing between the drawn
-blocks) are not repaired yet. Each finding, its fix and the bench or run that covers it are below. The
+falling-edge search found D9 to D12. D1 to D7 and D9 to D12 are below. D3 and D5 are repaired, D4 is
+measured and printed with its fix left to the regulated mode, and D7 is recorded. D8 (the routing between
+the drawn blocks) is not repaired yet. Each finding, its fix and the bench or run that covers it are below. The
 column "Run" says whether that bench has been run on the current circuit, and where.
 
 .. list-table::
@@ -202,6 +202,45 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - CI run of 2026-12-25 with the push bench at 10 ps: buffer_loop at three corners (68 to 88 deg), both
        faults caught on their patched copies: the wiring fault read 53 deg at slow and the long resistor 237
        to 266 ns
+   * - D3
+     - The bank spanned 2.25 to 2.59 GHz oscillating at tt, short of the specification's 2.20 to 2.60 GHz,
+       because the drawn bank kept too much of each unit's capacitance in the off state (lo_p to lo_n
+       straps side by side, long switch-node tracks).
+     - serious
+     - The bank is redrawn with mirrored neighbouring columns so that lo_p and lo_n meet only across a
+       switch, short metal4 tank straps over the active rows, and short switch-node tracks; nfet_01v8_lvt
+       switches of 14.2 um and 3.8 um unit MIMs (bit 0's 3.85 um). The architecture's bank named an
+       nfet_01v8 switch; the lvt switch gives the same Q with less switch-node capacitance (design notes,
+       Bank span). The span's margins are thin at both ends, because at slow the step at code 0 grows as the
+       band widens and would pass 40 MHz.
+     - own rows bank_span_top and bank_span_bottom at tt (model bench), printed at slow and fast
+       (bank_span_top_corners, bank_span_bottom_corners); bank_step; switch_q; tank bench and crossings of
+       the bank in the design notes
+     - @@D3RUN
+   * - D4
+     - Above a few MHz the core rail acts as the control voltage (early pushing 331 to 357 MHz/V against the
+       200 MHz/V of the pushing row), and no bench moved the logic rail.
+     - serious
+     - Measured and printed, not repaired: the path is the varactor's channel node, reached at once through
+       its coupling MIM and returned to VB through 36 kohm with 49 to 74 ns. The fix is the plan's regulated
+       mode. The push bench's windows follow the measured settling. A push bench on VDDD steps it from 1.62 to
+       1.98 V at every corner. The datasheet gives the largest VDDC ripple by frequency for 100 kHz of LO
+       deviation, from a fit to the step response checked by ripple runs at 3, 10 and 30 MHz.
+     - own rows pushing_early (unmet, in signoff/pending), pushing_vddd and pushing_vddd_early at every
+       corner; make ripple and make push-vddd-codes (codes 0000 and 1111) in the design notes
+     - @@D4RUN
+   * - D5
+     - The model was compared only at mid control, its large-signal term did not depend on VCTRL, and the
+       replay's mismatch could not move a decision.
+     - moderate
+     - The varactor's C-V is fitted 0.4 V beyond each end of the control range as two tanh terms and averaged
+       over the tank's swing in the model, with the swing fitted to code 1000 at both ends. The model bench
+       compares codes 0000, 1000 and 1111 oscillating at VCTRL 0.2 and 1.0 V. The replay draws each bit's
+       weight from extracted bank mismatch samples (the kit's MIM and MOS mismatch) at tt, slow and fast, and
+       judges each landing over 0 to 70 C and VDDC 0.57 to 0.66 V.
+     - own rows model_control_low and model_control_high at tt; model_agreement; make replay in the design
+       notes
+     - @@D5RUN
    * - D6
      - The cal bench's comment said that the 10 ps step leaves the margin untouched, while its edge terms see
        the 3.5 MHz offset.
@@ -211,6 +250,14 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        not see it.
      - cal bench comment; design notes, Calibration at the corners
      - no run needed
+   * - D7
+     - The pushing stretch row (100 MHz/V) is missed.
+     - minor
+     - Not repaired; it stays in signoff/pending and is not marked out of reach. Its three recorded attempts
+       all trade the tail current or the pair against start-up margin. An amplitude loop or the regulated mode
+       removes the path, and neither is part of this release.
+     - pushing_stretch (stretch row); design notes, Pushing
+     - @@D7RUN
    * - D9
      - The tail ran at 500 uA from eleven mirror units, outside the specification's 0.3 to 0.4 mA, and the
        pair was voltage-limited at 1.1 V peak to peak on the 0.6 V rail.

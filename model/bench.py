@@ -287,13 +287,13 @@ def fit_supply(vdd):
 def chains(vdd):
     """The oscillating points of the comparison, three to a run at most so that no run takes 20 minutes.
 
-    Codes 0, 8 and 15 go to both control ends after mid control, and the last run ends at the fit's second
-    supply.
+    Codes 0, 8 and 15 go to both control ends after mid control, and codes 0 and 15 also run at the fit's
+    second supply.
     """
     middle = fit.MID_CONTROL
     runs = [[(code, middle, vdd)] + [(code, level, vdd) for level in CONTROL_ENDS] for code in END_CODES]
     others = [(code, middle, vdd) for code in range(16) if code not in END_CODES]
-    others.append((REFERENCE_CODE, middle, fit_supply(vdd)))
+    others += [(code, middle, fit_supply(vdd)) for code in LARGE_SIGNAL_CODES]
     runs += [others[start:start + 3] for start in range(0, len(others), 3)]
     return runs
 
@@ -341,12 +341,11 @@ def fit_model(folder, results, large_signal):
     # The small-signal side of the lack is the model's own, at the corner's temperature.
     small = {**parameters, "c_large0": 0.0, "c_large_unit": 0.0, "c_large1": 0.0, "control_swing": 0.0}
     if large_signal:
-        # The lack is fitted to codes 0 and 15 at mid control and code 8 at the second supply, and the swing
-        # to code 8 at both control ends. Those points are comparison points too; the other thirteen codes
-        # at mid control and codes 0 and 15 at the ends are not fitted.
+        # The lack is fitted to codes 0 and 15 at mid control at two supplies, and the swing to code 8 at both
+        # control ends. Those points at the corner's supply are comparison points too; the other thirteen
+        # codes at mid control and codes 0 and 15 at the ends are not fitted.
         vdd = float(os.environ["SIGNOFF_VDD"])
-        fitted = [(code, fit.MID_CONTROL, vdd) for code in LARGE_SIGNAL_CODES]
-        fitted += [(REFERENCE_CODE, fit.MID_CONTROL, fit_supply(vdd))]
+        fitted = [(code, fit.MID_CONTROL, supply) for code in LARGE_SIGNAL_CODES for supply in (vdd, fit_supply(vdd))]
         fitted += [(REFERENCE_CODE, level, vdd) for level in CONTROL_ENDS]
         oscillating = {(code, supply, control): results[code, control, supply] for code, control, supply in fitted}
         large, large_residual = fit.fit_large_signal(small, oscillating, float(os.environ["SIGNOFF_TEMP"]))
@@ -356,8 +355,9 @@ def fit_model(folder, results, large_signal):
         report("c_large_ff_per_v", parameters["c_large1"] * 1e15)
         report("control_swing_v", parameters["control_swing"])
         report("large_signal_residual_ff", large_residual * 1e15)
-        report(f"fit_code{REFERENCE_CODE}_{round(fit_supply(vdd) * 1000)}mv_ghz",
-               results[REFERENCE_CODE, fit.MID_CONTROL, fit_supply(vdd)] / 1e9)
+        for code in LARGE_SIGNAL_CODES:
+            report(f"fit_code{code}_{round(fit_supply(vdd) * 1000)}mv_ghz",
+                   results[code, fit.MID_CONTROL, fit_supply(vdd)] / 1e9)
     else:
         parameters.update(small)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")

@@ -257,7 +257,7 @@ def test_each_step_follows_a_window(monkeypatch):
     assert spans[2] == pytest.approx((1340e-9, 1390e-9))
     assert bench.stepped([0.6, 0.6]) == "0.6"
     assert bench.stepped([0.6, 0.2, 1.0]) == "pwl(0 0.6 570n 0.6 570.1n 0.2 980n 0.2 980.1n 1.0)"
-    deck = bench.oscillating_deck([(14, 0.6, 0.6), (8, 0.6, 0.63)])
+    deck = bench.oscillating_deck([(14, 0.6, 0.6), (8, 0.6, 0.63)])  # any two points
     assert "tran 5p 980n 0 5p" in deck
     assert "vcore core_source 0 pwl(0 0.6 570n 0.6 570.1n 0.63)" in deck
     assert "vcode1 code1_source 0 pwl(0 {vddd} 570n {vddd} 570.1n 0)" in deck
@@ -275,8 +275,8 @@ def test_unknown_corner_has_no_settling(monkeypatch):
 def test_chains_cover_every_code_and_both_ends():
     from model import bench
     points = [point for chain in bench.chains(0.6) for point in chain]
-    assert len(points) == len(set(points)) == 16 + 6 + 1
+    assert len(points) == len(set(points)) == 16 + 6 + 2
     assert {code for code, control, supply in points if control == 0.6 and supply == 0.6} == set(range(16))
     assert max(len(chain) for chain in bench.chains(0.6)) <= 3
-    assert (8, 0.6, 0.63) in points and (8, 0.6, 0.63) in [point for point in points if point[2] != 0.6]
+    assert [point for point in points if point[2] != 0.6] == [(0, 0.6, 0.63), (15, 0.6, 0.63)]
     assert bench.fit_supply(0.66) == pytest.approx(0.63)
