@@ -19,7 +19,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: all deps fsm logic flow flow-record typical cal push push-vddd-codes ripple tank buffer-drive buffer-sweep crossings test layout plots datasheet model replay clean $(CONFIGS:%=signoff-%)
+.PHONY: all deps fsm logic flow flow-record typical cal push push-vddd-codes ripple span tank buffer-drive buffer-sweep crossings test layout plots datasheet model replay clean $(CONFIGS:%=signoff-%)
 
 all: test
 
@@ -63,6 +63,10 @@ push-vddd-codes: deps layout
 # the LO's deviation under a 5 mV sine on the core rail at 3, 10 and 30 MHz, tt, outside CI
 ripple: deps layout
 	signoff sim $(CONFIG) ripple --corner tt --at ripple_mhz=3,10,30 $(if $(JOBS),-j $(JOBS)) --out build/ripple
+
+# the bank's ends oscillating at mid control at slow and fast, outside CI
+span: deps layout
+	signoff sim $(CONFIG) span --corner slow,fast --out build/span
 
 tank: deps layout
 	signoff sim $(CONFIG) tank --corner tt,slow,fast
