@@ -159,8 +159,8 @@ Minimum, typical and maximum are taken over the three sign-off corners: tt (0.60
 (ss, resistors and capacitors high, 0.57 V, 1.62 V, 0 C) and fast (ff, resistors and capacitors low,
 0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means that the pair, varactors, bank and tail
 were simulated from their extracted layouts and the rest from schematics. "CI run" is ``.ci/run`` in a
-clean clone on 2026-12-25 with the core at 0.38 mA and the buffer's low-overdrive tail. Every figure is
-after calibration unless it says otherwise.
+clean clone on 2026-12-26 with the redrawn bank (commit 62f4d0d). Every figure is after calibration unless it
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -173,53 +173,54 @@ after calibration unless it says otherwise.
      - Unit
      - Source
    * - frequency at code 0, VCTRL 0.6 V, oscillating
-     -
-     - 2.535
-     -
+     - 2.574
+     - 2.603
+     - 2.633
      - GHz
-     - extracted, model bench at tt (CI run)
+     - extracted, model bench at tt (CI run), span bench at slow and fast (make span on the CI run's
+       commit); the specification's span is held at tt
    * - frequency at code 15, VCTRL 0.6 V, oscillating
-     -
-     - 2.206
-     -
+     - 2.122
+     - 2.199
+     - 2.274
      - GHz
-     - extracted, model bench at tt (CI run)
+     - as above
    * - small-signal resonance at code 0, VCTRL 0.6 V
-     - 2.468
-     - 2.490
-     - 2.514
+     - 2.538
+     - 2.559
+     - 2.583
      - GHz
      - extracted, tank bench in AC with the buffer as load (make tank on the CI run's commit); the
-       oscillating tank runs 36 to 45 MHz higher at tt
+       oscillating tank runs 35 to 44 MHz higher at tt
    * - small-signal resonance at code 15, VCTRL 0.6 V
-     - 2.101
-     - 2.170
-     - 2.238
+     - 2.089
+     - 2.164
+     - 2.239
      - GHz
      - as above
    * - highest frequency, code 0 at VCTRL 0.2 V, oscillating
-     - 2.591
-     - 2.636
-     - 2.683
+     - 2.666
+     - 2.713
+     - 2.761
      - GHz
      - extracted, div8_edges bench (CI run)
    * - largest step between neighbouring codes
-     - 21.7
-     - 25.1
-     - 29.3
+     - 27.8
+     - 32.8
+     - 38.2
      - MHz
      - model fitted in AC to the extracted tank: tt from the CI run, slow and fast from model_fit on
-       the CI run's commit
+       the CI run's commit; the tank bench reads 33.7, 39.6 and 28.5 MHz at tt, slow and fast
    * - varactor range of the selected code, VCTRL 0.2 to 1.0 V
-     - 179
-     - 188
+     - 181
+     - 186
      - 188
      - MHz
      - extracted, cal bench (CI run)
    * - calibration margin (least distance from 2.40 GHz to an edge of the range, reach included)
-     - 39.3
-     - 60.0
-     - 60.0
+     - 39.9
+     - 59.0
+     - 59.0
      - MHz
      - extracted, cal bench (CI run)
    * - calibration time, EN to DONE
@@ -229,17 +230,17 @@ after calibration unless it says otherwise.
      - ns
      - extracted, cal bench (CI run), EN 0.5 ns after a REF edge
    * - start-up, EN to 90% of the final swing
-     - 120.1
-     - 137.7
-     - 150.3
+     - 120.5
+     - 136.6
+     - 150.7
      - ns
-     - extracted, startup bench (CI run); 154.3 ns worst over 10 mismatch samples a corner
+     - extracted, startup bench at 20 ps (CI run); 154.7 ns worst over 10 mismatch samples a corner
    * - differential swing, peak to peak
-     - 766
-     - 817
-     - 856
+     - 770
+     - 824
+     - 870
      - mV
-     - extracted, startup bench (CI run)
+     - extracted, startup bench at 20 ps (CI run)
    * - core tail current
      - 381
      - 383
@@ -247,17 +248,30 @@ after calibration unless it says otherwise.
      - uA
      - extracted vco_tail into 0.15 V (CI run)
    * - pushing by VDDC at mid control, settled
-     - 112
-     - 135
-     - 135
+     - 124
+     - 147
+     - 147
      - MHz/V
-     - extracted, push bench at 10 ps (CI run)
+     - extracted, push bench (CI run), code 1000
    * - pushing 15 to 25 ns after a VDDC step
-     - 327
-     - 366
-     - 366
+     - 339
+     - 383
+     - 383
      - MHz/V
-     - extracted, push bench at 10 ps (CI run)
+     - extracted, push bench (CI run); over the specification's 200 MHz/V, so VDDC ripple above a few MHz
+       must be small (Supply ripple, below)
+   * - pushing by VDDD from 1.62 to 1.98 V, settled
+     - 4.1
+     - 5.1
+     - 5.9
+     - MHz/V
+     - extracted, push_vddd bench (CI run), code 1000
+   * - pushing 15 to 25 ns after that VDDD step
+     - 0.5
+     - 0.5
+     - 2.0
+     - MHz/V
+     - as above
    * - phase noise at 1 MHz offset
      - -109.6
      - -109.3
@@ -298,10 +312,16 @@ after calibration unless it says otherwise.
      - schematic, buffer_headroom bench (CI run), lo_n side up to 0.3 fF above lo_p
    * - model against transistors, every code at mid control
      -
-     - 0.93
+     - 2.72
      -
      - MHz
      - model and extracted core, model bench at tt (CI run), largest difference
+   * - model against transistors at VCTRL 0.2 / 1.0 V, codes 0000, 1000 and 1111
+     -
+     - 8.93 / 3.57
+     -
+     - MHz
+     - as above, largest difference at each end
    * - DIV8 edges lost or added through eight switches of bank bit 3
      - 0
      - 0
@@ -340,8 +360,57 @@ which covers an oscillator of 2.96 GHz:
      - 0
 
 The specification's limits on these figures and their status are in the README's results table. The
-pushing figure meets the 200 MHz/V limit and misses the 100 MHz/V stretch goal, which a lower gate bias would
-meet only at the cost of the pair's start-up margin at fast (design notes, Pushing).
+settled pushing meets the 200 MHz/V limit and misses the 100 MHz/V stretch goal, which a lower gate bias would
+meet only at the cost of the pair's start-up margin at fast (design notes, Pushing). The early pushing
+misses 200 MHz/V; the regulated mode of a later release is its fix.
+
+Supply ripple
+-------------
+
+Ripple on VDDC reaches the varactor's channel node through its coupling MIM before the node's bias follows,
+so the pushing grows from the settled figure to the early one above a few MHz. The table gives the largest
+VDDC ripple that keeps the LO within 100 kHz of peak deviation at tt, code 1000 and mid control. The limit
+scales with the deviation allowed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple frequency (MHz)
+     - Pushing (MHz/V)
+     - Largest VDDC ripple (mV peak)
+     - Source
+   * - 0.1
+     - 148
+     - 0.68
+     - fit
+   * - 1
+     - 218
+     - 0.46
+     - fit
+   * - 3
+     - 362
+     - 0.28
+     - ripple run
+   * - 10
+     - 452
+     - 0.22
+     - ripple run
+   * - 30
+     - 468
+     - 0.21
+     - ripple run
+   * - 100
+     - 474
+     - 0.21
+     - fit
+
+"Ripple run" is ``make ripple`` on the CI run's commit (a 5.0 mV peak sine on VDDC, the LO's deviation
+read cycle by cycle from interpolated zero crossings). "Fit" is the transfer fitted to the push bench's
+step at tt in the CI run: 147 MHz/V settled, 474 MHz/V at the step and a time constant of 60.5 ns, which
+reads 1 to 2% above the ripple runs. At slow and fast the same fit gives 0.26 and 0.32 mV at 3 MHz and
+0.22 and 0.23 mV at 10 MHz. A supply that cannot meet these limits needs the regulated mode of a later
+release.
+
 
 Calibration
 -----------
@@ -386,8 +455,9 @@ CAL_ERR is valid when DONE rises. It is set when:
 - the result is 1111 and its count read 77 or more, so 2.40 GHz lies below the bank's reach;
 - the result is 0000 and the count at 0001 read 73 or less, so 2.40 GHz lies above the bank's reach.
 
-A calibration replay on the model held every landing for a temperature drift across 0 to 70 C after
-calibration, over 100 samples of the kit's bank-unit mismatch (design notes, Calibration replay).
+A calibration replay on the model held every landing for a drift across 0 to 70 C and VDDC 0.57 to
+0.66 V after calibration, over 50 extracted bank mismatch samples at each of tt, slow and fast calibrated at
+five points, with at least 58.9 MHz to an edge (design notes, Calibration replay).
 
 Integration rules
 -----------------

@@ -598,7 +598,8 @@ the core-rail regulator of a later version would remove this path.
 
 With the tail at 0.38 mA (Core at 0.38 mA) the settled pushing fell to 135, 117 and 112 MHz/V at tt, slow
 and fast, and the early figure stayed at 366, 365 and 327 MHz/V (CI run of 2026-12-25 with the core at
-0.38 mA, core extracted). The swing is
+0.38 mA, core extracted); with the redrawn bank and the push bench's measured windows the CI run of
+2026-12-26 reads 147, 127 and 124 MHz/V settled (Supply paths). The swing is
 817 mV at tt, so the pair is no longer voltage-limited, but the larger pair now carries the path: at the
 trough of its drain each device enters the triode region, where its gate-drain capacitance grows with
 Cox W L, and VDDC sets how deep. The 400 uA copy above had the old, smaller pair. Three attempts at the
@@ -676,12 +677,12 @@ also draws its own noise.
 Tank bench
 ----------
 
-``signoff sim signoff/dill_tank.toml tank --corner tt,slow,fast`` (the tank bench runs outside the rows), in a
-clean clone of the commit of the CI run of 2026-12-25 with the core at 0.38 mA, the pair, varactors, bank
-and tail extracted. C and f come from an AC sweep with the pair biased, whose negative conductance moves only
-the real part. Rp and Q come from the same sweep with the pair's tail off. Each side carries the 20 fF LO
-load, and the buffer itself loads both sides, with the divider and the DIV8 load behind it (design review,
-D12). C and Rp are per side, at VCTRL 0.6 V unless given.
+``signoff sim signoff/dill_tank.toml tank --corner tt,slow,fast`` (``make tank``, outside the rows), in a clean
+clone of the commit of the CI run of 2026-12-26 with the redrawn bank, the pair, varactors, bank and tail
+extracted. C and f come from an AC sweep with the pair biased, whose negative conductance moves only the
+real part. Rp and Q come from the same sweep with the pair's tail off. Each side carries the 20 fF LO load,
+and the buffer itself loads both sides, with the divider and the DIV8 load behind it (design review, D12).
+C and Rp are per side, at VCTRL 0.6 V unless given.
 
 .. list-table::
    :header-rows: 1
@@ -691,29 +692,29 @@ D12). C and Rp are per side, at VCTRL 0.6 V unless given.
      - slow
      - fast
    * - C at code 0 / 15 (fF)
-     - 809 / 1063
-     - 824 / 1133
-     - 794 / 1000
+     - 767 / 1069
+     - 780 / 1145
+     - 753 / 999
    * - f at code 0 / 15 (GHz)
-     - 2.490 / 2.170
-     - 2.468 / 2.101
-     - 2.514 / 2.238
+     - 2.559 / 2.164
+     - 2.538 / 2.089
+     - 2.583 / 2.239
    * - largest step (fF / MHz)
-     - 19.8 / 27.1
-     - 23.9 / 31.2
-     - 16.2 / 23.2
+     - 22.8 / 33.7
+     - 27.4 / 39.6
+     - 18.7 / 28.5
    * - Rp at codes 0 / 8 / 15 (ohm)
-     - 758 / 640 / 573
-     - 745 / 607 / 533
-     - 780 / 675 / 614
+     - 795 / 648 / 567
+     - 782 / 612 / 525
+     - 817 / 688 / 613
    * - loaded Q at codes 0 / 8 / 15
-     - 9.4 / 8.6 / 8.2
-     - 9.3 / 8.4 / 7.9
-     - 9.5 / 8.8 / 8.4
+     - 9.6 / 8.6 / 8.1
+     - 9.5 / 8.4 / 7.8
+     - 9.7 / 8.9 / 8.4
    * - f at code 8, VCTRL 0.2 / 0.6 / 1.0 (GHz)
-     - 2.391 / 2.299 / 2.211
-     - 2.315 / 2.246 / 2.145
-     - 2.465 / 2.351 / 2.281
+     - 2.416 / 2.322 / 2.231
+     - 2.335 / 2.264 / 2.161
+     - 2.497 / 2.379 / 2.307
    * - varactor swing (fF)
      - 147
      - 152
@@ -723,13 +724,14 @@ D12). C and Rp are per side, at VCTRL 0.6 V unless given.
      - 0.38 / 0.62
      - 0.59 / 0.41
 
-The bank straddles 2.40 GHz at all three corners, with code 0 at least 68 MHz above it and code 15 at least
-162 MHz below, and the largest step stays under the 35 MHz that the search allows. Against the tank of the
-500 uA core (2.543 and 2.205 GHz at tt, with a 15 fF stand-in for the buffer), the band sits about 45 MHz
-lower, because the pair that meets its row at 0.38 mA is heavier and the bank's fixed MIM was all that could
-be taken out (Core at 0.38 mA). Rp is about 8% lower, mostly from the pair's 8 kohm bias resistors. The
-varactor's share of its swing on each side of mid control stays above 30% at the three corners, though VB
-does not track process.
+The bank straddles 2.40 GHz at all three corners, with code 0 at least 138 MHz above it and code 15 at least
+161 MHz below. The largest step lies at the top of the band (codes 0 to 1 at tt and slow, 1 to 2 at fast),
+39.6 MHz at slow, where the cap-high MIM enlarges every unit (Bank span). The steps between the codes that
+lie within 70 MHz of 2.40 GHz are at most 29, 34 and 26 MHz at tt, slow and fast (from the per-code
+capacitances of the same runs), under the 35 MHz that the search allows. The varactor's share of its swing on each side of mid control stays above 30% at the three corners,
+though VB does not track process. The table of the tank before the bank was redrawn (CI run of 2026-12-25
+with the core at 0.38 mA) gave code 0 at 2.490, 2.468 and 2.514 GHz and code 15 at 2.170, 2.101 and
+2.238 GHz.
 
 Drawn blocks
 ------------
@@ -758,9 +760,10 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
      - 2344
      - smaller share of the swing either side of 0.6 V, at least 0.30
    * - vco_bank
-     - identical unit cells in a 6 x 6 array, the 4 x 4 core about a common centroid with a spare in the
-       middle, a ring of shorted dummy units, lo_p and lo_n on straps of equal length; no fixed MIM
-     - 19149
+     - identical unit cells in a 6 x 6 array with every other column mirrored, bits 3 and 2 about a common
+       centroid and bits 1 and 0 with the spare in the middle rows, a ring of shorted dummy units, lo_p and
+       lo_n on straps of equal length over the active rows; no fixed MIM (Bank span, below)
+     - 19622
      - Q of the switched capacitance at 2.4 GHz, at least 40
    * - vco_tail
      - one diffusion, dummy, two copy units, eight tail units, two reference units, nine tail units, dummy;
@@ -1116,30 +1119,60 @@ Behavioural model
 -----------------
 
 The Verilog-A model (model/dill_tank_vco.va, compiled with OpenVAF) puts the tank's capacitance per side
-together from the bank's fixed part and four bit weights, the varactor's C-V step as a tanh of VCTRL,
-two temperature terms and a large-signal term, and takes the resonance of the lossy 5 nH tank. The phase is
-the voltage on a 1 nF capacitor charged by the frequency times 1 nA, and LO and DIV8 are functions of it.
-The model bench fits it at one corner from the drawn tank in AC at 27 C (every code at mid control, nine
-control points at code 8), at 0 and 70 C (three control points), and from four oscillating runs (codes 0
-and 15 at the core rail 15 mV either side of the corner's), then compares it with sixteen other oscillating
-runs, one for each code at mid control.
+together from the bank's fixed part and four bit weights, the varactor's C-V, two temperature terms and a
+large-signal term, and takes the resonance of the lossy 5 nH tank. The C-V is the sum of two tanh terms of
+VCTRL (a steep step and a slower shoulder), averaged over one cycle of the tank's swing with the weight
+sin^2 of the phase, which is the describing function of a non-linear capacitor. The swing at the varactor is
+taken to grow as the square of the frequency, as the tank's Rp does. The phase is the voltage on a 1 nF
+capacitor charged by the frequency times 1 nA, and LO and DIV8 are functions of it.
+
+The model bench fits it at one corner from the drawn tank in AC at 27 C (every code at mid control, and
+seventeen control points from -0.2 to 1.4 V at code 8), at 0 and 70 C (three control points), and from
+oscillating runs. The large-signal lack (a constant, a share for each unit switched on and a slope with the
+core rail) is fitted to codes 0 and 15 at mid control at the corner's rail and 30 mV above it, and the
+swing to code 8 at VCTRL 0.2 and 1.0 V. The bench then compares the model with every code oscillating at
+mid control, and with codes 0, 8 and 15 at both control ends. Codes 0 and 15 at mid control and code 8 at
+the ends are fit points as well as comparison points; the other thirteen codes and codes 0 and 15 at the
+ends are not fitted.
 
 - Constant large-signal term. The oscillating tank runs 31 to 38 MHz above its small-signal resonance. A
   first model took the lack of capacitance as a constant and a supply slope, both from code 8, and missed
   code 0 by 15.6 MHz (``signoff sim signoff/dill_tank.toml model --corner tt``, first form). The lack grows
-  from 18 fF at code 0 to 33 fF at code 15, about 1 fF for each unit switched on, so the term now has a part
-  for each unit on, fitted at codes 0 and 15. The largest error was then 0.92 MHz (code 5).
+  with each unit switched on, so the term has a part for each unit on, fitted at codes 0 and 15.
 - C-V as a cubic. A cubic in VCTRL left 2.5 fF of residual at the ends of the control range, which the
-  calibration replay reads. A tanh step leaves 0.77 fF.
+  calibration replay reads. A tanh step left 0.77 fF.
 - Temperature runs at 27 C. ``option temp`` in the control block, followed by ``reset``, went back to the
   header's ``.temp``, so the first 0 and 70 C runs gave the 27 C values. The decks now carry their own
   ``.temp`` line after the header.
+- Control ends (design review, D5). With the large-signal term the same at every control voltage, the model
+  ran 18.8, 10.3 and 5.7 MHz above the transistors at VCTRL 0.2 V at codes 0, 8 and 15, and -3.7, 0.3 and
+  1.6 MHz at 1.0 V (oscillating runs of codes 0, 8 and 15 at both ends on the CI run of 2026-12-25 with the
+  core at 0.38 mA, against its fitted model). The oscillating tank swings the varactor over several tenths
+  of a volt. The kit's C-V has a sharp foot just below 0.2 V and a long shoulder above 1.0 V (AC from -0.3
+  to 1.4 V, same netlist), so the swing raises the capacitance at the low end much more than it lowers it at
+  the high end. One tanh, averaged over the swing, left 11.6 and 2.2 MHz at code 0 in a script fitted to the same
+  data, since its symmetric shape cannot follow that difference. Two tanh terms fitted from -0.2 to 1.4 V (0.26 fF of residual) and
+  averaged over a swing of about 0.31 V at 2.4 GHz brought the same data to 6.0 and 2.6 MHz at code 0.
+- Windows too early. The oscillating runs read their frequency from 350 to 400 ns after EN, five times
+  the 43 ns estimate of the varactor's bias node after start-up. Runs of codes 0 and 15 to 700 ns at each
+  corner (the span bench with a late window, 2026-12-26) showed the frequency still settling after start-up,
+  slowest at code 0, with time constants of 72, 99 and 56 ns at tt, slow and fast (28 to 45 ns at code 15).
+  At tt the 350 ns window read code 0 0.82 MHz above its settled value, and at slow 2.0 MHz. The windows now
+  open five of those time constants after a start-up of 160 ns (520 ns at tt), and each step of code,
+  control or supply in a run waits five more. To keep the CPU time in bounds, each run now steps through
+  up to three points (codes 0, 8 and 15 to both control ends, and the other codes three to a run).
+- Supply slope from one code. A first form of the chained runs fitted the supply slope to code 8 alone at
+  +30 mV, which read 165 fF/V (``signoff sim signoff/dill_tank.toml model --corner tt``, 2026-12-26) against 103 fF/V
+  from codes 0 and 15 in the CI run below, because the lack
+  is not linear in the units switched on (the mid codes lie up to 2.7 MHz off a line through the ends). The
+  slope is again fitted to codes 0 and 15 at both rails.
+- Time step. The oscillating runs take a 5 ps maximum step. At 10 ps code 0 read 3.5 MHz lower at tt (a
+  copy of its run, 2026-12-26), as the trapezoidal rule's phase error of (w h)^2/12 predicts, so the figures
+  at 5 ps carry about 1.2 MHz of that error at code 0 and 0.7 MHz at code 15, both low, and the 10 ps step
+  that halves the run time is not used.
 
-The first two items were found with the 500 uA core, where the largest error was 0.92 MHz (code 5). With
-the core at 0.38 mA the model bench of the CI run of 2026-12-25 gives a largest error of 0.93 MHz (code 5),
-2.5348 and 2.2060 GHz at codes 0 and 15 and a largest step of 25.1 MHz at tt (``signoff run
-signoff/dill_tank.toml``, model bench at tt, core extracted, 5 ps maximum step, frequency between 350 and
-400 ns from enable):
+With the redrawn bank (Bank span, above) the model bench of the CI run of 2026-12-26 on 624205e gives
+(``signoff run signoff/dill_tank.toml``, model bench at tt, core extracted, 5 ps maximum step):
 
 .. list-table::
    :header-rows: 1
@@ -1154,23 +1187,23 @@ signoff/dill_tank.toml``, model bench at tt, core extracted, 5 ps maximum step, 
      - 6
      - 7
    * - transistors (GHz)
-     - 2.5348
-     - 2.5090
-     - 2.4833
-     - 2.4600
-     - 2.4327
-     - 2.4096
-     - 2.3872
-     - 2.3662
+     - 2.6028
+     - 2.5694
+     - 2.5363
+     - 2.5053
+     - 2.4760
+     - 2.4478
+     - 2.4202
+     - 2.3938
    * - model less transistors (MHz)
-     - -0.17
-     - -0.18
-     - 0.20
-     - -0.74
-     - 0.64
-     - 0.93
-     - 0.68
-     - 0.09
+     - 1.17
+     - 0.80
+     - 0.96
+     - 0.65
+     - 0.08
+     - -0.81
+     - -1.85
+     - -2.60
    * - Code
      - 8
      - 9
@@ -1181,94 +1214,140 @@ signoff/dill_tank.toml``, model bench at tt, core extracted, 5 ps maximum step, 
      - 14
      - 15
    * - transistors (GHz)
-     - 2.3408
-     - 2.3196
-     - 2.2993
-     - 2.2801
-     - 2.2607
-     - 2.2414
-     - 2.2236
-     - 2.2060
+     - 2.3638
+     - 2.3377
+     - 2.3119
+     - 2.2875
+     - 2.2644
+     - 2.2419
+     - 2.2203
+     - 2.1991
    * - model less transistors (MHz)
-     - 0.05
-     - 0.78
-     - 0.92
-     - 0.75
-     - -0.57
-     - 0.28
-     - -0.11
-     - -0.09
+     - -2.72
+     - -1.95
+     - -1.12
+     - -0.49
+     - -0.27
+     - -0.21
+     - -0.66
+     - -0.71
 
-The fit's terms in that run: lack of 29.2 fF at code 0 and 0.60 V, 0.40 fF for each unit on and 109 fF/V
-of core rail; temperature 0.11 fF/K at mid control. The lack per unit fell from 1.02 fF with the 500 uA
-core, whose larger swing drove the bank's switches harder. The bench that the bank_step row reads fits
-the model in AC alone (the large-signal terms at zero), which shifts every code alike and leaves the steps
-nearly as they are: its largest step is 25.1, 29.3 and 21.7 MHz at tt, slow and fast (the CI run at tt,
-and ``signoff sim signoff/dill_tank.toml model_fit --corner tt,slow,fast`` in a clean clone of its commit,
-2026-12-25).
+At the control ends, same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - VCTRL 0.2 V (GHz)
+     - model less transistors (MHz)
+     - VCTRL 1.0 V (GHz)
+     - model less transistors (MHz)
+   * - 0
+     - 2.7162
+     - 8.93
+     - 2.4835
+     - 3.57
+   * - 8
+     - 2.4534
+     - 1.04
+     - 2.2694
+     - 1.17
+   * - 15
+     - 2.2741
+     - 0.71
+     - 2.1205
+     - 3.25
+
+The largest error at mid control is 2.72 MHz (code 8), against 0.93 MHz with the old bank: the redrawn bank's
+lack is less linear in the units switched on. At the ends the worst is 8.93 MHz at code 0 and 0.2 V, the
+tank's highest frequency and largest swing, which leaves 1.1 MHz to the row's 10 MHz. The fit's terms in
+that run: lack of 27.5 fF at code 0 and 0.60 V, 0.44 fF for each unit on and 103 fF/V of core rail, and a
+swing of 0.311 V at 2.4 GHz. The bench that the bank_step row reads fits the model in AC alone (large-signal
+terms and swing at zero): its largest step is 32.8 MHz at tt in the same run.
 
 Calibration replay
 ------------------
 
 ``make replay`` runs the calibration logic (the Verilator build in d_cosim) around the compiled model in
-ngspice, calibrates at 0, 27 and 70 C, and then holds the code while the temperature drifts across 0 to
-70 C in 5 C steps. A landing counts where 2.40 GHz lies inside the code's varactor range (VCTRL 0.2 to
-1.0 V) with at least 10 MHz to each edge. Each of the 100 samples draws every bank unit from the kit's MIM
-mismatch (sw_mm_cmim of 0.0047 um over the square root of the area, 0.13% for a 3.6 um unit) with seed 1.
-The kit gives no mismatch for the unit cell's switch and wiring, which the replay leaves out. The replay
-of 2026-12-25 with the over-range flag in the logic, on the parameters that the model bench fitted in the CI
-run with the core at 0.38 mA (``python3 -m model.replay PARAMETERS --samples 100 --seed 1``, the command of
-``make replay``, in a clean clone of that run's commit):
+ngspice. Each sample takes one drawn bank: the bank bench on the extracted bank with the kit's mismatch
+(MIM and MOS, the switches included) at tt, slow and fast, 50 fixed-seed samples at each, scales each bit
+weight of the fitted model by the drawn bank's weight over the typical bank's and moves the code-0
+capacitance by the drawn bank's change, so that the rest of the tank stays as fitted. Each sample is
+calibrated at 27 C and 0.60 V and at the four corners of 0 and 70 C with VDDC 0.57 and 0.66 V, and its code
+is then held over 0 to 70 C in 5 C steps and VDDC 0.57, 0.60, 0.63 and 0.66 V. A landing counts where
+2.40 GHz lies inside the code's varactor range (VCTRL 0.2 to 1.0 V) with at least 10 MHz to each edge. The
+replay of 2026-12-26 on the parameters that the model bench fitted in the CI run on 62f4d0d (``make
+replay`` in a clean clone of that commit, 12.4 minutes):
 
 .. list-table::
    :header-rows: 1
 
-   * - Calibrated at
-     - landed at that temperature
-     - landed over 0 to 70 C
-     - CAL_ERR
-     - least edge distance after drift
-     - DONE after EN
-   * - 0 C
-     - 100 of 100
-     - 100 of 100
-     - 0
-     - 80.8 MHz
-     - 1393.7 ns
-   * - 27 C
-     - 100 of 100
-     - 100 of 100
-     - 0
-     - 87.1 MHz
-     - 1393.7 ns
-   * - 70 C
-     - 100 of 100
-     - 100 of 100
-     - 0
-     - 80.8 MHz
-     - 1393.7 ns
+   * - Bank
+     - Calibrated at
+     - Codes
+     - Landed after drift
+     - Least edge distance after drift
+   * - tt
+     - 27 C, 0.60 V / 0 C, 0.57 V
+     - 0110
+     - 50 of 50 each
+     - 68.0 MHz
+   * - tt
+     - 0 C, 0.66 V / 70 C, 0.66 V
+     - 0111
+     - 50 of 50 each
+     - 72.0 MHz
+   * - tt
+     - 70 C, 0.57 V
+     - 0110 and 0111
+     - 50 of 50
+     - 68.4 MHz
+   * - slow
+     - every point but 70 C, 0.57 V
+     - 0101
+     - 50 of 50 each
+     - 76.1 MHz
+   * - slow
+     - 70 C, 0.57 V
+     - 0100
+     - 50 of 50
+     - 59.1 MHz
+   * - fast
+     - every point but 0 C, 0.66 V
+     - 1001
+     - 50 of 50 each
+     - 83.1 MHz
+   * - fast
+     - 0 C, 0.66 V
+     - 1010
+     - 50 of 50
+     - 58.9 MHz
 
-The earlier replays of 2026-12-25 had the same landings, with 79.5, 79.5 and 84.3 MHz on the 500 uA core and
-the differential buffer, and 58.8, 82.1 and 82.1 MHz with the first logic and buffer. The replay's EN rises 18 ns
-before a REF edge, so its DONE is not the latest. The replay's EN rises 18 ns before a REF edge, so its DONE is not the latest.
+All 750 calibrations landed at their calibration point and kept the landing over the drift, with CAL_ERR low
+and DONE 1393.7 ns after EN (the replay's EN rises 18 ns before a REF edge, so its DONE is not the latest).
+The kit's mismatch spreads a bit weight by 0.05 to 0.11% (sigma at tt), about 0.04 MHz at bit 0, so it moved
+a decision only where a sample lay within that of a boundary: at tt, 70 C and 0.57 V the samples split
+between 0110 and 0111. The decisions are moved by the bank's corner (its weights are 21% larger at slow and
+18% smaller at fast than at tt) and by the calibration point, and the record is set by the drift across
+the supply and temperature range after calibration. The slow and fast banks' weights come from the bank
+bench at their own corner's temperature, which the model's temperature terms then move again, so that
+part of the bank's temperature dependence counts twice. The rest of the tank stays at tt.
 
-The first ``make replay`` stopped at its first run, because ngspice runs in each sample's folder and the
-compiled model's path was relative to the project's root. The script now resolves its output folder first.
-
-No sample failed. The kit's unit mismatch moves a bit by well under 1 MHz, so the record is set by the
-temperature drift, about 0.11 fF/K at mid control in the fit (10 MHz across the range). The temperature
-terms come from AC runs, and the large-signal terms are taken as the same at every temperature. Process
-and supply are held at tt and 0.60 V.
+The earlier replays of 2026-12-25, with 100 samples of the MIM unit mismatch alone at tt, calibrated at 0,
+27 and 70 C and 0.60 V and held over temperature only, landed 300 of 300 with 80.8 to 87.1 MHz on the core
+at 0.38 mA. The first ``make replay`` stopped at its first run, because ngspice runs in each sample's folder
+and the compiled model's path was relative to the project's root. The script now resolves its output folder
+first.
 
 CI time and sign-off runs
 -------------------------
 
-``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 28 min 60 s of wall time and
-215.5 CPU minutes, user and system (CI run of 2026-12-25 with the differential buffer and the push bench at
-10 ps, the last in the second table). The first table gives every kind of run in it, read from /proc every
-3 s while it ran: ngspice, the flow's tools, Magic and KLayout, 208.4 CPU minutes between them. Python's post
-steps, signoff itself, the installs and the tests take the rest. Runs shorter than 3 s are missed or read
-short, which the sums for the short runs show.
+``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 29 min 33 s of wall time and
+219 CPU minutes, user and system (CI run of 2026-12-26 on 62f4d0d, the last in the second table; CPU from
+the machine's /proc/stat over the run, with nothing else running). The first table gives the ngspice runs in
+it, read from /proc every 3 s while it ran, 211 CPU minutes between them. Python's post steps, signoff
+itself, the flow's tools, Magic, KLayout, the installs and the tests take the rest. Runs shorter than 3 s
+are missed or read short.
 
 .. list-table::
    :header-rows: 1
@@ -1276,77 +1355,58 @@ short, which the sums for the short runs show.
    * - Runs
      - Count
      - CPU minutes each
-     - Wall minutes each
      - CPU minutes in all
+   * - model bench, oscillating runs of three points each (1390 ns)
+     - 8
+     - 10.4 to 11.0
+     - 85.4
    * - cal bench at tt, slow and fast
      - 3
-     - 11.9 to 12.4
-     - 13.4 to 14.0
-     - 36.5
+     - 8.9 to 9.2
+     - 27.2
    * - cal bench with the EN pulse, tt
      - 1
-     - 14.1
-     - 15.9
-     - 14.1
-   * - startup bench, three corners and 30 mismatch samples
+     - 10.4
+     - 10.4
+   * - startup bench at 20 ps, three corners and 30 mismatch samples
      - 33
-     - 1.3 to 1.9
-     - 1.5 to 2.1
-     - 50.2
-   * - push bench
+     - 0.7 to 1.0
+     - 28.6
+   * - push bench (1110 ns)
      - 3
-     - 4.7 to 5.1
-     - 5.3 to 5.4
-     - 14.6
-   * - pn bench
+     - 5.1 to 5.7
+     - 16.3
+   * - push_vddd bench (1110 ns)
      - 3
-     - 2.0 to 2.1
-     - 2.2 to 2.3
-     - 6.2
+     - 5.5 to 5.6
+     - 16.8
    * - buffer_switch bench
      - 3
-     - 4.7 to 5.0
-     - 4.7 to 5.2
-     - 14.6
-   * - buffer_loop bench
+     - 3.7 to 3.9
+     - 11.4
+   * - div8_edges bench
      - 3
-     - under 0.1
-     - 0.1
-     - 0.2
-   * - model bench, oscillating runs
-     - 20
-     - 3.2 to 3.9
-     - 3.2 to 3.9
-     - 69.1
-   * - model and model_fit benches, AC runs and compiled-model runs
-     - 6 and 32
-     - under 0.3
-     - under 0.3
-     - 0.9
-   * - flow bench (Yosys and OpenROAD)
-     - 1
-     - 1.6
-     - 2.2
-     - 1.6
-   * - fsm bench and reset test (Icarus)
-     - 2
-     - under 0.1
-     - under 0.2
-     - 0.1
-   * - drawn blocks: DRC in Magic and KLayout, extraction, block benches
-     - 4 configurations
-     - under 0.3
-     - under 0.3
-     - 0.6
-   * - planted faults, each on a patched copy
-     - 5
-     - under 0.3
-     - under 0.3
-     - 0.7
+     - 2.0 to 2.2
+     - 6.3
+   * - pn bench
+     - 3
+     - 1.6 to 1.8
+     - 5.1
+   * - model and model_fit benches, AC runs and compiled-model runs; buffer_loop; drawn blocks' benches;
+       planted faults
+     - about 60
+     - under 0.4
+     - 2.0
 
-No run took 20 minutes, of CPU or of wall time; the longest is the cal bench with the EN pulse. The
-configurations run side by side under ``make -k -j``, and the model bench starts about 15 minutes in,
-behind the rows ahead of it in the locked limits.
+The model bench starts about 12 minutes in, behind the benches of the locked rows ahead of it, and its
+eight oscillating runs then take about 16 minutes of wall time side by side, so they end the run. The
+windows five measured settling time constants after start-up and after each step (Behavioural model)
+raised the model bench from 69 to 85 CPU minutes, though each run now measures three points. In the run
+before it (on 624205e) the bank's span at slow and fast ran in CI as well, its run at slow timed out at
+15 minutes under the load of the first minutes, and CI took about 35.6 minutes; those runs are now
+``make span``, outside CI. The order of the includes in signoff/dill_tank.toml, with the model's rows
+first, did not move the model bench ahead: sign-off takes the locked rows first. A CI run near 30 minutes
+here can pass 30 on a slower day.
 
 Every CI run of this project whose time was kept, each a clean clone with an empty HOME on this 8-core
 machine, in the order run; runs that failed before their end are in the notes below:
@@ -1419,18 +1479,22 @@ machine, in the order run; runs that failed before their end are in the notes be
      - 23 min 29 s
      - 168.9
      - not sampled; every figure the same as the run before
-
-The last run adds the div8_edges bench (three runs of about 2.2 CPU minutes each, from ``signoff sim`` at
-slow) and the buffer_headroom bench (three operating points of seconds) to the first table, which was not
-sampled again; its figures for the other runs are from the earlier run.
+   * - the redrawn bank, the VDDD push bench and the push bench's measured windows, the model at the control
+       ends on windows from the measured settling, the bank's span at slow and fast in CI (624205e)
+     - about 35.6 min (the end of its log; the wrapper that timed it was stopped by mistake)
+     - 220, from /proc/stat from about one minute in
+     - model bench's oscillating runs, about 20 min of wall time each
+   * - the same without the span at slow and fast, the model's rows first in the includes (62f4d0d)
+     - 29 min 33 s
+     - 219
+     - model bench's oscillating runs, 10.4 to 11.0 CPU minutes and about 16 min of wall time each
 
 Up to the run with the EN pulse in the first search step, the CPU minutes are the shell's user time; the
 runs after the first restart that ended add system time, and the stopped run's figure is the sum of its
 sampled processes. This machine's speed varies from run to run: the same cal deck took 10.1 to 10.4 CPU
 minutes in the first run after the restart, 13.5 to 14.4 in the next and 11.9 to 12.4 in the one after, with
 the same runs beside it in the first twelve minutes of each. The two runs after it, with the same benches and
-the same printed figures, took 24 min 46 s and 24 min 37 s against its 28 min 60 s. A CI run near 29 minutes
-here can therefore pass 30 on a slower day. Failures met on the way:
+the same printed figures, took 24 min 46 s and 24 min 37 s against its 28 min 60 s. Failures met on the way:
 
 - Extraction and the noise seed doubled the bench times. The startup bench at tt took 86 s on the schematic
   without noise, 140 s extracted, 188 s with 50 ps noise samples and 343 s with 10 ps samples; every sample
@@ -1766,7 +1830,17 @@ ngspice runs on the machine:
      - 5.5 on average
 
 In CI the push bench grows by about 1.5 CPU minutes a run, 4.5 in all, and the push_vddd bench adds three
-runs, about 17 CPU minutes. No CI run has been made with them.
+runs, about 17 CPU minutes.
+
+The runs of this section were made on the bank before its redraw (Bank span, below). With the redrawn bank
+the CI run of 2026-12-26 reads 147.4, 126.7 and 123.5 MHz/V settled and 383.5, 381.4 and 339.4 MHz/V early
+on VDDC at tt, slow and fast, and 5.15, 4.12 and 5.90 MHz/V settled and 0.50, 2.04 and 1.27 MHz/V early on
+VDDD. Which part of the bank's change raised the VDDC figures was not separated. The VDDD runs at codes
+0000 and 1111 and the crossing were not made again on the redrawn bank. The ripple runs were (``make
+ripple`` in a clean clone of 62f4d0d, 2026-12-26): 361.5, 452.0 and 468.3 MHz/V at 3, 10 and 30 MHz, leading
+the supply by 25.8, 10.4 and 3.7 deg, against 369.5, 460.2 and 472.6 MHz/V from the transfer fitted to that
+CI run's push at tt (147.2 MHz/V settled, 474.3 MHz/V at the step, 60.5 ns). The datasheet's ripple table
+is from these runs.
 
 Bank span
 ---------

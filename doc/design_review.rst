@@ -216,7 +216,9 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - own rows bank_span_top and bank_span_bottom at tt (model bench), printed at slow and fast
        (bank_span_top_corners, bank_span_bottom_corners); bank_step; switch_q; tank bench and crossings of
        the bank in the design notes
-     - @@D3RUN
+     - CI run of 2026-12-26: bank_span_top 2.603 GHz and bank_span_bottom 2.199 GHz at tt, bank_step
+       32.8 MHz, switch_q 64.0, 49.3 and 79.3, cal rows met with 0 wrong decisions; make span on its commit:
+       2.574 and 2.122 GHz at slow, 2.633 and 2.274 GHz at fast; make tank: largest steps 33.7, 39.6 and 28.5 MHz at tt, slow and fast
    * - D4
      - Above a few MHz the core rail acts as the control voltage (early pushing 331 to 357 MHz/V against the
        200 MHz/V of the pushing row), and no bench moved the logic rail.
@@ -228,7 +230,9 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        deviation, from a fit to the step response checked by ripple runs at 3, 10 and 30 MHz.
      - own rows pushing_early (unmet, in signoff/pending), pushing_vddd and pushing_vddd_early at every
        corner; make ripple and make push-vddd-codes (codes 0000 and 1111) in the design notes
-     - @@D4RUN
+     - CI run of 2026-12-26: pushing_early 383, 381 and 339 MHz/V (unmet), pushing_vddd 5.1, 4.1 and
+       5.9 MHz/V, pushing_vddd_early 0.5, 2.0 and 1.3 MHz/V; make ripple on its commit (datasheet, Supply
+       ripple); codes 0000 and 1111 and the crossing on the bank before its redraw (design notes, Supply paths)
    * - D5
      - The model was compared only at mid control, its large-signal term did not depend on VCTRL, and the
        replay's mismatch could not move a decision.
@@ -240,7 +244,8 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        judges each landing over 0 to 70 C and VDDC 0.57 to 0.66 V.
      - own rows model_control_low and model_control_high at tt; model_agreement; make replay in the design
        notes
-     - @@D5RUN
+     - CI run of 2026-12-26: model_control_low 8.93 MHz and model_control_high 3.57 MHz, model_agreement
+       2.72 MHz; make replay on its commit: 750 of 750 landings kept over the drift, 58.9 MHz least
    * - D6
      - The cal bench's comment said that the 10 ps step leaves the margin untouched, while its edge terms see
        the 3.5 MHz offset.
@@ -257,7 +262,7 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        all trade the tail current or the pair against start-up margin. An amplitude loop or the regulated mode
        removes the path, and neither is part of this release.
      - pushing_stretch (stretch row); design notes, Pushing
-     - @@D7RUN
+     - CI run of 2026-12-26: pushing_stretch 147, 127 and 124 MHz/V at tt, slow and fast, missed
    * - D9
      - The tail ran at 500 uA from eleven mirror units, outside the specification's 0.3 to 0.4 mA, and the
        pair was voltage-limited at 1.1 V peak to peak on the 0.6 V rail.
