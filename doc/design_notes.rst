@@ -1405,8 +1405,10 @@ raised the model bench from 69 to 85 CPU minutes, though each run now measures t
 before it (on 624205e) the bank's span at slow and fast ran in CI as well, its run at slow timed out at
 15 minutes under the load of the first minutes, and CI took about 35.6 minutes; those runs are now
 ``make span``, outside CI. The order of the includes in signoff/dill_tank.toml, with the model's rows
-first, did not move the model bench ahead: sign-off takes the locked rows first. A CI run near 30 minutes
-here can pass 30 on a slower day.
+first, did not move the model bench ahead: sign-off takes the locked rows first. The next run, with the same
+benches and figures, took 31 min 25 s and 231 CPU minutes, so CI now sits at the 30 minutes that it aims at
+and passes them on a slower day. Moving the model bench's runs ahead of the locked rows' benches, or
+shortening its settling, would give the room back; neither is done.
 
 Every CI run of this project whose time was kept, each a clean clone with an empty HOME on this 8-core
 machine, in the order run; runs that failed before their end are in the notes below:
@@ -1488,6 +1490,10 @@ machine, in the order run; runs that failed before their end are in the notes be
      - 29 min 33 s
      - 219
      - model bench's oscillating runs, 10.4 to 11.0 CPU minutes and about 16 min of wall time each
+   * - the same benches, after the docs and signoff/pending were brought up to date (360a07b)
+     - 31 min 25 s
+     - 231, from /proc/stat
+     - not sampled; every figure the same as the run before
 
 Up to the run with the EN pulse in the first search step, the CPU minutes are the shell's user time; the
 runs after the first restart that ended add system time, and the stopped run's figure is the sum of its

@@ -124,7 +124,8 @@ vco_tail), the bank's unit MIMs drawn 5.0 um instead of 3.8 and 3.85 um in both 
 tt: code 0111, 2.3905 GHz at mid control, margin 59.0 MHz, DONE 1406.3 ns after EN, 0 wrong decisions,
 CAL_ERR low, power 1.80 mW (logic 0.46 mW of it estimated)" (the figures of the tt cal run in the CI run
 above). `make test` is the test command that CI runs; on this 8-core machine it took 29 min 33 s in the CI run
-of the results above, just under the 30 minutes that CI aims at (design notes, CI time and sign-off runs).
+of the results above and 31 min 25 s in the next with the same benches, so it sits at the 30 minutes that CI
+aims at (design notes, CI time and sign-off runs).
 Other targets, with their time on this machine:
 
 | Target | Runs | Time |
