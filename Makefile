@@ -14,7 +14,7 @@ corner_ff := fast
 signoff_corner = $(or $(corner_$(CORNER)),$(error CORNER=$(CORNER) is not one of tt, ss, ff))
 at = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDDC),--at vdd=$(VDDC))
 
-LAYOUT_CELLS := vco_pair vco_varactor vco_bank vco_tail
+LAYOUT_CELLS := vco_pair vco_varactor vco_bank vco_tail vco_bank_driver vco_buffer vco_div8 vco_analog
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
@@ -109,7 +109,10 @@ datasheet:
 	test -n "$(RUN)" || { echo 'make datasheet: set RUN to the run that made the figures' >&2; exit 1; }
 	$(PYTHON) doc/plots.py build/signoff/dill_tank --model build/model/fit --run "$(RUN)"
 
-build/layout/%.gds: layout/%.tcl
+# the macro reads every block's GDS
+build/layout/vco_analog.gds: $(filter-out build/layout/vco_analog.gds,$(LAYOUT_CELLS:%=build/layout/%.gds))
+
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 < /dev/null

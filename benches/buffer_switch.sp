@@ -5,9 +5,8 @@ dill-tank buffer through bank switches on a running tank
 
 * SUPPLIES
 vcore core_source 0 {vdd}
-rcore core_source vddc 0.5
 vlogic logic_source 0 {vddd}
-rlogic logic_source vddd 0.5
+.include grid.inc
 
 * INPUTS
 venable enable_source 0 pulse(0 {vddd} 20n 100p 100p 10u 20u)
@@ -45,12 +44,12 @@ rcode1 code1 0 1k
 rcode0 code0 0 1k
 
 * MACRO
-xdut vddc vddd 0 ibias vctrl en code3 code2 code1 code0 lo_p lo_n div8 vco_analog
+xdut vddc vddd vss ibias vctrl en code3 code2 code1 code0 lo_p lo_n div8 vco_analog
 
 * LOADS
-xmixer_p lo_p 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xmixer_n lo_n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1
+xmixer_p lo_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xmixer_n lo_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xdiv8_load div8 vss vss vddd vddd div8_load sky130_fd_sc_hd__inv_1
 .include tank_noise.inc
 * KLU solves the matrix in 11% less CPU time than the default solver, with the same printed figures
 * (this bench at slow, both solvers side by side on copies, 310 s against 347 s).

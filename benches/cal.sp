@@ -14,9 +14,8 @@ dill-tank calibration of the whole circuit from enable
 
 * SUPPLIES
 vcore core_source 0 {vdd}
-rcore core_source vddc 0.5
 vlogic logic_source 0 {vddd}
-rlogic logic_source vddd 0.5
+.include grid.inc
 
 * INPUTS
 venable enable_source 0 pwl(0 0 20n 0 20.1n {vddd} 281.25n {vddd} 281.35n {vddd*(1-en_pulse)} 301.25n {vddd*(1-en_pulse)} 301.35n {vddd})
@@ -33,14 +32,14 @@ vcontrol control_source 0 pwl(0 0.6 {restart+1510n} 0.6 {restart+1515n} 0.2 {res
 rcontrol control_source vctrl 1k
 
 * MACRO
-xdut vddc vddd 0 ibias vctrl en ref lo_p lo_n div8 code3 code2 code1 code0 done cal_err dill_tank
+xdut vddc vddd vss ibias vctrl en ref lo_p lo_n div8 code3 code2 code1 code0 done cal_err dill_tank
 
 * LOADS
-xmixer_p lo_p 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xmixer_n lo_n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1
-xdone_load done 0 0 vddd vddd done_load sky130_fd_sc_hd__inv_1
-xerror_load cal_err 0 0 vddd vddd error_load sky130_fd_sc_hd__inv_1
+xmixer_p lo_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xmixer_n lo_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xdiv8_load div8 vss vss vddd vddd div8_load sky130_fd_sc_hd__inv_1
+xdone_load done vss vss vddd vddd done_load sky130_fd_sc_hd__inv_1
+xerror_load cal_err vss vss vddd vddd error_load sky130_fd_sc_hd__inv_1
 .include tank_noise.inc
 
 * A 10 ps step reads every frequency about 0.15% low (3.5 MHz at 2.4 GHz against 5 ps, startup bench at

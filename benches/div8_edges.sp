@@ -5,9 +5,8 @@ dill-tank DIV8 against the tank at its highest frequency
 
 * SUPPLIES
 vcore core_source 0 {vdd}
-rcore core_source vddc 0.5
 vlogic logic_source 0 {vddd}
-rlogic logic_source vddd 0.5
+.include grid.inc
 
 * INPUTS
 * Code 0000 and VCTRL at 0.2 V put the tank at its top. The window opens 380 ns into the run, five time
@@ -24,12 +23,12 @@ rcode1 code1 0 1k
 rcode0 code0 0 1k
 
 * MACRO
-xdut vddc vddd 0 ibias vctrl en code3 code2 code1 code0 lo_p lo_n div8 vco_analog
+xdut vddc vddd vss ibias vctrl en code3 code2 code1 code0 lo_p lo_n div8 vco_analog
 
 * LOADS
-xmixer_p lo_p 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xmixer_n lo_n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1
+xmixer_p lo_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xmixer_n lo_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xdiv8_load div8 vss vss vddd vddd div8_load sky130_fd_sc_hd__inv_1
 .include tank_noise.inc
 .options klu
 

@@ -5,9 +5,8 @@ dill-tank phase noise estimate from the tank noise current
 
 * SUPPLIES
 vcore core_source 0 {vdd}
-rcore core_source vddc 0.5
 vlogic logic_source 0 {vddd}
-rlogic logic_source vddd 0.5
+.include grid.inc
 
 * INPUTS
 venable enable_source 0 dc {vddd} pulse(0 {vddd} 20n 100p 100p 10u 20u)

@@ -17,9 +17,8 @@ dill-tank frequency pushing by the core rail at mid control
 * corner and crossing, the low window opens at 535 ns and the high window at 1010 ns, each five time
 * constants after start-up and after the step at 635 ns. 100 ns windows keep the run short.
 vcore core_source 0 pwl(0 {vcore_low} 635n {vcore_low} 640n {vcore_high})
-rcore core_source vddc 0.5
 vlogic logic_source 0 {vddd}
-rlogic logic_source vddd 0.5
+.include grid.inc
 
 * INPUTS
 venable enable_source 0 pulse(0 {vddd} 20n 100p 100p 10u 20u)

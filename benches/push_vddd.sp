@@ -17,9 +17,8 @@ dill-tank frequency pushing by the logic rail at mid control
 * SUPPLIES
 * The step and the windows are the push bench's.
 vcore core_source 0 {vdd}
-rcore core_source vddc 0.5
 vlogic logic_source 0 pwl(0 {vlogic_low} 635n {vlogic_low} 640n {vlogic_high})
-rlogic logic_source vddd 0.5
+.include grid.inc
 
 * INPUTS
 * EN and CODE come from logic on VDDD, so their high level follows the rail's step.
@@ -39,13 +38,13 @@ vcode0 code0_source 0 pwl(0 {bit0*vlogic_low} 635n {bit0*vlogic_low} 640n {bit0*
 rcode0 code0_source code0 1k
 
 * MACRO
-xdut vddc vddd 0 ibias vctrl en code3 code2 code1 code0 lo_p lo_n div8 vco_analog
+xdut vddc vddd vss ibias vctrl en code3 code2 code1 code0 lo_p lo_n div8 vco_analog
 
 * LOADS
 * 20 fF per side stands for the largest mixer load that the LO ports allow
-xmixer_p lo_p 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xmixer_n lo_n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1
+xmixer_p lo_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xmixer_n lo_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xdiv8_load div8 vss vss vddd vddd div8_load sky130_fd_sc_hd__inv_1
 
 .include tank_noise.inc
 

@@ -8,9 +8,8 @@ dill-tank frequency deviation under a sine on the core rail at mid control
 * The sine runs from the start. The post reads whole ripple periods from 400 ns, past start-up and the
 * bias nodes' settling at tt, and takes out a straight line beside the sine.
 vcore core_source 0 sin({vdd} {ripple_mv*1e-3} {ripple_mhz*1e6} 0 0 0)
-rcore core_source vddc 0.5
 vlogic logic_source 0 {vddd}
-rlogic logic_source vddd 0.5
+.include grid.inc
 
 * INPUTS
 venable enable_source 0 pulse(0 {vddd} 20n 100p 100p 10u 20u)

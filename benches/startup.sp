@@ -5,9 +5,8 @@ dill-tank start-up from enable, bank at code 1000
 
 * SUPPLIES
 vcore core_source 0 {vdd}
-rcore core_source vddc 0.5
 vlogic logic_source 0 {vddd}
-rlogic logic_source vddd 0.5
+.include grid.inc
 
 * INPUTS
 * The dc value holds enable high for the operating points below; the transient starts from the pulse at 0 V.
@@ -23,7 +22,7 @@ set num_threads=1
 * The pair's negative conductance is the difference of the tank's real admittance between the two, so
 * no figure rests on a device name, which the extracted core does not keep.
 op
-let tail_vds_mv = 1000 * v(xdut.tail)
+let tail_vds_mv = 1000 * (v(xdut.tail) - v(vss))
 print tail_vds_mv
 ac lin 801 1.6g 3.2g
 let zdiff = v(lo_p) - v(lo_n)

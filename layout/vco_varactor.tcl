@@ -32,14 +32,20 @@ rect metal1 -5.145 5.6 5.145 6.2
 mirrored metal1 -5.425 -6.6 -0.455 -4.655
 
 # COUPLING MIMS
+# Each MIM keeps its inner edge at x = 0.5 and its top edge at y = -7.5 whatever its side, so that the
+# straps from the devices and from the bias resistors reach its bottom plate.
+set side 16.7
+set mim_x [expr {0.5 + ($side + 1.86) / 2.0}]
+set mim_y [expr {-7.5 - ($side + 0.4) / 2.0}]
+set plate_left [expr {-0.5 - $side - 1.86}]
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 couple_p w 22 l 22
-place couple_p -12.43 -18.7
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 couple_p w $side l $side
+place couple_p -$mim_x $mim_y
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 couple_n w 22 l 22
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 couple_n w $side l $side
 select cell couple_n
 sideways
-place couple_n 12.43 -18.7
+place couple_n $mim_x $mim_y
 
 # straps to the bottom plates
 mirrored metal3 -5.3 -7.5 -0.6 -5.55
@@ -60,7 +66,7 @@ mirrored metal1 -24.1 -6.6 -21.9 5.395
 mirrored metal2 -24.1 -6.55 -21.9 -5.65
 mirrored via1 -24.0 -6.45 -22.0 -5.75
 mirrored via2 -24.0 -6.45 -22.0 -5.75
-mirrored metal3 -24.2 -7.5 -21.8 -5.55
+mirrored metal3 -24.2 -7.5 [expr {$plate_left + 1.0}] -5.55
 
 # lower ends joined for VB
 rect metal1 -26.435 -37.3 26.435 -36.4

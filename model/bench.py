@@ -60,9 +60,7 @@ def deck_head(title):
         f"dill-tank model bench: {title}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/spice/vco_core.spice",
-        f".include {ROOT}/spice/vco_div8.spice",
-        f".include {ROOT}/spice/vco_analog.spice",
+        f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         ".options num_threads=1",
     ])
 
@@ -74,9 +72,8 @@ def macro(supply, enable, levels, control):
     """
     lines = [
         f"vcore core_source 0 {supply}",
-        "rcore core_source vddc 0.5",
         "vlogic logic_source 0 {vddd}",
-        "rlogic logic_source vddd 0.5",
+        f".include {ROOT}/benches/grid.inc",
         f"venable enable_source 0 {enable}",
         "renable enable_source en 50",
         "ibias 0 ibias 50u",
@@ -89,10 +86,10 @@ def macro(supply, enable, levels, control):
         lines.append(f"vcode{bit} code{bit}_source 0 {source}")
         lines.append(f"rcode{bit} code{bit}_source code{bit} 1k")
     lines += [
-        "xdut vddc vddd 0 ibias vctrl en code3 code2 code1 code0 lo_p lo_n div8 vco_analog",
-        "xmixer_p lo_p 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3",
-        "xmixer_n lo_n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3",
-        "xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1",
+        "xdut vddc vddd vss ibias vctrl en code3 code2 code1 code0 lo_p lo_n div8 vco_analog",
+        "xmixer_p lo_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3",
+        "xmixer_n lo_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3",
+        "xdiv8_load div8 vss vss vddd vddd div8_load sky130_fd_sc_hd__inv_1",
     ]
     return "\n".join(lines)
 

@@ -17,8 +17,8 @@ xvar_n4 var_n vctrl var_n vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 
 xvar_n5 var_n vctrl var_n vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ repeated unit for matching
 
 * COUPLING AND BIAS
-xvcouple_p lo_p var_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about four times the varactor's maximum
-xvcouple_n lo_n var_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ same as xvcouple_p
+xvcouple_p lo_p var_p sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7  $ sets the varactor's share of the tank, trimmed with the macro's bus to centre the bank
+xvcouple_n lo_n var_n sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7  $ same as xvcouple_p
 xvbias_p var_p vb vss sky130_fd_pr__res_high_po w=0.35 l=38  $ about 36 kohm, above 20 kohm for Q
 xvbias_n var_n vb vss sky130_fd_pr__res_high_po w=0.35 l=38  $ same as xvbias_p
 .ends vco_varactor
