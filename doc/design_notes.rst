@@ -739,8 +739,9 @@ Drawn blocks
 Each block of the core is drawn by one short Magic script in layout/ with the kit's device generators
 (``make layout``), and signed off on its own by ``signoff run signoff/BLOCK.toml``: DRC zero in both decks,
 LVS matched, and one row on its extracted netlist at tt, slow and fast. The whole macro's configuration
-simulates the same extracted netlists. The inductor, the buffer, the divider, the bank drivers and the
-routing between the blocks stay schematic; the routing keeps its wire estimates in vco_core.
+simulates the same extracted netlists. The inductor, the buffer, the divider and the routing between the
+blocks stay schematic; the routing keeps its wire estimates in vco_core. The bank drivers are drawn from the
+kit's standard cells and signed off on their own, but the whole macro still simulates their schematic.
 
 .. list-table::
    :header-rows: 1
@@ -771,12 +772,56 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
        beside the mirror
      - 5063
      - tail current 350 to 400 uA into 0.15 V
+   * - vco_bank_driver
+     - none needed; two abutted rows of kit inverters, the upper one flipped about the shared VDDD rail, tap
+       cells at both ends of each row, a ptap ring around the block
+     - 542
+     - slowest gate-line edge (10-90 %) at most 1.0 ns
 
 The areas and rows are from the CI run of 2026-12-25 with the core at 0.38 mA: the extracted pair gave 3.70,
 3.92 and 3.32 mS at tt, slow and fast, the extracted tail 383, 381 and 385 uA, and the bank's switch Q 62.3,
 46.7 and 68.3. At the five crossings the pair gave 3.29, 3.38, 3.94, 3.81 and 3.41 mS (Crossings, below),
 the first within 0.3% of the 3.28 mS row.
 The pictures are doc/layout_BLOCK.png, made by ``make plots``.
+
+The bank drivers' area and row are from ``signoff run signoff/vco_bank_driver.toml`` (2026-12-26). The driver
+bench steps every code bit at once, each through a kit inv_1 fed with 100 ps edges, into the bank's own
+schematic (switch gates, pull-down gates and pull-ups) with lo_p and lo_n held at VDDC by the tank
+inductors. Each line also carries a MIM of its total wiring capacitance in the extracted bank (48.5, 32.8,
+13.3 and 10.2 fF on on3 to on0, and 48.4, 52.3, 56.3 and 41.5 fF on off3 to off0). The bench prints the rise
+and fall of all eight lines, so bits 1 and 0 are held as well as bits 3 and 2, and the row takes the slowest.
+That is the off3 rise at every corner: 0.386, 0.658 and 0.298 ns at tt, slow and fast. The on3 rise, which
+turns on the eight bit-3 switches, takes 0.234, 0.365 and 0.213 ns. The 1.0 ns limit keeps the gate edge
+a small part of the 7 to 11 ns that the start synchroniser leaves before a count window opens
+(architecture, Calibration).
+
+The extracted driver adds the following wiring to its own lines (``signoff extract
+signoff/vco_bank_driver.toml vco_bank_driver``, 2026-12-26). The code inputs carry 2.5 to 3.9 fF of wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - bit 3
+     - bit 2
+     - bit 1
+     - bit 0
+   * - on, total C (fF)
+     - 6.2
+     - 3.9
+     - 3.3
+     - 2.8
+   * - off, total C (fF)
+     - 6.8
+     - 5.7
+     - 4.8
+     - 3.5
+
+The cell's origin is its lower-left corner, and the cell is 17.6 x 30.8 um. Every output leaves on a metal3
+track at the right edge at the height of its bank pin plus 71 um, so with the driver's origin 71 um below
+the bank's and its right edge left of the bank, each line meets its bank pin on one straight metal3 wire
+(on0 and on1 on their pads, the others on their metal2 tracks). The code inputs leave at the left edge on
+metal3, and VDDD and VSS run across the full width on 2 um metal3 straps over the rows' rails.
 
 The fixed MIM is removed by ``FIXED_SIDE = 0`` in spice/make_bank.py and ``fixed_side 0`` in
 layout/vco_bank.tcl, which draw and netlist none. The tank bench gives the band without it (Tank bench,
@@ -834,6 +879,17 @@ Failures met while drawing:
 - The 2:17 mirror of single fingers has an odd number of tail units, and fingers share drain strips in
   pairs. The ninth tail unit on the right takes the last drain strip alone, and the right dummy is shorted to
   the tail rather than to VSS, so that it still drops out of LVS as a shorted device.
+- The bank drivers' first schematic (inv_2 on bits 3 and 2, inv_1 elsewhere) gave an on3 rise of 3.79 ns at
+  slow into the eight bit-3 switches, because the cells' 1 um hvt PMOS are weak at ss, 0 C and 1.62 V. The
+  off lines were slow too, up to 3.86 ns on off1, because the bank's off tracks run side by side over its
+  full height and carry 41 to 56 fF each. The on drivers are now inv_12, inv_6, inv_4 and inv_2 for bits 3
+  to 0, and the off drivers inv_4 on bits 3, 2 and 0 and inv_6 on bit 1 (``signoff sim
+  signoff/vco_bank_driver.toml driver --schematic``, 2026-12-26).
+- At fast, on3 dips just under 90 % right after its rise, while the bit-3 switches turn on, and a fall
+  measure searched from time zero took that dip for the fall edge (9.9 ns). Every measure now starts 1 ns
+  after the code step that it times.
+- The ptap ring's implant reaches 0.125 um past its diffusion, which first put the cell's bounding box
+  0.275 um short of the outline at the top and bottom. The ring now stands 0.125 um in from the outline.
 
 The pull-ups of the bank extract as res_high_po_0p35 bars of about 119 kohm against the schematic's 97 kohm
 (the generic res_high_po model). LVS does not compare resistor bodies, so this stands as a difference between
