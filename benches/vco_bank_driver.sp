@@ -51,6 +51,8 @@ save on3 on2 on1 on0 off3 off2 off1 off0 logic_source
 tran 5p 24n
 
 * EDGES, 10 TO 90 %
+* Each measure starts 1 ns after the code step that it times, because on3 dips under 90 % just after
+* its rise at fast and a search from time zero takes that dip for the fall.
 let low = 0.1*v(logic_source)[0]
 let high = 0.9*v(logic_source)[0]
 meas tran on3_rise trig v(on3) val=$&low td=1n rise=1 targ v(on3) val=$&high td=1n rise=1
