@@ -775,7 +775,7 @@ kit's standard cells and signed off on their own, but the whole macro still simu
    * - vco_bank_driver
      - none needed; two abutted rows of kit inverters, the upper one flipped about the shared VDDD rail, tap
        cells at both ends of each row, a ptap ring around the block
-     - 542
+     - 514
      - slowest gate-line edge (10-90 %) at most 1.0 ns
 
 The areas and rows are from the CI run of 2026-12-25 with the core at 0.38 mA: the extracted pair gave 3.70,
@@ -790,9 +790,10 @@ schematic (switch gates, pull-down gates and pull-ups) with lo_p and lo_n held a
 inductors. Each line also carries a MIM of its total wiring capacitance in the extracted bank (48.5, 32.8,
 13.3 and 10.2 fF on on3 to on0, and 48.4, 52.3, 56.3 and 41.5 fF on off3 to off0). The bench prints the rise
 and fall of all eight lines, so bits 1 and 0 are held as well as bits 3 and 2, and the row takes the slowest.
-That is the off3 rise at every corner: 0.386, 0.658 and 0.298 ns at tt, slow and fast. The on3 rise, which
-turns on the eight bit-3 switches, takes 0.234, 0.365 and 0.213 ns. The 1.0 ns limit keeps the gate edge
-a small part of the 7 to 11 ns that the start synchroniser leaves before a count window opens
+The slowest is 0.396, 0.578 and 0.639 ns at tt, slow and fast (the on3 rise, the off2 rise and the on3 rise).
+The on3 rise, which turns on the eight bit-3 switches, takes 0.396, 0.547 and 0.639 ns. It is slowest at
+fast, because the line stalls near 1.7 V for about 0.3 ns while the switches turn on. The 1.0 ns limit keeps
+the gate edge a small part of the 7 to 11 ns that the start synchroniser leaves before a count window opens
 (architecture, Calibration).
 
 The extracted driver adds the following wiring to its own lines (``signoff extract
@@ -807,17 +808,17 @@ signoff/vco_bank_driver.toml vco_bank_driver``, 2026-12-26). The code inputs car
      - bit 1
      - bit 0
    * - on, total C (fF)
-     - 6.2
-     - 3.9
+     - 5.2
+     - 3.8
      - 3.3
-     - 2.8
+     - 3.0
    * - off, total C (fF)
-     - 6.8
      - 5.7
-     - 4.8
-     - 3.5
+     - 5.5
+     - 4.7
+     - 3.7
 
-The cell's origin is its lower-left corner, and the cell is 17.6 x 30.8 um. Every output leaves on a metal3
+The cell's origin is its lower-left corner, and the cell is 16.68 x 30.8 um. Every output leaves on a metal3
 track at the right edge at the height of its bank pin plus 71 um, so with the driver's origin 71 um below
 the bank's and its right edge left of the bank, each line meets its bank pin on one straight metal3 wire
 (on0 and on1 on their pads, the others on their metal2 tracks). The code inputs leave at the left edge on
@@ -882,9 +883,16 @@ Failures met while drawing:
 - The bank drivers' first schematic (inv_2 on bits 3 and 2, inv_1 elsewhere) gave an on3 rise of 3.79 ns at
   slow into the eight bit-3 switches, because the cells' 1 um hvt PMOS are weak at ss, 0 C and 1.62 V. The
   off lines were slow too, up to 3.86 ns on off1, because the bank's off tracks run side by side over its
-  full height and carry 41 to 56 fF each. The on drivers are now inv_12, inv_6, inv_4 and inv_2 for bits 3
+  full height and carry 41 to 56 fF each. The on drivers are now inv_8, inv_6, inv_4 and inv_2 for bits 3
   to 0, and the off drivers inv_4 on bits 3, 2 and 0 and inv_6 on bit 1 (``signoff sim
   signoff/vco_bank_driver.toml driver --schematic``, 2026-12-26).
+- Bit 3 first had an inv_12, with an on3 rise of 0.36 ns at slow. The buffer_switch bench then lost one
+  edge after each of two bit-3 switches at slow, where the first schematic's drivers lost none (``signoff sim
+  signoff/dill_tank.toml buffer_switch --corner slow``, 2026-12-26, the macro on the drivers' schematic). A
+  faster gate edge steps the tank's swing faster. With inv_8 (0.52 ns) or inv_6 (0.76 ns) the same bench
+  lost no edge at slow. Each run samples only eight switch phases, and the phases differ between runs, so
+  the bench does not bound the edge rate by itself. Bit 3 keeps the inv_8 to hold the row with margin
+  while staying slower than the inv_12.
 - At fast, on3 dips just under 90 % right after its rise, while the bit-3 switches turn on, and a fall
   measure searched from time zero took that dip for the fall edge (9.9 ns). Every measure now starts 1 ns
   after the code step that it times.

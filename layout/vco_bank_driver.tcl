@@ -10,7 +10,6 @@ proc mcon {x y} {
 # OUTLINE
 # The pin tracks sit at the heights of the bank's gate pins plus 71 um (on0 at -41.5 um in the
 # bank is 29.5 um here), so that every line reaches the bank on one straight metal3 wire.
-set width 17.6
 set height 30.8
 set row_left 2.5
 set vss_low 14.0
@@ -21,7 +20,7 @@ set vss_high 19.44
 # The lower row holds bits 2 and 1 and routes down. The upper row, flipped about the shared
 # VDDD rail, holds bits 3 and 0 and routes up. Each inverter gives the local x of the A and Y
 # contacts that its wiring uses, chosen to keep the metal2 columns 0.69 um apart or more.
-set cell_width {tapvpwrvgnd_1 0.46 fill_2 0.92 inv_2 1.38 inv_4 2.3 inv_6 3.22 inv_12 5.98}
+set cell_width {tapvpwrvgnd_1 0.46 fill_2 0.92 inv_2 1.38 inv_4 2.3 inv_6 3.22 inv_8 4.14}
 set rows {
     low {
         tapvpwrvgnd_1 {} {} {}
@@ -29,21 +28,21 @@ set rows {
         inv_6 on2 0.23 2.95
         inv_6 off1 1.57 2.95
         inv_4 on1 0.23 2.07
-        fill_2 {} {} {}
         tapvpwrvgnd_1 {} {} {}
     }
     high {
         tapvpwrvgnd_1 {} {} {}
         inv_4 off3 0.23 2.07
-        inv_12 on3 1.15 5.75
+        inv_8 on3 1.15 3.91
         inv_4 off0 0.69 2.07
         inv_2 on0 0.23 0.69
+        fill_2 {} {} {}
         tapvpwrvgnd_1 {} {} {}
     }
 }
 
 # A contacts sit on the A bar 1.19 um into the cell, Y contacts 1.53 um in (1.19 um on the
-# inv_12's end column).
+# inv_8's end column).
 proc contact_y {row local} {
     global vss_low vss_high
     return [expr {$row eq "low" ? $vss_low + $local : $vss_high - $local}]
@@ -62,13 +61,14 @@ foreach {row entries} $rows {
         }
         if {$name ne ""} {
             identify x$name
-            set y_local [expr {$cell eq "inv_12" ? 1.19 : 1.53}]
+            set y_local [expr {$cell eq "inv_8" ? 1.19 : 1.53}]
             dict set pin $name a [list [expr {$x + $a_x}] [contact_y $row 1.19]]
             dict set pin $name y [list [expr {$x + $y_x}] [contact_y $row $y_local]]
         }
         set x [expr {$x + [dict get $cell_width $cell]}]
     }
 }
+set width [expr {$x + 2.22}]
 
 # GUARD RING
 # ptap ring to VSS around the whole block, joined to both VGND rails. Its implant reaches
