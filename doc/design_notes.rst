@@ -888,11 +888,11 @@ Failures met while drawing:
   signoff/vco_bank_driver.toml driver --schematic``, 2026-12-26).
 - Bit 3 first had an inv_12, with an on3 rise of 0.36 ns at slow. The buffer_switch bench then lost one
   edge after each of two bit-3 switches at slow, where the first schematic's drivers lost none (``signoff sim
-  signoff/dill_tank.toml buffer_switch --corner slow``, 2026-12-26, the macro on the drivers' schematic). A
-  faster gate edge steps the tank's swing faster. With inv_8 (0.52 ns) or inv_6 (0.76 ns) the same bench
-  lost no edge at slow. Each run samples only eight switch phases, and the phases differ between runs, so
-  the bench does not bound the edge rate by itself. Bit 3 keeps the inv_8 to hold the row with margin
-  while staying slower than the inv_12.
+  signoff/dill_tank.toml buffer_switch --corner slow``, 2026-12-26, the macro on the drivers' schematic). The
+  likely cause is the faster step of the tank's swing. With inv_8 (0.52 ns) or inv_6 (0.76 ns) on bit 3 the
+  bench lost no edge at slow, and with inv_8 none at tt and fast either (the same command at each corner).
+  Each run samples only eight switch phases, and the phases differ between runs, so these runs do not bound
+  the edge rate. Bit 3 keeps the inv_8, which holds the row with margin and is slower than the inv_12.
 - At fast, on3 dips just under 90 % right after its rise, while the bit-3 switches turn on, and a fall
   measure searched from time zero took that dip for the fall edge (9.9 ns). Every measure now starts 1 ns
   after the code step that it times.
