@@ -75,8 +75,4 @@ XN5 v y vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XP6 out v vddd vddd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives about 15 fF of divider clock and wire at 2.6 GHz
 XN6 out v vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half the pfet for equal edges
 
-* WIRE ESTIMATES
-XWX loop_out vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ about 2.6 fF of local wiring
-XWO out vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ about 9 fF of wiring to the divider
-
 .ends vco_buffer

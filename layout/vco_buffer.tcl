@@ -1,0 +1,325 @@
+drc off
+cellname rename (UNNAMED) vco_buffer
+
+proc place {x y device name args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+}
+
+source layout/shapes.tcl
+
+# FLOORPLAN
+# The front row (pair, tail, mirror, bias) sits over its own routing channel, and the stage row (feedback
+# resistor, coupling MIM, stages, drivers) over a second one at the bottom. The pair is centred on x = 0.
+set half_width 50.0
+set height 39.7
+set strap 2.5
+set stage_base 9.0
+set front_base 31.0
+
+# ROUTING CHANNELS
+# One metal2 track a net, or two nets that never overlap in x. Every terminal comes down on metal1 to its
+# track, and each track is drawn at the end over the span of its drops.
+set track {}
+foreach {net y} {
+    stage.vss 8.0 stage.vddd 7.1 stage.en 6.2 stage.stage_in 5.3 stage.y 5.3 stage.loop_out 4.4
+    stage.foot1 3.5 stage.foot2 3.5 stage.v 3.5 stage.loop_in 2.6 stage.out 2.6
+    front.vss 30.0 front.vddd 29.1 front.tail 28.2 front.bias 27.3 front.bias_r 26.4 front.mirror 25.5
+    front.pair_out 24.6 front.en 23.7
+} {
+    dict set track $net $y
+}
+set reach {}
+
+proc touch {key x} {
+    global reach
+    if {[dict exists $reach $key]} {
+        lassign [dict get $reach $key] low high
+        dict set reach $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set reach $key [list $x $x]
+    }
+}
+
+proc drop {channel net x0 x1 top} {
+    global track
+    set y [dict get $track $channel.$net]
+    set x [expr {($x0 + $x1) / 2.0}]
+    rect metal1 $x0 [expr {$y - 0.25}] $x1 $top
+    via1 $x $y
+    touch $channel.$net $x
+}
+
+# metal3 from a track down or up to y, through a via2 on the track
+proc riser {channel net x y} {
+    global track
+    set ty [dict get $track $channel.$net]
+    rect metal3 [expr {$x - 0.25}] [expr {min($ty, $y) - 0.25}] [expr {$x + 0.25}] [expr {max($ty, $y) + 0.25}]
+    via2 $x $ty
+    touch $channel.$net $x
+}
+
+# DEVICES
+# The generator's strips start 0.455 um right of the origin at a pitch of l + 0.29, and its diffusion
+# starts 0.475 um up. Gate pads sit above the diffusion, 0.205 um up on a pfet and 0.16 um on an nfet.
+# Every device has its guard ring tied by the ring's left metal1 and its gates joined by a line over the
+# ring that comes down 0.3 um right of it.
+proc device {channel x y kind name w l nets gate bulk} {
+    set nf [expr {[llength $nets] - 1}]
+    place $x $y $kind $name w $w l $l nf $nf topc 1 botc 0 guard 1 viagl 100
+    set pitch [expr {$l + 0.29}]
+    set pfet [string match pfet* $kind]
+    set top [expr {$y + 0.475 + $w}]
+    set ring_top [expr {$top + ($pfet ? 0.92 : 0.87)}]
+    set ring_right [expr {$x + 1.225 + $pitch * $nf}]
+    set pad [expr {$top + ($pfet ? 0.205 : 0.16)}]
+    set half_pad [expr {$l < 0.3 ? 0.145 : $l / 2.0 - 0.02}]
+
+    for {set s 0} {$s <= $nf} {incr s} {
+        set x0 [expr {$x + 0.455 + $pitch * $s}]
+        drop $channel [lindex $nets $s] $x0 [expr {$x0 + 0.23}] [expr {$y + 0.6}]
+    }
+    drop $channel $bulk [expr {$x - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.1}]
+
+    set line [expr {$ring_top + 0.15}]
+    set column [expr {$ring_right + 0.3}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set centre [expr {$x + 0.57 + $pitch * ($k + 0.5)}]
+        rect metal1 [expr {$centre - $half_pad}] $pad [expr {$centre + $half_pad}] [expr {$line + 0.3}]
+    }
+    rect metal1 [expr {$x + 0.57 + $pitch * 0.5 - $half_pad}] $line [expr {$column + 0.3}] [expr {$line + 0.3}]
+    drop $channel $gate $column [expr {$column + 0.3}] [expr {$line + 0.3}]
+    return [expr {$column + 0.3}]
+}
+
+# Snake resistor with an even number of legs, so both ends are at the bottom. The ends are li only and
+# get a metal1 contact here.
+proc resistor {channel x y name legs length left right} {
+    place $x $y res_high_po_0p35 $name l $length nx $legs snake 1 guard 1 viagl 100
+    foreach {end net} [list 0.565 $left [expr {0.565 + 0.83 * ($legs - 1)}] $right] {
+        set x0 [expr {$x + $end}]
+        rect mcon [expr {$x0 + 0.09}] [expr {$y + 0.75}] [expr {$x0 + 0.26}] [expr {$y + 2.55}]
+        rect metal1 [expr {$x0 + 0.05}] [expr {$y + 0.7}] [expr {$x0 + 0.3}] [expr {$y + 2.6}]
+        drop $channel $net [expr {$x0 + 0.05}] [expr {$x0 + 0.3}] [expr {$y + 1.0}]
+    }
+    drop $channel vss [expr {$x - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.1}]
+    return [expr {$x + 0.83 * ($legs - 1) + 1.565}]
+}
+
+# INPUT PAIR
+# Ten fingers in one well on the tail: dummy, A A B B A A B B, dummy (A is XPP on lo_p, B is XPN on lo_n).
+# The row is a mirror image of itself with A and B exchanged, and so is the gate wiring above it.
+set pitch 0.64
+set pair_x -3.77
+set nets {tail tail mirror tail pair_out tail mirror tail pair_out tail tail}
+place $pair_x $front_base pfet_01v8_lvt pair w 1.5 l 0.35 nf 10 topc 1 botc 0 guard 1 viagl 100 viagr 100
+for {set s 0} {$s <= 10} {incr s} {
+    set x0 [expr {$pair_x + 0.455 + $pitch * $s}]
+    drop front [lindex $nets $s] $x0 [expr {$x0 + 0.23}] [expr {$front_base + 0.6}]
+}
+drop front tail [expr {$pair_x - 0.115}] [expr {$pair_x + 0.115}] [expr {$front_base + 0.1}]
+drop front tail [expr {-$pair_x - 0.115}] [expr {-$pair_x + 0.115}] [expr {$front_base + 0.1}]
+
+# dummy gates to the end strips
+set pad_bottom [expr {$front_base + 2.18}]
+set pad_top [expr {$front_base + 2.41}]
+mirrored metal1 [expr {$pair_x + 0.455}] [expr {$front_base + 1.8}] [expr {$pair_x + 0.685}] $pad_top
+mirrored metal1 [expr {$pair_x + 0.455}] $pad_bottom [expr {$pair_x + 1.045}] $pad_top
+
+# GATE BUSES
+# Each half has a lower bus for its outer unit and an upper bus for its inner one. lo_p takes the lower
+# left and upper right, lo_n the mirror of that. The crossing is on metal3 at two heights 0.8 um apart.
+set lower [expr {$front_base + 3.4}]
+set upper [expr {$front_base + 4.1}]
+set cross_n [expr {$front_base + 4.8}]
+set cross_p [expr {$front_base + 5.6}]
+set pin_x 2.9
+
+proc finger {k} {
+    global pair_x pitch
+    return [expr {$pair_x + 0.57 + $pitch * ($k + 0.5)}]
+}
+
+foreach {k bus} [list 1 $lower 2 $lower 3 $upper 4 $upper] {
+    set x [finger $k]
+    mirrored metal1 [expr {$x - 0.155}] $pad_bottom [expr {$x + 0.155}] [expr {$bus + 0.25}]
+    via1 $x $bus
+    via1 [expr {-$x}] $bus
+}
+mirrored metal2 [expr {-$pin_x - 0.25}] [expr {$lower - 0.15}] [expr {[finger 2] + 0.25}] [expr {$lower + 0.15}]
+mirrored metal2 [expr {[finger 3] - 0.25}] [expr {$upper - 0.15}] [expr {[finger 4] + 0.25}] [expr {$upper + 0.15}]
+
+# pins down to the lower buses
+set pin_bottom [expr {$height - 1.0}]
+foreach side {-1 1} {
+    set x [expr {$side * $pin_x}]
+    rect metal4 [expr {$x - 0.5}] $pin_bottom [expr {$x + 0.5}] $height
+    via3 $x [expr {$pin_bottom + 0.4}]
+    rect metal3 [expr {$x - 0.2}] [expr {$lower - 0.25}] [expr {$x + 0.2}] [expr {$pin_bottom + 0.7}]
+    via2 $x $lower
+}
+
+# crossing to the far upper buses
+foreach {side y} [list -1 $cross_p 1 $cross_n] {
+    set start [expr {$side * $pin_x}]
+    set end [expr {-$side * 0.5}]
+    rect metal3 [expr {min($start, $end) - 0.25}] [expr {$y - 0.2}] [expr {max($start, $end) + 0.25}] [expr {$y + 0.2}]
+    via2 $end $y
+    rect metal2 [expr {$end - 0.25}] $upper [expr {$end + 0.25}] $y
+}
+
+# TAIL AND REFERENCE
+# Fifteen fingers a side, mirrored about the pair: dummy, twelve tail units, one reference unit at the
+# inner end and a dummy on the bias net. Odd strips up to the reference are VDDD, even ones the tail.
+set tail_pitch 0.79
+set tail_x -19.0
+place $tail_x $front_base pfet_01v8_lvt tail_left w 5 l 0.5 nf 15 topc 1 botc 0 guard 1 viagl 100
+place [expr {-$tail_x - 12.99}] $front_base pfet_01v8_lvt tail_right w 5 l 0.5 nf 15 topc 1 botc 0 guard 1 viagl 100
+select cell tail_right
+sideways
+
+proc tail_drop {net x0 top} {
+    drop front $net $x0 [expr {$x0 + 0.23}] $top
+    drop front $net [expr {-$x0 - 0.23}] [expr {-$x0}] $top
+}
+
+for {set s 0} {$s <= 15} {incr s} {
+    if {$s >= 14} {
+        set net bias
+    } elseif {$s % 2 == 1 || $s == 0} {
+        set net vddd
+    } else {
+        set net tail
+    }
+    tail_drop $net [expr {$tail_x + 0.455 + $tail_pitch * $s}] [expr {$front_base + 0.6}]
+}
+tail_drop vddd [expr {$tail_x - 0.115}] [expr {$front_base + 0.1}]
+
+# gate line over the units and the bias dummy, with the reference's drain up to it
+set gate_bottom [expr {$front_base + 5.68}]
+set gate_top [expr {$front_base + 5.91}]
+mirrored metal1 [expr {$tail_x + 0.735 + $tail_pitch}] $gate_bottom [expr {$tail_x + 0.685 + $tail_pitch * 15}] $gate_top
+foreach s {14 15} {
+    set x0 [expr {$tail_x + 0.455 + $tail_pitch * $s}]
+    mirrored metal1 $x0 [expr {$front_base + 5.4}] [expr {$x0 + 0.23}] $gate_top
+}
+mirrored metal1 [expr {$tail_x + 0.455}] [expr {$front_base + 5.4}] [expr {$tail_x + 0.685}] $gate_top
+mirrored metal1 [expr {$tail_x + 0.455}] $gate_bottom [expr {$tail_x + 1.195}] $gate_top
+
+# FRONT ROW, LEFT: MIRROR LOAD, LOAD RESISTOR, BIAS PULL-UP
+resistor front -22.66 $front_base load 2 4.52 pair_out mirror
+device front -26.2 $front_base nfet_01v8_lvt mirror_out 2 0.15 {vss pair_out} mirror vss
+device front -29.8 $front_base nfet_01v8_lvt mirror_in 2 0.15 {vss mirror} mirror vss
+device front -33.45 $front_base pfet_01v8 bias_pullup 0.42 0.15 {vddd bias} en vddd
+
+# FRONT ROW, RIGHT: BIAS SWITCH AND REFERENCE RESISTOR
+device front 20.35 $front_base nfet_01v8 bias_switch 1 0.15 {vss bias_r} en vss
+resistor front 23.7 $front_base bias_resistor 28 5.99 bias_r bias
+
+# STAGE ROW
+# feedback resistor, coupling MIM, self-biased stage, replica stage, drivers
+set x [resistor stage -47.3 $stage_base feedback 32 12.5 loop_in stage_in]
+
+set cap_x -18.6
+place $cap_x $stage_base cap_mim_m3_1 couple w 4 l 4
+riser stage stage_in [expr {$cap_x + 0.85}] [expr {$stage_base + 0.3}]
+
+# pair output down onto the top plate from above
+set via_y [expr {$stage_base + 6.0}]
+set plate_x [expr {$cap_x + 2.2}]
+riser front pair_out $plate_x $via_y
+via3 $plate_x $via_y
+rect metal4 [expr {$plate_x - 0.3}] [expr {$stage_base + 3.6}] [expr {$plate_x + 0.3}] $via_y
+
+set x -11.3
+set gap 1.2
+foreach {kind name w l nets gate bulk} {
+    pfet_01v8_lvt stage_p 1.5 0.35 {vddd loop_out vddd} stage_in vddd
+    nfet_01v8_lvt stage_n_a 1 0.15 {foot1 loop_out} stage_in vss
+    nfet_01v8_lvt stage_n_b 1 0.15 {foot1 loop_out} stage_in vss
+    nfet_01v8 stage_foot_a 2 0.15 {vss foot1} en vss
+    nfet_01v8 stage_foot_b 2 0.15 {vss foot1} en vss
+    pfet_01v8 stage_hold 0.42 0.15 {vddd loop_out} en vddd
+    pfet_01v8 replica_hold 0.42 0.15 {vddd y} en vddd
+    pfet_01v8_lvt replica_p 1.5 0.35 {vddd y vddd} loop_out vddd
+    nfet_01v8_lvt replica_n_a 1 0.15 {foot2 y} loop_out vss
+    nfet_01v8_lvt replica_n_b 1 0.15 {foot2 y} loop_out vss
+    nfet_01v8 replica_foot_a 2 0.15 {vss foot2} en vss
+    nfet_01v8 replica_foot_b 2 0.15 {vss foot2} en vss
+    pfet_01v8 driver_p 2 0.15 {vddd v} y vddd
+    nfet_01v8 driver_n 1 0.15 {vss v} y vss
+    pfet_01v8 output_p 3 0.15 {vddd out} v vddd
+    nfet_01v8 output_n 1.5 0.15 {vss out} v vss
+} {
+    set left [expr {[string match pfet* $kind] ? 0.265 : 0.085}]
+    set x [expr {$x + $left}]
+    set x [expr {[device stage $x $stage_base $kind $name $w $l $nets $gate $bulk] + $gap}]
+}
+if {$x > $half_width - $strap + $gap} {
+    error "stage row ends at $x um, past the VDDD strap"
+}
+
+# enable from the front channel down to the stage channel
+set x -20.4
+riser front en $x [dict get $track stage.en]
+riser stage en $x [dict get $track front.en]
+
+# PINS ON THE BOTTOM EDGE
+foreach {net x} {en -16.4 loop_in -15.0 loop_out -13.8 out 46.2} {
+    riser stage $net $x 0.25
+    label_port $net metal3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
+}
+
+# SUPPLY STRAPS
+set left_edge -$half_width
+set right_edge $half_width
+rect metal3 $left_edge 0 [expr {$left_edge + $strap}] $height
+rect metal3 [expr {$right_edge - $strap}] 0 $right_edge $height
+foreach channel {stage front} {
+    touch $channel.vss [expr {$left_edge + 1.25}]
+    via2 [expr {$left_edge + 1.25}] [dict get $track $channel.vss]
+    via2 [expr {$left_edge + 0.75}] [dict get $track $channel.vss]
+    touch $channel.vddd [expr {$right_edge - 1.25}]
+    via2 [expr {$right_edge - 1.25}] [dict get $track $channel.vddd]
+    via2 [expr {$right_edge - 0.75}] [dict get $track $channel.vddd]
+}
+
+# TRACKS
+dict for {key span} $reach {
+    lassign $span low high
+    set y [dict get $track $key]
+    rect metal2 [expr {$low - 0.3}] [expr {$y - 0.2}] [expr {$high + 0.3}] [expr {$y + 0.2}]
+}
+
+# GUARD RING
+# ptap around the block under the straps, tied to VSS up the left side
+set inner 0.3
+set outer 1.1
+proc ring_band {x0 y0 x1 y1} {
+    rect ptap $x0 $y0 $x1 $y1
+    rect locali [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    rect psc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect mcon [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+    rect metal1 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+}
+set x0 [expr {$left_edge + $inner}]
+set x1 [expr {$right_edge - $inner}]
+set y1 [expr {$height - 1.1}]
+ring_band $x0 $inner [expr {$x0 + 0.8}] [expr {$y1 + 0.8}]
+ring_band [expr {$x1 - 0.8}] $inner $x1 [expr {$y1 + 0.8}]
+ring_band $x0 $inner $x1 [expr {$inner + 0.8}]
+ring_band $x0 $y1 $x1 [expr {$y1 + 0.8}]
+for {set y 3.0} {$y < $height - 3} {set y [expr {$y + 6.0}]} {
+    via1 [expr {$x0 + 0.4}] $y
+    via2 [expr {$x0 + 0.4}] $y
+}
+
+# SUPPLY AND INPUT PORTS
+label_port vss metal3 $left_edge 0 [expr {$left_edge + $strap}] $height
+label_port vddd metal3 [expr {$right_edge - $strap}] 0 $right_edge $height
+label_port lo_p metal4 [expr {-$pin_x - 0.5}] $pin_bottom [expr {-$pin_x + 0.5}] $height
+label_port lo_n metal4 [expr {$pin_x - 0.5}] $pin_bottom [expr {$pin_x + 0.5}] $height
+
+select top cell
+gds write build/layout/vco_buffer.gds
+quit -noprompt
