@@ -9,8 +9,9 @@ proc place {x y device name args} {
 source layout/shapes.tcl
 
 # FLOORPLAN
-# The front row (pair, tail, mirror, bias) sits over its own routing channel, and the stage row (feedback
-# resistor, coupling MIM, stages, drivers) over a second one at the bottom. The pair is centred on x = 0.
+# The front row (pair, tail, mirror, bias) sits over its own routing channel, and the stage row (stages,
+# drivers, footers) over a second one at the bottom. The feedback resistor stands in two halves at the
+# left, across both rows, and the coupling MIM sits above the self-biased stage. The pair is centred on x = 0.
 set half_width 50.0
 set height 39.7
 set strap 2.5
@@ -18,14 +19,15 @@ set stage_base 9.0
 set front_base 31.0
 
 # ROUTING CHANNELS
-# One metal2 track a net, or two nets that never overlap in x. Every terminal comes down on metal1 to its
-# track, and each track is drawn at the end over the span of its drops.
+# One metal2 track a net, or two nets that never overlap in x, at 1 um pitch. The stage nodes take the
+# rows next to the devices, where no other net's drop crosses them on the way down. Every terminal comes
+# down on metal1 to its track, and each track is drawn at the end over the span of its drops.
 set track {}
 foreach {net y} {
-    stage.vss 8.0 stage.vddd 7.1 stage.en 6.2 stage.stage_in 5.3 stage.y 5.3 stage.loop_out 4.4
-    stage.foot1 3.5 stage.foot2 3.5 stage.v 3.5 stage.loop_in 2.6 stage.out 2.6
-    front.vss 30.0 front.vddd 29.1 front.tail 28.2 front.bias 27.3 front.bias_r 26.4 front.mirror 25.5
-    front.pair_out 24.6 front.en 23.7
+    stage.y 8.0 stage.out 8.0 stage.loop_out 7.0 stage.v 7.0 stage.en 6.0 stage.foot1 5.0 stage.foot2 4.0
+    stage.vss 3.0 stage.vddd 2.0
+    front.vss 30.0 front.vddd 29.0 front.tail 28.0 front.bias 27.0 front.bias_r 26.0 front.mirror 25.0
+    front.pair_out 24.0 front.en 23.0
 } {
     dict set track $net $y
 }
@@ -88,8 +90,20 @@ proc device {channel x y kind name w l nets gate bulk} {
         rect metal1 [expr {$centre - $half_pad}] $pad [expr {$centre + $half_pad}] [expr {$line + 0.3}]
     }
     rect metal1 [expr {$x + 0.57 + $pitch * 0.5 - $half_pad}] $line [expr {$column + 0.3}] [expr {$line + 0.3}]
-    drop $channel $gate $column [expr {$column + 0.3}] [expr {$line + 0.3}]
+    if {[string match ^* $gate]} {
+        # up to a metal2 bar at that height instead of down to a track
+        set bar [string range $gate 1 end]
+        rect metal1 $column $line [expr {$column + 0.3}] [expr {$bar + 0.25}]
+        via1 [expr {$column + 0.15}] $bar
+    } else {
+        drop $channel $gate $column [expr {$column + 0.3}] [expr {$line + 0.3}]
+    }
     return [expr {$column + 0.3}]
+}
+
+proc contact {x0 y} {
+    rect mcon [expr {$x0 + 0.09}] [expr {$y + 0.75}] [expr {$x0 + 0.26}] [expr {$y + 2.55}]
+    rect metal1 [expr {$x0 + 0.05}] [expr {$y + 0.7}] [expr {$x0 + 0.3}] [expr {$y + 2.6}]
 }
 
 # Snake resistor with an even number of legs, so both ends are at the bottom. The ends are li only and
@@ -98,8 +112,7 @@ proc resistor {channel x y name legs length left right} {
     place $x $y res_high_po_0p35 $name l $length nx $legs snake 1 guard 1 viagl 100
     foreach {end net} [list 0.565 $left [expr {0.565 + 0.83 * ($legs - 1)}] $right] {
         set x0 [expr {$x + $end}]
-        rect mcon [expr {$x0 + 0.09}] [expr {$y + 0.75}] [expr {$x0 + 0.26}] [expr {$y + 2.55}]
-        rect metal1 [expr {$x0 + 0.05}] [expr {$y + 0.7}] [expr {$x0 + 0.3}] [expr {$y + 2.6}]
+        contact $x0 $y
         drop $channel $net [expr {$x0 + 0.05}] [expr {$x0 + 0.3}] [expr {$y + 1.0}]
     }
     drop $channel vss [expr {$x - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.1}]
@@ -216,56 +229,98 @@ device front -33.45 $front_base pfet_01v8 bias_pullup 0.42 0.15 {vddd bias} en v
 device front 20.35 $front_base nfet_01v8 bias_switch 1 0.15 {vss bias_r} en vss
 resistor front 23.7 $front_base bias_resistor 28 5.99 bias_r bias
 
-# STAGE ROW
-# feedback resistor, coupling MIM, self-biased stage, replica stage, drivers
-set x [resistor stage -47.3 $stage_base feedback 32 12.5 loop_in stage_in]
+# FEEDBACK RESISTOR
+# Two 16-leg halves, one over the other, joined at their left ends, so that both live ends sit at the right
+# beside the self-biased stage: the lower one is loop_in and goes straight down to its pin, the upper one
+# is stage_in and goes to the MIM's bottom plate.
+set resistor_x -48.3
+set upper_base 23.5
+set ends {}
+foreach {name y} [list feedback_low $stage_base feedback_high $upper_base] {
+    place $resistor_x $y res_high_po_0p35 $name l 12.64 nx 16 snake 1 guard 1 viagl 100
+    foreach end [list 0.565 [expr {0.565 + 0.83 * 15}]] {
+        contact [expr {$resistor_x + $end}] $y
+    }
+}
+set live [expr {$resistor_x + 0.565 + 0.83 * 15 + 0.175}]
+set link [expr {$resistor_x + 0.74}]
+rect metal1 [expr {$link - 0.125}] [expr {$stage_base + 2.0}] [expr {$link + 0.125}] [expr {$upper_base + 1.5}]
+rect metal1 [expr {$resistor_x - 0.115}] [expr {$upper_base - 1.0}] [expr {$resistor_x + 0.115}] [expr {$upper_base + 0.2}]
+drop stage vss [expr {$resistor_x - 0.115}] [expr {$resistor_x + 0.115}] [expr {$stage_base + 0.1}]
 
-set cap_x -18.6
-place $cap_x $stage_base cap_mim_m3_1 couple w 4 l 4
-riser stage stage_in [expr {$cap_x + 0.85}] [expr {$stage_base + 0.3}]
+set loop_in_x $live
+via1 $live [expr {$stage_base + 1.0}]
+rect metal2 [expr {$live - 0.25}] [expr {$stage_base + 0.85}] [expr {$live + 0.25}] [expr {$stage_base + 1.8}]
+via2 $live [expr {$stage_base + 1.6}]
+rect metal3 [expr {$live - 0.25}] 0 [expr {$live + 0.25}] [expr {$stage_base + 1.85}]
+
+# COUPLING MIM
+# above the self-biased stage, its bottom plate reached from the upper half on metal3 and dropped onto the
+# stage's gate bar
+set cap_x -32.8
+set cap_y 14.0
+set bar 13.0
+place $cap_x $cap_y cap_mim_m3_1 couple w 4 l 4
+via1 $live [expr {$upper_base + 1.0}]
+rect metal2 [expr {$live - 0.25}] [expr {$upper_base + 0.85}] [expr {$live + 0.25}] [expr {$upper_base + 1.8}]
+via2 $live [expr {$upper_base + 1.6}]
+rect metal3 [expr {$live - 0.25}] [expr {$cap_y + 2.0}] [expr {$live + 0.25}] [expr {$upper_base + 1.85}]
+rect metal3 [expr {$live - 0.25}] [expr {$cap_y + 2.0}] [expr {$cap_x + 0.5}] [expr {$cap_y + 2.5}]
+set stub_x [expr {$cap_x + 1.3}]
+rect metal3 [expr {$stub_x - 0.25}] [expr {$bar - 0.25}] [expr {$stub_x + 0.25}] [expr {$cap_y + 0.3}]
+via2 $stub_x $bar
 
 # pair output down onto the top plate from above
-set via_y [expr {$stage_base + 6.0}]
+set via_y [expr {$cap_y + 6.0}]
 set plate_x [expr {$cap_x + 2.2}]
 riser front pair_out $plate_x $via_y
 via3 $plate_x $via_y
-rect metal4 [expr {$plate_x - 0.3}] [expr {$stage_base + 3.6}] [expr {$plate_x + 0.3}] $via_y
+rect metal4 [expr {$plate_x - 0.3}] [expr {$cap_y + 3.6}] [expr {$plate_x + 0.3}] $via_y
 
-set x -11.3
-set gap 1.2
-foreach {kind name w l nets gate bulk} {
-    pfet_01v8_lvt stage_p 1.5 0.35 {vddd loop_out vddd} stage_in vddd
-    nfet_01v8_lvt stage_n_a 1 0.15 {foot1 loop_out} stage_in vss
-    nfet_01v8_lvt stage_n_b 1 0.15 {foot1 loop_out} stage_in vss
-    nfet_01v8 stage_foot_a 2 0.15 {vss foot1} en vss
-    nfet_01v8 stage_foot_b 2 0.15 {vss foot1} en vss
-    pfet_01v8 stage_hold 0.42 0.15 {vddd loop_out} en vddd
-    pfet_01v8 replica_hold 0.42 0.15 {vddd y} en vddd
-    pfet_01v8_lvt replica_p 1.5 0.35 {vddd y vddd} loop_out vddd
-    nfet_01v8_lvt replica_n_a 1 0.15 {foot2 y} loop_out vss
-    nfet_01v8_lvt replica_n_b 1 0.15 {foot2 y} loop_out vss
-    nfet_01v8 replica_foot_a 2 0.15 {vss foot2} en vss
-    nfet_01v8 replica_foot_b 2 0.15 {vss foot2} en vss
-    pfet_01v8 driver_p 2 0.15 {vddd v} y vddd
-    nfet_01v8 driver_n 1 0.15 {vss v} y vss
-    pfet_01v8 output_p 3 0.15 {vddd out} v vddd
-    nfet_01v8 output_n 1.5 0.15 {vss out} v vss
-} {
+# STAGE ROW
+# self-biased stage, replica stage, drivers, then the footers, whose nodes may run long
+set x [expr {$resistor_x + 0.83 * 15 + 1.565 + 1.0}]
+set gap 1.0
+set bar_start {}
+foreach {kind name w l nets gate bulk} [list \
+    pfet_01v8_lvt stage_p 1.5 0.35 {vddd loop_out vddd} ^$bar vddd \
+    nfet_01v8_lvt stage_n_a 1 0.15 {foot1 loop_out} ^$bar vss \
+    nfet_01v8_lvt stage_n_b 1 0.15 {foot1 loop_out} ^$bar vss \
+    pfet_01v8 stage_hold 0.42 0.15 {vddd loop_out} en vddd \
+    pfet_01v8_lvt replica_p 1.5 0.35 {vddd y vddd} loop_out vddd \
+    nfet_01v8_lvt replica_n_a 1 0.15 {foot2 y} loop_out vss \
+    nfet_01v8_lvt replica_n_b 1 0.15 {foot2 y} loop_out vss \
+    pfet_01v8 replica_hold 0.42 0.15 {vddd y} en vddd \
+    pfet_01v8 driver_p 2 0.15 {vddd v} y vddd \
+    nfet_01v8 driver_n 1 0.15 {vss v} y vss \
+    pfet_01v8 output_p 3 0.15 {vddd out} v vddd \
+    nfet_01v8 output_n 1.5 0.15 {vss out} v vss \
+    nfet_01v8 stage_foot_a 2 0.15 {vss foot1} en vss \
+    nfet_01v8 stage_foot_b 2 0.15 {vss foot1} en vss \
+    nfet_01v8 replica_foot_a 2 0.15 {vss foot2} en vss \
+    nfet_01v8 replica_foot_b 2 0.15 {vss foot2} en vss \
+] {
     set left [expr {[string match pfet* $kind] ? 0.265 : 0.085}]
     set x [expr {$x + $left}]
-    set x [expr {[device stage $x $stage_base $kind $name $w $l $nets $gate $bulk] + $gap}]
+    set right [device stage $x $stage_base $kind $name $w $l $nets $gate $bulk]
+    if {[string match ^* $gate]} {
+        lappend bar_start [expr {$right - 0.15}]
+    }
+    set x [expr {$right + $gap}]
 }
 if {$x > $half_width - $strap + $gap} {
     error "stage row ends at $x um, past the VDDD strap"
 }
+rect metal2 [expr {$stub_x - 0.25}] [expr {$bar - 0.15}] [expr {[lindex $bar_start end] + 0.25}] [expr {$bar + 0.15}]
 
-# enable from the front channel down to the stage channel
-set x -20.4
-riser front en $x [dict get $track stage.en]
-riser stage en $x [dict get $track front.en]
+# enable from the front channel down to its pin, past the stage channel
+set en_x [expr {$x + 0.5}]
+riser front en $en_x [dict get $track stage.en]
+riser stage en $en_x 0.25
 
 # PINS ON THE BOTTOM EDGE
-foreach {net x} {en -16.4 loop_in -15.0 loop_out -13.8 out 46.2} {
+label_port loop_in metal3 [expr {$loop_in_x - 0.25}] 0 [expr {$loop_in_x + 0.25}] 0.5
+foreach {net x} [list en $en_x loop_out [expr {$loop_in_x + 1.1}] out 46.2] {
     riser stage $net $x 0.25
     label_port $net metal3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
 }
@@ -288,7 +343,7 @@ foreach channel {stage front} {
 dict for {key span} $reach {
     lassign $span low high
     set y [dict get $track $key]
-    rect metal2 [expr {$low - 0.3}] [expr {$y - 0.2}] [expr {$high + 0.3}] [expr {$y + 0.2}]
+    rect metal2 [expr {$low - 0.3}] [expr {$y - 0.15}] [expr {$high + 0.3}] [expr {$y + 0.15}]
 }
 
 # GUARD RING
