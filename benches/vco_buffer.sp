@@ -14,11 +14,12 @@ venable enable_source 0 pwl(0 0 5n 0 5.1n {vddd})
 renable enable_source en 50
 
 * DRIVE
-* A 2.4 GHz sine on each side, 0.26 V peak about VDDC as the tank swings at slow, with the steps of the
-* buffer_drive bench 50 ns apart as the bank switches come in the buffer_switch bench: common mode down
-* 50 mV and back, amplitude up 40 mV and back, down 40 mV and back, up 120 mV and back, each in 1 ns.
-* Each side sees the source through about 0.5 kohm of kit resistor, near the loaded tank's Rp per side.
-.param f0=2.4e9 amp=0.26
+* A 2.4 GHz sine on each side, 0.2 V peak about VDDC, about the tank's least swing (0.77 V peak to peak
+* across the tank at slow in the startup bench), with the steps of the buffer_drive bench 50 ns apart as
+* the bank switches come in the buffer_switch bench: common mode down 50 mV and back, amplitude up 40 mV
+* and back, down 40 mV and back, up 120 mV and back, each in 1 ns. Each side sees the source through
+* about 0.5 kohm of kit resistor, near the loaded tank's Rp per side.
+.param f0=2.4e9 amp=0.2
 vcommon common 0 pwl(0 {vdd} 100n {vdd} 101n {vdd-0.05} 150n {vdd-0.05} 151n {vdd})
 vamplitude amplitude 0 pwl(0 {amp} 200n {amp} 201n {amp+0.04} 250n {amp+0.04} 251n {amp}
 + 300n {amp} 301n {amp-0.04} 350n {amp-0.04} 351n {amp} 400n {amp} 401n {amp+0.12} 450n {amp+0.12} 451n {amp})

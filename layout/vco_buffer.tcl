@@ -10,8 +10,8 @@ source layout/shapes.tcl
 
 # FLOORPLAN
 # The front row (pair, tail, mirror, bias) sits over its own routing channel, and the stage row (stages,
-# drivers, footers) over a second one at the bottom. The feedback resistor stands in two halves at the
-# left, across both rows, and the coupling MIM sits above the self-biased stage. The pair is centred on x = 0.
+# drivers, footers) over a second one at the bottom. The feedback resistor stands at the left across
+# both rows, and the coupling MIM sits above the self-biased stage. The pair is centred on x = 0.
 set half_width 50.0
 set height 39.7
 set strap 2.5
@@ -231,41 +231,36 @@ device front 20.35 $front_base nfet_01v8 bias_switch 1 0.15 {vss bias_r} en vss
 resistor front 23.7 $front_base bias_resistor 28 5.99 bias_r bias
 
 # FEEDBACK RESISTOR
-# Two 16-leg halves, one over the other, joined at their left ends, so that both live ends sit at the right
-# beside the self-biased stage: the lower one is loop_in and goes straight down to its pin, the upper one
-# is stage_in and goes to the MIM's bottom plate.
+# One 16-leg snake standing at the left across both rows, where the front row leaves room. Its right end
+# (stage_in) rises to the MIM's bottom plate, and its left end (loop_in) goes straight down to its pin.
+# Two halves in series were tried: the kit's model then puts a quarter of the body's capacitance on the
+# midpoint, and the bias loop's phase margin at slow fell from 73 to 46 deg.
 set resistor_x -48.3
-set upper_base 24.0
-set ends {}
-foreach {name y} [list feedback_low $stage_base feedback_high $upper_base] {
-    place $resistor_x $y res_high_po_0p35 $name l 12.64 nx 16 snake 1 guard 1 viagl 100
-    foreach end [list 0.565 [expr {0.565 + 0.83 * 15}]] {
-        contact [expr {$resistor_x + $end}] $y
-    }
-}
+place $resistor_x $stage_base res_high_po_0p35 feedback l 25.14 nx 16 snake 1 guard 1 viagl 100
+set loop_in_x [expr {$resistor_x + 0.74}]
 set live [expr {$resistor_x + 0.565 + 0.83 * 15 + 0.175}]
-set link [expr {$resistor_x + 0.74}]
-rect metal1 [expr {$link - 0.125}] [expr {$stage_base + 2.0}] [expr {$link + 0.125}] [expr {$upper_base + 1.5}]
-rect metal1 [expr {$resistor_x - 0.115}] [expr {$upper_base - 1.0}] [expr {$resistor_x + 0.115}] [expr {$upper_base + 0.2}]
+foreach x [list $loop_in_x $live] {
+    contact [expr {$x - 0.175}] $stage_base
+    via1 $x [expr {$stage_base + 1.0}]
+}
 drop stage vss [expr {$resistor_x - 0.115}] [expr {$resistor_x + 0.115}] [expr {$stage_base + 0.1}]
 
-set loop_in_x $live
-via1 $live [expr {$stage_base + 1.0}]
+# loop_in steps right on metal2 to clear the VSS strap
+set loop_in_pin [expr {$loop_in_x + 1.2}]
+rect metal2 [expr {$loop_in_x - 0.25}] [expr {$stage_base + 0.85}] [expr {$loop_in_pin + 0.25}] [expr {$stage_base + 1.15}]
+via2 $loop_in_pin [expr {$stage_base + 1.0}]
+rect metal3 [expr {$loop_in_pin - 0.25}] 0 [expr {$loop_in_pin + 0.25}] [expr {$stage_base + 1.25}]
 rect metal2 [expr {$live - 0.25}] [expr {$stage_base + 0.85}] [expr {$live + 0.25}] [expr {$stage_base + 1.8}]
 via2 $live [expr {$stage_base + 1.6}]
-rect metal3 [expr {$live - 0.25}] 0 [expr {$live + 0.25}] [expr {$stage_base + 1.85}]
 
 # COUPLING MIM
-# above the self-biased stage, its bottom plate reached from the upper half on metal3 and dropped onto the
+# above the self-biased stage, its bottom plate reached from the resistor on metal3 and dropped onto the
 # stage's gate bar
 set cap_x -32.8
 set cap_y 14.5
 set bar 13.5
 place $cap_x $cap_y cap_mim_m3_1 couple w 4 l 4
-via1 $live [expr {$upper_base + 1.0}]
-rect metal2 [expr {$live - 0.25}] [expr {$upper_base + 0.85}] [expr {$live + 0.25}] [expr {$upper_base + 1.8}]
-via2 $live [expr {$upper_base + 1.6}]
-rect metal3 [expr {$live - 0.25}] [expr {$cap_y + 2.0}] [expr {$live + 0.25}] [expr {$upper_base + 1.85}]
+rect metal3 [expr {$live - 0.25}] [expr {$stage_base + 1.35}] [expr {$live + 0.25}] [expr {$cap_y + 2.5}]
 rect metal3 [expr {$live - 0.25}] [expr {$cap_y + 2.0}] [expr {$cap_x + 0.5}] [expr {$cap_y + 2.5}]
 set stub_x [expr {$cap_x + 1.3}]
 rect metal3 [expr {$stub_x - 0.25}] [expr {$bar - 0.25}] [expr {$stub_x + 0.25}] [expr {$cap_y + 0.3}]
@@ -322,8 +317,8 @@ riser front en $en_x [dict get $track stage.en]
 riser stage en $en_x 0.25
 
 # PINS ON THE BOTTOM EDGE
-label_port loop_in metal3 [expr {$loop_in_x - 0.25}] 0 [expr {$loop_in_x + 0.25}] 0.5
-foreach {net x} [list en $en_x loop_out [expr {$loop_in_x + 1.1}] out 46.2] {
+label_port loop_in metal3 [expr {$loop_in_pin - 0.25}] 0 [expr {$loop_in_pin + 0.25}] 0.5
+foreach {net x} [list en $en_x loop_out [expr {$loop_in_pin + 1.2}] out 46.2] {
     riser stage $net $x 0.25
     label_port $net metal3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
 }
