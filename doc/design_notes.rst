@@ -739,8 +739,9 @@ Drawn blocks
 Each block of the core is drawn by one short Magic script in layout/ with the kit's device generators
 (``make layout``), and signed off on its own by ``signoff run signoff/BLOCK.toml``: DRC zero in both decks,
 LVS matched, and one row on its extracted netlist at tt, slow and fast. The whole macro's configuration
-simulates the same extracted netlists. The inductor, the buffer, the divider, the bank drivers and the
-routing between the blocks stay schematic; the routing keeps its wire estimates in vco_core.
+simulates the same extracted netlists. The inductor, the divider, the bank drivers and the routing between
+the blocks stay schematic; the routing keeps its wire estimates in vco_core. The buffer is drawn, but the
+whole macro still simulates its schematic, which no longer carries wire estimates.
 
 .. list-table::
    :header-rows: 1
@@ -771,12 +772,99 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
        beside the mirror
      - 5063
      - tail current 350 to 400 uA into 0.15 V
+   * - vco_buffer
+     - the pair as one diffusion in its own well on the tail, dummy, AABBAABB in two-finger units (A on
+       lo_p), dummy, a mirror image of itself about x = 0 with A and B exchanged, and so is its gate wiring;
+       the tail as two mirrored 15-finger halves either side of the pair, each with twelve tail units, one
+       reference unit and two dummies; the mirror load as two equal single fingers side by side
+     - 3970
+     - buffer edges lost or added through common-mode and amplitude steps, 0 (not met, below)
 
 The areas and rows are from the CI run of 2026-12-25 with the core at 0.38 mA: the extracted pair gave 3.70,
 3.92 and 3.32 mS at tt, slow and fast, the extracted tail 383, 381 and 385 uA, and the bank's switch Q 62.3,
 46.7 and 68.3. At the five crossings the pair gave 3.29, 3.38, 3.94, 3.81 and 3.41 mS (Crossings, below),
 the first within 0.3% of the 3.28 mS row.
+The buffer's area is from ``signoff run signoff/vco_buffer.toml`` on 2026-12-26.
 The pictures are doc/layout_BLOCK.png, made by ``make plots``.
+
+The buffer's own bench (benches/vco_buffer.sp) drives the drawn buffer alone with a 2.4 GHz sine on each
+side, 0.2 V peak about VDDC, through about 0.5 kohm of kit resistor per side, and loads it with the divider
+(vco_div8 from its schematic). The drive steps as in buffer_drive, 50 ns apart: common mode down 50 mV and
+back, amplitude up 40 mV and back, down 40 mV and back, up 120 mV and back. The post of buffer_switch pairs
+every output edge with a drive cycle, and the row buffer_edges allows none lost or added. The extracted
+buffer loses 1, 988 and 0 edges at tt, slow and fast (``signoff run signoff/vco_buffer.toml``, 2026-12-26),
+so the row stands in signoff/pending. The loss at slow comes from the wiring, not the devices. The
+extraction puts the wiring capacitance below on the stage nodes. Scratch runs of the same bench at slow,
+without steps and counted over 45 to 100 ns (132 drive cycles), scaled that wiring in the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Wiring (fF)
+   * - pair_out
+     - 11.4
+   * - stage_in
+     - 7.3
+   * - loop_out, loop_in
+     - 11.5, 2.5
+   * - y (replica output)
+     - 6.9
+   * - v, out
+     - 6.5, 7.7
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring scaled by
+     - 1
+     - 0.65
+     - 0.5
+     - 0.4
+     - 0.3
+     - 0
+   * - Output edges of 132 at slow
+     - 1
+     - 2
+     - 126
+     - 129
+     - 132
+     - 132
+
+The stage chain therefore needs its wiring at about a third of the drawn figure, which no layout of
+guard-ringed generator devices reaches. A third replica unit, a 3 um driver pfet or a third unit in the
+self-biased stage each passed at most one edge of 132 in the same scratch run. The margin has to come
+from a change to the stage chain in the schematic, which is left open.
+
+The other figures of the drawn buffer come from the whole macro's benches on the buffer alone
+(``signoff sim`` of buffer_loop and buffer_headroom at tt, slow and fast on a scratch configuration with the
+buffer's layout and the schematics of the divider and the tank inductor, 2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - bias loop phase margin (deg, row at least 60)
+     - 79.0
+     - 67.4
+     - 87.0
+   * - bias settling after EN (ns, row at most 150)
+     - 22.1
+     - 31.6
+     - 16.8
+   * - input capacitance at 2.4 GHz, lo_p / lo_n (fF)
+     - 14.24 / 14.08
+     - 13.17 / 12.94
+     - 14.59 / 14.52
+   * - tail headroom (mV, row at least 100)
+     - 395
+     - 219
+     - 530
+
+Of the input capacitance, 3.5 fF on lo_p and 3.4 fF on lo_n is wiring, 1.0 fF of it between the two.
 
 The fixed MIM is removed by ``FIXED_SIDE = 0`` in spice/make_bank.py and ``fixed_side 0`` in
 layout/vco_bank.tcl, which draw and netlist none. The tank bench gives the band without it (Tank bench,
@@ -834,6 +922,20 @@ Failures met while drawing:
 - The 2:17 mirror of single fingers has an odd number of tail units, and fingers share drain strips in
   pairs. The ninth tail unit on the right takes the last drain strip alone, and the right dummy is shorted to
   the tail rather than to VSS, so that it still drops out of LVS as a shorted device.
+- A two-leg snake of res_high_po extracted at 0.815 um for two 2.5 um legs, because the generator's leg
+  length holds the contact heads. The buffer's load resistor has two 4.52 um legs for 5.01 um.
+- The buffer's first floorplan ran every net on a shared channel at 0.9 um pitch, with the feedback
+  resistor as a 32-leg snake beside the stages. The stage nodes carried 11 to 20 fF, and the extracted
+  buffer's output stopped at slow. The resistor now stands at the left across both rows, the coupling MIM
+  sits over the self-biased stage and is reached from above, and the stage nodes take the rows next to the
+  devices with quiet rows below them. That brought them to 7 to 11 fF (above).
+- The feedback resistor drawn as two 200 um snakes in series, to bring both live ends beside the stage,
+  took the bias loop's phase margin at slow from 73 to 46 deg. The kit's model puts half of each body's
+  capacitance at its ends, so the midpoint carried a quarter of the whole body's. It is one snake again.
+  The body is distributed in silicon, so the one-device figure is the more favourable of the two.
+- A track 0.5 um over the guard ring's metal1 shorted VDDD to VSS through the via pads of its drops, and
+  the lowest track now stands 1.5 um up. The loop_in riser first overlapped the VSS strap and now steps
+  clear of it on metal2.
 
 The pull-ups of the bank extract as res_high_po_0p35 bars of about 119 kohm against the schematic's 97 kohm
 (the generic res_high_po model). LVS does not compare resistor bodies, so this stands as a difference between

@@ -320,6 +320,7 @@ riser stage en $en_x 0.25
 label_port loop_in metal3 [expr {$loop_in_pin - 0.25}] 0 [expr {$loop_in_pin + 0.25}] 0.5
 foreach {net x} [list en $en_x loop_out [expr {$loop_in_pin + 1.2}] out 46.2] {
     riser stage $net $x 0.25
+    rect metal3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
     label_port $net metal3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
 }
 
