@@ -1,9 +1,6 @@
 vco_buffer alone through common-mode and amplitude steps of a 2.4 GHz drive behind kit resistors
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/vco_buffer.spice
-.include ../spice/tspc_div2.spice
-.include ../spice/vco_div8.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=0.6 vddd=1.8
 .options num_threads=1
 
@@ -34,10 +31,14 @@ vmarker marker 0 pwl(0 0 100n 0 100.1n {vddd} 150n {vddd} 150.1n 0 200n 0 200.1n
 + 300n 0 300.1n {vddd} 350n {vddd} 350.1n 0 400n 0 400.1n {vddd} 450n {vddd} 450.1n 0)
 
 * BLOCK UNDER TEST AND ITS LOAD
-* The loop ports are joined as in the macro, and the divider is the buffer's load.
+* The loop ports are joined as in the macro. The load is a copy of the four clock gates of the divider's
+* first stage (tspc_div2: XP2, XP3, XN3, XN4) with their channels on the rails, so that the row is judged
+* on the drawn buffer alone while the divider has no layout.
 xbuf lo_p lo_n en out loop loop vddd 0 vco_buffer
-xdivider out div8 vddd 0 vco_div8
-xdiv8_load div8 0 0 vddd vddd div8_load sky130_fd_sc_hd__inv_1
+xclock_p2 vddd out vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclock_p3 vddd out vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclock_n3 0 out 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclock_n4 0 out 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .control
 set num_threads=1

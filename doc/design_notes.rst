@@ -788,14 +788,17 @@ The buffer's area is from ``signoff run signoff/vco_buffer.toml`` on 2026-12-26.
 The pictures are doc/layout_BLOCK.png, made by ``make plots``.
 
 The buffer's own bench (benches/vco_buffer.sp) drives the drawn buffer alone with a 2.4 GHz sine on each
-side, 0.2 V peak about VDDC, through about 0.5 kohm of kit resistor per side, and loads it with the divider
-(vco_div8 from its schematic). The drive steps as in buffer_drive, 50 ns apart: common mode down 50 mV and
+side, 0.2 V peak about VDDC, through about 0.5 kohm of kit resistor per side. Its load is a copy of the four
+clock gates of the divider's first stage, so that the row is judged on the drawn buffer alone while the
+divider has no layout (with the divider's schematic as load, signoff holds the row to the schematic until
+the divider is drawn). The drive steps as in buffer_drive, 50 ns apart: common mode down 50 mV and
 back, amplitude up 40 mV and back, down 40 mV and back, up 120 mV and back. The post of buffer_switch pairs
 every output edge with a drive cycle, and the row buffer_edges allows none lost or added. The extracted
 buffer loses 1, 988 and 0 edges at tt, slow and fast (``signoff run signoff/vco_buffer.toml``, 2026-12-26),
 so the row stands in signoff/pending. The loss at slow comes from the wiring, not the devices. The
-extraction puts the wiring capacitance below on the stage nodes. Scratch runs of the same bench at slow,
-without steps and counted over 45 to 100 ns (132 drive cycles), scaled that wiring in the extracted netlist.
+extraction puts the wiring capacitance below on the stage nodes. Scratch runs of the same bench at slow, on the
+divider's schematic, without steps and counted over 45 to 100 ns (132 drive cycles), scaled that wiring in
+the extracted netlist.
 
 .. list-table::
    :header-rows: 1

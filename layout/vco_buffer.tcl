@@ -19,10 +19,10 @@ set stage_base 9.5
 set front_base 31.0
 
 # ROUTING CHANNELS
-# One metal2 track a net, or two nets that never overlap in x, at 1 um pitch. The pair output and the
-# stage nodes take the rows next to the devices, so that their own drops are short, and the row below
-# each holds only nets that run elsewhere in x. That took 1.4 fF of enable off the pair output. Every terminal comes
-# down on metal1 to its track, and each track is drawn at the end over the span of its drops.
+# One metal2 track a net, or two nets that never overlap in x, at 1 um pitch. Every terminal comes down
+# on metal1 to its track, and each track is drawn at the end over the span of its drops. The pair output
+# and the stage nodes take the rows next to the devices, so that their own drops are short, and the row
+# below each holds only nets that run elsewhere in x. That took 1.4 fF of enable off the pair output.
 set track {}
 foreach {net y} {
     stage.y 8.5 stage.out 8.5 stage.loop_out 7.5 stage.v 6.5 stage.en 5.5 stage.foot1 4.5 stage.foot2 3.5
@@ -278,7 +278,7 @@ rect metal4 [expr {$plate_x - 0.3}] [expr {$cap_y + 3.6}] [expr {$plate_x + 0.3}
 set x [expr {$resistor_x + 0.83 * 15 + 1.565 + 1.0}]
 set gap 0.6
 set previous_pfet 0
-set bar_start {}
+set bar_columns {}
 foreach {kind name w l nets gate bulk} [list \
     pfet_01v8_lvt stage_p 1.5 0.35 {vddd loop_out vddd} ^$bar vddd \
     nfet_01v8_lvt stage_n_a 1 0.15 {foot1 loop_out} ^$bar vss \
@@ -302,14 +302,14 @@ foreach {kind name w l nets gate bulk} [list \
     set previous_pfet $pfet
     set right [device stage $x $stage_base $kind $name $w $l $nets $gate $bulk]
     if {[string match ^* $gate]} {
-        lappend bar_start [expr {$right - 0.15}]
+        lappend bar_columns [expr {$right - 0.15}]
     }
     set x [expr {$right + $gap}]
 }
 if {$x > $half_width - $strap + $gap} {
     error "stage row ends at $x um, past the VDDD strap"
 }
-rect metal2 [expr {$stub_x - 0.25}] [expr {$bar - 0.15}] [expr {[lindex $bar_start end] + 0.25}] [expr {$bar + 0.15}]
+rect metal2 [expr {$stub_x - 0.25}] [expr {$bar - 0.15}] [expr {[lindex $bar_columns end] + 0.25}] [expr {$bar + 0.15}]
 
 # enable from the front channel down to its pin, past the stage channel
 set en_x [expr {$x + 0.5}]
