@@ -836,7 +836,8 @@ the extracted netlist.
 
 The stage chain therefore needs its wiring at about a third of the drawn figure, which no layout of
 guard-ringed generator devices reaches. A third replica unit, a 3 um driver pfet or a third unit in the
-self-biased stage each passed at most one edge of 132 in the same scratch run. The margin has to come
+self-biased stage each passed at most one edge of 132 in the same scratch run, and doubling every device
+of the stages and drivers passed 106. The margin has to come
 from a change to the stage chain in the schematic, which is left open.
 
 The other figures of the drawn buffer come from the whole macro's benches on the buffer alone
