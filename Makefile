@@ -14,7 +14,7 @@ corner_ff := fast
 signoff_corner = $(or $(corner_$(CORNER)),$(error CORNER=$(CORNER) is not one of tt, ss, ff))
 at = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDDC),--at vdd=$(VDDC))
 
-LAYOUT_CELLS := vco_pair vco_varactor vco_bank vco_tail
+LAYOUT_CELLS := vco_pair vco_varactor vco_bank vco_tail vco_div8
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))

@@ -12,9 +12,4 @@ XN1 div8_bar div8_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 XP2 div8 div8_bar vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the wire to the FSM and its clock pins
 XN2 div8 div8_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the pfet for equal edges
 
-* WIRE ESTIMATES
-XW2 div2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ about 2.6 fF between adjacent stages
-XW4 div4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ about 2.6 fF between adjacent stages
-XW8 div8 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ about 9 fF of wiring to the FSM
-
 .ends vco_div8
