@@ -4,166 +4,165 @@ cellname rename (UNNAMED) vco_div8
 source layout/shapes.tcl
 
 # ROWS
-# Pfets stand in one n-well above a channel of metal2 tracks and nfets below it. Every terminal comes
-# into the channel on its own metal1 column and drops a via onto its net's track. A device's columns
-# are its two diffusion strips and, just past them, its gate, so that pfet and nfet columns never share
-# an x.
+# Each column holds a pfet above an nfet with the same gate, their gate pads facing each other across
+# a channel of metal2 tracks and joined by one metal1 link. Sources run out to the rails on metal1,
+# drains come up to metal3 through a via stack on the strip, and series nodes are metal1 bars between
+# neighbouring strips. Every wire of the first stage is a few um long, because each fF on its dynamic
+# nodes costs speed at slow.
 set ring 0.6
-set nfet_top 2.7                  ;# top of every nfet's diffusion strips
-set pfet_origin 7.39              ;# the generator's pfet origin, strips from 0.31 above it
-set rows {vss 3.2 mid_c 3.7 mid_b 4.2 y 4.7 io 5.2 q_bar 5.7 x 6.2 mid_a 6.7 vddd 7.2}
-set vss_strap {0 2.2}
-set vddd_strap {9.0 11.2}
-set ntap {10.39 10.99}
-set height 12.5
+set nfet_top 2.9                  ;# top of every nfet's strips
+set pfet_bottom 6.1               ;# bottom of every pfet's strips
+set ntap {8.4 9.0}
+set height 10.5
+set rows {q_bar 3.8 x 4.3 y 4.8 io 5.3}
+set vss_strap {-0.125 2.0}
+set vddd_strap {7.0 9.3}
+set pitch 1.4
 
-# Terminal offsets from the generator's origin: the two strips' centres and the gate column, with the
-# gate pad's left edge, bottom and top.
-set column {p {0.325 0.765 1.23} n {0.145 0.585 1.05}}
-set pad_left {p 0.40 n 0.22}
+# Offsets from a column's x: the strips' centres and the gate link, all on the pfet's grid. The nfet is
+# placed 0.18 um right of the pfet so that their strips and pads line up.
+set strip_x {left 0.325 right 0.765}
+set link_x 0.545
 
-# device pitch by the types of the previous and the next device
-set pitch {pp 1.35 pn 1.5 np 1.15 nn 1.35}
-
-# tracks: net -> {row x_min x_max}
 set tracks [dict create]
-
-proc tap_column {net x} {
-    global tracks
-    if {[dict exists $tracks $net]} {
-        lassign [dict get $tracks $net] row low high
-        dict set tracks $net [list $row [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        error "no track for $net"
-    }
-}
 
 proc track {net row} {
     global tracks
-    if {![dict exists $tracks $net]} {
-        dict set tracks $net [list $row 1e9 -1e9]
-    }
+    dict set tracks $net [list $row 1e9 -1e9]
 }
 
-proc row_y {row} {
-    global rows
-    return [dict get $rows $row]
+proc row_y {net} {
+    global tracks rows
+    return [dict get $rows [lindex [dict get $tracks $net] 0]]
 }
 
-# One metal1 column from a terminal at height `from` to its net's track, with the via.
-proc drop {net x from} {
+proc reach {net x} {
     global tracks
-    set y [row_y [lindex [dict get $tracks $net] 0]]
-    set low [expr {min($from, $y - 0.25)}]
-    set high [expr {max($from, $y + 0.25)}]
-    rect metal1 [expr {$x - 0.115}] $low [expr {$x + 0.115}] $high
-    via1 $x $y
-    tap_column $net $x
+    lassign [dict get $tracks $net] row low high
+    dict set tracks $net [list $row [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
 
-# DEVICES
-set x 0
-set previous ""
+# via stack from a strip's metal1 to metal3, then a metal3 column to the net's track
+proc riser {net x y} {
+    via1 $x $y
+    via2 $x $y
+    set track [row_y $net]
+    rect metal3 [expr {$x - 0.15}] [expr {min($y, $track)}] [expr {$x + 0.15}] [expr {max($y, $track)}]
+    via2 $x $track
+    reach $net $x
+}
 
-proc device {type name width left right gate} {
-    global x previous pitch column pad_left nfet_top pfet_origin
-    if {$previous ne ""} {
-        set x [expr {$x + [dict get $pitch $previous$type]}]
+# STRIPS
+# vddd and vss run to the rails, mid_* wait for their bar, - is wired by the caller, and the rest rise
+# to their tracks.
+proc strip {type net x bottom top} {
+    global ntap ring nfet_top pfet_bottom
+    if {$net eq "-"} {
+        return
+    } elseif {$net eq "vddd"} {
+        rect metal1 [expr {$x - 0.115}] $top [expr {$x + 0.115}] [lindex $ntap 0]
+    } elseif {$net eq "vss"} {
+        rect metal1 [expr {$x - 0.115}] $ring [expr {$x + 0.115}] $bottom
+    } elseif {![string match *mid_* $net]} {
+        set y [expr {$type eq "p" ? $pfet_bottom + 0.25 : $nfet_top - 0.25}]
+        riser $net $x $y
     }
-    set previous $type
-    lassign [dict get $column $type] left_x right_x gate_x
-    set pad [expr {$x + [dict get $pad_left $type]}]
-    if {$type eq "p"} {
-        set y $pfet_origin
-        box ${x}um ${y}um ${x}um ${y}um
-        magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $width l 0.15 nf 1 topc 1 botc 0 guard 0
-        set strip [expr {$y + 0.31}]
-        set pad_bottom [expr {$y + $width + 0.515}]
-        set pad_top [expr {$pad_bottom + 0.23}]
-        set gate_end $pad_top
-    } else {
-        set y [expr {$nfet_top - 0.44 - $width}]
-        box ${x}um ${y}um ${x}um ${y}um
-        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $width l 0.15 nf 1 topc 0 botc 1 guard 0
-        set strip $nfet_top
-        set pad_bottom [expr {$y + 0.05}]
-        set pad_top [expr {$pad_bottom + 0.23}]
-        set gate_end $pad_bottom
+}
+
+# One column: {name width left right} of the pfet and of the nfet (either may be empty) and the gate net.
+proc column {x pfet nfet gate} {
+    global strip_x link_x nfet_top pfet_bottom
+    set link [expr {$x + $link_x}]
+    set link_top [expr {$nfet_top + 0.39}]
+    set link_bottom $link_top
+    if {[llength $pfet]} {
+        lassign $pfet name width left right
+        box ${x}um [expr {$pfet_bottom - 0.5}]um ${x}um [expr {$pfet_bottom - 0.5}]um
+        magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $width l 0.15 nf 1 topc 0 botc 1 guard 0
+        set top [expr {$pfet_bottom + $width}]
+        strip p $left [expr {$x + [dict get $strip_x left]}] $pfet_bottom $top
+        strip p $right [expr {$x + [dict get $strip_x right]}] $pfet_bottom $top
+        set link_top [expr {$pfet_bottom - 0.205}]
     }
-    # gate pad out past the right strip
-    rect metal1 $pad $pad_bottom [expr {$x + $gate_x + 0.13}] $pad_top
-    drop $left [expr {$x + $left_x}] $strip
-    drop $right [expr {$x + $right_x}] $strip
-    drop $gate [expr {$x + $gate_x}] $gate_end
+    if {[llength $nfet]} {
+        lassign $nfet name width left right
+        set bottom [expr {$nfet_top - $width}]
+        box [expr {$x + 0.18}]um [expr {$bottom - 0.13}]um [expr {$x + 0.18}]um [expr {$bottom - 0.13}]um
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $width l 0.15 nf 1 topc 1 botc 0 guard 0
+        strip n $left [expr {$x + [dict get $strip_x left]}] $bottom $nfet_top
+        strip n $right [expr {$x + [dict get $strip_x right]}] $bottom $nfet_top
+        set link_bottom [expr {$nfet_top + 0.16}]
+    }
+    set track [row_y $gate]
+    rect metal1 [expr {$link - 0.145}] [expr {min($link_bottom, $track - 0.25)}] \
+        [expr {$link + 0.145}] [expr {max($link_top, $track + 0.25)}]
+    via1 $link $track
+    reach $gate $link
+}
+
+# series node between the right strip of one column and the left strip of the next
+proc bar {x type} {
+    global nfet_top pfet_bottom pitch
+    set y [expr {$type eq "p" ? $pfet_bottom + 0.6 : $nfet_top - 0.7}]
+    rect metal1 [expr {$x + 0.65}] $y [expr {$x + $pitch + 0.44}] [expr {$y + 0.25}]
 }
 
 # TSPC STAGE
-# Clocked devices first and the output inverter last, so that the input and output share the io row.
-proc stage {index input output} {
-    foreach net {q_bar x y mid_a mid_b mid_c} {
-        track s${index}_$net $net
+# Columns: N2 alone, P2 over N3, P1 over N1, P3 over N4, P4 over N5, P6 over N6. The output leaves on
+# the io row, which carries the stage's clock on its left part.
+proc stage {index x input output} {
+    global pitch
+    set s s${index}_
+    foreach net {q_bar x y} {
+        track $s$net $net
     }
     track $output io
-    set s s${index}_
-    device p ${s}xp2 1    ${s}mid_a ${s}x     $input
-    device n ${s}xn3 0.84 vss       ${s}mid_b $input
-    device p ${s}xp3 0.84 vddd      ${s}y     $input
-    device n ${s}xn4 0.84 ${s}mid_c ${s}q_bar $input
-    device p ${s}xp1 1    vddd      ${s}mid_a ${s}q_bar
-    device n ${s}xn1 0.42 vss       ${s}x     ${s}q_bar
-    device p ${s}xp4 1    vddd      ${s}q_bar ${s}y
-    device n ${s}xn2 0.84 ${s}mid_b ${s}y     ${s}x
-    device p ${s}xp6 1    vddd      $output   ${s}q_bar
-    device n ${s}xn5 0.84 vss       ${s}mid_c ${s}y
-    device n ${s}xn6 0.42 vss       $output   ${s}q_bar
+    set c [lmap k {0 1 2 3 4 5} {expr {$x + $k * $pitch}}]
+    column [lindex $c 0] {} [list ${s}xn2 0.84 ${s}y ${s}mid_b] ${s}x
+    column [lindex $c 1] [list ${s}xp2 1 ${s}x ${s}mid_a] [list ${s}xn3 0.84 ${s}mid_b vss] $input
+    column [lindex $c 2] [list ${s}xp1 1 ${s}mid_a vddd] [list ${s}xn1 0.42 vss ${s}x] ${s}q_bar
+    column [lindex $c 3] [list ${s}xp3 0.84 vddd ${s}y] [list ${s}xn4 0.84 ${s}q_bar ${s}mid_c] $input
+    column [lindex $c 4] [list ${s}xp4 1 ${s}q_bar vddd] [list ${s}xn5 0.84 ${s}mid_c vss] ${s}y
+    column [lindex $c 5] [list ${s}xp6 1 vddd $output] [list ${s}xn6 0.42 vss $output] ${s}q_bar
+    bar [lindex $c 1] p
+    bar [lindex $c 0] n
+    bar [lindex $c 3] n
+    return [expr {$x + 6 * $pitch}]
 }
 
-# supply columns between the blocks
-set gaps {}
-proc gap {} {
-    global x previous gaps
-    set x [expr {$x + 1.6}]
-    lappend gaps [expr {$x - 0.3}]
-    set previous ""
-}
-
-track vddd vddd
-track vss vss
+# clock pin, just below the VDDD strap, down to the first stage's io row
+set x 1.4
 track clk io
-set x 1.6
-tap_column clk 0.8
-stage 1 clk div2
-gap
-stage 2 div2 div4
-gap
-stage 3 div4 div8_int
+reach clk 0.6
+rect metal3 0.45 [row_y clk] 0.75 6.3
+via2 0.6 [row_y clk]
+
+set x [stage 1 $x clk div2]
+set x [stage 2 $x div2 div4]
+set x [stage 3 $x div4 div8_int]
 
 # OUTPUT BUFFER
-gap
 track div8_bar q_bar
-track div8 x
-device p xbuf_p1 1    vddd div8_bar div8_int
-device n xbuf_n1 0.42 vss  div8_bar div8_int
-device p xbuf_p2 2    vddd div8     div8_bar
-device n xbuf_n2 1    vss  div8     div8_bar
-gap
-set width [expr {$x + 1.0}]
-tap_column div8 [expr {$width - 0.8}]
-tap_column vddd 0.8
-tap_column vddd [expr {$width - 0.8}]
-tap_column vss 0.8
-tap_column vss [expr {$width - 0.8}]
+column $x [list xbuf_p1 1 vddd div8_bar] [list xbuf_n1 0.42 vss div8_bar] div8_int
+set x [expr {$x + $pitch}]
+set out [expr {$x + [dict get $strip_x right]}]
+foreach y [list [expr {$pfet_bottom + 0.25}] [expr {$nfet_top - 0.25}]] {
+    via1 $out $y
+    via2 $out $y
+}
+rect metal3 [expr {$out - 0.15}] [expr {$nfet_top - 0.25}] [expr {$out + 0.15}] [expr {$pfet_bottom + 0.25}]
+column $x [list xbuf_p2 2 vddd -] [list xbuf_n2 1 vss -] div8_bar
+set width [expr {$x + 2.2}]
 
 # TRACKS
 # Segments that share a row must stand apart.
 set ends {}
 dict for {net span} $tracks {
     lassign $span row low high
-    set y [row_y $row]
+    set y [dict get $rows $row]
     rect metal2 [expr {$low - 0.25}] [expr {$y - 0.13}] [expr {$high + 0.25}] [expr {$y + 0.13}]
     lappend ends [list $row $low $high $net]
 }
-set ends [lsort -index 1 -real $ends]
 foreach a $ends {
     foreach b $ends {
         if {[lindex $a 0] eq [lindex $b 0] && [lindex $a 3] ne [lindex $b 3]
@@ -174,7 +173,7 @@ foreach a $ends {
 }
 
 # WELL AND TAPS
-rect nwell 1.2 [expr {$pfet_origin - 0.2}] [expr {$width - 1.2}] [expr {[lindex $ntap 1] + 0.31}]
+rect nwell 1.2 [expr {$pfet_bottom - 0.6}] [expr {$width - 1.2}] [expr {[lindex $ntap 1] + 0.3}]
 
 proc tap {diffusion contact x0 y0 x1 y1} {
     rect $diffusion $x0 $y0 $x1 $y1
@@ -195,12 +194,14 @@ tap ptap psc 0 0 $ring $height
 tap ptap psc [expr {$width - $ring}] 0 $width $height
 
 # STRAPS
-# Via stacks every 2 um from the ntap strip and the ring's bottom side to the metal3 straps, and one
-# metal3 column from each supply track to its strap at the ends and between the blocks.
+# The straps and pins run out to the ring's implant edge, the cell's bounding box. Via stacks every
+# 2 um join the ntap strip and the ring's bottom side to the straps.
+set outside -0.125
+set far [expr {$width + 0.125}]
 lassign $vss_strap vss_bottom vss_top
 lassign $vddd_strap vddd_bottom vddd_top
-rect metal3 0 $vss_bottom $width $vss_top
-rect metal3 0 $vddd_bottom $width $vddd_top
+rect metal3 $outside $vss_bottom $far $vss_top
+rect metal3 $outside $vddd_bottom $far $vddd_top
 rect metal2 1.6 $bottom [expr {$width - 1.6}] $top
 rect metal2 0 0 $width $ring
 set ntap_y [expr {($bottom + $top) / 2.0}]
@@ -210,20 +211,15 @@ for {set at 2.0} {$at < $width - 2.0} {set at [expr {$at + 2.0}]} {
     via1 $at [expr {$ring / 2.0}]
     via2 [expr {$at + 1.0}] [expr {$ring / 2.0}]
 }
-foreach at $gaps {
-    via2 $at [row_y vddd]
-    rect metal3 [expr {$at - 0.25}] [row_y vddd] [expr {$at + 0.25}] [expr {$vddd_bottom + 0.5}]
-    via2 $at [row_y vss]
-    rect metal3 [expr {$at - 0.25}] [expr {$vss_top - 0.5}] [expr {$at + 0.25}] [row_y vss]
-}
 
 # PORTS
-via2 0.8 [row_y io]
-via2 [expr {$width - 0.8}] [row_y x]
-label_port clk metal3 0 [expr {[row_y io] - 0.3}] 1.05 [expr {[row_y io] + 0.3}]
-label_port div8 metal3 [expr {$width - 1.05}] [expr {[row_y x] - 0.3}] $width [expr {[row_y x] + 0.3}]
-label_port vddd metal3 0 $vddd_bottom 1.0 $vddd_top
-label_port vss metal3 0 $vss_bottom 1.0 $vss_top
+set y [dict get $rows x]
+rect metal3 $out [expr {$y - 0.3}] $far [expr {$y + 0.3}]
+label_port div8 metal3 [expr {$width - 1.0}] [expr {$y - 0.3}] $far [expr {$y + 0.3}]
+rect metal3 $outside 6.0 0.75 6.6
+label_port clk metal3 $outside 6.0 0.75 6.6
+label_port vddd metal3 $outside $vddd_bottom 1.0 $vddd_top
+label_port vss metal3 $outside $vss_bottom 1.0 $vss_top
 
 select top cell
 gds write build/layout/vco_div8.gds
