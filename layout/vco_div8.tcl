@@ -4,25 +4,26 @@ cellname rename (UNNAMED) vco_div8
 source layout/shapes.tcl
 
 # ROWS
-# Each column holds a pfet above an nfet with the same gate, their gate pads facing each other across
-# a channel of metal2 tracks and joined by one metal1 link. Sources run out to the rails on metal1,
-# drains come up to metal3 through a via stack on the strip, and series nodes are metal1 bars between
-# neighbouring strips. Every wire of the first stage is a few um long, because each fF on its dynamic
-# nodes costs speed at slow.
+# Each column holds a pfet above an nfet with the same gate, joined by a poly strip across a channel
+# of four metal2 tracks. Sources run out to the rails, drains come into the channel on a metal1
+# column stepped outside the gate contact, and series nodes are metal1 bars between neighbouring
+# strips. The first stage's dynamic nodes are what limits the divider at slow: each fF of wiring on
+# them costs tens of MHz, so every wire is kept short and on the lowest layer that reaches.
 set ring 0.6
-set nfet_top 2.9                  ;# top of every nfet's strips
-set pfet_bottom 6.1               ;# bottom of every pfet's strips
-set ntap {8.4 9.0}
-set height 10.5
-set rows {q_bar 3.8 x 4.3 y 4.8 io 5.3}
-set vss_strap {-0.125 2.0}
-set vddd_strap {7.0 9.3}
-set pitch 1.4
+set nfet_top 2.6                  ;# top of every nfet's strips
+set pfet_bottom 4.7               ;# bottom of every pfet's strips
+set rows {q_bar 3.05 x 3.45 y 3.85 io 4.25}
+set ntap {7.0 7.6}
+set height 9.1
+set vss_strap {-0.125 2.1}
+set vddd_strap {6.2 8.4}
+set pitch 1.3
 
-# Offsets from a column's x: the strips' centres and the gate link, all on the pfet's grid. The nfet is
-# placed 0.18 um right of the pfet so that their strips and pads line up.
+# Offsets from a column's x, on the pfet's grid: strip centres, the stepped drain columns and the
+# gate. The nfet stands 0.18 um right of the pfet, so that strips and gates line up.
 set strip_x {left 0.325 right 0.765}
-set link_x 0.545
+set drain_x {left 0.1 right 0.99}
+set gate_x 0.545
 
 set tracks [dict create]
 
@@ -42,69 +43,95 @@ proc reach {net x} {
     dict set tracks $net [list $row [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
 
-# via stack from a strip's metal1 to metal3, then a metal3 column to the net's track
-proc riser {net x y} {
+# poly contact and via on a track
+proc gate_contact {x y} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
     via1 $x $y
-    via2 $x $y
-    set track [row_y $net]
-    rect metal3 [expr {$x - 0.15}] [expr {min($y, $track)}] [expr {$x + 0.15}] [expr {max($y, $track)}]
-    via2 $x $track
-    reach $net $x
 }
 
 # STRIPS
-# vddd and vss run to the rails, mid_* wait for their bar, - is wired by the caller, and the rest rise
-# to their tracks.
-proc strip {type net x bottom top} {
-    global ntap ring nfet_top pfet_bottom
-    if {$net eq "-"} {
+# vddd and vss run to the rails, mid_* wait for their bar, - is wired by the caller, and the rest step
+# out at the channel end of the strip and run to their tracks.
+proc strip {type side net x bottom top} {
+    global ntap ring strip_x drain_x
+    set centre [expr {$x + [dict get $strip_x $side]}]
+    if {$net eq "-" || [string match *mid_* $net]} {
         return
     } elseif {$net eq "vddd"} {
-        rect metal1 [expr {$x - 0.115}] $top [expr {$x + 0.115}] [lindex $ntap 0]
+        rect metal1 [expr {$centre - 0.115}] $top [expr {$centre + 0.115}] [lindex $ntap 0]
+        return
     } elseif {$net eq "vss"} {
-        rect metal1 [expr {$x - 0.115}] $ring [expr {$x + 0.115}] $bottom
-    } elseif {![string match *mid_* $net]} {
-        set y [expr {$type eq "p" ? $pfet_bottom + 0.25 : $nfet_top - 0.25}]
-        riser $net $x $y
+        rect metal1 [expr {$centre - 0.115}] $ring [expr {$centre + 0.115}] $bottom
+        return
     }
+    set column [expr {$x + [dict get $drain_x $side]}]
+    set y [row_y $net]
+    if {$type eq "p"} {
+        set end $bottom
+        set step [list $end [expr {$end + 0.23}]]
+    } else {
+        set end $top
+        set step [list [expr {$end - 0.23}] $end]
+    }
+    rect metal1 [expr {min($centre, $column) - 0.115}] [lindex $step 0] \
+        [expr {max($centre, $column) + 0.115}] [lindex $step 1]
+    rect metal1 [expr {$column - 0.115}] [expr {min([lindex $step 0], $y - 0.25)}] \
+        [expr {$column + 0.115}] [expr {max([lindex $step 1], $y + 0.25)}]
+    via1 $column $y
+    reach $net $column
 }
 
-# One column: {name width left right} of the pfet and of the nfet (either may be empty) and the gate net.
+# One column: {name width left right} of the pfet and of the nfet (the pfet may be empty) and the gate.
 proc column {x pfet nfet gate} {
-    global strip_x link_x nfet_top pfet_bottom
-    set link [expr {$x + $link_x}]
-    set link_top [expr {$nfet_top + 0.39}]
-    set link_bottom $link_top
+    global gate_x nfet_top pfet_bottom
+    set gate_centre [expr {$x + $gate_x}]
+    set track [row_y $gate]
+    set poly_top [expr {$track + 0.1}]
     if {[llength $pfet]} {
         lassign $pfet name width left right
-        box ${x}um [expr {$pfet_bottom - 0.5}]um ${x}um [expr {$pfet_bottom - 0.5}]um
-        magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $width l 0.15 nf 1 topc 0 botc 1 guard 0
+        box ${x}um [expr {$pfet_bottom - 0.31}]um ${x}um [expr {$pfet_bottom - 0.31}]um
+        magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $width l 0.15 nf 1 topc 0 botc 0 guard 0
         set top [expr {$pfet_bottom + $width}]
-        strip p $left [expr {$x + [dict get $strip_x left]}] $pfet_bottom $top
-        strip p $right [expr {$x + [dict get $strip_x right]}] $pfet_bottom $top
-        set link_top [expr {$pfet_bottom - 0.205}]
+        strip p left $left $x $pfet_bottom $top
+        strip p right $right $x $pfet_bottom $top
+        set poly_top $pfet_bottom
     }
-    if {[llength $nfet]} {
-        lassign $nfet name width left right
-        set bottom [expr {$nfet_top - $width}]
-        box [expr {$x + 0.18}]um [expr {$bottom - 0.13}]um [expr {$x + 0.18}]um [expr {$bottom - 0.13}]um
-        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $width l 0.15 nf 1 topc 1 botc 0 guard 0
-        strip n $left [expr {$x + [dict get $strip_x left]}] $bottom $nfet_top
-        strip n $right [expr {$x + [dict get $strip_x right]}] $bottom $nfet_top
-        set link_bottom [expr {$nfet_top + 0.16}]
-    }
-    set track [row_y $gate]
-    rect metal1 [expr {$link - 0.145}] [expr {min($link_bottom, $track - 0.25)}] \
-        [expr {$link + 0.145}] [expr {max($link_top, $track + 0.25)}]
-    via1 $link $track
-    reach $gate $link
+    lassign $nfet name width left right
+    set bottom [expr {$nfet_top - $width}]
+    box [expr {$x + 0.18}]um [expr {$bottom - 0.13}]um [expr {$x + 0.18}]um [expr {$bottom - 0.13}]um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $width l 0.15 nf 1 topc 0 botc 0 guard 0
+    strip n left $left $x $bottom $nfet_top
+    strip n right $right $x $bottom $nfet_top
+    rect poly [expr {$gate_centre - 0.075}] $nfet_top [expr {$gate_centre + 0.075}] $poly_top
+    gate_contact $gate_centre $track
+    reach $gate $gate_centre
 }
 
 # series node between the right strip of one column and the left strip of the next
 proc bar {x type} {
     global nfet_top pfet_bottom pitch
-    set y [expr {$type eq "p" ? $pfet_bottom + 0.6 : $nfet_top - 0.7}]
+    set y [expr {$type eq "p" ? $pfet_bottom + 0.4 : $nfet_top - 0.65}]
     rect metal1 [expr {$x + 0.65}] $y [expr {$x + $pitch + 0.44}] [expr {$y + 0.25}]
+}
+
+# drain column that joins a pfet's and an nfet's right strips across the channel
+proc output {x net} {
+    global drain_x strip_x nfet_top pfet_bottom
+    set centre [expr {$x + [dict get $strip_x right]}]
+    set column [expr {$x + [dict get $drain_x right]}]
+    rect metal1 [expr {$centre - 0.115}] $pfet_bottom [expr {$column + 0.115}] [expr {$pfet_bottom + 0.23}]
+    rect metal1 [expr {$centre - 0.115}] [expr {$nfet_top - 0.23}] [expr {$column + 0.115}] $nfet_top
+    rect metal1 [expr {$column - 0.115}] [expr {$nfet_top - 0.23}] [expr {$column + 0.115}] \
+        [expr {$pfet_bottom + 0.23}]
+    if {$net ne "-"} {
+        via1 $column [row_y $net]
+        reach $net $column
+    }
+    return $column
 }
 
 # TSPC STAGE
@@ -123,18 +150,18 @@ proc stage {index x input output} {
     column [lindex $c 2] [list ${s}xp1 1 ${s}mid_a vddd] [list ${s}xn1 0.42 vss ${s}x] ${s}q_bar
     column [lindex $c 3] [list ${s}xp3 0.84 vddd ${s}y] [list ${s}xn4 0.84 ${s}q_bar ${s}mid_c] $input
     column [lindex $c 4] [list ${s}xp4 1 ${s}q_bar vddd] [list ${s}xn5 0.84 ${s}mid_c vss] ${s}y
-    column [lindex $c 5] [list ${s}xp6 1 vddd $output] [list ${s}xn6 0.42 vss $output] ${s}q_bar
+    column [lindex $c 5] [list ${s}xp6 1 vddd -] [list ${s}xn6 0.42 vss -] ${s}q_bar
+    output [lindex $c 5] $output
     bar [lindex $c 1] p
     bar [lindex $c 0] n
     bar [lindex $c 3] n
     return [expr {$x + 6 * $pitch}]
 }
 
-# clock pin, just below the VDDD strap, down to the first stage's io row
+# clock in from the pin's via on the io row
 set x 1.4
 track clk io
 reach clk 0.6
-rect metal3 0.45 [row_y clk] 0.75 6.3
 via2 0.6 [row_y clk]
 
 set x [stage 1 $x clk div2]
@@ -143,15 +170,11 @@ set x [stage 3 $x div4 div8_int]
 
 # OUTPUT BUFFER
 track div8_bar q_bar
-column $x [list xbuf_p1 1 vddd div8_bar] [list xbuf_n1 0.42 vss div8_bar] div8_int
+column $x [list xbuf_p1 1 vddd -] [list xbuf_n1 0.42 vss -] div8_int
+output $x div8_bar
 set x [expr {$x + $pitch}]
-set out [expr {$x + [dict get $strip_x right]}]
-foreach y [list [expr {$pfet_bottom + 0.25}] [expr {$nfet_top - 0.25}]] {
-    via1 $out $y
-    via2 $out $y
-}
-rect metal3 [expr {$out - 0.15}] [expr {$nfet_top - 0.25}] [expr {$out + 0.15}] [expr {$pfet_bottom + 0.25}]
 column $x [list xbuf_p2 2 vddd -] [list xbuf_n2 1 vss -] div8_bar
+set out [output $x -]
 set width [expr {$x + 2.2}]
 
 # TRACKS
@@ -173,7 +196,7 @@ foreach a $ends {
 }
 
 # WELL AND TAPS
-rect nwell 1.2 [expr {$pfet_bottom - 0.6}] [expr {$width - 1.2}] [expr {[lindex $ntap 1] + 0.3}]
+rect nwell 1.2 [expr {$pfet_bottom - 0.4}] [expr {$width - 1.2}] [expr {[lindex $ntap 1] + 0.3}]
 
 proc tap {diffusion contact x0 y0 x1 y1} {
     rect $diffusion $x0 $y0 $x1 $y1
@@ -205,7 +228,7 @@ rect metal3 $outside $vddd_bottom $far $vddd_top
 rect metal2 1.6 $bottom [expr {$width - 1.6}] $top
 rect metal2 0 0 $width $ring
 set ntap_y [expr {($bottom + $top) / 2.0}]
-for {set at 2.0} {$at < $width - 2.0} {set at [expr {$at + 2.0}]} {
+for {set at 2.0} {$at < $width - 2.9} {set at [expr {$at + 2.0}]} {
     via1 $at $ntap_y
     via2 [expr {$at + 1.0}] $ntap_y
     via1 $at [expr {$ring / 2.0}]
@@ -213,11 +236,16 @@ for {set at 2.0} {$at < $width - 2.0} {set at [expr {$at + 2.0}]} {
 }
 
 # PORTS
-set y [dict get $rows x]
+# clk comes in just below the VDDD strap and drops to the io row; div8 leaves at the y row's height.
+set y [row_y clk]
+rect metal3 0.45 $y 0.75 5.6
+rect metal3 $outside 5.3 0.75 5.9
+label_port clk metal3 $outside 5.3 0.75 5.9
+set y [dict get $rows y]
+via1 $out $y
+via2 $out $y
 rect metal3 $out [expr {$y - 0.3}] $far [expr {$y + 0.3}]
 label_port div8 metal3 [expr {$width - 1.0}] [expr {$y - 0.3}] $far [expr {$y + 0.3}]
-rect metal3 $outside 6.0 0.75 6.6
-label_port clk metal3 $outside 6.0 0.75 6.6
 label_port vddd metal3 $outside $vddd_bottom 1.0 $vddd_top
 label_port vss metal3 $outside $vss_bottom 1.0 $vss_top
 
