@@ -12,7 +12,7 @@ source layout/shapes.tcl
 set ring 0.6
 set nfet_top 2.6                  ;# top of every nfet's strips
 set pfet_bottom 4.7               ;# bottom of every pfet's strips
-set rows {q_bar 3.05 x 3.45 y 3.85 io 4.25}
+set rows {x 3.05 q_bar 3.45 y 3.85 io 4.25}
 set ntap {7.0 7.6}
 set height 9.1
 set vss_strap {-0.125 2.1}
@@ -85,12 +85,15 @@ proc strip {type side net x bottom top} {
     reach $net $column
 }
 
-# One column: {name width left right} of the pfet and of the nfet (the pfet may be empty) and the gate.
-proc column {x pfet nfet gate} {
+# One column: {name width left right} of the pfet and of the nfet (the pfet may be empty) and the gate
+# net, or the pfet's and the nfet's gate nets where they differ. A split gate has a contact for each
+# device, the pfet's on the higher track.
+proc column {x pfet nfet gates} {
     global gate_x nfet_top pfet_bottom
     set gate_centre [expr {$x + $gate_x}]
-    set track [row_y $gate]
-    set poly_top [expr {$track + 0.1}]
+    lassign [list [lindex $gates 0] [lindex $gates end]] pfet_gate nfet_gate
+    set nfet_track [row_y $nfet_gate]
+    set poly_top [expr {$nfet_track + 0.1}]
     if {[llength $pfet]} {
         lassign $pfet name width left right
         box ${x}um [expr {$pfet_bottom - 0.31}]um ${x}um [expr {$pfet_bottom - 0.31}]um
@@ -98,7 +101,18 @@ proc column {x pfet nfet gate} {
         set top [expr {$pfet_bottom + $width}]
         strip p left $left $x $pfet_bottom $top
         strip p right $right $x $pfet_bottom $top
-        set poly_top $pfet_bottom
+        if {$pfet_gate eq $nfet_gate} {
+            set poly_top $pfet_bottom
+        } else {
+            set pfet_track [row_y $pfet_gate]
+            if {$pfet_track - $nfet_track < 0.75} {
+                error "split gate at $x: $pfet_gate must lie two tracks above $nfet_gate"
+            }
+            rect poly [expr {$gate_centre - 0.075}] [expr {$pfet_track - 0.1}] \
+                [expr {$gate_centre + 0.075}] $pfet_bottom
+            gate_contact $gate_centre $pfet_track
+            reach $pfet_gate $gate_centre
+        }
     }
     lassign $nfet name width left right
     set bottom [expr {$nfet_top - $width}]
@@ -107,8 +121,8 @@ proc column {x pfet nfet gate} {
     strip n left $left $x $bottom $nfet_top
     strip n right $right $x $bottom $nfet_top
     rect poly [expr {$gate_centre - 0.075}] $nfet_top [expr {$gate_centre + 0.075}] $poly_top
-    gate_contact $gate_centre $track
-    reach $gate $gate_centre
+    gate_contact $gate_centre $nfet_track
+    reach $nfet_gate $gate_centre
 }
 
 # series node between the right strip of one column and the left strip of the next
@@ -135,8 +149,9 @@ proc output {x net} {
 }
 
 # TSPC STAGE
-# Columns: N2 alone, P2 over N3, P1 over N1, P3 over N4, P4 over N5, P6 over N6. The output leaves on
-# the io row, which carries the stage's clock on its left part.
+# Columns: N3 alone, P3 over N2 (split gate), P4 over N5, P2 over N4, P1 over N1, P6 over N6. The y
+# node then stays within two columns, and the output leaves on the io row, which carries the stage's
+# clock on its left part.
 proc stage {index x input output} {
     global pitch
     set s s${index}_
@@ -145,16 +160,17 @@ proc stage {index x input output} {
     }
     track $output io
     set c [lmap k {0 1 2 3 4 5} {expr {$x + $k * $pitch}}]
-    column [lindex $c 0] {} [list ${s}xn2 0.84 ${s}y ${s}mid_b] ${s}x
-    column [lindex $c 1] [list ${s}xp2 1 ${s}x ${s}mid_a] [list ${s}xn3 0.84 ${s}mid_b vss] $input
-    column [lindex $c 2] [list ${s}xp1 1 ${s}mid_a vddd] [list ${s}xn1 0.42 vss ${s}x] ${s}q_bar
-    column [lindex $c 3] [list ${s}xp3 0.84 vddd ${s}y] [list ${s}xn4 0.84 ${s}q_bar ${s}mid_c] $input
-    column [lindex $c 4] [list ${s}xp4 1 ${s}q_bar vddd] [list ${s}xn5 0.84 ${s}mid_c vss] ${s}y
+    column [lindex $c 0] {} [list ${s}xn3 0.84 vss ${s}mid_b] $input
+    column [lindex $c 1] [list ${s}xp3 0.84 vddd -] [list ${s}xn2 0.84 ${s}mid_b -] [list $input ${s}x]
+    output [lindex $c 1] ${s}y
+    column [lindex $c 2] [list ${s}xp4 1 vddd ${s}q_bar] [list ${s}xn5 0.84 vss ${s}mid_c] ${s}y
+    column [lindex $c 3] [list ${s}xp2 1 ${s}x ${s}mid_a] [list ${s}xn4 0.84 ${s}mid_c ${s}q_bar] $input
+    column [lindex $c 4] [list ${s}xp1 1 ${s}mid_a vddd] [list ${s}xn1 0.42 ${s}x vss] ${s}q_bar
     column [lindex $c 5] [list ${s}xp6 1 vddd -] [list ${s}xn6 0.42 vss -] ${s}q_bar
     output [lindex $c 5] $output
-    bar [lindex $c 1] p
     bar [lindex $c 0] n
-    bar [lindex $c 3] n
+    bar [lindex $c 2] n
+    bar [lindex $c 3] p
     return [expr {$x + 6 * $pitch}]
 }
 
@@ -236,12 +252,12 @@ for {set at 2.0} {$at < $width - 2.9} {set at [expr {$at + 2.0}]} {
 }
 
 # PORTS
-# clk comes in just below the VDDD strap and drops to the io row; div8 leaves at the y row's height.
+# clk comes in just below the VDDD strap and drops to the io row; div8 leaves at the io row's height.
 set y [row_y clk]
 rect metal3 0.45 $y 0.75 5.6
 rect metal3 $outside 5.3 0.75 5.9
 label_port clk metal3 $outside 5.3 0.75 5.9
-set y [dict get $rows y]
+set y [dict get $rows io]
 via1 $out $y
 via2 $out $y
 rect metal3 $out [expr {$y - 0.3}] $far [expr {$y + 0.3}]
