@@ -11,12 +11,12 @@ source layout/shapes.tcl
 # them costs tens of MHz, so every wire is kept short and on the lowest layer that reaches.
 set ring 0.6
 set nfet_top 2.6                  ;# top of every nfet's strips
-set pfet_bottom 4.7               ;# bottom of every pfet's strips
-set rows {x 3.05 q_bar 3.45 y 3.85 io 4.25}
-set ntap {7.0 7.6}
-set height 9.1
+set pfet_bottom 4.4               ;# bottom of every pfet's strips
+set rows {x 3.05 q_bar 3.55 io 3.95}
+set ntap {6.7 7.3}
+set height 8.8
 set vss_strap {-0.125 2.1}
-set vddd_strap {6.2 8.4}
+set vddd_strap {5.9 8.1}
 set pitch 1.3
 
 # Offsets from a column's x, on the pfet's grid: strip centres, the stepped drain columns and the
@@ -26,6 +26,7 @@ set drain_x {left 0.1 right 0.99}
 set gate_x 0.545
 
 set tracks [dict create]
+set local [dict create]                 ;# nets joined in metal1 at a height, with no track
 
 proc track {net row} {
     global tracks
@@ -33,24 +34,32 @@ proc track {net row} {
 }
 
 proc row_y {net} {
-    global tracks rows
+    global tracks rows local
+    if {[dict exists $local $net]} {
+        return [dict get $local $net]
+    }
     return [dict get $rows [lindex [dict get $tracks $net] 0]]
 }
 
 proc reach {net x} {
-    global tracks
+    global tracks local
+    if {[dict exists $local $net]} {
+        return
+    }
     lassign [dict get $tracks $net] row low high
     dict set tracks $net [list $row [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
 
-# poly contact and via on a track
-proc gate_contact {x y} {
+# poly contact, and its via where the gate has a track
+proc gate_contact {x y {via 1}} {
     rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
-    via1 $x $y
+    if {$via} {
+        via1 $x $y
+    }
 }
 
 # STRIPS
@@ -89,7 +98,7 @@ proc strip {type side net x bottom top} {
 # net, or the pfet's and the nfet's gate nets where they differ. A split gate has a contact for each
 # device, the pfet's on the higher track.
 proc column {x pfet nfet gates} {
-    global gate_x nfet_top pfet_bottom
+    global gate_x nfet_top pfet_bottom local
     set gate_centre [expr {$x + $gate_x}]
     lassign [list [lindex $gates 0] [lindex $gates end]] pfet_gate nfet_gate
     set nfet_track [row_y $nfet_gate]
@@ -121,7 +130,7 @@ proc column {x pfet nfet gates} {
     strip n left $left $x $bottom $nfet_top
     strip n right $right $x $bottom $nfet_top
     rect poly [expr {$gate_centre - 0.075}] $nfet_top [expr {$gate_centre + 0.075}] $poly_top
-    gate_contact $gate_centre $nfet_track
+    gate_contact $gate_centre $nfet_track [expr {![dict exists $local $nfet_gate]}]
     reach $nfet_gate $gate_centre
 }
 
@@ -150,22 +159,26 @@ proc output {x net} {
 
 # TSPC STAGE
 # Columns: N3 alone, P3 over N2 (split gate), P4 over N5, P2 over N4, P1 over N1, P6 over N6. The y
-# node then stays within two columns, and the output leaves on the io row, which carries the stage's
-# clock on its left part.
+# node then stays within two columns and is joined in metal1 alone, and the output leaves on the io
+# row, which carries the stage's clock on its left part.
 proc stage {index x input output} {
     global pitch
     set s s${index}_
-    foreach net {q_bar x y} {
+    global local rows
+    foreach net {q_bar x} {
         track $s$net $net
     }
+    dict set local ${s}y [dict get $rows q_bar]
     track $output io
     set c [lmap k {0 1 2 3 4 5} {expr {$x + $k * $pitch}}]
     column [lindex $c 0] {} [list ${s}xn3 0.84 vss ${s}mid_b] $input
     column [lindex $c 1] [list ${s}xp3 0.84 vddd -] [list ${s}xn2 0.84 ${s}mid_b -] [list $input ${s}x]
-    output [lindex $c 1] ${s}y
+    set y_column [output [lindex $c 1] -]
+    set y [row_y ${s}y]
+    rect metal1 [expr {$y_column - 0.115}] [expr {$y - 0.115}] [expr {[lindex $c 2] + 0.545}] [expr {$y + 0.115}]
     column [lindex $c 2] [list ${s}xp4 1 vddd ${s}q_bar] [list ${s}xn5 0.84 vss ${s}mid_c] ${s}y
     column [lindex $c 3] [list ${s}xp2 1 ${s}x ${s}mid_a] [list ${s}xn4 0.84 ${s}mid_c ${s}q_bar] $input
-    column [lindex $c 4] [list ${s}xp1 1 ${s}mid_a vddd] [list ${s}xn1 0.42 ${s}x vss] ${s}q_bar
+    column [lindex $c 4] [list ${s}xp1 1 ${s}mid_a vddd] [list ${s}xn1 0.42 vss ${s}x] ${s}q_bar
     column [lindex $c 5] [list ${s}xp6 1 vddd -] [list ${s}xn6 0.42 vss -] ${s}q_bar
     output [lindex $c 5] $output
     bar [lindex $c 0] n
@@ -185,7 +198,7 @@ set x [stage 2 $x div2 div4]
 set x [stage 3 $x div4 div8_int]
 
 # OUTPUT BUFFER
-track div8_bar q_bar
+track div8_bar x
 column $x [list xbuf_p1 1 vddd -] [list xbuf_n1 0.42 vss -] div8_int
 output $x div8_bar
 set x [expr {$x + $pitch}]
@@ -212,7 +225,7 @@ foreach a $ends {
 }
 
 # WELL AND TAPS
-rect nwell 1.2 [expr {$pfet_bottom - 0.4}] [expr {$width - 1.2}] [expr {[lindex $ntap 1] + 0.3}]
+rect nwell 1.2 [expr {$pfet_bottom - 0.31}] [expr {$width - 1.2}] [expr {[lindex $ntap 1] + 0.3}]
 
 proc tap {diffusion contact x0 y0 x1 y1} {
     rect $diffusion $x0 $y0 $x1 $y1
@@ -254,9 +267,10 @@ for {set at 2.0} {$at < $width - 2.9} {set at [expr {$at + 2.0}]} {
 # PORTS
 # clk comes in just below the VDDD strap and drops to the io row; div8 leaves at the io row's height.
 set y [row_y clk]
-rect metal3 0.45 $y 0.75 5.6
-rect metal3 $outside 5.3 0.75 5.9
-label_port clk metal3 $outside 5.3 0.75 5.9
+set pin [expr {[lindex $vddd_strap 0] - 0.6}]
+rect metal3 0.45 $y 0.75 $pin
+rect metal3 $outside [expr {$pin - 0.3}] 0.75 [expr {$pin + 0.3}]
+label_port clk metal3 $outside [expr {$pin - 0.3}] 0.75 [expr {$pin + 0.3}]
 set y [dict get $rows io]
 via1 $out $y
 via2 $out $y
