@@ -739,8 +739,10 @@ Drawn blocks
 Each block of the core is drawn by one short Magic script in layout/ with the kit's device generators
 (``make layout``), and signed off on its own by ``signoff run signoff/BLOCK.toml``: DRC zero in both decks,
 LVS matched, and one row on its extracted netlist at tt, slow and fast. The whole macro's configuration
-simulates the same extracted netlists. The inductor, the buffer, the divider, the bank drivers and the
-routing between the blocks stay schematic; the routing keeps its wire estimates in vco_core.
+simulates the same extracted netlists. The divider is drawn and signed off on its own too, but the whole
+macro's configuration does not list its layout yet and simulates its schematic, now without wire
+estimates. The inductor, the buffer, the bank drivers and the routing between the blocks stay schematic;
+the routing keeps its wire estimates in vco_core.
 
 .. list-table::
    :header-rows: 1
@@ -771,6 +773,12 @@ routing between the blocks stay schematic; the routing keeps its wire estimates 
        beside the mirror
      - 5063
      - tail current 350 to 400 uA into 0.15 V
+   * - vco_div8
+     - no matched devices; the three tspc_div2 stages are one procedure, placed in a row from the clock pin,
+       each a column of pfet over nfet per gate with the clocked devices first; the output buffer after the
+       third stage
+     - 258
+     - highest input frequency divided by exactly 8, at least 3.0 GHz, slow only (not met, below)
 
 The areas and rows are from the CI run of 2026-12-25 with the core at 0.38 mA: the extracted pair gave 3.70,
 3.92 and 3.32 mS at tt, slow and fast, the extracted tail 383, 381 and 385 uA, and the bank's switch Q 62.3,
@@ -834,10 +842,71 @@ Failures met while drawing:
 - The 2:17 mirror of single fingers has an odd number of tail units, and fingers share drain strips in
   pairs. The ninth tail unit on the right takes the last drain strip alone, and the right dummy is shorted to
   the tail rather than to VSS, so that it still drops out of LVS as a shorted device.
+- The first divider drawing brought every terminal down on its own metal1 column to a channel of nine
+  metal2 tracks, supplies included. The first stage's q_bar then carried 7.5 fF of wiring, x 4.7 fF and y
+  5.8 fF, and the extracted divider failed at every step from 2.6 GHz at slow. A second drawing, with a
+  pfet over an nfet in each column and their gate pads joined in metal1, brought q_bar to 3.9 fF and
+  divided up to 2.2 GHz (a scratch copy of the bench swept from 1.0 GHz). With q_bar's extracted
+  capacitors taken out of that netlist it divided at 2.6 GHz, so the first stage's dynamic nodes set the
+  speed. The gates are now joined in poly, the drains step out beside the gate contact, series nodes are
+  metal1 bars, sources run straight to the rails, y is joined in metal1 alone and the channel has three
+  tracks. q_bar, x and y carry 2.7, 2.2 and 1.6 fF, and these steps gave 2.5, 2.6 and 2.65 GHz at slow.
+- A metal1 gate link narrower than the generator's gate pad left notches under met1.2 in both decks. The
+  gates are now joined in poly, and each contact's metal1 is as wide as the pad.
+- The last via stacks on the ntap strip stood past the end of its metal2 (met2.2), and the via that takes
+  div8 up to metal3 stood 0.07 um from the div8_bar track. The stacks stop 2.9 um short of the cell's edge,
+  and div8 leaves on the io row while div8_bar runs on the x row.
+- Without tspc_div2 in the configuration, LVS stops with "the schematic of vco_div8 has no .subckt
+  tspc_div2". signoff/vco_div8.toml lists it as a cell with ``layout = ""``, so signoff takes its
+  subcircuit from spice/tspc_div2.spice and notes it as not laid out.
 
 The pull-ups of the bank extract as res_high_po_0p35 bars of about 119 kohm against the schematic's 97 kohm
 (the generic res_high_po model). LVS does not compare resistor bodies, so this stands as a difference between
 the views; the simulated figures use the extracted value.
+
+The divider's own bench (benches/vco_div8.sp) clocks vco_div8 alone through a copy of the buffer's output
+driver (pfet_01v8 3/0.15 um and nfet_01v8 1.5/0.15 um, as XP6 and XN6 in vco_buffer), whose gate a
+full-swing sine drives through 1 kohm, and loads DIV8 with an inv_1. It steps the input from 2.0 to 4.4 GHz
+in 50 MHz steps, one transient a step. measure/div8_sweep.py counts the input cycles in every DIV8 period
+over 256 cycles after 64 settling cycles and gives the last step below the first that is not exactly 8 in
+every period. A sweep that already fails at its first step, or never fails, is an error rather than a
+figure. The row divide_max asks for at least 3.0 GHz at slow, where the architecture sizes tspc_div2 to
+toggle to 3.0 GHz.
+
+The row is not met. The extracted divider divides up to 2.65 GHz at slow and fails from 2.70 GHz
+(``signoff run signoff/vco_div8.toml``, 2026-12-26, which passes DRC in both decks, LVS and extraction).
+At tt and fast it divides up to 4.3 and 6.1 GHz (``signoff sim`` on a scratch copy of the bench with
+100 MHz steps up to 7.9 GHz, 2026-12-26). The schematic, with its wire estimates, divided up to 4.0 GHz
+at slow in the same bench (``--schematic``, 2026-12-26). The tank's top at slow is 2.59 to 2.62 GHz
+(DIV8 against the tank, above), so the drawn divider stands less than 3% above it with this ideal drive.
+The loss is in the first stage's q_bar and y nodes. q_bar charges through XP4 only while y is low in
+the clock's high half, and the strips, poly and wiring of the drawn stage add about 2.7 fF to it. A
+scratch netlist with the first stage's XP4 at 2 um gained 0.45 GHz on an earlier drawing, which is not
+enough alone. The fix is a resized tspc_div2, which this drawing leaves as it is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Rectangle in vco_div8 (um)
+   * - clk
+     - metal3
+     - (-0.125, 5.0) to (0.75, 5.6), left edge
+   * - div8
+     - metal3
+     - (27.3, 3.65) to (28.425, 4.25), right edge
+   * - vddd
+     - metal3 strap
+     - (-0.125, 5.9) to (28.425, 8.1)
+   * - vss
+     - metal3 strap
+     - (-0.125, -0.125) to (28.425, 2.1)
+
+The origin is the outer lower-left corner of the guard ring, and the bounding box runs from (-0.125,
+-0.125) to (28.425, 8.925) because of the ring's implant, 28.55 x 9.05 um. The clock input carries 2.4 fF
+of extracted wiring besides the gates of the first stage's XP2, XP3, XN3 and XN4 (``signoff extract
+signoff/vco_div8.toml vco_div8``, 2026-12-26).
 
 Crossings
 ---------
