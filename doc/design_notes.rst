@@ -881,8 +881,9 @@ at slow in the same bench (``--schematic``, 2026-12-26). The tank's top at slow 
 (DIV8 against the tank, above), so the drawn divider stands less than 3% above it with this ideal drive.
 The loss is in the first stage's q_bar and y nodes. q_bar charges through XP4 only while y is low in
 the clock's high half, and the strips, poly and wiring of the drawn stage add about 2.7 fF to it. A
-scratch netlist with the first stage's XP4 at 2 um gained 0.45 GHz on an earlier drawing, which is not
-enough alone. The fix is a resized tspc_div2, which this drawing leaves as it is.
+scratch copy with XP4 of tspc_div2 at 2 um (ad, as, pd and ps to match), drawn by the same script with that
+width and extracted, passes DRC and LVS and divides up to 3.2 GHz at slow (``signoff sim`` on a scratch
+configuration, 2026-12-26). This drawing keeps tspc_div2 as it is, so that resizing is still open.
 
 .. list-table::
    :header-rows: 1
