@@ -28,6 +28,10 @@ renable enable_source en 50
 * A 10 ps step halves the run against 5 ps and reads pushing 165.8, 157.5 and 140.0 MHz/V at tt, slow and
 * fast where 5 ps read 167.4, 157.5 and 140.9 (this bench at both steps, 2026-12-25): within 1.6 MHz/V,
 * against 33 MHz/V of room under the limit. The early figure moves by 2.2 MHz/V at most.
+
+* KLU takes about 16% less CPU time than the default solver on the extracted macro (scratch copies of a
+* 150 ns start-up at tt, 2026-12-26); there is no .noise here.
+.options klu
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(vddc)

@@ -48,6 +48,10 @@ xdiv8_load div8 vss vss vddd vddd div8_load sky130_fd_sc_hd__inv_1
 
 .include tank_noise.inc
 
+
+* KLU takes about 16% less CPU time than the default solver on the extracted macro (scratch copies of a
+* 150 ns start-up at tt, 2026-12-26); there is no .noise here.
+.options klu
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(vddd) v(xdut.vb) v(xdut.vg)

@@ -15,6 +15,10 @@ renable enable_source en 50
 .include open_loop.inc
 iprobe lo_n lo_p dc 0 ac 1
 
+
+* KLU takes about 16% less CPU time than the default solver on the extracted macro (scratch copies of a
+* 150 ns start-up at tt, 2026-12-26); there is no .noise here.
+.options klu
 .control
 set num_threads=1
 

@@ -28,13 +28,23 @@ proc at {placement x y} {
 
 # The pair is mirrored so that its lo_p plates are on the left. The bank is turned so that its tank
 # bars run down the macro beside the axis, its gate lines at the top and its pull-ups at both ends.
+# Below the bank every position follows the bank's length, which its unit size sets.
+source layout/bank_sizes.tcl
+set bank_top -154.975
+set bank_bottom [expr {$bank_top - 4 * $pitch_x - 61.05}]
+set buffer_height 39.7
+set buffer_top [expr {$bank_bottom - 10.0}]
+set buffer_bottom [expr {$buffer_top - $buffer_height}]
+set divider_y [expr {$buffer_bottom - 12.0}]
+set bottom_edge [expr {$divider_y - 14.0}]
+
 set pair {h 0 -45.6}
 set varactor {0 0 -89.2}
-set bank {90h -72.9 -178.5}
+set bank [list 90h [expr {9.0 - 3 * $pitch_y}] [expr {$bank_top - 23.525}]]
 set tail {h -52 -71.8}
 set driver {90h -1.9 -134.0}
-set buffer {0 0 -321.7}
-set divider {0 52 -336.0}
+set buffer [list 0 0 $buffer_bottom]
+set divider [list 0 52 $divider_y]
 foreach cell {vco_pair vco_varactor vco_bank vco_tail vco_bank_driver vco_buffer vco_div8} \
         placement [list $pair $varactor $bank $tail $driver $buffer $divider] {
     block $cell $placement
@@ -75,9 +85,15 @@ proc vline {layer x y0 y1 {width 0.6}} {
 set bus_inner 10.0
 set bus_outer 12.0
 set bus_x [expr {($bus_inner + $bus_outer) / 2.0}]
-set bus_bottom -280.0
-set bank_reach -200.0
-set feed_top -229.4
+# the bank's straps of column 1 and column 4 in the macro's y
+proc strap_y {column net} {
+    global pitch_x plate bank
+    set sign [expr {($column % 2 ? 1 : -1) * ($net eq "lo_p" ? -1 : 1)}]
+    return [lindex [at $bank [expr {$column * $pitch_x + $sign * $plate}] 0] 1]
+}
+set bus_bottom [expr {$buffer_top + 2.0}]
+set bank_reach [expr {[strap_y 1 lo_n] - 3.22}]
+set feed_top [expr {[strap_y 4 lo_n] + 0.82}]
 mirrored metal5 -$bus_outer $bank_reach -$bus_inner 0
 mirrored metal5 -$bus_outer $bus_bottom -$bus_inner $feed_top
 
@@ -90,15 +106,15 @@ foreach side {-1 1} {
     set x1 [expr {$side * $bus_x + 2.0}]
     rect metal4 $x0 -75.0 $x1 -71.5
     stack [expr {$side * $bus_x - 0.65}] -74.5 [expr {$side * $bus_x + 0.65}] -72.9 4 5
-    set plate [lindex [at $varactor 0 [expr {-7.505 - $varactor_mim}]] 1]
-    rect metal4 $x0 [expr {$plate - 3.9}] $x1 [expr {$plate + 0.5}]
-    stack [expr {$side * $bus_x - 0.65}] [expr {$plate - 3.4}] [expr {$side * $bus_x + 0.65}] [expr {$plate - 1.8}] 4 5
+    set edge [lindex [at $varactor 0 [expr {-7.505 - $varactor_mim}]] 1]
+    rect metal4 $x0 [expr {$edge - 3.9}] $x1 [expr {$edge + 0.5}]
+    stack [expr {$side * $bus_x - 0.65}] [expr {$edge - 3.4}] [expr {$side * $bus_x + 0.65}] [expr {$edge - 1.8}] 4 5
 }
 
 # bank: each line reaches 45 um into the bank, past a strap of each net, and lands on its own. The
-# buffer's feeds leave from the bank's last straps, lo_p's from -238.78 and lo_n's from -230.22, and
-# each also runs over one strap of the other net, so the two feeds match.
-foreach {side y} {-1 -188.22 1 -196.78 -1 -238.78 1 -230.22} {
+# buffer's feeds leave from the bank's last straps, lo_n's 2 x plate above lo_p's, and each also runs
+# over one strap of the other net, so the two feeds match.
+foreach {side y} [list -1 [strap_y 1 lo_p] 1 [strap_y 1 lo_n] -1 [strap_y 4 lo_p] 1 [strap_y 4 lo_n]] {
     rect metal4 [expr {$side * $bus_x - 1.0}] [expr {$y - 0.8}] [expr {$side * $bus_x + 1.0}] [expr {$y + 0.8}]
     stack [expr {$side * $bus_x - 0.6}] [expr {$y - 0.6}] [expr {$side * $bus_x + 0.6}] [expr {$y + 0.6}] 4 5
 }
@@ -197,15 +213,14 @@ set vddd_left {-198 -194}
 set vss_right {188 192}
 set vddd_right {194 198}
 set top_edge -3.0
-set bottom_edge -350.0
 foreach trunk [list $vss_left $vss_right] {
     rect metal4 [lindex $trunk 0] $bottom_edge [lindex $trunk 1] $top_edge
 }
 foreach trunk [list $vddd_left $vddd_right] {
     rect metal5 [lindex $trunk 0] $bottom_edge [lindex $trunk 1] $top_edge
 }
-set vss_bottom {-347 -344}
-set vddd_bottom {-342 -339}
+set vss_bottom [list [expr {$bottom_edge + 3.0}] [expr {$bottom_edge + 6.0}]]
+set vddd_bottom [list [expr {$bottom_edge + 8.0}] [expr {$bottom_edge + 11.0}]]
 rect metal4 [lindex $vss_left 0] [lindex $vss_bottom 0] [lindex $vss_right 1] [lindex $vss_bottom 1]
 rect metal5 [lindex $vddd_left 0] [lindex $vddd_bottom 0] [lindex $vddd_right 1] [lindex $vddd_bottom 1]
 label_port vss metal4 [lindex $vss_left 0] -12 [lindex $vss_left 1] -5
@@ -225,8 +240,9 @@ feed $far_end [track vddd] $vddd_left 5
 
 # core ground, and the bank's ground from its own rail along the gate lines
 feed -8.9 $core_vss_y $vss_right 4 0.6
-hline metal2 -88.5 -90.0 -172.1 0.26
-feed -90.0 -172.1 $vss_left 4 0.6
+set bank_rail [lindex [at $bank -6.4 15.87] 1]
+hline metal2 [expr {[lindex [at $bank -6.4 15.87] 0] + 0.3}] -90.0 $bank_rail 0.26
+feed -90.0 $bank_rail $vss_left 4 0.6
 
 # drivers: their three vertical rails rise to a VDDD and a VSS strap
 set driver_vddd_y -127.4
@@ -253,39 +269,42 @@ label_port vctrl metal3 [expr {$right_edge - 0.6}] [expr {$vctrl_y - 0.3}] $righ
 foreach side {-1 1} {
     set x0 [expr {$side * 2.2}]
     set x1 [expr {$side * 3.6}]
-    rect metal4 [expr {min($x0, $x1)}] -283.0 [expr {max($x0, $x1)}] -278.6
-    stack [expr {min($x0, $x1) + 0.1}] -280.3 [expr {max($x0, $x1) - 0.1}] -278.9 4 5
-    rect metal5 [expr {$side > 0 ? 2.0 : -$bus_outer}] -280.6 [expr {$side > 0 ? $bus_outer : -2.0}] -278.6
+    rect metal4 [expr {min($x0, $x1)}] [expr {$buffer_top - 1.0}] [expr {max($x0, $x1)}] [expr {$buffer_top + 3.4}]
+    stack [expr {min($x0, $x1) + 0.1}] [expr {$buffer_top + 1.7}] [expr {max($x0, $x1) - 0.1}] [expr {$buffer_top + 3.1}] 4 5
+    rect metal5 [expr {$side > 0 ? 2.0 : -$bus_outer}] [expr {$buffer_top + 1.4}] [expr {$side > 0 ? $bus_outer : -2.0}] [expr {$buffer_top + 3.4}]
 }
-rect metal3 -15.25 -322.2 -13.55 -321.45
+rect metal3 -46.61 [expr {$buffer_bottom - 0.5}] -44.91 [expr {$buffer_bottom + 0.25}]
 
-set clk_y -329.3
-vline metal3 46.2 -321.7 [expr {$clk_y - 0.3}] 0.5
+set clk_y [expr {$divider_y + 5.3}]
+vline metal3 46.2 $buffer_bottom [expr {$clk_y - 0.3}] 0.5
 hline metal3 46.0 52.2 $clk_y
 
 # EN to the buffer: down the left edge from the tail's EN line
 set en_x -199.4
-vline metal3 -16.4 -321.7 -324.3 0.5
-via2 -16.4 -324.0
-hline metal2 $en_x -16.4 -324.0 0.4
-via2 $en_x -324.0
+set en_y [expr {$buffer_bottom - 2.3}]
+vline metal3 17.975 $buffer_bottom [expr {$en_y - 0.3}] 0.5
+via2 17.975 $en_y
+hline metal2 $en_x 17.975 $en_y 0.4
+via2 $en_x $en_y
 via2 $en_x [track en]
-vline metal3 $en_x -324.0 [track en] 0.5
+vline metal3 $en_x $en_y [track en] 0.5
 
 # DIV8 to the bottom edge
-hline metal3 104.5 112.3 -330.3
-vline metal3 112.0 -330.6 $bottom_edge 0.6
-label_port div8 metal3 111.7 $bottom_edge 112.3 [expr {$bottom_edge + 0.6}]
+set div8_y [expr {$divider_y + 3.95}]
+hline metal3 80.0 86.3 $div8_y
+vline metal3 86.0 [expr {$div8_y - 0.3}] $bottom_edge 0.6
+label_port div8 metal3 85.7 $bottom_edge 86.3 [expr {$bottom_edge + 0.6}]
 
 # buffer's and divider's rails
-stack 47.7 -285.0 49.8 -283.4 3 5
-hline metal5 47.5 [lindex $vddd_right 1] -284.2 1.6
-stack -49.8 -285.0 -47.7 -283.4 3 4
-hline metal4 [lindex $vss_left 0] -47.5 -284.2 1.6
-stack 98.0 -326.8 100.0 -325.0 3 5
-vline metal5 99.0 -325.0 [lindex $vddd_bottom 1] 2.0
-stack 98.0 -335.8 100.0 -334.0 3 4
-vline metal4 99.0 -334.0 [lindex $vss_bottom 1] 2.0
+set y [expr {$buffer_top - 2.2}]
+stack 47.7 [expr {$y - 0.8}] 49.8 [expr {$y + 0.8}] 3 5
+hline metal5 47.5 [lindex $vddd_right 1] $y 1.6
+stack -49.8 [expr {$y - 0.8}] -47.7 [expr {$y + 0.8}] 3 4
+hline metal4 [lindex $vss_left 0] -47.5 $y 1.6
+stack 70.0 [expr {$divider_y + 6.2}] 72.0 [expr {$divider_y + 7.8}] 3 5
+vline metal5 71.0 [expr {$divider_y + 7.8}] [lindex $vddd_bottom 1] 2.0
+stack 62.0 [expr {$divider_y + 0.2}] 64.0 [expr {$divider_y + 1.8}] 3 4
+vline metal4 63.0 [expr {$divider_y + 1.8}] [lindex $vss_bottom 1] 2.0
 
 # DECOUPLING
 # Arrays of 20 um (or 15 um) MIMs with every bottom plate on one metal3 sheet to VSS, which reaches 2.5 um below
@@ -377,7 +396,7 @@ proc ptap {x0 y0 x1 y1} {
 }
 set ring_x 201.0
 set ring_top 1.0
-set ring_bottom -351.0
+set ring_bottom [expr {$bottom_edge - 1.0}]
 ptap -$ring_x $ring_bottom $ring_x [expr {$ring_bottom + 0.5}]
 ptap -$ring_x [expr {$ring_top - 0.5}] $ring_x $ring_top
 ptap -$ring_x $ring_bottom [expr {-$ring_x + 0.5}] $ring_top
@@ -386,9 +405,10 @@ foreach x {-190 190} {
     rect metal1 [expr {$x - 1.0}] $ring_bottom [expr {$x + 1.0}] [lindex $vss_bottom 0]
     stack [expr {$x - 0.8}] [expr {[lindex $vss_bottom 0] + 0.3}] [expr {$x + 0.8}] [expr {[lindex $vss_bottom 1] - 0.3}] 1 4
 }
-ptap -85 -276.0 85 -275.5
-stack -84.6 -276.3 -83.6 -275.2 1 4
-vline metal4 -84.1 -276.3 -284.2 1.0
+set y [expr {$bank_bottom - 3.75}]
+ptap -85 [expr {$y - 0.25}] 85 [expr {$y + 0.25}]
+stack -84.6 [expr {$y - 0.55}] -83.6 [expr {$y + 0.55}] 1 4
+vline metal4 -84.1 [expr {$y - 0.55}] [expr {$buffer_top - 2.2}] 1.0
 
 # ABSTRACT
 # Every shape but the pins becomes an obstruction on its layer.

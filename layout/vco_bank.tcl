@@ -2,9 +2,7 @@ drc off
 cellname rename (UNNAMED) vco_bank
 
 # DEVICE SIZES
-set switch_width 14.2
-set unit_side 3.8
-set lsb_side 3.85
+source layout/bank_sizes.tcl
 
 source layout/shapes.tcl
 
@@ -44,7 +42,6 @@ proc place_mim {x y side name {flip 0}} {
 # pull-down drain reaches them, and a, b and on leave upwards to the channel above the row. The
 # switch grows downwards with its width, so its gate pad and drain taps stay where they are.
 set ring_y [expr {3.37 - $switch_width}]  ;# substrate tap strip below the switch
-set plate [expr {2.38 + $unit_side / 2.0}]  ;# plate centres from the switch
 
 proc unit_cell {name side} {
     global ring_y plate switch_width
@@ -89,8 +86,6 @@ unit_cell vco_bank_unit_lsb $lsb_side
 load vco_bank
 box 0 0 0 0
 
-set pitch_x [expr {2 * $unit_side + 6.4}]  ;# 1.2 um between neighbouring bottom plates
-set pitch_y [expr {$switch_width + 13.1}]
 set middle [expr {2.5 * $pitch_x}]
 
 # Bits about a common centroid. Bit 3 fills the outer rows and bit 2 the ends of the inner rows, so

@@ -176,7 +176,7 @@ proc stage {index x input output} {
     set y_column [output [lindex $c 1] -]
     set y [row_y ${s}y]
     rect metal1 [expr {$y_column - 0.115}] [expr {$y - 0.115}] [expr {[lindex $c 2] + 0.545}] [expr {$y + 0.115}]
-    column [lindex $c 2] [list ${s}xp4 1 vddd ${s}q_bar] [list ${s}xn5 0.84 vss ${s}mid_c] ${s}y
+    column [lindex $c 2] [list ${s}xp4 2 vddd ${s}q_bar] [list ${s}xn5 0.84 vss ${s}mid_c] ${s}y
     column [lindex $c 3] [list ${s}xp2 1 ${s}x ${s}mid_a] [list ${s}xn4 0.84 ${s}mid_c ${s}q_bar] $input
     column [lindex $c 4] [list ${s}xp1 1 ${s}mid_a vddd] [list ${s}xn1 0.42 vss ${s}x] ${s}q_bar
     column [lindex $c 5] [list ${s}xp6 1 vddd -] [list ${s}xn6 0.42 vss -] ${s}q_bar

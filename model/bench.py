@@ -41,12 +41,14 @@ TEMPERATURE_POINTS = [0.0, 70.0]
 TEMPERATURE_CONTROLS = [0.2, 0.6, 1.0]
 
 # WINDOWS
-# After start-up the frequency settles with the bias nodes, slowest at code 0: a time constant of 72 ns at tt,
-# 99 ns at slow and 56 ns at fast, fitted to windows of a 700 ns run of codes 0 and 15 at each corner
-# (span bench with a late window, 2026-12-26). The oscillation is up by about 160 ns, so the first window
-# opens five time constants later, and each step of code, control or supply waits five more. A window whose
-# halves differ by more than a tenth of the agreement limit is still settling and is refused.
-SETTLING_S = {"tt": 72e-9, "slow": 99e-9, "fast": 56e-9}
+# After start-up the frequency settles with the bias nodes, slowest at code 0: a time constant of 70 ns at tt,
+# 91 ns at slow and 54 ns at fast on the macro extracted whole, fitted to 20 ns windows of runs of code 0 to
+# 760 and 800 ns at each corner (scratch copies of the span bench's runs, 2026-12-26). Code 15 at tt moves by
+# only 1.2 MHz, with a fitted 112 ns, and is within 0.1 MHz at its window. The oscillation is up by about
+# 160 ns, so the first window opens five time constants later, and each step of code, control or supply waits
+# five more. A window whose halves differ by more than a tenth of the agreement limit is still settling and
+# is refused.
+SETTLING_S = {"tt": 70e-9, "slow": 91e-9, "fast": 54e-9}
 STARTUP_S = 160e-9
 WINDOW_S = 50e-9
 DRIFT_LIMIT_HZ = 1e6
@@ -61,7 +63,7 @@ def deck_head(title):
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-        ".options num_threads=1",
+        ".options num_threads=1 klu",
     ])
 
 
