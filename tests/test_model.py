@@ -253,14 +253,14 @@ def test_each_step_follows_a_window(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     spans = bench.windows(3)
-    assert spans[0] == pytest.approx((520e-9, 570e-9))
-    assert spans[2] == pytest.approx((1340e-9, 1390e-9))
+    assert spans[0] == pytest.approx((510e-9, 560e-9))
+    assert spans[2] == pytest.approx((1310e-9, 1360e-9))
     assert bench.stepped([0.6, 0.6]) == "0.6"
-    assert bench.stepped([0.6, 0.2, 1.0]) == "pwl(0 0.6 570n 0.6 570.1n 0.2 980n 0.2 980.1n 1.0)"
+    assert bench.stepped([0.6, 0.2, 1.0]) == "pwl(0 0.6 560n 0.6 560.1n 0.2 960n 0.2 960.1n 1.0)"
     deck = bench.oscillating_deck([(14, 0.6, 0.6), (8, 0.6, 0.63)])  # any two points
-    assert "tran 5p 980n 0 5p" in deck
-    assert "vcore core_source 0 pwl(0 0.6 570n 0.6 570.1n 0.63)" in deck
-    assert "vcode1 code1_source 0 pwl(0 {vddd} 570n {vddd} 570.1n 0)" in deck
+    assert "tran 5p 960n 0 5p" in deck
+    assert "vcore core_source 0 pwl(0 0.6 560n 0.6 560.1n 0.63)" in deck
+    assert "vcode1 code1_source 0 pwl(0 {vddd} 560n {vddd} 560.1n 0)" in deck
     assert "vcode0 code0_source 0 {0*vddd}" in deck
     assert "vcode3 code3_source 0 {1*vddd}" in deck
 
