@@ -164,7 +164,8 @@ def oscillating_deck(points):
         ".control",
         "set num_threads=1",
         "save v(lo_p) v(lo_n)",
-        f"tran 5p {windows(len(points))[-1][1] * 1e9:g}n 0 5p",
+        # 1 ns past the last window, so that rounding of the last time point cannot cut the window short
+        f"tran 5p {windows(len(points))[-1][1] * 1e9 + 1:g}n 0 5p",
         "let vdiff = v(lo_p) - v(lo_n)",
         "wrdata lo.txt vdiff",
         ".endc",

@@ -258,7 +258,7 @@ def test_each_step_follows_a_window(monkeypatch):
     assert bench.stepped([0.6, 0.6]) == "0.6"
     assert bench.stepped([0.6, 0.2, 1.0]) == "pwl(0 0.6 560n 0.6 560.1n 0.2 960n 0.2 960.1n 1.0)"
     deck = bench.oscillating_deck([(14, 0.6, 0.6), (8, 0.6, 0.63)])  # any two points
-    assert "tran 5p 960n 0 5p" in deck
+    assert "tran 5p 961n 0 5p" in deck
     assert "vcore core_source 0 pwl(0 0.6 560n 0.6 560.1n 0.63)" in deck
     assert "vcode1 code1_source 0 pwl(0 {vddd} 560n {vddd} 560.1n 0)" in deck
     assert "vcode0 code0_source 0 {0*vddd}" in deck
