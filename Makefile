@@ -109,8 +109,9 @@ datasheet:
 	test -n "$(RUN)" || { echo 'make datasheet: set RUN to the run that made the figures' >&2; exit 1; }
 	$(PYTHON) doc/plots.py build/signoff/dill_tank --model build/model/fit --run "$(RUN)"
 
-# the macro reads every block's GDS
+# the macro reads every block's GDS, and both it and the bank read the bank's sizes
 build/layout/vco_analog.gds: $(filter-out build/layout/vco_analog.gds,$(LAYOUT_CELLS:%=build/layout/%.gds))
+build/layout/vco_analog.gds build/layout/vco_bank.gds: layout/bank_sizes.tcl
 
 build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	mkdir -p build/layout
