@@ -80,8 +80,8 @@ proc vline {layer x y0 y1 {width 0.6}} {
 # TANK BUS
 # Two 2 um metal5 lines, mirrored about the axis, from the inductor pins down over the pair's and the
 # varactor's top plates into the bank, and a second pair from the bank's far straps to the buffer's
-# inputs. Over the bank the lines run only where they must. Each line crosses
-# every strap of both tank nets, so the strap crossings add one capacitance between lo_p and lo_n.
+# inputs. Over the bank the lines run only where they must. A line over a strap of the other net is a
+# capacitance between lo_p and lo_n, which loads both alike.
 set bus_inner 10.0
 set bus_outer 12.0
 set bus_x [expr {($bus_inner + $bus_outer) / 2.0}]
