@@ -18,6 +18,15 @@ set strap 2.5
 set stage_base 9.5
 set front_base 31.0
 
+# stage row: rails, the nfets' top, the gap bar, the pfets' bottom, footer nodes, enable
+set vss_rail 2.0
+set n_top 5.2
+set gap_bar 5.7
+set p_bottom 6.2
+set vddd_rail 9.6
+set foot_bar 4.0
+set en_line 10.8
+
 # ROUTING CHANNELS
 # One metal2 track a net, or two nets that never overlap in x, at 1 um pitch. Every terminal comes down
 # on metal1 to its track, and each track is drawn at the end over the span of its drops. The pair output
@@ -25,8 +34,6 @@ set front_base 31.0
 # below each holds only nets that run elsewhere in x. That took 1.4 fF of enable off the pair output.
 set track {}
 foreach {net y} {
-    stage.y 8.5 stage.out 8.5 stage.loop_out 7.5 stage.v 6.5 stage.en 5.5 stage.foot1 4.5 stage.foot2 3.5
-    stage.vss 2.5 stage.vddd 1.5
     front.pair_out 30.0 front.bias_r 29.0 front.en 28.0 front.vss 27.0 front.vddd 26.0 front.tail 25.0
     front.bias 24.0 front.mirror 23.0
 } {
@@ -221,7 +228,7 @@ mirrored metal1 [expr {$tail_x + 0.455}] [expr {$front_base + 5.4}] [expr {$tail
 mirrored metal1 [expr {$tail_x + 0.455}] $gate_bottom [expr {$tail_x + 1.195}] $gate_top
 
 # FRONT ROW, LEFT: MIRROR LOAD, LOAD RESISTOR, BIAS PULL-UP
-resistor front -22.66 $front_base load 2 4.52 pair_out mirror
+resistor front -22.66 $front_base load 2 5.99 pair_out mirror
 device front -26.2 $front_base nfet_01v8_lvt mirror_out 2 0.15 {vss pair_out} mirror vss
 device front -29.8 $front_base nfet_01v8_lvt mirror_in 2 0.15 {vss mirror} mirror vss
 device front -33.45 $front_base pfet_01v8 bias_pullup 0.42 0.15 {vddd bias} en vddd
@@ -243,7 +250,7 @@ foreach x [list $loop_in_x $live] {
     contact [expr {$x - 0.175}] $stage_base
     via1 $x [expr {$stage_base + 1.0}]
 }
-drop stage vss [expr {$resistor_x - 0.115}] [expr {$resistor_x + 0.115}] [expr {$stage_base + 0.1}]
+rect metal1 [expr {$resistor_x - 0.115}] $vss_rail [expr {$resistor_x + 0.115}] [expr {$stage_base + 0.1}]
 
 # loop_in steps right on metal2 to clear the VSS strap
 set loop_in_pin [expr {$loop_in_x + 1.2}]
@@ -259,7 +266,8 @@ via2 $live [expr {$stage_base + 1.6}]
 set cap_x -32.8
 set cap_y 14.5
 set bar 13.5
-place $cap_x $cap_y cap_mim_m3_1 couple w 4 l 4
+set cap_side 5
+place $cap_x $cap_y cap_mim_m3_1 couple w $cap_side l $cap_side
 rect metal3 [expr {$live - 0.25}] [expr {$stage_base + 1.35}] [expr {$live + 0.25}] [expr {$cap_y + 2.5}]
 rect metal3 [expr {$live - 0.25}] [expr {$cap_y + 2.0}] [expr {$cap_x + 0.5}] [expr {$cap_y + 2.5}]
 set stub_x [expr {$cap_x + 1.3}]
@@ -267,59 +275,258 @@ rect metal3 [expr {$stub_x - 0.25}] [expr {$bar - 0.25}] [expr {$stub_x + 0.25}]
 via2 $stub_x $bar
 
 # pair output down onto the top plate from above
-set via_y [expr {$cap_y + 6.0}]
+set via_y [expr {$cap_y + $cap_side + 2.4}]
 set plate_x [expr {$cap_x + 2.2}]
 riser front pair_out $plate_x $via_y
 via3 $plate_x $via_y
 rect metal4 [expr {$plate_x - 0.3}] [expr {$cap_y + 3.6}] [expr {$plate_x + 0.3}] $via_y
 
 # STAGE ROW
-# self-biased stage, replica stage, drivers, then the footers, whose nodes may run long
-set x [expr {$resistor_x + 0.83 * 15 + 1.565 + 1.0}]
-set gap 0.6
-set previous_pfet 0
-set bar_columns {}
-foreach {kind name w l nets gate bulk} [list \
-    pfet_01v8_lvt stage_p 1.5 0.35 {vddd loop_out vddd} ^$bar vddd \
-    nfet_01v8_lvt stage_n_a 1 0.15 {foot1 loop_out} ^$bar vss \
-    nfet_01v8_lvt stage_n_b 1 0.15 {foot1 loop_out} ^$bar vss \
-    pfet_01v8 stage_hold 0.42 0.15 {vddd loop_out} en vddd \
-    pfet_01v8_lvt replica_p 1.5 0.35 {vddd y vddd} loop_out vddd \
-    nfet_01v8_lvt replica_n_a 1 0.15 {foot2 y} loop_out vss \
-    nfet_01v8_lvt replica_n_b 1 0.15 {foot2 y} loop_out vss \
-    pfet_01v8 replica_hold 0.42 0.15 {vddd y} en vddd \
-    pfet_01v8 driver_p 2 0.15 {vddd v} y vddd \
-    nfet_01v8 driver_n 1 0.15 {vss v} y vss \
-    pfet_01v8 output_p 3 0.15 {vddd out} v vddd \
-    nfet_01v8 output_n 1.5 0.15 {vss out} v vss \
-    nfet_01v8 stage_foot_a 2 0.15 {vss foot1} en vss \
-    nfet_01v8 stage_foot_b 2 0.15 {vss foot1} en vss \
-    nfet_01v8 replica_foot_a 2 0.15 {vss foot2} en vss \
-    nfet_01v8 replica_foot_b 2 0.15 {vss foot2} en vss \
-] {
-    set pfet [string match pfet* $kind]
-    set x [expr {$x + ($pfet ? 0.265 : 0.085) + ($pfet && $previous_pfet ? 0.4 : 0.0)}]
-    set previous_pfet $pfet
-    set right [device stage $x $stage_base $kind $name $w $l $nets $gate $bulk]
-    if {[string match ^* $gate]} {
-        lappend bar_columns [expr {$right - 0.15}]
-    }
-    set x [expr {$right + $gap}]
-}
-if {$x > $half_width - $strap + $gap} {
-    error "stage row ends at $x um, past the VDDD strap"
-}
-rect metal2 [expr {$stub_x - 0.25}] [expr {$bar - 0.15}] [expr {[lindex $bar_columns end] + 0.25}] [expr {$bar + 0.15}]
+# The stages and drivers are drawn like standard cells: nfets with their diffusion tops on one line,
+# pfets with their bottoms on the next, one poly bar joining every gate of a cell between them, one
+# n-well with its ntap rail above and one ptap rail below. Rail nets leave each strip on metal2 away from
+# the gap, and each cell's output joins its drain strips on a metal2 bar in the gap, which runs on to the
+# next cell's gate. The generator pads l = 0.15 fingers above and below alternately, so every pad row is
+# joined on metal1 and the poly bar ties the two sides together.
 
-# enable from the front channel down to its pin, past the stage channel
-set en_x [expr {$x + 0.5}]
-riser front en $en_x [dict get $track stage.en]
-riser stage en $en_x 0.25
+proc via1v {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# via1 and via2 stacked on a strip, for a footer node on metal3
+proc stack {x y} {
+    via1v $x $y
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc pitch_of {l nf} {
+    return [expr {$l < 0.2 && $nf > 1 ? 0.48 : $l + 0.29}]
+}
+
+# pads of finger k: 1 below the channel, 2 above, 3 both
+proc pad_sides {l nf top_only k} {
+    if {$top_only} {
+        return 2
+    }
+    if {$l < 0.2 && $nf > 1} {
+        return [expr {$k % 2 ? 2 : 1}]
+    }
+    return 3
+}
+
+# metal1 over the pads on one side, grown past the minimum area
+proc pad_row {x0 pitch l nf top_only side y0 y1 {reach {}}} {
+    set half [expr {$l < 0.2 ? 0.145 : 0.155}]
+    set low {}
+    set high {}
+    for {set k 0} {$k < $nf} {incr k} {
+        if {[pad_sides $l $nf $top_only $k] & $side} {
+            set centre [expr {$x0 + 0.145 + ($k + 0.5) * $pitch}]
+            if {$low eq {}} {
+                set low [expr {$centre - $half}]
+            }
+            set high [expr {$centre + $half}]
+        }
+    }
+    if {$reach ne {}} {
+        set low [expr {min($low, $reach)}]
+        set high [expr {max($high, $reach)}]
+    }
+    set short [expr {0.37 - ($high - $low)}]
+    if {$short > 0} {
+        set low [expr {$low - $short / 2.0}]
+        set high [expr {$high + $short / 2.0}]
+    }
+    rect metal1 $low $y0 $high $y1
+}
+
+# One strip's way out: a rail net on metal2 to its rail, a footer node up to metal3, any other net on
+# metal2 to the gap bar.
+proc strip {x net from to} {
+    global vss_rail vddd_rail gap_bar foot_bar
+    if {$net eq "vss" || $net eq "vddd"} {
+        set rail [expr {$net eq "vss" ? $vss_rail : $vddd_rail}]
+        via1v $x $from
+        via1v $x $rail
+        rect metal2 [expr {$x - 0.13}] [expr {min($from, $rail)}] [expr {$x + 0.13}] [expr {max($from, $rail)}]
+    } elseif {[string match foot* $net]} {
+        global foot_reach
+        stack $x $foot_bar
+        dict lappend foot_reach $net $x
+    } else {
+        via1v $x $to
+        rect metal2 [expr {$x - 0.13}] [expr {min($to, $gap_bar) - 0.13}] [expr {$x + 0.13}] [expr {max($to, $gap_bar) + 0.13}]
+    }
+}
+
+# nfet with its diffusion's top on n_top and its left edge at x; returns the diffusion's right edge
+proc nfet {x kind name w nf nets} {
+    global n_top
+    set l 0.15
+    set top_only [expr {$nf == 1}]
+    set bottom [expr {$n_top - $w}]
+    place $x [expr {$bottom - ($top_only ? 0.13 : 0.44)}] $kind $name w $w l $l nf $nf topc 1 botc [expr {!$top_only}] guard 0
+    set pitch [pitch_of $l $nf]
+    for {set s 0} {$s <= $nf} {incr s} {
+        strip [expr {$x + 0.145 + $pitch * $s}] [lindex $nets $s] [expr {$bottom + 0.25}] [expr {$n_top - 0.25}]
+    }
+    if {!$top_only} {
+        pad_row $x $pitch $l $nf 0 1 [expr {$bottom - 0.45}] [expr {$bottom - 0.16}]
+    }
+    return [expr {$x + $nf * $pitch + 0.29}]
+}
+
+# pfet with its diffusion's bottom on p_bottom and its left edge at x; the top pad row is returned as
+# "y0 y1" through the variable named by top_pads
+proc pfet {x kind name w l nf nets top_only top_pads} {
+    global p_bottom
+    upvar $top_pads pads
+    set bottom_pads [expr {!$top_only}]
+    place [expr {$x - 0.18}] [expr {$p_bottom - ($top_only ? 0.31 : 0.5)}] $kind $name w $w l $l nf $nf topc 1 botc $bottom_pads guard 0
+    set pitch [pitch_of $l $nf]
+    set top [expr {$p_bottom + $w}]
+    # a narrow hold pfet takes both its vias at the middle, clear of its pad
+    set inner [expr {$w < 1 ? $p_bottom + $w / 2.0 : $p_bottom + 0.25}]
+    set outer [expr {$w < 1 ? $inner : $top - 0.25}]
+    for {set s 0} {$s <= $nf} {incr s} {
+        strip [expr {$x + 0.145 + $pitch * $s}] [lindex $nets $s] $outer $inner
+    }
+    if {$bottom_pads} {
+        pad_row $x $pitch $l $nf 0 1 [expr {$p_bottom - 0.435}] [expr {$p_bottom - 0.205}]
+    }
+    set pads [list [expr {$top + 0.205}] [expr {$top + 0.495}]]
+    return [expr {$x + $nf * $pitch + 0.29}]
+}
+
+# One cell: nfet and pfet from x with their gates joined. The input lands from the left on a via at the
+# nfet's inner pad row, unless input is "top", when it is reached at the pfet's outer pad row. Returns
+# the cell's right edge and the x of its input via.
+proc cell {x input n_kind n_name n_w n_nf n_nets p_kind p_name p_w p_l p_nf p_nets} {
+    global n_top p_bottom
+    set p_top_only [expr {$p_nf == 1}]
+    set n_right [nfet $x $n_kind $n_name $n_w $n_nf $n_nets]
+    set p_right [pfet $x $p_kind $p_name $p_w $p_l $p_nf $p_nets $p_top_only top_pads]
+
+    set n_pitch [pitch_of 0.15 $n_nf]
+    set p_pitch [pitch_of $p_l $p_nf]
+    set land [expr {$x - 0.35}]
+    if {$input eq "left"} {
+        pad_row $x $n_pitch 0.15 $n_nf [expr {$n_nf == 1}] 2 [expr {$n_top + 0.16}] [expr {$n_top + 0.39}] [expr {$land - 0.13}]
+        via1v $land [expr {$n_top + 0.275}]
+    } else {
+        pad_row $x $n_pitch 0.15 $n_nf [expr {$n_nf == 1}] 2 [expr {$n_top + 0.16}] [expr {$n_top + 0.39}]
+    }
+    lassign $top_pads y0 y1
+    if {$input eq "top"} {
+        pad_row $x $p_pitch $p_l $p_nf $p_top_only 2 $y0 $y1 [expr {$land - 0.13}]
+        via1v $land [expr {($y0 + $y1) / 2.0}]
+    } elseif {$input eq "right"} {
+        # the enable cell takes its gate from above, beyond the hold pfet's drain
+        set land [expr {$p_right + 0.3}]
+        pad_row $x $p_pitch $p_l $p_nf $p_top_only 2 $y0 $y1 [expr {$land + 0.13}]
+        via1v $land [expr {($y0 + $y1) / 2.0}]
+    } else {
+        pad_row $x $p_pitch $p_l $p_nf $p_top_only 2 $y0 $y1
+    }
+
+    # one poly bar over both inner pad rows
+    set half [expr {$p_l / 2.0 + 0.03}]
+    set low [expr {$x + 0.145 + 0.5 * min($n_pitch, $p_pitch) - 0.2}]
+    set high [expr {max($x + 0.145 + ($n_nf - 0.5) * $n_pitch + 0.2, $x + 0.145 + ($p_nf - 0.5) * $p_pitch + $half + 0.05)}]
+    rect poly $low [expr {$n_top + 0.12}] $high [expr {$p_bottom - 0.12}]
+    return [list [expr {max($n_right, $p_right, $land + 0.13)}] $land]
+}
+
+# output bar of a cell, from its first drain strip on to x1
+proc output_bar {x0 x1} {
+    global gap_bar
+    rect metal2 [expr {$x0 - 0.13}] [expr {$gap_bar - 0.13}] [expr {$x1 + 0.13}] [expr {$gap_bar + 0.13}]
+}
+
+# Self-biased stage, its footers and hold pfet, replica, its footers and hold pfet, drivers. Three units
+# each in the self-biased stage and the replica; their nfets are drawn as two fingers of 1.5 um, so that
+# the footer node's via fits beside the drain's.
+set foot_reach {}
+set row_left [expr {$resistor_x + 0.83 * 15 + 1.565 + 2.8}]
+set space 0.9
+set x $row_left
+lassign [cell $x top nfet_01v8_lvt stage_n 1.5 2 {foot1 loop_out foot1} \
+    pfet_01v8_lvt stage_p 1.5 0.35 3 {vddd loop_out vddd loop_out}] right stage_input
+set stage_drain [expr {$x + 0.145 + 0.48}]
+set x [expr {$right + $space}]
+lassign [cell $x right nfet_01v8 stage_foot 2 3 {vss foot1 vss foot1} \
+    pfet_01v8 stage_hold 0.42 0.15 1 {vddd loop_out}] right hold1_gate
+set x [expr {$right + $space}]
+lassign [cell $x left nfet_01v8_lvt replica_n 1.5 2 {foot2 y foot2} \
+    pfet_01v8_lvt replica_p 1.5 0.35 3 {vddd y vddd y}] right replica_input
+output_bar $stage_drain $replica_input
+set replica_drain [expr {$x + 0.145 + 0.48}]
+set x [expr {$right + $space}]
+lassign [cell $x right nfet_01v8 replica_foot 2 3 {vss foot2 vss foot2} \
+    pfet_01v8 replica_hold 0.42 0.15 1 {vddd y}] right hold2_gate
+set x [expr {$right + $space}]
+lassign [cell $x left nfet_01v8 driver_n 1 2 {vss v vss} pfet_01v8 driver_p 1.5 0.15 2 {vddd v vddd}] right driver_input
+output_bar $replica_drain $driver_input
+set driver_drain [expr {$x + 0.145 + 0.48}]
+set x [expr {$right + $space}]
+lassign [cell $x left nfet_01v8 output_n 0.75 2 {vss out vss} pfet_01v8 output_p 1.5 0.15 2 {vddd out vddd}] right output_input
+output_bar $driver_drain $output_input
+set output_drain [expr {$x + 0.145 + 0.48}]
+set row_right $right
+
+# footer nodes
+dict for {net columns} $foot_reach {
+    rect metal3 [expr {[tcl::mathfunc::min {*}$columns] - 0.25}] [expr {$foot_bar - 0.25}] \
+        [expr {[tcl::mathfunc::max {*}$columns] + 0.25}] [expr {$foot_bar + 0.25}]
+}
+
+# rails, taps and the well
+rect nwell [expr {$row_left - 0.8}] [expr {$p_bottom - 0.5}] [expr {$row_right + 0.6}] [expr {$vddd_rail + 0.6}]
+set tap_low [expr {$row_left - 0.6}]
+set tap_high [expr {$row_right + 0.4}]
+rect ntap $tap_low [expr {$vddd_rail - 0.4}] $tap_high [expr {$vddd_rail + 0.4}]
+rect locali [expr {$tap_low + 0.1}] [expr {$vddd_rail - 0.3}] [expr {$tap_high - 0.1}] [expr {$vddd_rail + 0.3}]
+rect nsc [expr {$tap_low + 0.2}] [expr {$vddd_rail - 0.2}] [expr {$tap_high - 0.2}] [expr {$vddd_rail + 0.2}]
+rect mcon [expr {$tap_low + 0.3}] [expr {$vddd_rail - 0.1}] [expr {$tap_high - 0.3}] [expr {$vddd_rail + 0.1}]
+rect metal1 $tap_low [expr {$vddd_rail - 0.25}] [expr {$half_width - 1.12}] [expr {$vddd_rail + 0.25}]
+rect ptap $tap_low [expr {$vss_rail - 0.4}] $tap_high [expr {$vss_rail + 0.4}]
+rect locali [expr {$tap_low + 0.1}] [expr {$vss_rail - 0.3}] [expr {$tap_high - 0.1}] [expr {$vss_rail + 0.3}]
+rect psc [expr {$tap_low + 0.2}] [expr {$vss_rail - 0.2}] [expr {$tap_high - 0.2}] [expr {$vss_rail + 0.2}]
+rect mcon [expr {$tap_low + 0.3}] [expr {$vss_rail - 0.1}] [expr {$tap_high - 0.3}] [expr {$vss_rail + 0.1}]
+rect metal1 [expr {-$half_width + 0.5}] [expr {$vss_rail - 0.25}] $tap_high [expr {$vss_rail + 0.25}]
+via1 [expr {$half_width - 1.25}] $vddd_rail
+via2 [expr {$half_width - 1.25}] $vddd_rail
+
+# stage input down from the MIM's stub
+rect metal2 [expr {$stub_x - 0.25}] [expr {$bar - 0.15}] [expr {$stage_input + 0.13}] [expr {$bar + 0.15}]
+rect metal2 [expr {$stage_input - 0.13}] [expr {$p_bottom + 1.5}] [expr {$stage_input + 0.13}] [expr {$bar + 0.15}]
+
+# stage output left to its pin, the last output right to its own
+set loop_out_x [expr {$loop_in_pin + 1.2}]
+output_bar $loop_out_x $stage_drain
+via2 $loop_out_x $gap_bar
+rect metal3 [expr {$loop_out_x - 0.25}] 0 [expr {$loop_out_x + 0.25}] [expr {$gap_bar + 0.25}]
+set out_x 46.2
+output_bar $output_drain $out_x
+via2 $out_x $gap_bar
+rect metal3 [expr {$out_x - 0.25}] 0 [expr {$out_x + 0.25}] [expr {$gap_bar + 0.25}]
+
+# enable from the front channel down to its pin, with the hold gates on a metal2 line above the row
+set en_x 17.975
+foreach gate [list $hold1_gate $hold2_gate] {
+    rect metal2 [expr {$gate - 0.13}] [expr {$p_bottom + 0.5}] [expr {$gate + 0.13}] [expr {$en_line + 0.13}]
+}
+rect metal2 [expr {$hold1_gate - 0.13}] [expr {$en_line - 0.13}] [expr {$en_x + 0.25}] [expr {$en_line + 0.13}]
+via2 $en_x $en_line
+riser front en $en_x 0.25
 
 # PINS ON THE BOTTOM EDGE
 label_port loop_in metal3 [expr {$loop_in_pin - 0.25}] 0 [expr {$loop_in_pin + 0.25}] 0.5
-foreach {net x} [list en $en_x loop_out [expr {$loop_in_pin + 1.2}] out 46.2] {
-    riser stage $net $x 0.25
+foreach {net x} [list en $en_x loop_out $loop_out_x out $out_x] {
     rect metal3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
     label_port $net metal3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
 }
@@ -329,7 +536,7 @@ set left_edge -$half_width
 set right_edge $half_width
 rect metal3 $left_edge 0 [expr {$left_edge + $strap}] $height
 rect metal3 [expr {$right_edge - $strap}] 0 $right_edge $height
-foreach channel {stage front} {
+foreach channel {front} {
     touch $channel.vss [expr {$left_edge + 1.25}]
     via2 [expr {$left_edge + 1.25}] [dict get $track $channel.vss]
     via2 [expr {$left_edge + 0.75}] [dict get $track $channel.vss]

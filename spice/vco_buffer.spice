@@ -43,36 +43,42 @@ XPP mirror lo_p tail tail sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 ad=1.74 as=1.
 XPN pair_out lo_n tail tail sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ same as XPP, bulk on the tail in its own well so the threshold stays low
 XNM mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt keeps the mirror level near 0.75 V, so the pair stays out of triode
 XNO pair_out mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as XNM
-XRL pair_out mirror vss sky130_fd_pr__res_high_po w=0.35 l=5  $ about 5 kohm, see below
+XRL pair_out mirror vss sky130_fd_pr__res_high_po w=0.35 l=7.95  $ about 8 kohm, more swing at pair_out than 5 kohm against the drawn wiring, the longest two legs the front row holds
 
-* The load resistor holds the pair's output to about 0.33 V peak to peak, centred on the mirror level.
+* The load resistor holds the pair's output to a few tenths of a volt peak to peak, centred on the mirror level.
 * Without it the output clipped unevenly against the tail and ground, so its mean followed the tank's
 * swing and each bank switch stepped the bias of the stage below.
 
 * SELF-BIASED STAGE
-XC pair_out stage_in sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 35 fF, so the stage sees most of the pair's swing at 2.9 GHz
-XR loop_in stage_in vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 400 kohm, loads the stage little at 2.4 GHz and settles its bias within 30 ns
+XC pair_out stage_in sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 55 fF, against the three-unit stage's larger gate and the bottom plate's own capacitance
+XR loop_in stage_in vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 400 kohm, loads the stage little at 2.4 GHz and settles its bias within 40 ns
 XP1A loop_out stage_in vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit pfet, lvt so the trip point keeps current at ss, 1.62 V, 0 C
 XN1A loop_out stage_in foot1 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit nfet, ratio to the pfet puts the trip near 0.8 V
 XF1A foot1 en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit footer, twice the nfet so it drops little
-XP1B loop_out stage_in vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ second unit, doubles gm against the next stage's Miller load
+XP1B loop_out stage_in vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ second unit
 XN1B loop_out stage_in foot1 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second unit
 XF1B foot1 en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second unit
+XP1C loop_out stage_in vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ third unit, gm against the replica's three units and the drawn wiring on loop_out
+XN1C loop_out stage_in foot1 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ third unit
+XF1C foot1 en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ third unit
 XU1 loop_out en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, only holds the node high while disabled
 
 * REPLICA GAIN STAGE
 XP2A y loop_out vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit pfet, same trip as the self-biased stage
 XN2A y loop_out foot2 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit nfet
 XF2A foot2 en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit footer, keeps the trip equal to the first stage's
-XP2B y loop_out vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ second unit, so y still swings past the drivers' trip at slow
+XP2B y loop_out vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ second unit
 XN2B y loop_out foot2 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second unit
 XF2B foot2 en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second unit
+XP2C y loop_out vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ third unit, pulls y up fast enough at slow that its mean stays near the driver's trip
+XN2C y loop_out foot2 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ third unit
+XF2C foot2 en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ third unit
 XU2 y en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum hold-high, so out is defined high while disabled
 
 * CMOS DRIVERS
-XP5 v y vddd vddd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restores full swing, twice the nfet for equal edges
-XN5 v y vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, the driver below is its only load
-XP6 out v vddd vddd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives about 15 fF of divider clock and wire at 2.6 GHz
-XN6 out v vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half the pfet for equal edges
+XP5 v y vddd vddd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16  $ restores full swing, 1.5 times the nfet since y sits low of mid-rail at slow
+XN5 v y vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ pulls v down from y's weak highs at slow, so the output pfet turns fully on
+XP6 out v vddd vddd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16  $ drives about 15 fF of divider clock and wire at 2.6 GHz
+XN6 out v vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=2.08 ps=4.16  $ half the pfet for equal edges
 
 .ends vco_buffer
