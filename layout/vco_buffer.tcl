@@ -266,8 +266,9 @@ via2 $live [expr {$stage_base + 1.6}]
 set cap_x -32.8
 set cap_y 14.5
 set bar 13.5
-set cap_side 5
-place $cap_x $cap_y cap_mim_m3_1 couple w $cap_side l $cap_side
+set cap_width 5
+set cap_height 5
+place $cap_x $cap_y cap_mim_m3_1 couple w $cap_width l $cap_height
 rect metal3 [expr {$live - 0.25}] [expr {$stage_base + 1.35}] [expr {$live + 0.25}] [expr {$cap_y + 2.5}]
 rect metal3 [expr {$live - 0.25}] [expr {$cap_y + 2.0}] [expr {$cap_x + 0.5}] [expr {$cap_y + 2.5}]
 set stub_x [expr {$cap_x + 1.3}]
@@ -275,7 +276,7 @@ rect metal3 [expr {$stub_x - 0.25}] [expr {$bar - 0.25}] [expr {$stub_x + 0.25}]
 via2 $stub_x $bar
 
 # pair output down onto the top plate from above
-set via_y [expr {$cap_y + $cap_side + 2.4}]
+set via_y [expr {$cap_y + $cap_height + 2.4}]
 set plate_x [expr {$cap_x + 2.2}]
 riser front pair_out $plate_x $via_y
 via3 $plate_x $via_y
