@@ -776,9 +776,10 @@ whole macro still simulates its schematic, which no longer carries wire estimate
      - the pair as one diffusion in its own well on the tail, dummy, AABBAABB in two-finger units (A on
        lo_p), dummy, a mirror image of itself about x = 0 with A and B exchanged, and so is its gate wiring;
        the tail as two mirrored 15-finger halves either side of the pair, each with twelve tail units, one
-       reference unit and two dummies; the mirror load as two equal single fingers side by side
+       reference unit and two dummies; the mirror load as two equal single fingers side by side; the stage
+       chain as one row of standard-cell-like cells
      - 3970
-     - buffer edges lost or added through common-mode and amplitude steps, 0 (not met, below)
+     - buffer edges lost or added through common-mode and amplitude steps, 0 (not met at slow, below)
 
 The areas and rows are from the CI run of 2026-12-25 with the core at 0.38 mA: the extracted pair gave 3.70,
 3.92 and 3.32 mS at tt, slow and fast, the extracted tail 383, 381 and 385 uA, and the bank's switch Q 62.3,
@@ -793,28 +794,13 @@ clock gates of the divider's first stage, so that the row is judged on the drawn
 divider has no layout (with the divider's schematic as load, signoff holds the row to the schematic until
 the divider is drawn). The drive steps as in buffer_drive, 50 ns apart: common mode down 50 mV and
 back, amplitude up 40 mV and back, down 40 mV and back, up 120 mV and back. The post of buffer_switch pairs
-every output edge with a drive cycle, and the row buffer_edges allows none lost or added. The extracted
-buffer loses 1, 988 and 0 edges at tt, slow and fast (``signoff run signoff/vco_buffer.toml``, 2026-12-26),
-so the row stands in signoff/pending. The loss at slow comes from the wiring, not the devices. The
-extraction puts the wiring capacitance below on the stage nodes. Scratch runs of the same bench at slow, on the
-divider's schematic, without steps and counted over 45 to 100 ns (132 drive cycles), scaled that wiring in
-the extracted netlist.
+every output edge with a drive cycle, and the row buffer_edges allows none lost or added.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Node
-     - Wiring (fF)
-   * - pair_out
-     - 11.4
-   * - stage_in
-     - 7.3
-   * - loop_out, loop_in
-     - 11.5, 2.5
-   * - y (replica output)
-     - 6.9
-   * - v, out
-     - 6.5, 7.7
+The first drawing lost 1, 988 and 0 edges at tt, slow and fast (``signoff run signoff/vco_buffer.toml``,
+2026-12-26). Its stages and drivers were generator
+devices with a guard ring each, wired over a shared channel, and they carried 7 to 11 fF of wiring on every
+stage node. Scratch runs of the same bench at slow on the divider's schematic, without steps and counted
+over 45 to 100 ns (132 drive cycles), scaled that wiring in the extracted netlist:
 
 .. list-table::
    :header-rows: 1
@@ -834,11 +820,92 @@ the extracted netlist.
      - 132
      - 132
 
-The stage chain therefore needs its wiring at about a third of the drawn figure, which no layout of
-guard-ringed generator devices reaches. A third replica unit, a 3 um driver pfet or a third unit in the
-self-biased stage each passed at most one edge of 132 in the same scratch run, and doubling every device
-of the stages and drivers passed 106. The margin has to come
-from a change to the stage chain in the schematic, which is left open.
+A third replica unit, a 3 um driver pfet or a third unit in the self-biased stage each passed at most one
+edge of 132 in that run, and doubling every device of the stages and drivers passed 106.
+
+The stage chain is now drawn like standard cells. Each cell has its nfet below and its pfet above, both
+without guard rings, with one poly bar joining every gate of the cell between them. The row has one n-well,
+an ntap rail above and a ptap rail below, and the block's guard ring stays around it. Each cell's output
+joins its drain strips on a short metal2 bar in the gap between the devices, which runs on to the next
+cell's gate, and the footer nodes run on metal3 over the nfets. The self-biased stage, its footers and hold
+pfet, the replica, its footers and hold pfet, the driver and the output stage stand in that order at the
+left, next to the feedback resistor and the coupling MIM. The pair, its mirror and the tail keep their
+drawing. The sizing changed with the layout (spice/vco_buffer.spice gives the reason beside each device):
+
+- three units instead of two in the self-biased stage and in the replica, with the footers alike
+- the coupling MIM at 5 x 5 um instead of 4 x 4 um
+- the pair's load resistor at 8 kohm instead of 5 kohm
+- the driver at a 3 um pfet and a 2 um nfet instead of 2 and 1 um
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Wiring, first drawing (fF)
+     - Wiring, cell row (fF)
+   * - pair_out
+     - 11.4
+     - 12.2
+   * - stage_in
+     - 7.3
+     - 8.6
+   * - loop_out, loop_in
+     - 11.5, 2.5
+     - 6.8, 2.4
+   * - y (replica output)
+     - 6.9
+     - 4.0
+   * - v, out
+     - 6.5, 7.7
+     - 2.7, 7.0
+
+The figures are from ``signoff extract signoff/vco_buffer.toml vco_buffer`` (2026-12-26). loop_out
+includes its wire to the pin, and out its 60 um wire to the pin at x = 46.2 um. pair_out and stage_in grew
+with the larger MIM and the three-unit stage. The extracted buffer now loses 0, 56 and 0 edges at tt,
+slow and fast (``signoff run signoff/vco_buffer.toml``, 2026-12-26), so the row stays in signoff/pending.
+DRC and LVS pass, and the outline and the pins are unchanged.
+
+The steady drive no longer costs an edge at slow. Held at 0.16 V peak, the lowest point of the steps,
+the extracted buffer passes every cycle from 75 to 100 ns (scratch run at slow). The 56 edges are lost in
+the 2 to 4 ns after each step, 2 to 11 per step. A step moves the tail node by about 40 mV, and the mirror
+returns pair_out's mean only after about a nanosecond. The few millivolts that pass through the MIM onto
+stage_in come out of the two DC-coupled stages as a 100 to 150 mV shift of y, and v stops short of the
+output stage's trip until it has passed. Scratch runs of the bench at slow on the extracted netlist of the
+final drawing, with its wiring or devices changed as listed, show where the margin is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the extracted netlist
+     - Edges lost at slow
+   * - none
+     - 56
+   * - no wiring on pair_out, mirror and tail
+     - 14
+   * - no wiring on pair_out
+     - 33
+   * - no wiring on mirror
+     - 43
+   * - no wiring anywhere
+     - 0
+   * - tail current 19% higher (reference resistor 140 kohm)
+     - 50
+   * - driver nfet 3 um
+     - 57
+   * - load resistor 15 kohm, 5 kohm
+     - 64, 61
+
+The margin left is therefore in the front row's routing: pair_out and the mirror run about 30 um on
+metal2 from the pair to the mirror, the load resistor and the MIM at the left. Bringing the mirror, the
+load resistor, the MIM and the stage chain under the pair would shorten both, but it needs the stage
+output to reach its loop_out pin at the left through a series kit resistor, so that the pin's wire hangs
+off the loop and not off the stage. That is left open. More tail current does not pay, and the power
+budget leaves no room for it.
+
+The buffer draws 0.89 mW from VDDD at tt with the 2.4 GHz drive and its load (mean over 60 to 100 ns of
+the same bench without steps, scratch run on the extracted netlist), against the architecture's 0.9 mW,
+and 0.82 mW static at its operating point (buffer_headroom, below). The first drawing drew 0.75 mW
+driven in the same run.
 
 The other figures of the drawn buffer come from the whole macro's benches on the buffer alone
 (``signoff sim`` of buffer_loop and buffer_headroom at tt, slow and fast on a scratch configuration with the
@@ -852,23 +919,30 @@ buffer's layout and the schematics of the divider and the tank inductor, 2026-12
      - slow
      - fast
    * - bias loop phase margin (deg, row at least 60)
-     - 79.0
-     - 67.4
-     - 87.0
+     - 89.8
+     - 82.1
+     - 94.3
    * - bias settling after EN (ns, row at most 150)
-     - 22.1
-     - 31.6
-     - 16.8
+     - 31.3
+     - 41.2
+     - 24.7
    * - input capacitance at 2.4 GHz, lo_p / lo_n (fF)
-     - 14.24 / 14.08
-     - 13.17 / 12.94
-     - 14.59 / 14.52
+     - 14.29 / 13.99
+     - 13.20 / 12.88
+     - 14.65 / 14.41
    * - tail headroom (mV, row at least 100)
      - 395
      - 219
      - 530
 
 Of the input capacitance, 3.5 fF on lo_p and 3.4 fF on lo_n is wiring, 1.0 fF of it between the two.
+
+The planted faults of the two loop rows patch the layout script and the schematic alike, so that LVS
+still matches. tests/cases/faults/buffer_coupling_mim_large.patch draws the coupling MIM 30 x 9.5 um, and
+the bias settles in 246, 273 and 203 ns at tt, slow and fast. tests/cases/faults/buffer_stage_mim_slip.patch
+hangs a 14 x 8 um MIM from the stage output to VSS, and the phase margin at slow falls to 51.4 deg. Both
+were run on a patched copy with the scratch configuration above (2026-12-26). An 8 x 8 um slip gave 59.1
+deg, too close to the row.
 
 The fixed MIM is removed by ``FIXED_SIDE = 0`` in spice/make_bank.py and ``fixed_side 0`` in
 layout/vco_bank.tcl, which draw and netlist none. The tank bench gives the band without it (Tank bench,
@@ -940,6 +1014,19 @@ Failures met while drawing:
 - A track 0.5 um over the guard ring's metal1 shorted VDDD to VSS through the via pads of its drops, and
   the lowest track now stands 1.5 um up. The loop_in riser first overlapped the VSS strap and now steps
   clear of it on metal2.
+- The first cell row with a doubled driver and output stage left y's mean about 0.57 V, well under the
+  driver's trip at slow, because the replica's lvt pfet could not pull y up within a cycle. out stayed low.
+  A third replica unit centred y, and a 2 um driver nfet pulls v down from y's weak highs.
+- The 5 x 5 um coupling MIM reached the via that brings pair_out onto its top plate (capm.2b, capm.11,
+  met3.3d). That via now stands 2.4 um above the MIM's top edge, whatever the MIM's height.
+- In the first cell row the hold pfets' vias came within 0.125 um of their gate pads (met1.2), single gate
+  pads stayed under the minimum Metal1 area (met1.6), and the output pfet's pads came within 0.19 um of
+  the ntap rail (licon.14). The narrow hold pfets take their vias at mid-height, every pad row is at least
+  0.37 um long, and the ntap rail moved up 0.2 um.
+- A 10 kohm load resistor does not fit the front row. Two legs of 5.99 um, as tall as the reference
+  resistor's, give 8 kohm, and four legs would run into the tail.
+- An extra MIM slip beside the coupling MIM first stood 1.14 um from its bottom plate's Metal4 strip, which
+  the generator draws on the right of the plate (capm.11). It moved 1.2 um right.
 
 The pull-ups of the bank extract as res_high_po_0p35 bars of about 119 kohm against the schematic's 97 kohm
 (the generic res_high_po model). LVS does not compare resistor bodies, so this stands as a difference between

@@ -9,13 +9,13 @@ proc place {x y device name args} {
 source layout/shapes.tcl
 
 # FLOORPLAN
-# The front row (pair, tail, mirror, bias) sits over its own routing channel, and the stage row (stages,
-# drivers, footers) over a second one at the bottom. The feedback resistor stands at the left across
-# both rows, and the coupling MIM sits above the self-biased stage. The pair is centred on x = 0.
+# The front row (pair, tail, mirror, bias) sits over its own routing channel, and the stage chain is one
+# row of cells at the bottom left. The feedback resistor stands at the left above the cell row, and the
+# coupling MIM sits above the self-biased stage. The pair is centred on x = 0.
 set half_width 50.0
 set height 39.7
 set strap 2.5
-set stage_base 9.5
+set stage_base 9.5   ;# feedback resistor
 set front_base 31.0
 
 # stage row: rails, the nfets' top, the gap bar, the pfets' bottom, footer nodes, enable
@@ -27,11 +27,11 @@ set vddd_rail 9.6
 set foot_bar 4.0
 set en_line 10.8
 
-# ROUTING CHANNELS
-# One metal2 track a net, or two nets that never overlap in x, at 1 um pitch. Every terminal comes down
-# on metal1 to its track, and each track is drawn at the end over the span of its drops. The pair output
-# and the stage nodes take the rows next to the devices, so that their own drops are short, and the row
-# below each holds only nets that run elsewhere in x. That took 1.4 fF of enable off the pair output.
+# ROUTING CHANNEL
+# One metal2 track a net at 1 um pitch under the front row. Every terminal comes down on metal1 to its
+# track, and each track is drawn at the end over the span of its drops. The pair output takes the row next
+# to the devices, so that its own drops are short, and the row below holds a net that runs elsewhere in x.
+# That took 1.4 fF of enable off the pair output.
 set track {}
 foreach {net y} {
     front.pair_out 30.0 front.bias_r 29.0 front.en 28.0 front.vss 27.0 front.vddd 26.0 front.tail 25.0
