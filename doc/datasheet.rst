@@ -30,10 +30,10 @@ Block diagram
                                   cal_fsm (SystemVerilog) ---------------+
                                      ^ REF 32 MHz, EN      --> DONE, CAL_ERR
 
-The pair, the varactors, the bank and the tail mirror are drawn in Magic and signed off with zero DRC
-errors and an LVS match. The buffer, the divider, the bank drivers and the routing between the drawn blocks
-are schematics with estimated wire loads. The calibration logic goes through the stock OpenROAD flow on
-sky130_fd_sc_hd.
+The analog part is one drawn macro, vco_analog (pair, varactors, bank, bank drivers, tail mirror, buffer,
+divider, tank bus, supply grid and decoupling), signed off with zero DRC errors, an LVS match and a LEF
+abstract, and every figure below comes from its extracted netlist with the inductor as a lumped model on its
+pins. The calibration logic goes through the stock OpenROAD flow on sky130_fd_sc_hd.
 
 Ports
 -----
@@ -459,6 +459,43 @@ A calibration replay on the model held every landing for a drift across 0 to 70 
 0.66 V after calibration, over 50 extracted bank mismatch samples at each of tt, slow and fast calibrated at
 five points, with at least 58.9 MHz to an edge (design notes, Calibration replay).
 
+Layout and abstract
+-------------------
+
+The analog macro vco_analog is one layout of 402 x 352 um (0.141 mm2) with a LEF abstract
+(build/layout/vco_analog.lef, written by ``make layout``), in which every shape but the pins is an
+obstruction. The logic is a separate block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Place
+   * - LO_P, LO_N
+     - metal5
+     - top edge, x = -11 and +11 um from the axis (2 um wide): the inductor's ends; the LO ports are the
+       4 um stubs beside them, at x = -14 and +14 um
+   * - VDDC
+     - metal5
+     - top edge on the axis, 6 um wide: the inductor's centre tap
+   * - VDDD, VSS
+     - metal5, metal4
+     - trunks down the left and right edges
+   * - IBIAS, EN, CODE[3:0]
+     - metal2
+     - left edge
+   * - VCTRL
+     - metal3
+     - right edge
+   * - DIV8
+     - metal3
+     - bottom edge
+
+The off-core inductor lands on the three top pins with its centre tap on VDDC. The macro carries 21 pF of
+decoupling from VDDC to VSS and 36 pF from VDDD to VSS, and a ptap ring to VSS around its edge. The 70 x 65 um
+site to the right of the pair, beside the centre tap, is kept empty for the regulator of the regulated mode.
+
 Integration rules
 -----------------
 
@@ -515,5 +552,15 @@ The drawn blocks:
 .. image:: layout_vco_bank.png
 
 .. image:: layout_vco_tail.png
+
+.. image:: layout_vco_bank_driver.png
+
+.. image:: layout_vco_buffer.png
+
+.. image:: layout_vco_div8.png
+
+The analog macro, with the tank bus down its axis:
+
+.. image:: layout_vco_analog.png
 
 .. image:: layout_cal_fsm.png

@@ -169,8 +169,9 @@ injection sources between them (design review, D2). A shorter feedback resistor 
 margin here. At slow the margin is 88, 81, 70, 73 and 87 deg with 4 kohm, 10 kohm, 40 kohm, 400 kohm and
 4 Mohm (``signoff sim signoff/dill_tank.toml buffer_loop --corner slow`` on copies with the one-unit replica
 stage), because a short resistor merges the input pole with the output one. The planted fault for the
-stability row is therefore a slip in the stage's output load: a 4 um wiring MIM instead of 1 um gives 53 deg
-at slow.
+stability row is therefore a slip in the stage's output load. On the schematic a 4 um wiring MIM instead of
+1 um gave 53 deg at slow; since the buffer is drawn, the fault draws and netlists a 14 x 8 um MIM on the
+stage output (Drawn blocks, below).
 
 Buffer tail headroom
 --------------------
@@ -1161,6 +1162,145 @@ The origin is the outer lower-left corner of the guard ring, and the bounding bo
 -0.125) to (28.425, 8.925) because of the ring's implant, 28.55 x 9.05 um. The clock input carries 2.4 fF
 of extracted wiring besides the gates of the first stage's XP2, XP3, XN3 and XN4 (``signoff extract
 signoff/vco_div8.toml vco_div8``, 2026-12-26).
+
+The analog macro drawn whole
+----------------------------
+
+vco_analog is one layout, drawn by layout/vco_analog.tcl from the blocks' own GDS files and signed off in
+signoff/vco_analog.toml (DRC zero in both decks, LVS matched, the LEF abstract, and the start-up row on its
+extracted netlist). The whole macro's configuration simulates this one extracted netlist. Only the tank
+inductor stays a lumped model, between the lo pins and the centre tap on VDDC in every bench, so signoff's
+label for the whole-macro rows still reads "Schematic of tank_inductor".
+
+Floorplan, from the top edge down the macro's axis:
+
+- the pins of the off-core inductor (lo_p and lo_n at x = -11 and +11 um, the centre tap on VDDC at x = 0),
+  with the LO ports beside them on the same metal5 lines;
+- the pair, mirrored so that its lo_p plates are on the left, with the tail block to its left;
+- the varactors, whose VCTRL leaves to the right and VB comes from the tail block on the left;
+- the bank drivers, above the bank's gate lines at its top edge, each output dropping straight onto its line;
+- the bank, turned a quarter so that its gate lines face the drivers and its pull-ups lie at both ends;
+- the buffer, below the bank and clear of it by a ptap strip, and the divider beside the buffer's output;
+- on the right the site kept for the regulator (70 x 65 um) and the VDDC decoupling, on the left above the
+  tail more VDDC decoupling, and beside the bank on both sides the VDDD decoupling.
+
+Tank bus. Two metal5 lines 2 um wide, mirrored about the axis, run from the inductor pins over the pair's and
+the varactor's coupling MIMs (their own net, so that part adds almost nothing) 45 um into the bank, where
+each lands on the first strap of its own net after crossing one of the other net. A second pair of lines
+takes the buffer's inputs from the bank's far straps, each again over one strap of the other net. No via4
+may stand on a MIM's contacts, so each line reaches the pair and the varactor through a metal4 tab below a
+coupling MIM's top plate.
+
+The extracted macro puts the following capacitance on each tank node beyond the blocks' own extractions
+(``signoff extract`` of vco_analog and of the pair, varactor, bank and buffer alone, 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Macro (fF)
+     - Blocks alone (fF)
+     - Wiring (fF)
+     - Of it to the other tank node (fF)
+     - Per side, the differential part counted twice (fF)
+   * - lo_p
+     - 516.7
+     - 490.2
+     - 26.4
+     - 1.7
+     - 28.2
+   * - lo_n
+     - 515.7
+     - 489.6
+     - 26.2
+     - 1.7
+     - 27.9
+
+The bus therefore misses the plan's 25 fF per side by about 3 fF; the two sides match within 0.3 fF. Most of
+it is the lines' edges over the bank and the gaps between blocks. The 2 um width is chosen for the tank's Q:
+at about 29 mohm a square the line from the inductor pins to the bank's first strap is about 2.8 ohm, which
+in series with the bank's 300 fF at 2.2 GHz loses as much as 22 kohm across each side, against the tank's
+610 ohm, and a wider line would add capacitance at its edges for little gain. The netlist carries
+capacitance only (signoff's default), so the bus resistance is this estimate and not simulated.
+
+Supplies. VSS runs on metal4 and VDDD on metal5: trunks down both edges, straps along the bottom and across
+the bank drivers, and short drops to each block's own straps. VDDC runs from the centre tap on a metal4
+strap that crosses under both bus lines alike. The decoupling is MIM arrays with every bottom plate on one
+metal3 sheet to VSS: about 21 pF on VDDC, which the regulated mode keeps as its output capacitor beside the
+centre tap, and 36 pF on VDDD beside the bank. A ptap ring round the whole macro and a ptap strip between the
+bank and the buffer tie the substrate to VSS; each 1.8 V block also has its own ring.
+
+Chip grid in the benches. Every whole-macro bench feeds VDDC, VDDD and VSS through benches/grid.inc, 0.5 ohm
+and 1 nH a rail, for the chip's grid, its pin and bond wire. The ground that the divider and the bank drivers
+share with the core then moves in the run. With the on-chip decoupling, the 1 nH rings at about 1.1 GHz on
+VDDC and 0.85 GHz on VDDD, damped in 4 ns by the 0.5 ohm, well below the tank and its harmonics and well
+inside the start-up. A run without the inductance (scratch copies of a 150 ns start-up at tt, 2026-12-26)
+took the same CPU time.
+
+Band. The wire estimates (a 2 x 2 um MIM on each tank node) are gone from vco_core, and the drawn bus,
+pins and the drawn buffer together added about 23 fF per side of fixed capacitance, which moved code 0000
+down by 39 MHz in AC (model_fit at tt: 2.520 against 2.559 GHz) and left the bank short of its span. The
+varactors' coupling MIMs are trimmed from 22 to 16.7 um, which takes about 25 fF off each side at mid
+control and about a third of the varactor's swing. The span depends on the bank's switched capacitance
+(301.5 fF per side in the fit) and on where the band sits, and with the inductor fixed at 5 nH the two
+rows leave a window of only a few fF for the fixed part: code 0000 needs at most about 769 fF and code 1111
+at least about 766 fF with the oscillating offsets of the runs below (43 and 35 MHz over AC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes 0000 / 1111 at mid control
+     - tt
+     - slow
+     - fast
+   * - oscillating (GHz)
+     - 2.6002 / 2.1986
+     - 2.5706 / 2.1207
+     - 2.6334 / 2.2761
+   * - AC, model_fit (GHz)
+     - 2.5573 / 2.1632
+     -
+     -
+
+tt is from the model bench (``signoff sim signoff/dill_tank.toml model --corner tt``, 2026-12-26), which also
+gives the span rows, and slow and fast from ``signoff sim signoff/dill_tank.toml span --corner slow,fast``
+(the runs of ``make span``, 2026-12-26); the AC figures are model_fit at tt. The rows are met at tt with
+0.2 MHz at the top and 1.4 MHz at the bottom, the same thin slack as before the macro was drawn (2.8 and
+0.9 MHz).
+
+Settling. Runs of code 0000 to 760 and 800 ns on the extracted macro (scratch copies of the span bench's
+runs, 2026-12-26) settle with 70, 91 and 54 ns at tt, slow and fast, against 72, 99 and 56 ns before, so the
+varactor's smaller coupling MIM did not shorten them and the slow node is elsewhere. The model bench's
+windows now use the new figures.
+
+Failures met while drawing the macro:
+
+- A via4 placed on a MIM's top plate, over its via3 contacts, is refused by Magic's rules ("can't overlap
+  those layers"). The bus reaches the pair and the varactor through metal4 tabs below their MIMs' plates.
+- A via4 area under 1.18 um a side gives no cut at all in the GDS, and Magic's DRC says nothing. The bus
+  first reached no block, which only the extracted netlist showed. Every via4 area is now at least 1.2 um.
+- The first supply grid had VSS and VDDD trunks both on metal4, so every horizontal VDDD strap shorted to
+  the VSS trunk it crossed. VDDD now runs on metal5, and a VDDC riser on metal5 that crossed the VDDD strap
+  to the regulator's site moved to metal4.
+- A MIM array of one row from the kit's generator, with bconnect 0, came out with its top plates on the
+  bottom plates' net. The VDDC array above the tail now has two rows of 15 um units.
+- The first bus, 4 um wide and running over the whole bank to the buffer, carried about 47 fF per side of
+  wiring (the differential part counted twice). The 2 um lines, the bank crossed only where a line must land
+  and the LO ports beside the inductor pins brought it to 28 fF.
+- A variable of the varactor's tab (plate) overwrote the bank's plate offset in the same script, and the
+  bus landed between the bank's straps. The bank's sizes are now read from layout/bank_sizes.tcl, which the
+  bank's script reads too, so a planted or real change of the unit size moves the landing with it.
+- With the new settling the model bench's last window ended exactly at the run's end, and the run's last
+  time point fell a rounding short of it, so the bench stopped. The runs now end 1 ns after their last
+  window.
+- The drawn buffer lost edges at slow (988 in its own bench), and with it every count of the calibration at
+  slow read 0 (``signoff sim signoff/dill_tank.toml cal --corner slow``, 2026-12-26, CAL_ERR high). The stage chain is
+  now drawn as a row of standard-cell-like cells and resized (Drawn blocks, above). A steady drive then
+  passes at slow, and the buffer's own bench still loses 56 edges at slow after its drive's steps, which
+  stands in signoff/pending.
+- The drawn divider divided only up to 2.65 GHz at slow against its 3.0 GHz row, because the drawn first
+  stage adds 2.7 fF to q_bar, which charges through XP4 alone. XP4 of tspc_div2 is now 2 um, and the drawn
+  divider divides up to 3.2 GHz at slow (``signoff run signoff/vco_div8.toml``, 2026-12-26).
 
 Crossings
 ---------

@@ -6,9 +6,8 @@ changes, budgets) by hand calculation, with no simulation. A second reading of t
 specification added cases C1 to C3. A review of the first cut, made with ``signoff sim`` on a copy of the
 landed project, added V1 to V5. A design review of the built specification (netlists, layout scripts,
 benches and a CI run's waveforms) found D1 to D8, and a review of the differential buffer and the
-falling-edge search found D9 to D12. D1 to D7 and D9 to D12 are below. D3 and D5 are repaired, D4 is
-measured and printed with its fix left to the regulated mode, and D7 is recorded. D8 (the routing between
-the drawn blocks) is not repaired yet. Each finding, its fix and the bench or run that covers it are below. The
+falling-edge search found D9 to D12. D3, D5 and D8 are repaired, D4 is measured and printed with its fix
+left to the regulated mode, and D7 is recorded. Each finding, its fix and the bench or run that covers it are below. The
 column "Run" says whether that bench has been run on the current circuit, and where.
 
 .. list-table::
@@ -195,10 +194,10 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - serious
      - The self-biased stage's output and its feedback resistor's far end are ports of vco_buffer (loop_out,
        loop_in), tied in vco_analog. buffer_loop instantiates vco_buffer itself and opens the loop between
-       those ports, with the divider as load. A planted fault draws the stage's output wiring MIM 4 um
-       square instead of 1 um.
-     - buffer_loop bench (buffer_stability, buffer_startup); faults buffer_stage_wire_large
-       (buffer_stability) and buffer_feedback_resistor_long (buffer_startup)
+       those ports, with the divider as load. A planted fault loads the stage's output with an extra MIM,
+       drawn and netlisted alike since the buffer is drawn.
+     - buffer_loop bench (buffer_stability, buffer_startup); faults buffer_stage_mim_slip
+       (buffer_stability) and buffer_coupling_mim_large (buffer_startup)
      - CI run of 2026-12-25 with the push bench at 10 ps: buffer_loop at three corners (68 to 88 deg), both
        faults caught on their patched copies: the wiring fault read 53 deg at slow and the long resistor 237
        to 266 ns
@@ -263,6 +262,20 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        removes the path, and neither is part of this release.
      - pushing_stretch (stretch row); design notes, Pushing
      - CI run of 2026-12-26: pushing_stretch 147, 127 and 124 MHz/V at tt, slow and fast, missed
+   * - D8
+     - The routing between the separately drawn blocks was one 2 x 2 um MIM (about 9 fF) per tank node,
+       against the plan's 25 fF, and the buffer, the divider and the bank drivers were schematics.
+     - serious
+     - The buffer, the divider and the bank drivers are drawn, each with its own configuration and row, and
+       vco_analog is drawn whole around them: a 2 um metal5 tank bus mirrored about the axis, the
+       inductor's pins and the LO ports at the top edge, a VSS and VDDD grid with 21 pF of VDDC and 36 pF of
+       VDDD decoupling, a ptap ring and strip between the 1.8 V blocks and the tank, and a regulator site
+       beside the centre tap. The whole macro's configuration simulates it from one extracted netlist, with
+       every rail through the chip's grid (0.5 ohm and 1 nH). The bus carries about 28 fF per side, over the
+       plan's 25 fF, and the band is re-centred by the varactors' coupling MIMs (22 to 16.7 um).
+     - every whole-macro row on the extracted vco_analog; vco_analog's own configuration (DRC, LVS, LEF,
+       start-up row); own rows of vco_buffer, vco_div8 and vco_bank_driver
+     - RUNFIGURES
    * - D9
      - The tail ran at 500 uA from eleven mirror units, outside the specification's 0.3 to 0.4 mA, and the
        pair was voltage-limited at 1.1 V peak to peak on the 0.6 V rail.

@@ -26,12 +26,13 @@ varactor range before the radio's PLL takes the control voltage.
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone on 2026-12-26 with the redrawn bank (commit 62f4d0d),
+The figures below are from `.ci/run` in a clean clone on CIDATE (commit CICOMMIT),
 which runs `signoff run` on each configuration in signoff/, at the corners tt (0.60 V,
 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V, 1.62 V, 0 C) and fast (ff, res and cap low, 0.66 V,
-1.98 V, 70 C). The pair, varactors, bank and tail are simulated from their extracted layouts. The tank
-inductor, the buffer, the divider, the bank drivers and the routing between the drawn blocks stay schematic
-with estimated wire loads, so the tool labels the whole-macro rows "on the schematic". Mismatch rows give the
+1.98 V, 70 C). Every whole-macro row is simulated on the analog macro vco_analog extracted whole (pair,
+varactors, bank, bank drivers, tail, buffer, divider, tank bus, supply grid and decoupling), with each rail
+fed through the chip's grid (0.5 ohm and 1 nH). The tank inductor stays a lumped model on the macro's pins,
+which is why the tool labels the whole-macro rows "Schematic of tank_inductor". Mismatch rows give the
 range over their 10 fixed-seed samples. The datasheet gives the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | slow | fast | Status | Source |
@@ -135,7 +136,7 @@ Other targets, with their time on this machine:
 | `make push-vddd-codes` | the VDDD push bench at codes 0000 and 1111 at tt, slow and fast (results in the design notes) | about 12 min |
 | `make ripple` | a 5 mV sine on VDDC at 3, 10 and 30 MHz at tt, and the LO's deviation (results in the design notes and the datasheet) | 6 min |
 | `make span` | codes 0000 and 1111 oscillating at mid control at slow and fast | 7 min |
-| `make layout` | draws the pair, varactors, bank and tail in Magic into build/layout | 10 s |
+| `make layout` | draws every block and then the macro vco_analog with its LEF in Magic into build/layout | 1 min |
 | `make model` | fits the Verilog-A model to the extracted tank in AC at tt, slow and fast, then fits it at tt with oscillating runs and compares it with every code oscillating at mid control and codes 0000, 1000 and 1111 at both control ends; parameters in build/model/parameters_tt.json | about 20 min |
 | `make replay` | 50 extracted bank mismatch samples at each of tt, slow and fast, then the calibration logic around the model with each, calibrated at five points of temperature and VDDC and held over 0 to 70 C and 0.57 to 0.66 V (results in the design notes) | 12.4 min after `make model` |
 | `make logic` | the fsm bench and the reset test in Icarus | 5 s |
@@ -177,8 +178,8 @@ the bank's range down and can leave 2.40 GHz out of reach.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file; the leaf blocks are listed in `signoff/dill_tank.toml` |
-| layout/ | one Magic script for each drawn block, the drawing procedures they share, and the PNG renderer |
+| spice/ | one subcircuit a file; the cells that the whole macro's benches use are listed in `signoff/include/macro.toml` |
+| layout/ | one Magic script for each drawn block and one for the macro vco_analog that places them, the drawing procedures and bank sizes they share, and the PNG renderer |
 | rtl/ | calibration logic in SystemVerilog and its Verilator build for d_cosim |
 | flow/ | the logic's stock OpenROAD flow: configuration, constraints, run script, recorded power estimate |
 | model/ | the Verilog-A model, its fit and comparison bench, and the calibration replay |
