@@ -238,23 +238,22 @@ device front 20.35 $front_base nfet_01v8 bias_switch 1 0.15 {vss bias_r} en vss
 resistor front 23.7 $front_base bias_resistor 28 5.99 bias_r bias
 
 # FEEDBACK RESISTOR
-# One 16-leg snake standing at the left across both rows, where the front row leaves room. Its right end
-# (stage_in) rises to the MIM's bottom plate, and its left end (loop_in) goes straight down to its pin.
-# Two halves in series were tried: the kit's model then puts a quarter of the body's capacitance on the
-# midpoint, and the bias loop's phase margin at slow fell from 73 to 46 deg.
-set resistor_x -48.3
-place $resistor_x $stage_base res_high_po_0p35 feedback l 25.14 nx 16 snake 1 guard 1 viagl 100
+# A four-leg snake at the left above the cell row. Its right end (stage_in) rises to the MIM's bottom
+# plate, and its left end (loop_in) runs left on metal2 to its pin.
+set legs 4
+set live [expr {-48.3 + 0.565 + 0.83 * 15 + 0.175}]
+set resistor_x [expr {$live - 0.565 - 0.83 * ($legs - 1) - 0.175}]
+place $resistor_x $stage_base res_high_po_0p35 feedback l 6.0 nx $legs snake 1 guard 1 viagl 100
 set loop_in_x [expr {$resistor_x + 0.74}]
-set live [expr {$resistor_x + 0.565 + 0.83 * 15 + 0.175}]
 foreach x [list $loop_in_x $live] {
     contact [expr {$x - 0.175}] $stage_base
     via1 $x [expr {$stage_base + 1.0}]
 }
 rect metal1 [expr {$resistor_x - 0.115}] $vss_rail [expr {$resistor_x + 0.115}] [expr {$stage_base + 0.1}]
 
-# loop_in steps right on metal2 to clear the VSS strap
-set loop_in_pin [expr {$loop_in_x + 1.2}]
-rect metal2 [expr {$loop_in_x - 0.25}] [expr {$stage_base + 0.85}] [expr {$loop_in_pin + 0.25}] [expr {$stage_base + 1.15}]
+# loop_in left on metal2, clear of the VSS strap
+set loop_in_pin -46.36
+rect metal2 [expr {$loop_in_pin - 0.25}] [expr {$stage_base + 0.85}] [expr {$loop_in_x + 0.25}] [expr {$stage_base + 1.15}]
 via2 $loop_in_pin [expr {$stage_base + 1.0}]
 rect metal3 [expr {$loop_in_pin - 0.25}] 0 [expr {$loop_in_pin + 0.25}] [expr {$stage_base + 1.25}]
 rect metal2 [expr {$live - 0.25}] [expr {$stage_base + 0.85}] [expr {$live + 0.25}] [expr {$stage_base + 1.8}]
@@ -452,7 +451,7 @@ proc output_bar {x0 x1} {
 # each in the self-biased stage and the replica; their nfets are drawn as two fingers of 1.5 um, so that
 # the footer node's via fits beside the drain's.
 set foot_reach {}
-set row_left [expr {$resistor_x + 0.83 * 15 + 1.565 + 2.8}]
+set row_left [expr {$live + 3.625}]
 set space 0.9
 set x $row_left
 lassign [cell $x top nfet_01v8_lvt stage_n 1.5 2 {foot1 loop_out foot1} \
