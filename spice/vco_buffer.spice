@@ -51,7 +51,7 @@ XRL pair_out mirror vss sky130_fd_pr__res_high_po w=0.35 l=7.95  $ about 8 kohm,
 
 * SELF-BIASED STAGE
 XC pair_out stage_in sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 55 fF, against the three-unit stage's larger gate and the bottom plate's own capacitance
-XR loop_in stage_in vss sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR loop_in stage_in vss sky130_fd_pr__res_high_po w=0.35 l=20.25  $ about 20 kohm, so stage_in recentres within a nanosecond of a drive step (400 kohm lost edges at slow)
 XP1A loop_out stage_in vddd vddd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit pfet, lvt so the trip point keeps current at ss, 1.62 V, 0 C
 XN1A loop_out stage_in foot1 vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit nfet, ratio to the pfet puts the trip near 0.8 V
 XF1A foot1 en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit footer, twice the nfet so it drops little
