@@ -778,7 +778,7 @@ whole, below); only the tank inductor stays a lumped model.
        reference unit and two dummies; the mirror load as two equal single fingers side by side; the stage
        chain as one row of standard-cell-like cells
      - 3970
-     - buffer edges lost or added through common-mode and amplitude steps, 0 (not met at slow, below)
+     - buffer edges lost or added through common-mode and amplitude steps, 0
    * - vco_bank_driver
      - none needed; two abutted rows of kit inverters, the upper one flipped about the shared VDDD rail, tap
        cells at both ends of each row, a ptap ring around the block
@@ -871,11 +871,11 @@ drawing. The sizing changed with the layout (spice/vco_buffer.spice gives the re
 
 The figures are from ``signoff extract signoff/vco_buffer.toml vco_buffer`` (2026-12-26). loop_out
 includes its wire to the pin, and out its 60 um wire to the pin at x = 46.2 um. pair_out and stage_in grew
-with the larger MIM and the three-unit stage. The extracted buffer now loses 0, 56 and 0 edges at tt,
-slow and fast (``signoff run signoff/vco_buffer.toml``, 2026-12-26), so the row stays in signoff/pending.
-DRC and LVS pass, and the outline and the pins are unchanged.
+with the larger MIM and the three-unit stage. With the 400 kohm feedback resistor of the schematic,
+this drawing lost 0, 56 and 0 edges at tt, slow and fast (``signoff run signoff/vco_buffer.toml``,
+2026-12-26). DRC and LVS passed, and the outline and the pins were unchanged.
 
-The steady drive no longer costs an edge at slow. Held at 0.16 V peak, the lowest point of the steps,
+The steady drive no longer cost an edge at slow. Held at 0.16 V peak, the lowest point of the steps,
 the extracted buffer passes every cycle from 75 to 100 ns (scratch run at slow). The 56 edges are lost in
 the 2 to 4 ns after each step, 2 to 11 per step. A step moves the tail node by about 40 mV, and the mirror
 returns pair_out's mean only after about a nanosecond. The few millivolts that pass through the MIM onto
@@ -904,22 +904,48 @@ final drawing, with its wiring or devices changed as listed, show where the marg
      - 57
    * - load resistor 15 kohm, 5 kohm
      - 64, 61
+   * - no wiring on loop_out and loop_in
+     - 22
+   * - no wiring on pair_out, mirror, loop_out and loop_in
+     - 3
+   * - pair_out and mirror wiring scaled by 0.4, loop_out and loop_in by 0.35, 3 fF more on stage_in
+     - 22
+   * - feedback resistor 120 kohm
+     - 10
+   * - feedback resistor 40 kohm
+     - 1
+   * - feedback resistor 20 kohm, 10 kohm
+     - 0, 0
 
-The margin left is therefore in the front row's routing: pair_out and the mirror run about 30 um on
-metal2 from the pair to the mirror, the load resistor and the MIM at the left. Bringing the mirror, the
-load resistor, the MIM and the stage chain under the pair would shorten both, but it needs the stage
-output to reach its loop_out pin at the left through a series kit resistor, so that the pin's wire hangs
-off the loop and not off the stage. That is left open. More tail current does not pay, and the power
-budget leaves no room for it.
+The last six rows were run for this fix (``signoff sim`` of the same bench at slow on edited copies of the
+extracted netlist, 2026-12-26, with the schematic's resistor edited alike). The row with scaled wiring
+stands for the front row redrawn with the mirror, the load resistor, the MIM and the stage chain under
+the pair and a series resistor before the loop_out pin, which would still lose about 22 edges. The routing alone therefore does not hold
+the row. The feedback resistor does. The self-biased stage recentres stage_in through the feedback
+resistor divided by its own gain, so with 400 kohm and about 70 fF on stage_in the shift that a step
+leaves there decays over about 1.5 ns, the window in which the edges were lost. With 20 kohm it decays
+within about 0.1 ns. The resistor's load on stage_in at 2.4 GHz, about 7 kohm after the stage's Miller
+gain against about 1 kohm of stage_in's own capacitance, leaves the swing there nearly unchanged.
 
-The buffer draws 0.89 mW from VDDD at tt with the 2.4 GHz drive and its load (mean over 60 to 100 ns of
-the same bench without steps, scratch run on the extracted netlist), against the architecture's 0.9 mW,
-and 0.82 mW static at its operating point (buffer_headroom, below). The first drawing drew 0.75 mW
-driven in the same run.
+The feedback resistor is now 20 kohm, drawn as a four-leg snake of 6 um legs (20.23 kohm extracted) at
+the left above the cell row. Its stage_in end stands where the 16-leg snake's did, so stage_in keeps its
+wiring, and its loop_in end reaches the pin on a metal2 run 8 um long, which brings loop_in from 2.4 to
+2.9 fF. Nothing else in the drawing changed. The extracted buffer loses no edge at tt, slow and fast, with
+DRC zero in both decks and LVS matched (``signoff run signoff/vco_buffer.toml``, SIGNOFF PASS,
+2026-12-26), and the row is out of signoff/pending. The outline (100 x 39.7 um, origin at the middle of
+the bottom edge) and the pins are unchanged, and the whole macro still matches (``signoff extract
+signoff/vco_analog.toml vco_analog``, 2026-12-26).
+
+The buffer draws 0.87 mW from VDDD at tt with the 2.4 GHz drive and its load (mean over 60 to 100 ns of
+the same bench without steps, scratch run on the extracted netlist, 2026-12-26), against the
+architecture's 0.9 mW, and 0.82 mW static at its operating point (buffer_headroom, below). The 400 kohm
+drawing drew 0.89 mW and the first drawing 0.75 mW driven in the same run.
 
 The other figures of the drawn buffer come from the whole macro's benches on the buffer alone
 (``signoff sim`` of buffer_loop and buffer_headroom at tt, slow and fast on a scratch configuration with the
-buffer's layout and the schematics of the divider and the tank inductor, 2026-12-26).
+buffer's layout and the schematics of the divider and the tank inductor, 2026-12-26, with the 20 kohm
+feedback resistor). The loop's crossover moved from about 50 to 510 MHz at slow, and the phase margin
+stayed over 80 deg.
 
 .. list-table::
    :header-rows: 1
@@ -929,17 +955,17 @@ buffer's layout and the schematics of the divider and the tank inductor, 2026-12
      - slow
      - fast
    * - bias loop phase margin (deg, row at least 60)
-     - 89.8
-     - 82.1
-     - 94.3
+     - 84.0
+     - 82.3
+     - 87.7
    * - bias settling after EN (ns, row at most 150)
-     - 31.3
-     - 41.2
-     - 24.7
+     - 11.2
+     - 19.6
+     - 5.2
    * - input capacitance at 2.4 GHz, lo_p / lo_n (fF)
-     - 14.29 / 13.99
-     - 13.20 / 12.88
-     - 14.65 / 14.41
+     - 14.23 / 14.09
+     - 13.18 / 12.96
+     - 14.59 / 14.52
    * - tail headroom (mV, row at least 100)
      - 395
      - 219
@@ -988,11 +1014,15 @@ the bank's and its right edge left of the bank, each line meets its bank pin on 
 metal3, and VDDD and VSS run across the full width on 2 um metal3 straps over the rows' rails.
 
 The planted faults of the two loop rows patch the layout script and the schematic alike, so that LVS
-still matches. tests/cases/faults/buffer_coupling_mim_large.patch draws the coupling MIM 30 x 9.5 um, and
-the bias settles in 246, 273 and 203 ns at tt, slow and fast. tests/cases/faults/buffer_stage_mim_slip.patch
-hangs a 14 x 8 um MIM from the stage output to VSS, and the phase margin at slow falls to 51.4 deg. Both
-were run on a patched copy with the scratch configuration above (2026-12-26). An 8 x 8 um slip gave 59.1
-deg, too close to the row.
+still matches. tests/cases/faults/buffer_stage_mim_slip.patch hangs a 14 x 8 um MIM from the stage output
+to VSS, and the phase margin at slow falls to 53.9 deg with the 20 kohm feedback resistor (51.4 deg with
+400 kohm). An 8 x 8 um slip gave 59.1 deg with 400 kohm, too close to the row.
+tests/cases/faults/buffer_coupling_mim_large.patch draws the coupling MIM 30 x 9.5 um. With 400 kohm the
+bias settled in 246, 273 and 203 ns at tt, slow and fast, but with 20 kohm it settles in 38.5 ns at slow,
+so buffer_startup no longer catches this slip. A coupling MIM large enough to reach 150 ns does not fit
+in the cell, and a new planted fault for that row is still open. Both patches were regenerated against the
+20 kohm drawing, apply to a clean copy, and were run on patched copies with the scratch configuration
+above (``signoff sim`` of buffer_loop at slow, 2026-12-26).
 
 The fixed MIM is removed by ``FIXED_SIDE = 0`` in spice/make_bank.py and ``fixed_side 0`` in
 layout/vco_bank.tcl, which draw and netlist none. The tank bench gives the band without it (Tank bench,
@@ -1072,7 +1102,7 @@ Failures met while drawing:
   length holds the contact heads. The buffer's load resistor has two 4.52 um legs for 5.01 um.
 - The buffer's first floorplan ran every net on a shared channel at 0.9 um pitch, with the feedback
   resistor as a 32-leg snake beside the stages. The stage nodes carried 11 to 20 fF, and the extracted
-  buffer's output stopped at slow. The resistor now stands at the left across both rows, the coupling MIM
+  buffer's output stopped at slow. The resistor then stood at the left across both rows, the coupling MIM
   sits over the self-biased stage and is reached from above, and the stage nodes take the rows next to the
   devices with quiet rows below them. That brought them to 7 to 11 fF (above).
 - The feedback resistor drawn as two 200 um snakes in series, to bring both live ends beside the stage,
@@ -1095,6 +1125,11 @@ Failures met while drawing:
   resistor's, give 8 kohm, and four legs would run into the tail.
 - An extra MIM slip beside the coupling MIM first stood 1.14 um from its bottom plate's Metal4 strip, which
   the generator draws on the right of the plate (capm.11). It moved 1.2 um right.
+- The 20 kohm feedback resistor drawn first as the 16-leg snake with 1.26 um legs broke licon.1c and
+  licon.1c + li.5 in Magic's rules at both ends, because legs that short leave the end contacts under the
+  2 um that the rules ask of a poly resistor's contact. Four legs of 6 um pass. The snake's extracted length
+  is not a fixed amount under the drawn one (16 legs of 2.6 um gave 39.39 um, four of 5.55 um 18.43 um),
+  so the schematic carries 20.25 um, within 1% of the extracted 20.23 um.
 - The first divider drawing brought every terminal down on its own metal1 column to a channel of nine
   metal2 tracks, supplies included. The first stage's q_bar then carried 7.5 fF of wiring, x 4.7 fF and y
   5.8 fF, and the extracted divider failed at every step from 2.6 GHz at slow. A second drawing, with a
