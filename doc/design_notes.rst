@@ -1331,8 +1331,9 @@ Failures met while drawing the macro:
 - The drawn buffer lost edges at slow (988 in its own bench), and with it every count of the calibration at
   slow read 0 (``signoff sim signoff/dill_tank.toml cal --corner slow``, 2026-12-26, CAL_ERR high). The stage chain is
   now drawn as a row of standard-cell-like cells and resized (Drawn blocks, above). A steady drive then
-  passes at slow, and the buffer's own bench still loses 56 edges at slow after its drive's steps, which
-  stands in signoff/pending.
+  passed at slow, but the buffer's own bench still lost 56 edges at slow after its drive's steps with the
+  400 kohm feedback resistor. With the 20 kohm resistor it loses none at any corner (Drawn blocks, above),
+  and the row is out of signoff/pending.
 - The drawn divider divided only up to 2.65 GHz at slow against its 3.0 GHz row, because the drawn first
   stage adds 2.7 fF to q_bar, which charges through XP4 alone. XP4 of tspc_div2 is now 2 um, and the drawn
   divider divides up to 3.2 GHz at slow (``signoff run signoff/vco_div8.toml``, 2026-12-26).
