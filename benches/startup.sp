@@ -24,7 +24,7 @@ set num_threads=1
 
 * TANK WITH ENABLE HIGH AND LOW
 * The pair's negative conductance is the difference of the tank's real admittance between the two, so
-* no figure rests on a device name, which the extracted core does not keep.
+* no figure rests on a device name, which the extracted macro does not keep.
 op
 let tail_vds_mv = 1000 * (v(xdut.tail) - v(vss))
 print tail_vds_mv

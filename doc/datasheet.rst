@@ -157,10 +157,10 @@ Electrical characteristics
 
 Minimum, typical and maximum are taken over the three sign-off corners: tt (0.60 V, 1.80 V, 27 C), slow
 (ss, resistors and capacitors high, 0.57 V, 1.62 V, 0 C) and fast (ff, resistors and capacitors low,
-0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means that the pair, varactors, bank and tail
-were simulated from their extracted layouts and the rest from schematics. "CI run" is ``.ci/run`` in a
-clean clone on 2026-12-26 with the redrawn bank (commit 62f4d0d). Every figure is after calibration unless it
-says otherwise.
+0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means the analog macro vco_analog simulated
+from its extracted layout as one netlist, with the tank inductor as a lumped model on its pins and every
+rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in a clean clone on CIDATE
+(commit CICOMMIT). Every figure is after calibration unless it says otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -1270,7 +1270,12 @@ and 1 nH a rail, for the chip's grid, its pin and bond wire. The ground that the
 share with the core then moves in the run. With the on-chip decoupling, the 1 nH rings at about 1.1 GHz on
 VDDC and 0.85 GHz on VDDD, damped in 4 ns by the 0.5 ohm, well below the tank and its harmonics and well
 inside the start-up. A run without the inductance (scratch copies of a 150 ns start-up at tt, 2026-12-26)
-took the same CPU time.
+took the same CPU time, and so did the first 400 ns of the cal bench at tt with the calibration logic
+running: 255 s with the grid's 1 nH and 260 s with 1 fH in its place (scratch copies of the cal bench's deck
+and extracted netlist, one thread each, 2026-12-26). The cal bench on the extracted macro costs about twice
+its CPU time on the extracted core (about 20 against 9 CPU minutes a run), and the grid is not the cause.
+Which of the rest (the drawn buffer, divider and drivers, the decoupling, the wiring's capacitance) costs
+the time was not separated.
 
 Band. The wire estimates (a 2 x 2 um MIM on each tank node) are gone from vco_core, and the drawn bus,
 pins and the drawn buffer together added about 23 fF per side of fixed capacitance, which moved code 0000

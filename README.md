@@ -110,11 +110,13 @@ the first control step, plus the flow's estimate for the routed logic at the typ
 bench that starts the oscillator carries a seeded noise current across the tank, sized from `.noise`, from
 which the oscillation grows.
 
-The planted faults, each a patch that sign-off applies to a copy, are caught in the same run: the buffer's
-feedback resistor ten times too long (buffer_startup), the wiring MIM on the buffer's self-biased stage
-output drawn 4 um square instead of 1 um (buffer_stability), the tail's gate line cut short in the layout (LVS of
-vco_tail), the bank's unit MIMs drawn 5.0 um instead of 3.8 and 3.85 um in both views (bank_step) and a keep rule of
-"above 75" instead of "75 or above" in the logic (fsm_bench).
+The planted faults are patches that sign-off applies to a copy of the project, which it then rebuilds and
+runs: a 14 x 8 um MIM drawn and netlisted on the output of the buffer's self-biased stage (buffer_stability),
+the bank's unit MIMs drawn 5.0 um instead of 3.8 and 3.85 um in both views (bank_step), the tail's gate line
+cut short in the layout (LVS of vco_tail) and a keep rule of "above 75" instead of "75 or above" in the logic
+(fsm_bench) are caught. The buffer's coupling MIM drawn 30 x 9.5 um instead of 5 x 5 um (buffer_startup) is
+no longer caught: with the buffer's 20 kohm feedback resistor the bias settles in about 39 ns at slow, under
+the row's 150 ns. It stays in the configuration as a listed miss in `signoff/pending`.
 
 ## Commands
 
