@@ -159,8 +159,8 @@ Minimum, typical and maximum are taken over the three sign-off corners: tt (0.60
 (ss, resistors and capacitors high, 0.57 V, 1.62 V, 0 C) and fast (ff, resistors and capacitors low,
 0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means the analog macro vco_analog simulated
 from its extracted layout as one netlist, with the tank inductor as a lumped model on its pins and every
-rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in a clean clone on CIDATE
-(commit CICOMMIT). Every figure is after calibration unless it says otherwise.
+rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in a clean clone on 2026-12-26
+(commit 7c84aff). Every figure is after calibration unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -173,54 +173,55 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - Unit
      - Source
    * - frequency at code 0, VCTRL 0.6 V, oscillating
-     - 2.574
-     - 2.603
+     - 2.571
+     - 2.600
      - 2.633
      - GHz
-     - extracted, model bench at tt (CI run), span bench at slow and fast (make span on the CI run's
-       commit); the specification's span is held at tt
+     - extracted, model bench at tt (CI run), span bench at slow and fast (``make span``, 2026-12-26, on
+       the macro before the buffer's 20 kohm feedback resistor; not run again); the specification's span
+       is held at tt
    * - frequency at code 15, VCTRL 0.6 V, oscillating
-     - 2.122
+     - 2.121
      - 2.199
-     - 2.274
+     - 2.276
      - GHz
      - as above
    * - small-signal resonance at code 0, VCTRL 0.6 V
-     - 2.538
-     - 2.559
-     - 2.583
+     - 2.526
+     - 2.557
+     - 2.591
      - GHz
-     - extracted, tank bench in AC with the buffer as load (make tank on the CI run's commit); the
-       oscillating tank runs 35 to 44 MHz higher at tt
+     - model fitted in AC to the extracted macro, model_fit at tt, slow and fast (``signoff sim`` on
+       4c5c6b6, the CI run's circuit); the oscillating tank runs about 43 MHz higher at tt
    * - small-signal resonance at code 15, VCTRL 0.6 V
-     - 2.089
-     - 2.164
-     - 2.239
+     - 2.083
+     - 2.163
+     - 2.244
      - GHz
      - as above
    * - highest frequency, code 0 at VCTRL 0.2 V, oscillating
-     - 2.666
-     - 2.713
-     - 2.761
+     - 2.648
+     - 2.691
+     - 2.737
      - GHz
      - extracted, div8_edges bench (CI run)
    * - largest step between neighbouring codes
-     - 27.8
+     - 27.9
      - 32.8
-     - 38.2
+     - 38.1
      - MHz
-     - model fitted in AC to the extracted tank: tt from the CI run, slow and fast from model_fit on
-       the CI run's commit; the tank bench reads 33.7, 39.6 and 28.5 MHz at tt, slow and fast
+     - model fitted in AC to the extracted macro: tt from the CI run, slow and fast from the same
+       model_fit runs
    * - varactor range of the selected code, VCTRL 0.2 to 1.0 V
-     - 181
-     - 186
-     - 188
+     - 143
+     - 153
+     - 154
      - MHz
      - extracted, cal bench (CI run)
    * - calibration margin (least distance from 2.40 GHz to an edge of the range, reach included)
-     - 39.9
-     - 59.0
-     - 59.0
+     - 20.8
+     - 40.3
+     - 40.3
      - MHz
      - extracted, cal bench (CI run)
    * - calibration time, EN to DONE
@@ -230,15 +231,15 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - ns
      - extracted, cal bench (CI run), EN 0.5 ns after a REF edge
    * - start-up, EN to 90% of the final swing
-     - 120.5
-     - 136.6
-     - 150.7
+     - 118.7
+     - 137.6
+     - 150.2
      - ns
      - extracted, startup bench at 20 ps (CI run); 154.7 ns worst over 10 mismatch samples a corner
    * - differential swing, peak to peak
-     - 770
-     - 824
-     - 870
+     - 774
+     - 827
+     - 876
      - mV
      - extracted, startup bench at 20 ps (CI run)
    * - core tail current
@@ -248,92 +249,92 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - uA
      - extracted vco_tail into 0.15 V (CI run)
    * - pushing by VDDC at mid control, settled
-     - 124
-     - 147
-     - 147
+     - 125
+     - 148
+     - 148
      - MHz/V
      - extracted, push bench (CI run), code 1000
    * - pushing 15 to 25 ns after a VDDC step
-     - 339
-     - 383
-     - 383
+     - 227
+     - 271
+     - 279
      - MHz/V
      - extracted, push bench (CI run); over the specification's 200 MHz/V, so VDDC ripple above a few MHz
        must be small (Supply ripple, below)
    * - pushing by VDDD from 1.62 to 1.98 V, settled
-     - 4.1
-     - 5.1
-     - 5.9
+     - 2.2
+     - 3.5
+     - 4.4
      - MHz/V
      - extracted, push_vddd bench (CI run), code 1000
    * - pushing 15 to 25 ns after that VDDD step
-     - 0.5
-     - 0.5
-     - 2.0
+     - 0.8
+     - 0.9
+     - 2.2
      - MHz/V
      - as above
    * - phase noise at 1 MHz offset
-     - -109.6
+     - -109.5
      - -109.3
      - -108.9
      - dBc/Hz
      - estimate: Leeson from .noise and the tank Q, extracted, pn bench (CI run)
    * - total power after DONE
      -
-     - 1.80
+     - 2.10
      -
      - mW
-     - extracted, cal bench at tt (CI run): 1.34 mW of the transistors' supplies plus 0.46 mW
+     - extracted, cal bench at tt (CI run): 1.64 mW of the transistors' supplies plus 0.46 mW
        estimated for the logic by the flow at the typical corner
    * - buffer bias-loop phase margin
-     - 72.7
-     - 83.9
-     - 90.2
+     - 82.3
+     - 84.0
+     - 87.7
      - deg
-     - schematic, buffer_loop bench (CI run), loop opened at the buffer's own ports
+     - extracted buffer, buffer_loop bench (CI run), loop opened at the buffer's own ports
    * - buffer bias settling from EN, within 5%
-     - 14.6
-     - 19.7
-     - 28.0
+     - 5.2
+     - 11.2
+     - 19.6
      - ns
-     - schematic, buffer_loop bench (CI run)
+     - extracted buffer, buffer_loop bench (CI run)
    * - buffer tail Vsd less Vdsat, tank at rest
-     - 211
-     - 389
-     - 528
+     - 219
+     - 395
+     - 530
      - mV
-     - schematic, buffer_headroom bench (CI run); 136 mV at ss, 0 C, VDDC 0.66 V, VDDD 1.62 V
-       (design notes)
+     - extracted buffer, buffer_headroom bench (CI run)
    * - buffer input load on each tank side
-     - 8.7
-     - 9.8
-     - 10.4
+     - 13.0
+     - 14.2
+     - 14.6
      - fF
-     - schematic, buffer_headroom bench (CI run), lo_n side up to 0.3 fF above lo_p
+     - extracted buffer, buffer_headroom bench (CI run), lo_n side up to 0.2 fF below lo_p
    * - model against transistors, every code at mid control
      -
-     - 2.72
+     - 2.79
      -
      - MHz
-     - model and extracted core, model bench at tt (CI run), largest difference
+     - model and extracted macro, model bench at tt (CI run), largest difference
    * - model against transistors at VCTRL 0.2 / 1.0 V, codes 0000, 1000 and 1111
      -
-     - 8.93 / 3.57
+     - 5.95 / 1.38
      -
      - MHz
      - as above, largest difference at each end
    * - DIV8 edges lost or added through eight switches of bank bit 3
      - 0
      - 0
-     - 0
+     - 2
      - edges
-     - extracted core, buffer_switch bench (CI run), switches at LO phases spread over the period
+     - extracted, buffer_switch bench (CI run), switches at LO phases spread over the period; 2 at slow, over the
+       project's row of 0, which stands in signoff/pending
    * - tank cycles lost or added at DIV8 at the highest frequency
      - 0
      - 0
      - 0
      - cycles
-     - extracted core, div8_edges bench (CI run), 32 DIV8 periods
+     - extracted, div8_edges bench (CI run), 32 or 33 DIV8 periods
 
 The calibration logic, through the stock OpenROAD flow on sky130_fd_sc_hd (flow bench, CI run), with REF
 at 32 MHz with a high phase of 14.0 ns and a low phase of 15.6 ns, their least, and DIV8 timed at 370 MHz,
@@ -354,7 +355,7 @@ which covers an oscillator of 2.96 GHz:
      - 211, 2311 um2, 5582 um2
    * - power estimate at tt_025C_1v80, after DONE / while searching
      - 0.46 / 0.61 mW
-   * - failed checks in the fsm bench (663 calibrations, 21348 checks)
+   * - failed checks in the fsm bench (663 calibrations, 21351 checks)
      - 0
    * - outputs unknown after reset in Icarus
      - 0
@@ -378,38 +379,31 @@ scales with the deviation allowed.
    * - Ripple frequency (MHz)
      - Pushing (MHz/V)
      - Largest VDDC ripple (mV peak)
-     - Source
    * - 0.1
      - 148
      - 0.68
-     - fit
    * - 1
-     - 218
-     - 0.46
-     - fit
+     - 162
+     - 0.62
    * - 3
-     - 362
-     - 0.28
-     - ripple run
+     - 230
+     - 0.43
    * - 10
-     - 452
-     - 0.22
-     - ripple run
+     - 344
+     - 0.29
    * - 30
-     - 468
-     - 0.21
-     - ripple run
+     - 374
+     - 0.27
    * - 100
-     - 474
-     - 0.21
-     - fit
+     - 378
+     - 0.26
 
-"Ripple run" is ``make ripple`` on the CI run's commit (a 5.0 mV peak sine on VDDC, the LO's deviation
-read cycle by cycle from interpolated zero crossings). "Fit" is the transfer fitted to the push bench's
-step at tt in the CI run: 147 MHz/V settled, 474 MHz/V at the step and a time constant of 60.5 ns, which
-reads 1 to 2% above the ripple runs. At slow and fast the same fit gives 0.26 and 0.32 mV at 3 MHz and
-0.22 and 0.23 mV at 10 MHz. A supply that cannot meet these limits needs the regulated mode of a later
-release.
+Every figure is the transfer fitted to the push bench's step at tt in the CI run (``python3 -m
+measure.ripple --transfer`` on its push runs): 147.4 MHz/V settled, 378.3 MHz/V at the step and a time
+constant of 31.2 ns. At slow and fast the same fit gives 0.40 and 0.53 mV at 3 MHz and 0.28 and 0.34 mV at
+10 MHz. ``make ripple`` (a 5.0 mV peak sine on VDDC, the LO's deviation read cycle by cycle) was not run on
+the macro extracted whole; on the extracted core it read 1 to 2% below the fit of its own CI run. A supply
+that cannot meet these limits needs the regulated mode of a later release.
 
 
 Calibration
@@ -462,9 +456,10 @@ five points, with at least 58.9 MHz to an edge (design notes, Calibration replay
 Layout and abstract
 -------------------
 
-The analog macro vco_analog is one layout of 402 x 352 um (0.141 mm2) with a LEF abstract
+The analog macro vco_analog is one layout of 402 x 349.7 um (0.141 mm2) with a LEF abstract
 (build/layout/vco_analog.lef, written by ``make layout``), in which every shape but the pins is an
-obstruction. The logic is a separate block.
+obstruction; the CI run's sign-off of vco_analog found DRC zero, LVS matched and the abstract true of the
+layout (size, 13 pins, no metal outside a pin or an obstruction). The logic is a separate block.
 
 .. list-table::
    :header-rows: 1

@@ -734,6 +734,17 @@ though VB does not track process. The table of the tank before the bank was redr
 with the core at 0.38 mA) gave code 0 at 2.490, 2.468 and 2.514 GHz and code 15 at 2.170, 2.101 and
 2.238 GHz.
 
+The tank bench is out of date since the macro was drawn whole. It joins vco_core, vco_bank and
+vco_bank_driver as separate cells, and the whole macro's configuration now extracts only vco_analog, the
+buffer and the divider, so these cells run as schematics: without the drawn bank's extra capacitance, the
+tank bus or the trimmed varactor MIMs. ``make tank`` on 4c5c6b6 (2026-12-26) found no resonance between 1.7
+and 3.1 GHz at some of its points at every corner (code 0 with the pair on at tt and fast, and points of the
+loss sweep), so signoff kept no figure; where it did resonate, code 1 read 543 fF per side at tt, where the
+table above had 767 fF at code 0, the schematic's lighter tank. The table above is from before the macro
+was drawn. The macro's AC figures are now model_fit's, fitted to vco_analog extracted
+whole (Behavioural model; the datasheet). Moving the bench onto vco_analog needs VG, VB, the tail and the
+pair's enable, which the macro does not bring out, and is not done in this issue.
+
 Drawn blocks
 ------------
 
@@ -1306,7 +1317,8 @@ tt is from the model bench (``signoff sim signoff/dill_tank.toml model --corner 
 gives the span rows, and slow and fast from ``signoff sim signoff/dill_tank.toml span --corner slow,fast``
 (the runs of ``make span``, 2026-12-26); the AC figures are model_fit at tt. The rows are met at tt with
 0.2 MHz at the top and 1.4 MHz at the bottom, the same thin slack as before the macro was drawn (2.8 and
-0.9 MHz).
+0.9 MHz). The CI run on 7c84aff, with the buffer's 20 kohm feedback resistor, read the same at tt (2.6002
+and 2.1986 GHz); make span was not run again on it.
 
 Settling. Runs of code 0000 to 760 and 800 ns on the extracted macro (scratch copies of the span bench's
 runs, 2026-12-26) settle with 70, 91 and 54 ns at tt, slow and fast, against 72, 99 and 56 ns before, so the
@@ -1342,6 +1354,14 @@ Failures met while drawing the macro:
 - The drawn divider divided only up to 2.65 GHz at slow against its 3.0 GHz row, because the drawn first
   stage adds 2.7 fF to q_bar, which charges through XP4 alone. XP4 of tspc_div2 is now 2 um, and the drawn
   divider divides up to 3.2 GHz at slow (``signoff run signoff/vco_div8.toml``, 2026-12-26).
+- In the first CI run with the buffer's 20 kohm feedback resistor on the macro (7c84aff, 2026-12-26) the
+  buffer_switch bench lost 2 DIV8 edges at slow, one each at the first and fifth of its eight bit-3
+  switches (LO phases 0.30 and 0.34 of a period, lag from the tank to DIV8 417 ps), and none at tt and fast.
+  The buffer's own bench, with steps of an ideal drive, loses none at any corner, and the cal bench makes no
+  wrong decision at slow, so the search itself is not hurt in that run. The cause is not separated: the
+  feedback resistor's change from 400 to 20 kohm, which loads stage_in more, and the drawn wiring between the tank and the buffer are both candidates, and the bench was not run on
+  the macro with the 400 kohm buffer. The row stands in signoff/pending with its figure, and no fix has
+  been tried.
 
 Crossings
 ---------
@@ -1845,6 +1865,73 @@ first.
 
 CI time and sign-off runs
 -------------------------
+
+On the macro extracted whole
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every whole-macro row simulated on vco_analog extracted whole, CI misses the 30 minutes that it aims
+at by a wide margin, which stands in signoff/pending. The CI run of 2026-12-26 on 7c84aff, a clean clone
+with an empty HOME on this 8-core machine, took 129 min 17 s of wall time, and its ngspice runs took
+about 740 CPU minutes (read from /proc every 3 s). It did not have the machine to itself: ``make span``,
+``make tank`` and model_fit at three corners ran beside it in its first ten minutes (make span was
+stopped after eight), model_fit again for about ten minutes from 87 minutes in, and the next CI run from
+87 minutes in to its end, so its wall time is longer than it would be alone. The long transients cost
+about twice their CPU time on the extracted core, and more under load, where each run gets a third to
+three quarters of a core while more runs than cores want one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs (CI run on 7c84aff)
+     - Count
+     - CPU minutes each
+     - Wall minutes each
+     - On the extracted core, CPU minutes each
+   * - cal bench at tt, slow and fast, and with the EN pulse (1750 and 2031 ns)
+     - 4
+     - 30.2 to 35.7
+     - 44.4 to 51.6
+     - 8.9 to 10.4
+   * - model bench, oscillating runs of three points each (1361 ns at 5 ps)
+     - 8
+     - 36.9 to 42.3
+     - 42 to 61
+     - 10.4 to 11.0
+   * - push and push_vddd benches (1110 ns)
+     - 6
+     - 16.6 to 18.4
+     - 19.2 to 31.4
+     - 5.1 to 5.7
+   * - startup bench, three corners and 30 mismatch samples
+     - 33
+     - 2.5 to 3.1
+     - 3.5 to 8.2
+     - 0.7 to 1.0
+   * - buffer_switch bench
+     - 3
+     - 12.7 to 13.7
+     - 13.1 to 14.2
+     - 3.7 to 3.9
+   * - div8_edges bench
+     - 3
+     - 6.8 to 7.6
+     - 7.1 to 7.7
+     - 2.0 to 2.2
+   * - pn bench
+     - 3
+     - 6.7 to 6.8
+     - 7.5 to 7.8
+     - 1.6 to 1.8
+
+The cost is in the devices, not in the step: the first 100 ns of the cal bench at tt took 10815 time points
+(its 10 ps maximum step sets them), 2.2 Newton iterations a point and 70% of its time in loading the
+devices (ngspice's rusage on a scratch copy of the deck, 2026-12-26). The extracted netlist is flat, with
+every finger a device of its own: 378 transistors, 159 MIMs and 25 resistors, where LVS counts 343 devices
+after merging. The run before it on 5c956ff was stopped at about 45 minutes: its cal runs had not finished
+in 40 minutes of wall time after 29 to 30 CPU minutes each, and push_vddd had not finished in 20, so the
+benches' time-outs, a guard against a hung run, were raised (signoff/include/macro.toml). Shortening CI
+means fewer or shorter runs of the macro: the model bench's points each wait five of the 70 ns settling time
+constants, and every row stays at every corner in CI, so neither is cut here.
 
 ``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 29 min 33 s of wall time and
 219 CPU minutes, user and system (CI run of 2026-12-26 on 62f4d0d, the last in the second table; CPU from

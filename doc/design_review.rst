@@ -187,7 +187,10 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        of the steps and of the edge pairing
      - CI run of 2026-12-25 with the push bench at 10 ps: buffer_switch at tt, slow and fast, 0 edges
        missed; cal at tt, slow and fast and with the EN pulse, 0 wrong decisions, CAL_ERR low, slow now at
-       0101; fsm bench. ``make buffer-drive`` at three corners: 0 edges missed, 65 at slow on the old buffer
+       0101; fsm bench. ``make buffer-drive`` at three corners: 0 edges missed, 65 at slow on the old buffer.
+       On the macro extracted whole (CI run of 2026-12-26 on 7c84aff) buffer_switch loses 2 edges at slow
+       and none at tt and fast, which stands in signoff/pending, and the cal bench makes 0 wrong decisions
+       at every corner
    * - D2
      - The buffer_loop bench took the phase margin from a hand copy of the lo_p half, so a 200 kohm feedback
        resistor in the buffer still read 73 deg.
@@ -200,7 +203,9 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        (buffer_stability) and buffer_coupling_mim_large (buffer_startup)
      - CI run of 2026-12-25 with the push bench at 10 ps: buffer_loop at three corners (68 to 88 deg), both
        faults caught on their patched copies: the wiring fault read 53 deg at slow and the long resistor 237
-       to 266 ns
+       to 266 ns. With the buffer drawn and its 20 kohm feedback resistor (CI run of 2026-12-26 on
+       7c84aff) buffer_loop reads 82 to 88 deg and 5 to 20 ns; the planted coupling-MIM slip settles in
+       about 39 ns at slow and is no longer caught, a listed miss in signoff/pending
    * - D3
      - The bank spanned 2.25 to 2.59 GHz oscillating at tt, short of the specification's 2.20 to 2.60 GHz,
        because the drawn bank kept too much of each unit's capacitance in the off state (lo_p to lo_n
@@ -275,7 +280,13 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        plan's 25 fF, and the band is re-centred by the varactors' coupling MIMs (22 to 16.7 um).
      - every whole-macro row on the extracted vco_analog; vco_analog's own configuration (DRC, LVS, LEF,
        start-up row); own rows of vco_buffer, vco_div8 and vco_bank_driver
-     - RUNFIGURES
+     - CI run of 2026-12-26 on 7c84aff: vco_analog SIGNOFF PASS (DRC zero, LVS 343 devices and 13 ports
+       matched, LEF size, pins and cover, start-up from enable 137.6, 150.2 and 118.7 ns); the blocks' own
+       rows met (drivers' gate edge 0.40 to 0.64 ns, buffer edges 0, divider to 3.2 GHz at slow); the whole
+       macro's rows on the extracted vco_analog met but buffer_switch_edges at slow (2 edges) and
+       pushing_early, both in signoff/pending; bank span 2.6002 GHz at code 0000 and 2.1986 GHz at
+       code 1111 at tt; the bus 28.2 and 27.9 fF per side by ``signoff extract`` against the plan's 25 fF
+       (signoff/pending)
    * - D9
      - The tail ran at 500 uA from eleven mirror units, outside the specification's 0.3 to 0.4 mA, and the
        pair was voltage-limited at 1.1 V peak to peak on the 0.6 V rail.

@@ -195,7 +195,7 @@ def startup_plot(args):
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="lower right")
-    axis.set_title("Start-up from enable, swing of each cycle across the tank, extracted core\n"
+    axis.set_title("Start-up from enable, swing of each cycle across the tank, extracted macro\n"
                    "dots at t90, 90% of the final swing", fontsize=9)
     save(picture, args.run, args.out / "startup.png")
 
@@ -246,7 +246,7 @@ def calibration(args):
     bottom.set_ylim(min(frequencies.min() / 1e9, TARGET_GHZ) - 0.02, max(frequencies.max() / 1e9, TARGET_GHZ) + 0.04)
     bottom.set_xlabel("time from EN rising (ns)", fontsize=8)
     bottom.set_ylabel("frequency (GHz)", fontsize=8)
-    top.set_title(f"Calibration at tt, extracted core: code {code}, margin {margin:.1f} MHz\n"
+    top.set_title(f"Calibration at tt, extracted macro: code {code}, margin {margin:.1f} MHz\n"
                   f"frequency in {CAL_WINDOW_S * 1e9:.0f} ns windows, margin read in grey at the VCTRL marked",
                   fontsize=9)
     save(picture, args.run, args.out / "calibration.png")
@@ -271,7 +271,7 @@ def phase_noise(args):
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="upper right")
-    axis.set_title("Phase noise, Leeson estimate from .noise and the tank Q, extracted core\n"
+    axis.set_title("Phase noise, Leeson estimate from .noise and the tank Q, extracted macro\n"
                    "no flicker corner, so 20 dB per decade through the 1 MHz figure", fontsize=9)
     save(picture, args.run, args.out / "phase_noise.png")
 
@@ -303,7 +303,7 @@ def pushing_plot(args):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="upper right")
     step_mv = (high_v - low_v) * 1e3
-    axis.set_title(f"Frequency pushing by a {step_mv:.0f} mV step of the core rail at tt, extracted core", fontsize=9)
+    axis.set_title(f"Frequency pushing by a {step_mv:.0f} mV step of the core rail at tt, extracted macro", fontsize=9)
     save(picture, args.run, args.out / "pushing.png")
 
 

@@ -26,7 +26,7 @@ varactor range before the radio's PLL takes the control voltage.
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone on CIDATE (commit CICOMMIT),
+The figures below are from `.ci/run` in a clean clone on 2026-12-26 (commit 7c84aff),
 which runs `signoff run` on each configuration in signoff/, at the corners tt (0.60 V,
 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V, 1.62 V, 0 C) and fast (ff, res and cap low, 0.66 V,
 1.98 V, 70 C). Every whole-macro row is simulated on the analog macro vco_analog extracted whole (pair,
@@ -37,41 +37,41 @@ range over their 10 fixed-seed samples. The datasheet gives the same figures as 
 
 | Row | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
-| tuned_typical | margin at least 10 MHz, tt only | 59.0 MHz | | | met | extracted core, cal bench |
-| calibration_time | at most 1500 ns | 1406.3 ns | 1406.3 ns | 1406.2 ns | met | extracted core, cal bench, EN 0.5 ns after a REF edge |
-| calibration_margin | at least 10 MHz | 59.0 MHz | 45.0 MHz | 39.9 MHz | met | extracted core, cal bench |
-| startup | at most 200 ns | 136.6 ns | 150.7 ns | 120.5 ns | met | extracted core, startup bench |
-| startup_mismatch | at most 200 ns, 10 samples | 133.3 to 139.2 ns | 147.3 to 154.7 ns | 116.9 to 121.2 ns | met | extracted core, startup bench |
-| swing | at least 300 mV | 824 mV | 770 mV | 870 mV | met | extracted core, startup bench |
-| pushing | at most 200 MHz/V | 147 MHz/V | 127 MHz/V | 124 MHz/V | met | extracted core, push bench |
-| pushing_stretch | at most 100 MHz/V (stretch) | 147 MHz/V | 127 MHz/V | 124 MHz/V | missed, gates nothing | extracted core, push bench |
-| power | at most 2.8 mW, tt only | 1.80 mW | | | met | extracted core, cal bench, with 0.46 mW of logic estimated by the flow |
-| phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -109.3 | -109.6 | -108.9 | met, an estimate | extracted core, pn bench (Leeson from .noise) |
-| buffer_stability | at least 60 deg | 83.9 deg | 72.7 deg | 90.2 deg | met | schematic, buffer_loop bench, loop opened at the buffer's own ports |
-| buffer_startup | at most 150 ns | 19.7 ns | 28.0 ns | 14.6 ns | met | schematic, buffer_loop bench |
-| model_agreement | at most 10 MHz, tt only | 2.72 MHz | | | met | model against the extracted core oscillating, model bench |
-| fsm_bench | 0 failed checks | 0 of 21348 | | | met | logic, fsm bench in Icarus (663 calibrations, 40 with a REF fault) |
+| tuned_typical | margin at least 10 MHz, tt only | 40.3 MHz | | | met | extracted macro, cal bench (code 0110, 2.4153 GHz at mid control) |
+| calibration_time | at most 1500 ns | 1406.3 ns | 1406.3 ns | 1406.2 ns | met | extracted macro, cal bench, EN 0.5 ns after a REF edge |
+| calibration_margin | at least 10 MHz | 40.3 MHz | 33.1 MHz | 20.8 MHz | met | extracted macro, cal bench (codes 0110, 0101 and 1001) |
+| startup | at most 200 ns | 137.6 ns | 150.2 ns | 118.7 ns | met | extracted macro, startup bench |
+| startup_mismatch | at most 200 ns, 10 samples | 130.8 to 139.3 ns | 145.7 to 154.7 ns | 116.0 to 121.4 ns | met | extracted macro, startup bench |
+| swing | at least 300 mV | 827 mV | 774 mV | 876 mV | met | extracted macro, startup bench |
+| pushing | at most 200 MHz/V | 148 MHz/V | 128 MHz/V | 125 MHz/V | met | extracted macro, push bench |
+| pushing_stretch | at most 100 MHz/V (stretch) | 148 MHz/V | 128 MHz/V | 125 MHz/V | missed, gates nothing | extracted macro, push bench |
+| power | at most 2.8 mW, tt only | 2.10 mW | | | met | extracted macro, cal bench, with 0.46 mW of logic estimated by the flow |
+| phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -109.3 | -109.5 | -108.9 | met, an estimate | extracted macro, pn bench (Leeson from .noise) |
+| buffer_stability | at least 60 deg | 84.0 deg | 82.3 deg | 87.7 deg | met | extracted buffer, buffer_loop bench, loop opened at the buffer's own ports |
+| buffer_startup | at most 150 ns | 11.2 ns | 19.6 ns | 5.2 ns | met | extracted buffer, buffer_loop bench |
+| model_agreement | at most 10 MHz, tt only | 2.79 MHz | | | met | model against the extracted macro oscillating, model bench |
+| fsm_bench | 0 failed checks | 0 of 21351 | | | met | logic, fsm bench in Icarus (663 calibrations, 40 with a REF fault) |
 | fsm_reset | 0 unknown outputs | 0 | | | met | logic, reset test in Icarus |
 | flow_violations | 0 | 0 | | | met | logic, stock OpenROAD flow (routing DRC, antenna, unrouted nets) |
 | flow_slack_slow | at least 0 ns | 0.078 ns | | | met | logic, ss_n40C_1v60 Liberty, 5% derate |
 | flow_slack_fast | at least 0 ns | 0.205 ns | | | met | logic, ff_n40C_1v95 Liberty, 5% derate |
-| calibration_after_enable_pulse | at least 10 MHz, tt only | 59.0 MHz | | | met | extracted core, cal bench with EN low 20 ns in step 1 |
+| calibration_after_enable_pulse | at least 10 MHz, tt only | 38.1 MHz | | | met | extracted macro, cal bench with EN low 20 ns in step 1 |
 | calibration_time_after_enable_pulse | at most 1500 ns from the last EN rise, tt only | 1406.3 ns | | | met | as above |
 | search_decisions_after_enable_pulse | 0, tt only | 0 | | | met | as above |
-| bank_step | at most 40 MHz, tt only | 32.8 MHz | | | met | model fitted in AC to the extracted tank |
+| bank_step | at most 40 MHz, tt only | 32.8 MHz | | | met | model fitted in AC to the extracted macro |
 | logic_power_record | -20 to 5% | 0.00% | | | met | logic, flow estimate against flow/logic_power.txt |
-| search_decisions | 0 | 0 | 0 | 0 | met | extracted core, cal bench: steps whose count differs by one or more from the tank's cycles over 8 in its window |
-| search_error_flag | CAL_ERR low | low | low | low | met | extracted core, cal bench |
-| buffer_switch_edges | 0 | 0 | 0 | 0 | met | extracted core, buffer_switch bench: edges lost or added through eight bank switches |
-| buffer_tail_headroom | at least 100 mV | 389 mV | 211 mV | 528 mV | met | schematic, buffer_headroom bench: the buffer tail's Vsd less its Vdsat, on the divider with the tank at rest |
-| div8_edges | 0 | 0 | 0 | 0 | met | extracted core, div8_edges bench: tank cycles lost or added at DIV8 at code 0000 and VCTRL 0.2 V (2.713, 2.666 and 2.761 GHz) |
-| bank_span_top | at least 2.60 GHz, tt only | 2.603 GHz | | | met | extracted core, model bench: code 0000 oscillating at mid control |
-| bank_span_bottom | at most 2.20 GHz, tt only | 2.199 GHz | | | met | extracted core, model bench: code 1111 oscillating at mid control |
-| model_control_low | at most 10 MHz, tt only | 8.93 MHz | | | met | model against the extracted core oscillating at VCTRL 0.2 V, worst of codes 0000, 1000 and 1111 |
-| model_control_high | at most 10 MHz, tt only | 3.57 MHz | | | met | the same at VCTRL 1.0 V |
-| pushing_early | at most 200 MHz/V | 383 MHz/V | 381 MHz/V | 339 MHz/V | not met, in signoff/pending | extracted core, push bench: 15 to 25 ns after the VDDC step |
-| pushing_vddd | at most 10 MHz/V | 5.1 MHz/V | 4.1 MHz/V | 5.9 MHz/V | met | extracted core, push_vddd bench: VDDD stepped from 1.62 to 1.98 V, code 1000 |
-| pushing_vddd_early | at most 10 MHz/V | 0.5 MHz/V | 2.0 MHz/V | 1.3 MHz/V | met | the same, 15 to 25 ns after the step |
+| search_decisions | 0 | 0 | 0 | 0 | met | extracted macro, cal bench: steps whose count differs by one or more from the tank's cycles over 8 in its window |
+| search_error_flag | CAL_ERR low | low | low | low | met | extracted macro, cal bench |
+| buffer_switch_edges | 0 | 0 | 2 | 0 | not met at slow, in signoff/pending | extracted macro, buffer_switch bench: edges lost or added through eight bank switches |
+| buffer_tail_headroom | at least 100 mV | 395 mV | 219 mV | 530 mV | met | extracted buffer, buffer_headroom bench: the buffer tail's Vsd less its Vdsat, on the divider with the tank at rest |
+| div8_edges | 0 | 0 | 0 | 0 | met | extracted macro, div8_edges bench: tank cycles lost or added at DIV8 at code 0000 and VCTRL 0.2 V (2.691, 2.648 and 2.737 GHz) |
+| bank_span_top | at least 2.60 GHz, tt only | 2.6002 GHz | | | met | extracted macro, model bench: code 0000 oscillating at mid control |
+| bank_span_bottom | at most 2.20 GHz, tt only | 2.1986 GHz | | | met | extracted macro, model bench: code 1111 oscillating at mid control |
+| model_control_low | at most 10 MHz, tt only | 5.95 MHz | | | met | model against the extracted macro oscillating at VCTRL 0.2 V, worst of codes 0000, 1000 and 1111 |
+| model_control_high | at most 10 MHz, tt only | 1.38 MHz | | | met | the same at VCTRL 1.0 V |
+| pushing_early | at most 200 MHz/V | 271 MHz/V | 279 MHz/V | 227 MHz/V | not met, in signoff/pending | extracted macro, push bench: 15 to 25 ns after the VDDC step |
+| pushing_vddd | at most 10 MHz/V | 3.5 MHz/V | 2.2 MHz/V | 4.4 MHz/V | met | extracted macro, push_vddd bench: VDDD stepped from 1.62 to 1.98 V, code 1000 |
+| pushing_vddd_early | at most 10 MHz/V | 0.9 MHz/V | 0.8 MHz/V | 2.2 MHz/V | met | the same, 15 to 25 ns after the step |
 
 The last seventeen rows are the project's own. The EN pulse rows (design review, R4) run in
 signoff/dill_tank_enable_pulse.toml, and the VDDD pushing rows in signoff/dill_tank_corners.toml, beside the
@@ -82,13 +82,18 @@ divider's count at the tank's highest frequency. bank_step holds the specificati
 and is the row that the planted bank fault must trip. logic_power_record keeps the recorded logic power,
 which the power row adds, from falling behind the flow's estimate. The bank span rows hold the
 specification's 2.20 to 2.60 GHz at mid control oscillating at tt (design review, D3); at slow and fast the
-band runs from 2.122 to 2.574 GHz and from 2.274 to 2.633 GHz (`make span`). The model_control rows compare
+band runs from 2.121 to 2.571 GHz and from 2.276 to 2.633 GHz (`make span` on the macro before the buffer's
+20 kohm feedback resistor). The model_control rows compare
 the model at both ends of the control range (D5), and the pushing_early and pushing_vddd rows measure the
-supply paths (D4). Two rows are not met, and both stand in `signoff/pending` with their figures. The pushing
+supply paths (D4). Three rows are not met, and all stand in `signoff/pending` with their figures. The pushing
 stretch goal: three recorded attempts on the 0.38 mA core (design notes, Pushing) met it only by lowering VG,
 which leaves the pair's own gm row short at fast. The early pushing: VDDC ripple faster than the varactor's
 bias reaches the varactor, and the fix is the regulated mode of a later release; the datasheet gives the
-largest ripple by frequency meanwhile.
+largest ripple by frequency meanwhile. buffer_switch_edges at slow: on the macro extracted whole the buffer
+loses 2 DIV8 edges through the eight bank switches at slow, first seen in this run, with its cause not yet
+separated (design notes, The analog macro drawn whole); the calibration itself made no wrong decision at
+any corner. The tank bus's 28 fF per side over the plan's 25 fF and the CI time over its 30-minute aim are
+also listed there.
 
 Each drawn block is also signed off on its own, with zero DRC errors in both decks, an LVS match and one row
 on its extracted netlist (same run):
@@ -96,9 +101,18 @@ on its extracted netlist (same run):
 | Block | Row | Limit | tt | slow | fast | Area |
 |---|---|---|---|---|---|---|
 | vco_pair | effective gm of each device at 2.4 GHz | at least 3.28 mS | 3.70 | 3.92 | 3.32 | 5505 um2 |
-| vco_varactor | smaller share of the swing either side of 0.6 V | at least 0.30 | 0.48 | 0.38 | 0.41 | 2344 um2 |
+| vco_varactor | smaller share of the swing either side of 0.6 V | at least 0.30 | 0.49 | 0.40 | 0.38 | 2344 um2 |
 | vco_bank | Q of the switched capacitance at 2.4 GHz | at least 40 | 64.0 | 49.3 | 79.3 | 19622 um2 |
 | vco_tail | tail current into 0.15 V | 350 to 400 uA | 383.4 | 380.6 | 385.4 | 5063 um2 |
+| vco_bank_driver | slowest 10-90% edge of the eight lines into the bank's gates | at most 1.0 ns | 0.396 | 0.578 | 0.639 | 514 um2 |
+| vco_buffer | edges lost or added through eight common-mode and amplitude steps of a 2.4 GHz drive | 0 | 0 | 0 | 0 | 3970 um2 |
+| vco_div8 | highest input frequency divided correctly, slow only | at least 3.0 GHz | | 3.2 | | 258 um2 |
+| vco_analog | start-up from EN to 90% of the final swing, the macro extracted whole | at most 200 ns | 137.6 | 150.2 | 118.7 | 140777 um2 (402 x 349.7 um) |
+
+vco_analog is the analog macro drawn whole: it places the blocks above from their own layouts and adds the
+tank bus, the inductor's pins, the ports, the supply grid with 21 pF of VDDC and 36 pF of VDDD decoupling,
+the substrate ties and a site kept for the regulated mode. Its configuration also checks its LEF abstract
+(size, each pin on its own net's metal, all metal under a pin or an obstruction), written by the same script.
 
 The calibration logic routes to 211 cells in 2311 um2 of cell area on a 5582 um2 die (flow bench).
 
@@ -123,29 +137,31 @@ the row's 150 ns. It stays in the configuration as a listed miss in `signoff/pen
     make typical     # whole circuit at tt with the calibration logic in d_cosim, ending in one summary line
     make test        # tests of the measurements and the model's fit, then signoff run on each configuration
 
-`make typical` took 11.3 minutes alone on 2026-12-25 with the 500 uA core, and ends in a line such as "cal at
-tt: code 0111, 2.3905 GHz at mid control, margin 59.0 MHz, DONE 1406.3 ns after EN, 0 wrong decisions,
-CAL_ERR low, power 1.80 mW (logic 0.46 mW of it estimated)" (the figures of the tt cal run in the CI run
-above). `make test` is the test command that CI runs; on this 8-core machine it took 29 min 33 s in the CI run
-of the results above and 31 min 25 s in the next with the same benches, so it sits at the 30 minutes that CI
-aims at (design notes, CI time and sign-off runs).
-Other targets, with their time on this machine:
+`make typical` runs the cal bench at tt, which on the macro extracted whole took about 21 minutes with two
+other runs beside it (the cal runs of a `signoff run --only faults` on its clean copy, 2026-12-26), and
+ends in a line such as "cal at tt: code 0110, 2.4153 GHz at mid control, margin 40.3 MHz, DONE 1406.3 ns
+after EN, 0 wrong decisions, CAL_ERR low, power 2.10 mW (logic 0.46 mW of it estimated)" (the figures of
+the tt cal run in the CI run above). `make test` is the test command that CI runs; on this 8-core
+machine it took 129 minutes in the CI run of the results above (with other runs beside it for part of it), over the 30 minutes that CI aims at, which stands
+in `signoff/pending` (design notes, CI time and sign-off runs).
+Other targets, with their time on this machine (times before the macro was drawn whole are marked "core"; the
+long transients now take about twice as long):
 
 | Target | Runs | Time |
 |---|---|---|
-| `make cal CORNER=ss TEMP=0 VDDC=0.57` | the cal bench at one corner, with temperature and core rail overridden; tt, ss and ff select the sign-off corners tt, slow and fast with their resistor, capacitor and VDDD settings; ends in one summary line | 11 to 14 min |
-| `make push CORNER=ff TEMP=70` | the push bench at one corner | 6 min |
-| `make push-vddd-codes` | the VDDD push bench at codes 0000 and 1111 at tt, slow and fast (results in the design notes) | about 12 min |
-| `make ripple` | a 5 mV sine on VDDC at 3, 10 and 30 MHz at tt, and the LO's deviation (results in the design notes and the datasheet) | 6 min |
-| `make span` | codes 0000 and 1111 oscillating at mid control at slow and fast | 7 min |
+| `make cal CORNER=ss TEMP=0 VDDC=0.57` | the cal bench at one corner, with temperature and core rail overridden; tt, ss and ff select the sign-off corners tt, slow and fast with their resistor, capacitor and VDDD settings; ends in one summary line | about 21 min at tt |
+| `make push CORNER=ff TEMP=70` | the push bench at one corner | 6 min, core |
+| `make push-vddd-codes` | the VDDD push bench at codes 0000 and 1111 at tt, slow and fast (results in the design notes) | about 12 min, core |
+| `make ripple` | a 5 mV sine on VDDC at 3, 10 and 30 MHz at tt, and the LO's deviation (results in the design notes and the datasheet) | 6 min, core |
+| `make span` | codes 0000 and 1111 oscillating at mid control at slow and fast | 7 min, core |
 | `make layout` | draws every block and then the macro vco_analog with its LEF in Magic into build/layout | 1 min |
-| `make model` | fits the Verilog-A model to the extracted tank in AC at tt, slow and fast, then fits it at tt with oscillating runs and compares it with every code oscillating at mid control and codes 0000, 1000 and 1111 at both control ends; parameters in build/model/parameters_tt.json | about 20 min |
-| `make replay` | 50 extracted bank mismatch samples at each of tt, slow and fast, then the calibration logic around the model with each, calibrated at five points of temperature and VDDC and held over 0 to 70 C and 0.57 to 0.66 V (results in the design notes) | 12.4 min after `make model` |
+| `make model` | fits the Verilog-A model to the extracted tank in AC at tt, slow and fast, then fits it at tt with oscillating runs and compares it with every code oscillating at mid control and codes 0000, 1000 and 1111 at both control ends; parameters in build/model/parameters_tt.json | about 20 min, core |
+| `make replay` | 50 extracted bank mismatch samples at each of tt, slow and fast, then the calibration logic around the model with each, calibrated at five points of temperature and VDDC and held over 0 to 70 C and 0.57 to 0.66 V (results in the design notes) | 12.4 min after `make model`, core |
 | `make logic` | the fsm bench and the reset test in Icarus | 5 s |
 | `make flow` | the logic through the stock OpenROAD flow, with slack, violations and power | 2 min |
 | `make flow-record` | the same, and rewrites flow/logic_power.txt and doc/layout_cal_fsm.png | 2 min |
-| `make tank` | the tank bench at tt, slow and fast (results in the design notes) | not timed |
-| `make buffer-drive` | the buffer alone through common-mode and amplitude steps of an ideal drive at tt, slow and fast (results in the design notes) | 2 min |
+| `make tank` | the tank bench at tt, slow and fast; out of date since the macro was drawn whole: it runs the core, bank and drivers as schematics and finds no resonance at some points (design notes, Tank bench) | not timed |
+| `make buffer-drive` | the buffer alone through common-mode and amplitude steps of an ideal drive at tt, slow and fast (results in the design notes) | 2 min, core |
 | `make buffer-sweep` | the buffer and divider alone under an ideal drive swept from 2.4 to 4.0 GHz at slow and the four mixed supply points, up to the first lost edge (results in the design notes) | not timed |
 | `make crossings` | the block benches at the crossings of the supply, temperature and passive ranges, and cal and buffer_switch at the four points with one rail high and the other low (results in the design notes) | not timed |
 | `make plots` | the PNG of each drawn block in doc/, from build/layout | 20 s |
