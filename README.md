@@ -34,6 +34,8 @@ varactors, bank, bank drivers, tail, buffer, divider, tank bus, supply grid and 
 fed through the chip's grid (0.5 ohm and 1 nH). The tank inductor stays a lumped model on the macro's pins,
 which is why the tool labels the whole-macro rows "Schematic of tank_inductor". Mismatch rows give the
 range over their 10 fixed-seed samples. The datasheet gives the same figures as minimum, typical and maximum.
+That run ended in SIGNOFF FAIL for the whole macro's configuration on buffer_switch_edges at slow, first seen
+there; the row has since been added to `signoff/pending`, and every other configuration passed.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
