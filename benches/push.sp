@@ -4,11 +4,14 @@ dill-tank frequency pushing by the core rail at mid control
 .param vdd=0.6 vddd=1.8
 
 * SUPPLY POINTS
-* Both points stay inside 0.57 to 0.66 V: 30 mV up from the low end, 30 mV down from the high end, 15 mV each way between.
+* Both points stay inside 0.57 to 0.66 V: a step up from the low end, down from the high end, or half each
+* way between. A 10 mV step from the low end reads the slope where it is steepest.
 * Keep these expressions free of spaces: sign-off reads a spaced one only up to its first space and then
 * reports that the deck never uses vdd.
-.param vcore_low={max(0.57,min(vdd-0.015,0.63))}
-.param vcore_high={vcore_low+0.03}
+.param push_step=0.03
+.param vcore_low={max(0.57,min(vdd-push_step/2,0.66-push_step))}
+.param vcore_high={vcore_low+push_step}
+.meas tran step_v param='vcore_high-vcore_low'
 
 * SUPPLIES
 * The frequency settles after the step with up to 74 ns (slow corner; 72 ns at ss, 0 C, res high, VDDC

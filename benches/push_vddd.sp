@@ -7,6 +7,7 @@ dill-tank frequency pushing by the logic rail at mid control
 * Every corner steps VDDD across the whole logic range, so the corner's own vddd is left unused here.
 .param vlogic_low=1.62
 .param vlogic_high=1.98
+.meas tran step_v param='vlogic_high-vlogic_low'
 
 * CODE BITS
 .param bit3={floor(code/8)}

@@ -23,15 +23,15 @@ DRIFT_SHARE = 0.1
 # moves the figure by well under 1 MHz/V. The core rail keeps the measured shift alone.
 LEAST_SHIFT_HZ_PER_V = {"vddc": 0.0, "vddd": 10e6}
 
-# step that each deck applies, in V
-STEP_V = {"vddc": 0.03, "vddd": 0.36}
 
 
-def check_step(rail, v_low, v_high):
+def check_step(rail, v_low, v_high, step):
     """Refuse supply points that are not the deck's step, such as a failed meas's stale value."""
-    if abs((v_high - v_low) - STEP_V[rail]) > 0.1 * STEP_V[rail]:
+    if step <= 0:
+        raise MeasureError(f"the deck's {rail} step of {step * 1e3:.1f} mV is not a step up")
+    if abs((v_high - v_low) - step) > 0.1 * step:
         raise MeasureError(f"{rail} reads {v_low:.4f} V and {v_high:.4f} V in its windows, not the deck's "
-                           f"{STEP_V[rail] * 1e3:.0f} mV step")
+                           f"{step * 1e3:.0f} mV step")
 
 
 def settled_frequencies(time, value, windows, least_shift=0.0):
@@ -54,7 +54,7 @@ def main():
 
     time, (vdiff,) = read_transient("push.txt", 1, END_S)
     v_low, v_high = log_value(f"{rail}_low_v"), log_value(f"{rail}_high_v")
-    check_step(rail, v_low, v_high)
+    check_step(rail, v_low, v_high, log_value("step_v"))
     least_shift = LEAST_SHIFT_HZ_PER_V[rail] * abs(v_high - v_low)
     f_low, f_high = settled_frequencies(time, vdiff, (LOW_WINDOW, HIGH_WINDOW), least_shift)
     f_early = fit_frequency(time, vdiff, *EARLY_WINDOW)
