@@ -100,65 +100,73 @@ rect metal2 [expr {$x + 0.44}] [expr {$middle - 0.13}] [expr {$x + 1.68}] [expr 
 drop [expr {$x - 0.115}] [expr {$x + 0.115}] 0.1 vss
 
 # RESISTORS
-# top terminals and guard ring on VSS; the foot's four legs join at both ends
-foreach {x device name length legs net} {37.5 res_high_po_0p35 xfoot 7.4 4 foot 42.5 res_high_po_1p41 xvb 19.9 1 vb} {
-    place $x 0 $device $name l $length nx $legs viagl 100
-    set right [expr {$legs == 1 ? 0.8 : 0.615 + 0.83 * ($legs - 1) + 0.25}]
+# top terminal and guard ring on VSS
+foreach {x name length net} {37.5 xfoot 7.55 foot 41.5 xvb 19.8 vb} {
+    place $x 0 res_high_po_1p41 $name l $length viagl 100
     set link [expr {$length + 3.35}]
-    rect metal1 [expr {$x - 0.115}] $link [expr {$x + $right}] [expr {$link + 0.5}]
+    rect metal1 [expr {$x - 0.115}] $link [expr {$x + 0.8}] [expr {$link + 0.5}]
     drop [expr {$x - 0.115}] [expr {$x + 0.115}] 0.1 vss
-    if {$legs == 1} {
-        drop [expr {$x + 1.0}] [expr {$x + 1.5}] 0.7 $net
-    } else {
-        rect metal1 [expr {$x + 0.615}] 0.595 [expr {$x + $right}] 1.0
-        drop [expr {$x + 1.5}] [expr {$x + 1.8}] 0.7 $net
-    }
+    drop [expr {$x + 1.0}] [expr {$x + 1.5}] 0.7 $net
 }
 
 # PMOS COPIES
-# seven two-finger units: dummy, VB, VG, diode, VG, VG, dummy
-set x 47.0
+# eight two-finger units: dummy, VB, VG, diode, VG, diode, VG, dummy
+set x 46.5
 set width 4
-set fingers 14
+set fingers 16
 set gate [expr {$width + 0.68}]
 place $x 0 pfet_01v8 copies w $width l 1 nf $fingers topc 1 botc 0 guard 1 viagl 100 viagr 100
-set drains {1 vddd 3 vb 5 vg 7 pbias 9 vg 11 vg 13 vddd}
+set drains {1 vddd 3 vb 5 vg 7 pbias 9 vg 11 pbias 13 vg 15 vddd}
 for {set s 0} {$s <= $fingers} {incr s} {
     set x0 [expr {$x + 0.455 + $pitch * $s}]
     set net [expr {$s % 2 == 0 ? "vddd" : [dict get $drains $s]}]
     drop $x0 [expr {$x0 + 0.23}] 0.6 $net
 }
-rect metal1 [expr {$x + 0.735 + $pitch * 2}] $gate [expr {$x + 1.695 + $pitch * 11}] [expr {$gate + 0.23}]
-set x0 [expr {$x + 0.455 + $pitch * 7}]
-rect metal1 $x0 [expr {$width + 0.4}] [expr {$x0 + 0.23}] [expr {$gate + 0.07}]
+rect metal1 [expr {$x + 0.735 + $pitch * 2}] $gate [expr {$x + 1.695 + $pitch * 13}] [expr {$gate + 0.23}]
+foreach s {7 11} {
+    set x0 [expr {$x + 0.455 + $pitch * $s}]
+    rect metal1 $x0 [expr {$width + 0.4}] [expr {$x0 + 0.23}] [expr {$gate + 0.07}]
+}
 
 # dummy gates to the end strips, end strips to the ring
 set x1 [expr {$x + 0.455 + $pitch * $fingers}]
 rect metal1 [expr {$x + 0.455}] [expr {$width + 0.4}] [expr {$x + 0.685}] [expr {$gate + 0.23}]
 rect metal1 [expr {$x + 0.455}] $gate [expr {$x + 1.695 + $pitch}] [expr {$gate + 0.23}]
-rect metal1 [expr {$x + 0.735 + $pitch * 12}] $gate [expr {$x1 + 0.23}] [expr {$gate + 0.23}]
+rect metal1 [expr {$x + 0.735 + $pitch * 14}] $gate [expr {$x1 + 0.23}] [expr {$gate + 0.23}]
 rect metal1 $x1 [expr {$width + 0.4}] [expr {$x1 + 0.23}] [expr {$gate + 0.23}]
 rect metal1 [expr {$x - 0.115}] 1.3 [expr {$x + 0.685}] 1.7
 rect metal1 $x1 1.3 [expr {$x1 + 0.8}] 1.7
 
-# COPY CASCODE
-# Eight 10 x 4 um fingers above the decoupling caps. Odd strips are drains on PBIAS, even strips
-# sources on the copy's drain; the terminals come down in metal1 under the caps, and the gate line
-# crosses the ring's right side, which has no metal1, to come down beside it.
-set x 89.0
+# COPY CASCODE, START COPY AND VG PRECHARGE
+# Above the decoupling caps, whose plates leave metal1 free, so the terminals come down to their
+# tracks in metal1 beneath them. The cascode's odd strips are drains on PBIAS and its even strips
+# sources on the copy's drain; its gate line crosses the ring's right side, which has no metal1.
 set y 13.0
-set pitch_long 4.29
-set fingers 8
-place $x $y nfet_01v8_lvt cascode w 10 l 4 nf $fingers topc 1 botc 0 guard 1 viagl 100
+set x 89.0
+set fingers 4
+place $x $y nfet_01v8_lvt cascode w 10 l 1 nf $fingers topc 1 botc 0 guard 1 viagl 100
 for {set s 0} {$s <= $fingers} {incr s} {
-    set x0 [expr {$x + 0.455 + $pitch_long * $s}]
+    set x0 [expr {$x + 0.455 + $pitch * $s}]
     drop $x0 [expr {$x0 + 0.23}] [expr {$y + 0.6}] [expr {$s % 2 == 0 ? "copy" : "pbias"}]
 }
 set top [expr {$y + 10.635}]
-set column [expr {$x + 0.455 + $pitch_long * $fingers + 0.92}]
+set column [expr {$x + 0.455 + $pitch * $fingers + 0.92}]
 rect metal1 [expr {$x + 0.735}] $top [expr {$column + 0.3}] [expr {$top + 0.23}]
-drop $column [expr {$column + 0.3}] [expr {$top + 0.23}] ibias
+drop $column [expr {$column + 0.3}] [expr {$top + 0.23}] vg
 drop [expr {$x - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.1}] vss
+
+# left strip is the source, tied to the ring
+foreach {x device name width length source drain gate pad ringtop ringright} {
+    98.0  nfet_01v8_lvt xstart     2    1 vss  pbias ibias {0.735 2.635 1.695 2.865} 3.345 2.515
+    102.5 pfet_01v8     xprecharge 0.42 8 vddd vg    en    {0.735 1.1 8.695 1.33}    1.87  9.43
+} {
+    place $x $y $device $name w $width l $length nf 1 topc 1 botc 0 guard 1 viagl 100
+    set x1 [expr {$x + 0.455 + $length + 0.29}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y + 0.55}] [expr {$x + 0.685}] [expr {$y + 0.85}]
+    drop [expr {$x + 0.455}] [expr {$x + 0.685}] [expr {$y + 0.6}] $source
+    drop $x1 [expr {$x1 + 0.23}] [expr {$y + 0.6}] $drain
+    gatedrop $x $y $pad $ringtop $ringright $gate
+}
 
 # ENABLE AND CLAMPS
 # left strip is the source, tied to the ring

@@ -1,4 +1,4 @@
-* Topology: NMOS tail mirror 2:17 with EN gate clamp, self-cascoded copy into a PMOS mirror, PMOS-fed replica VG bias and resistor VB bias
+* Topology: NMOS tail mirror 2:17 with EN gate clamp, cascoded copy into a PMOS mirror, PMOS-fed replica VG bias and resistor VB bias
 .subckt vco_tail tail vg vb ibias en vddd vss
 
 * ENABLE
@@ -32,34 +32,33 @@ xtail16 tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd
 xdecouple_mirror ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ filters IBIAS noise ahead of the tail
 
 * PMOS COPIES
-* The copy feeding the PMOS diode stands under a long lvt cascode on the same gate, which takes up the
-* logic rail's swing, so that VG follows VDDD by 14 to 19 mV/V instead of 41 to 60 mV/V. The stack
-* passes about 24 uA, and each PMOS unit carries that much.
-xcopy0 copy ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ two mirror units, drain held near 40 mV by the cascode
+* The copy feeding the PMOS diode stands under a cascode gated from VG, which takes up the logic rail's
+* swing, so that VG follows VDDD by 10 to 15 mV/V instead of 41 to 60 mV/V. The cascode's gate makes the
+* loop regenerative with a state at zero current, so a small plain copy keeps current in the PMOS diode
+* and VG is precharged through a weak pfet while EN is low, which lets the loop come up at once.
+xcopy0 copy ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ two mirror units, about 47 uA
 xcopy1 copy ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ second unit
-xcascode pbias ibias copy vss sky130_fd_pr__nfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ eight 10 x 4 um fingers, long for output resistance
-xpdiode pbias pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 24 uA unit, wide to leave the cascode 0.29 V at ss, 0 C, 1.62 V
-xpvg0 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 24 uA unit, 72 uA into the replica
+xcascode pbias vg copy vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ holds the copy's drain near 0.2 V
+xstart pbias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA plain copy, no state with the PMOS diode off
+xprecharge vg en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 1 uA, VG near 0.4 V while disabled
+xpdiode0 pbias pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 25 uA unit, wide to leave the cascode headroom at ss, 0 C, 1.62 V
+xpdiode1 pbias pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ second diode unit
+xpvg0 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 25 uA unit, 74 uA into the replica
 xpvg1 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ second unit
 xpvg2 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ third unit
-xpvb vb pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 24 uA unit into the VB resistor
+xpvb vb pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 25 uA unit into the VB resistor
 
 * PAIR REPLICA
-* Two pair fingers at 36 uA each, over twice the pair's 16 uA, because the copies come in 24 uA units.
+* Two pair fingers at 37 uA each, over twice the pair's 16 uA, because the copies come in 25 uA units.
 * The tail node then sits about 25 mV above the foot, which only adds to the mirror's headroom.
-* The foot is drawn in 0.35 um poly, whose value spreads less over the resistor corners than 1.41 um poly
-* does, so that VG at fast, 70 C and low resistors keeps the pair's gm row while VG at tt is unchanged.
 xreplica0 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ pair finger
 xreplica1 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ pair finger
-xfoot0 foot vss vss sky130_fd_pr__res_high_po w=0.35 l=7.4  $ four legs of about 8.3 kohm, 2.1 kohm and 0.15 V at 72 uA
-xfoot1 foot vss vss sky130_fd_pr__res_high_po w=0.35 l=7.4  $ second leg
-xfoot2 foot vss vss sky130_fd_pr__res_high_po w=0.35 l=7.4  $ third leg
-xfoot3 foot vss vss sky130_fd_pr__res_high_po w=0.35 l=7.4  $ fourth leg
+xfoot foot vss vss sky130_fd_pr__res_high_po w=1.41 l=7.55  $ 2.0 kohm, 0.15 V at 74 uA, at a width that the kit's generator draws
 xdecouple_vg vg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 200 fF against the gate resistors
 
 * VARACTOR BIAS
 * VB is 0.12 V, not 0.2 V. The kit varactor's C-V midpoint lies near 0.48 V of gate over channel,
 * so this value centres the range on VCTRL = 0.6 V.
-xvb vb vss vss sky130_fd_pr__res_high_po w=1.41 l=19.9  $ 4.9 kohm, 0.12 V at 24 uA
+xvb vb vss vss sky130_fd_pr__res_high_po w=1.41 l=19.8  $ 4.9 kohm, 0.12 V at 25 uA
 xdecouple_vb vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 200 fF against the varactor resistors
 .ends vco_tail

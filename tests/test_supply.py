@@ -41,24 +41,25 @@ def test_the_least_shift_still_refuses_a_large_drift():
         settled_frequencies(time, value, (LOW_WINDOW, HIGH_WINDOW), least_shift=3.6e6)
 
 
-def test_supply_points_must_be_the_decks_step():
+def test_supply_points_that_are_the_decks_step():
     check_step("vddc", 0.5848, 0.6148, 0.03)
     check_step("vddc", 0.5698, 0.5797, 0.01)
     check_step("vddd", 1.6197, 1.9796, 0.36)
-    # a meas that failed in the high window and kept the low one's value, the rails swapped, a step down,
-    # the 30 mV step read against a 10 mV deck and the other way round
-    with pytest.raises(MeasureError, match="step"):
-        check_step("vddd", 1.6197, 1.6197, 0.36)
-    with pytest.raises(MeasureError, match="step"):
-        check_step("vddc", 1.6197, 1.9796, 0.03)
-    with pytest.raises(MeasureError, match="step"):
-        check_step("vddd", 1.9796, 1.6197, 0.36)
-    with pytest.raises(MeasureError, match="step"):
-        check_step("vddc", 0.5698, 0.5997, 0.01)
-    with pytest.raises(MeasureError, match="step"):
-        check_step("vddc", 0.5698, 0.5797, 0.03)
-    with pytest.raises(MeasureError, match="not a step up"):
-        check_step("vddc", 0.5797, 0.5698, -0.01)
+
+
+# a meas that failed in the high window and kept the low one's value, the rails swapped, a step down,
+# the 30 mV step read against a 10 mV deck and the other way round, a deck that steps down
+@pytest.mark.parametrize("rail, v_low, v_high, step, message", [
+    ("vddd", 1.6197, 1.6197, 0.36, "step"),
+    ("vddc", 1.6197, 1.9796, 0.03, "step"),
+    ("vddd", 1.9796, 1.6197, 0.36, "step"),
+    ("vddc", 0.5698, 0.5997, 0.01, "step"),
+    ("vddc", 0.5698, 0.5797, 0.03, "step"),
+    ("vddc", 0.5797, 0.5698, -0.01, "not a step up"),
+])
+def test_supply_points_that_are_not_the_decks_step(rail, v_low, v_high, step, message):
+    with pytest.raises(MeasureError, match=message):
+        check_step(rail, v_low, v_high, step)
 
 
 # RIPPLE
