@@ -159,8 +159,8 @@ Minimum, typical and maximum are taken over the three sign-off corners: tt (0.60
 (ss, resistors and capacitors high, 0.57 V, 1.62 V, 0 C) and fast (ff, resistors and capacitors low,
 0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means the analog macro vco_analog simulated
 from its extracted layout as one netlist, with the tank inductor as a lumped model on its pins and every
-rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in a clean clone on 2026-12-26
-(commit 7c84aff). Every figure is after calibration unless it says otherwise.
+rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in a clean clone on 2026-12-27
+(commit 02bc9b4). Every figure is after calibration unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - Source
    * - frequency at code 0, VCTRL 0.6 V, oscillating
      - 2.571
-     - 2.600
+     - 2.601
      - 2.633
      - GHz
      - extracted, model bench at tt (CI run), span bench at slow and fast (``make span``, 2026-12-26, on
@@ -200,9 +200,9 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - GHz
      - as above
    * - highest frequency, code 0 at VCTRL 0.2 V, oscillating
-     - 2.648
-     - 2.691
-     - 2.737
+     - 2.647
+     - 2.693
+     - 2.739
      - GHz
      - extracted, div8_edges bench (CI run)
    * - largest step between neighbouring codes
@@ -214,14 +214,14 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
        model_fit runs
    * - varactor range of the selected code, VCTRL 0.2 to 1.0 V
      - 143
-     - 153
-     - 154
+     - 150
+     - 158
      - MHz
      - extracted, cal bench (CI run)
    * - calibration margin (least distance from 2.40 GHz to an edge of the range, reach included)
-     - 20.8
-     - 40.3
-     - 40.3
+     - 19.9
+     - 38.3
+     - 38.3
      - MHz
      - extracted, cal bench (CI run)
    * - calibration time, EN to DONE
@@ -231,15 +231,15 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - ns
      - extracted, cal bench (CI run), EN 0.5 ns after a REF edge
    * - start-up, EN to 90% of the final swing
-     - 118.7
-     - 137.6
-     - 150.2
+     - 117.1
+     - 122.4
+     - 132.5
      - ns
-     - extracted, startup bench at 20 ps (CI run); 154.7 ns worst over 10 mismatch samples a corner
+     - extracted, startup bench at 20 ps (CI run); 142.0 ns worst over 10 mismatch samples a corner
    * - differential swing, peak to peak
      - 774
      - 827
-     - 876
+     - 874
      - mV
      - extracted, startup bench at 20 ps (CI run)
    * - core tail current
@@ -249,28 +249,36 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - uA
      - extracted vco_tail into 0.15 V (CI run)
    * - pushing by VDDC at mid control, settled
-     - 125
-     - 148
-     - 148
+     - 111
+     - 140
+     - 140
      - MHz/V
      - extracted, push bench (CI run), code 1000
+   * - pushing by VDDC at mid control, settled, largest over the operating conditions
+     -
+     -
+     - 191.0
+     - MHz/V
+     - extracted, push bench with a 10 mV step up from VDDC 0.57 V at ff, 70 C, resistors and capacitors
+       low, VDDD 1.98 V (CI run, row pushing_low_end), code 1000; the slope is steepest at the low end of
+       the core rail (design notes, Pushing)
    * - pushing 15 to 25 ns after a VDDC step
-     - 227
-     - 271
-     - 279
+     - 224
+     - 268
+     - 282
      - MHz/V
      - extracted, push bench (CI run); over the specification's 200 MHz/V, so VDDC ripple above a few MHz
        must be small (Supply ripple, below)
    * - pushing by VDDD from 1.62 to 1.98 V, settled
-     - 2.2
-     - 3.5
-     - 4.4
+     - 0.4
+     - 0.9
+     - 1.9
      - MHz/V
      - extracted, push_vddd bench (CI run), code 1000
    * - pushing 15 to 25 ns after that VDDD step
-     - 0.8
-     - 0.9
-     - 2.2
+     - 0.6
+     - 1.1
+     - 2.5
      - MHz/V
      - as above
    * - phase noise at 1 MHz offset
@@ -281,10 +289,10 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - estimate: Leeson from .noise and the tank Q, extracted, pn bench (CI run)
    * - total power after DONE
      -
-     - 2.10
+     - 2.09
      -
      - mW
-     - extracted, cal bench at tt (CI run): 1.64 mW of the transistors' supplies plus 0.46 mW
+     - extracted, cal bench at tt (CI run): 1.63 mW of the transistors' supplies plus 0.46 mW
        estimated for the logic by the flow at the typical corner
    * - buffer bias-loop phase margin
      - 82.3
@@ -312,23 +320,22 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - extracted buffer, buffer_headroom bench (CI run), lo_n side up to 0.2 fF below lo_p
    * - model against transistors, every code at mid control
      -
-     - 2.79
+     - 2.72
      -
      - MHz
      - model and extracted macro, model bench at tt (CI run), largest difference
    * - model against transistors at VCTRL 0.2 / 1.0 V, codes 0000, 1000 and 1111
      -
-     - 5.95 / 1.38
+     - 6.18 / 1.41
      -
      - MHz
      - as above, largest difference at each end
    * - DIV8 edges lost or added through eight switches of bank bit 3
      - 0
      - 0
-     - 2
+     - 0
      - edges
-     - extracted, buffer_switch bench (CI run), switches at LO phases spread over the period; 2 at slow, over the
-       project's row of 0, which stands in signoff/pending
+     - extracted, buffer_switch bench (CI run), switches at LO phases spread over the period
    * - tank cycles lost or added at DIV8 at the highest frequency
      - 0
      - 0
@@ -361,8 +368,10 @@ which covers an oscillator of 2.96 GHz:
      - 0
 
 The specification's limits on these figures and their status are in the README's results table. The
-settled pushing meets the 200 MHz/V limit and misses the 100 MHz/V stretch goal, which a lower gate bias would
-meet only at the cost of the pair's start-up margin at fast (design notes, Pushing). The early pushing
+settled pushing meets the 200 MHz/V limit. Its largest figure is 191.0 MHz/V, at ff, 70 C, VDDC 0.57 V and
+VDDD 1.98 V, of the runs over tt, ss and ff, 0 and 70 C and both ends of the logic rail at the low end of the
+core rail, where the slope is steepest (design notes, Pushing). It misses the 100 MHz/V stretch goal, which a
+lower gate bias would meet only at the cost of the pair's start-up margin at fast. The early pushing
 misses 200 MHz/V; the regulated mode of a later release is its fix.
 
 Supply ripple
@@ -380,27 +389,27 @@ scales with the deviation allowed.
      - Pushing (MHz/V)
      - Largest VDDC ripple (mV peak)
    * - 0.1
-     - 148
-     - 0.68
+     - 140
+     - 0.71
    * - 1
-     - 162
-     - 0.62
+     - 157
+     - 0.64
    * - 3
-     - 230
+     - 231
      - 0.43
    * - 10
      - 344
      - 0.29
    * - 30
-     - 374
+     - 372
      - 0.27
    * - 100
-     - 378
-     - 0.26
+     - 376
+     - 0.27
 
 Every figure is the transfer fitted to the push bench's step at tt in the CI run (``python3 -m
-measure.ripple --transfer`` on its push runs): 147.4 MHz/V settled, 378.3 MHz/V at the step and a time
-constant of 31.2 ns. At slow and fast the same fit gives 0.40 and 0.53 mV at 3 MHz and 0.28 and 0.34 mV at
+measure.ripple --transfer`` on its push runs): 139.7 MHz/V settled, 375.9 MHz/V at the step and a time
+constant of 32.9 ns. At slow and fast the same fit gives 0.40 and 0.53 mV at 3 MHz and 0.28 and 0.33 mV at
 10 MHz. ``make ripple`` (a 5.0 mV peak sine on VDDC, the LO's deviation read cycle by cycle) was not run on
 the macro extracted whole; on the extracted core it read 1 to 2% below the fit of its own CI run. A supply
 that cannot meet these limits needs the regulated mode of a later release.

@@ -633,6 +633,135 @@ stretch goal is therefore traded against the pair's start-up row, as it was at 5
 signoff/pending. An amplitude loop, or a core rail that does not move with the board (the regulated mode),
 removes the path.
 
+Low end of the core rail
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The push bench steps VDDC by 30 mV at each sign-off corner's own rail, so at fast it read 0.63 to 0.66 V,
+where the slope is least. Read as the slope over 0.57 to 0.58 V, the settled pushing missed the
+specification's 200 MHz/V at ff, 70 C, low resistors and capacitors, VDDD 1.98 V: 209.6 MHz/V on the macro
+extracted whole (``signoff run signoff/dill_tank_push_low.toml``, 2026-12-26), and 189.5 MHz/V with VDDD
+at 1.62 V. The crossing run that had read 182 MHz/V there (Crossings, below) used the bench's 30 mV step on
+the core extracted before the macro was drawn whole. That configuration now holds this point with a 10 mV
+step as the row pushing_low_end.
+
+The cause was separated with ``signoff sim`` runs of the push bench at that point (scratch copies of the
+project, 2026-12-26):
+
+- The buffer. An edited copy of the extracted netlist that fed the buffer's input pair the tank's swing at
+  a fixed 0.575 V common mode, with 10 fF in its place on each tank node, read 208.9 MHz/V. The buffer's
+  share is under 1 MHz/V.
+- VG. A current drawn out of VG in the bench (3, 6 and 12 uA) lowered it by 8.6, 17.3 and 35.0 mV and read
+  197.0, 185.3 and 163.8 MHz/V, about 1.35 MHz/V per mV. VG rose by 15.0 mV from VDDD 1.62 to 1.98 V, and
+  at equal VG the two logic-rail levels read within about 1 MHz/V, so the logic rail acts through VG alone.
+- The copies. The NMOS copy that feeds the PMOS diode had its drain at VDDD less the diode's Vsg, 0.27 V at
+  ff, 70 C and 1.62 V and 0.18 V at ss, 0 C, in its knee. Its current rose by 6.4% across the logic range
+  and the PMOS copies added under 1% (DC sweeps of the tail alone).
+
+The pair's gm row sets the floor. At the same crossing with VDDD at 1.62 V it read 3.2865 mS at a VG of
+730 mV and falls by about 0.002 mS per mV of VG (``signoff sim signoff/crossings/vco_pair.toml pair`` on a
+copy whose pair bench carried the same sink), so VG may neither rise with VDDD nor fall at 1.62 V. VG and VB
+at tt are held as well, because the bank span rows at tt have 0.2 and 1.4 MHz of slack.
+
+- First fix, a self-cascode. A long lvt device (eight 10 x 4 um fingers) on the copy's own gate line above
+  the two copy units held their drain near 40 mV, and the stack passed about 24 uA. It met the row
+  (193.1 MHz/V, CI run of 2026-12-26 on 6846ad9), but start-up slowed by about 29 ns in that run (t90 166.5,
+  177.6 and 155.8 ns at tt, slow and fast, 183.5 ns worst sample) and reached 196.1 ns at ss, 70 C, VDDC
+  0.66 V, VDDD 1.98 V (``signoff sim signoff/crossings/dill_tank.toml startup``). The startup bench's
+  waveforms at tt showed why: the long device formed its channel at EN before the copy below it conducted,
+  drew charge out of PBIAS, which rose to 2.25 V, and the stack's 24 uA then pulled PBIAS down, so that it
+  reached half its swing 29 ns later than before and VG followed.
+- The fix. A 40 x 1 um lvt cascode gated from VG holds the copy units' drain near 0.2 V, so they stay
+  saturated at about 47 uA while the cascode takes up the logic rail's swing. With its gate on VG the loop is
+  regenerative and has an operating point with no current at all, which the pair bench's operating point
+  found at fast until a 2 x 1 um plain copy was added beside the cascode: it keeps about 2.5 uA in the PMOS
+  diode whatever VG. A weak pfet (0.42 x 8 um) precharges VG to about 0.4 V while EN is low, so the loop
+  comes up at the enable edge. The PMOS mirror is two diode units, three VG units and one VB unit, 8 um each
+  so that the cascode keeps its headroom at ss, 0 C and 1.62 V. The foot is one 1.41 um leg of 7.55 um and
+  the VB resistor 19.8 um. VG now follows VDDD by 10 to 15 mV/V instead of 41 to 60, and VB by 4 to 7 mV/V
+  instead of 19 to 30.
+
+The tail and the macro are redrawn with DRC zero and LVS matched. Figures on the schematic tail into
+0.15 V (``signoff sim signoff/vco_tail.toml tail --schematic``, likewise the crossings configuration):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - VG before / after (mV)
+     - VB before / after (mV)
+   * - ff, 70 C, 0.57 V, VDDD 1.62 V
+     - 732.6 / 731.4
+     - 102.7 / 104.5
+   * - ff, 70 C, 0.57 V, VDDD 1.98 V
+     - 747.9 / 735.0
+     - 109.9 / 105.9
+   * - tt
+     - 808.0 / 802.5
+     - 118.8 / 118.9
+   * - slow
+     - 856.7 / 862.4
+     - 123.8 / 130.1
+
+Settled pushing over 0.57 to 0.58 V on the macro extracted whole, code 1000, mid control, before the fix
+(scratch copies) and after it (``signoff run signoff/dill_tank_push_low.toml`` at the crossing, scratch
+``signoff sim`` of the same deck at the other points), 2026-12-26 and 27. Resistors and capacitors are low
+with ff, high with ss and typical with tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - VDDD 1.62 V, before / after (MHz/V)
+     - VDDD 1.98 V, before / after (MHz/V)
+   * - ff, 70 C
+     - 189.5 / 186.6
+     - 209.6 / 191.0
+   * - ff, 0 C
+     - not run / 173.1
+     - 197.8 / 175.8
+   * - tt, 70 C
+     - not run / 176.2
+     - 197.1 / 183.1
+   * - tt, 27 C
+     - not run / 169.4
+     - 190.3 / 174.8
+   * - tt, 0 C
+     - not run / 164.8
+     - not run / 171.6
+   * - ss, 70 C
+     - not run / 151.6
+     - 167.6 / 166.5
+   * - ss, 0 C
+     - not run / 147.6
+     - not run / 150.7
+
+At ff, 70 C and VDDD 1.98 V the slope falls to 150.6 MHz/V over 0.605 to 0.615 V and 101.1 MHz/V over
+0.65 to 0.66 V (the same deck), so the low end of the core rail bounds it. The largest settled pushing over
+the operating conditions is therefore 191.0 MHz/V, at ff, 70 C, the low end of the core rail and the high
+end of the logic rail.
+
+The other rows that this work touches, from the CI run of 2026-12-27 on 02bc9b4 against the CI run of
+2026-12-26 on 7c84aff:
+
+- start-up, 122.4, 132.5 and 117.1 ns at tt, slow and fast against 137.6, 150.2 and 118.7 (worst mismatch
+  sample 142.0 against 154.7), faster because VG starts from its precharge; 129.9 ns at ss, 70 C, 0.66 V,
+  1.98 V;
+- the pair's row, 3.284 mS at ff, 70 C, 0.57 V, 1.62 V (3.2865 before) and 3.69, 3.93 and 3.30 mS at tt,
+  slow and fast;
+- the push bench's own figures, 140.4, 135.8 and 110.8 MHz/V settled at tt, slow and fast against 148, 128
+  and 125, and 268.0, 281.9 and 223.9 MHz/V early against 271, 279 and 227. The slow figure rose by 6%,
+  because VG at slow no longer sags at VDDD 1.62 V, where the old copy sat deepest in its knee;
+- pushing by VDDD, 0.95, 1.94 and 0.45 MHz/V settled against 3.5, 2.2 and 4.4;
+- calibration, codes 0111, 0100 and 1001 with 38.3, 33.4 and 19.9 MHz of margin against 0110, 0101 and 1001
+  with 40.3, 33.1 and 20.8. At tt code 0111 held 74.9 tank cycles in its last window and counted 75, so
+  the search kept it, with 2.40 GHz 10.5 MHz above its mid-control frequency;
+- buffer_switch_edges, 0 at every corner against 2 at slow (The analog macro drawn whole, below).
+
+Other ways were tried on the tail alone first and dropped: longer plain copies change their ratio to the
+L = 1 um reference and still sit in the knee, lvt PMOS diodes lift the copy's drain but leave VG moving
+18 mV, and a cascode biased from a resistor-fed nfet_01v8 diode moves its own bias by 60 mV or more across
+the logic range.
+
 Start-up seed
 -------------
 
@@ -780,8 +909,8 @@ whole, below); only the tank inductor stays a lumped model.
    * - vco_tail
      - one diffusion, dummy, two copy units, eight tail units, two reference units, nine tail units, dummy;
        the PMOS copies interdigitated about their diode with dummies, the replica (two 7 x 0.2 um fingers)
-       beside the mirror
-     - 5063
+       beside the mirror; the copy's cascode, the start copy and the VG precharge above the decoupling MIMs
+     - 5219
      - tail current 350 to 400 uA into 0.15 V
    * - vco_buffer
      - the pair as one diffusion in its own well on the tail, dummy, AABBAABB in two-finger units (A on
@@ -1360,8 +1489,11 @@ Failures met while drawing the macro:
   The buffer's own bench, with steps of an ideal drive, loses none at any corner, and the cal bench makes no
   wrong decision at slow, so the search itself is not hurt in that run. The cause is not separated: the
   feedback resistor's change from 400 to 20 kohm, which loads stage_in more, and the drawn wiring between the tank and the buffer are both candidates, and the bench was not run on
-  the macro with the 400 kohm buffer. The row stands in signoff/pending with its figure, and no fix has
-  been tried.
+  the macro with the 400 kohm buffer. In the CI run of 2026-12-26 on 6846ad9 (bias copy self-cascoded) it
+  lost 1 edge at slow, and in the CI run of 2026-12-27 on 02bc9b4 (bias copy cascoded from VG, Pushing, Low
+  end of the core rail) none at any corner, so the row is met and out of signoff/pending. Those changes
+  moved VG and VB at slow by a few mV, and no run has separated which part of them the buffer's edges
+  follow, so the row's margin at slow is not known.
 
 Crossings
 ---------
@@ -1534,7 +1666,8 @@ At the first crossing run of the 500 uA core two blocks missed their rows and we
 70 C, 0.57 V (3.22 mS with 20 x 20 um coupling MIMs, then 22 x 22 um) and the bank at ss, 70 C, 0.66 V (Q 39.8
 with 12 um switches, now 14 um).
 
-The pair's row is the tightest at ff, 70 C, 0.57 V (3.29 mS against 3.28), where the weak-inversion gm/Id
+The pair's row is the tightest at ff, 70 C, 0.57 V (3.29 mS against 3.28, 3.284 mS since the bias copy
+was cascoded), where the weak-inversion gm/Id
 at 70 C and the low core rail meet (Core at 0.38 mA). The tail Vds falls to 143 mV with ss transistors and
 low resistors, where the mirror runs in its knee, but the tail still carries 374 uA in the pair's bench.
 
@@ -2392,6 +2525,12 @@ The settled figure has two parts:
   to 4.8 MHz/V, which sets the bias copies' share, switch gates included, at about that much.
 - The bank's off-state pull-ups. They add with the number of units off: 2.0 to 2.9 MHz/V more at code 0000
   than at 1111, and 0.2 to 1.2 MHz/V more at code 1000.
+
+These runs were made before the bias copy was cascoded (Pushing, Low end of the core rail). On the
+tail alone VG now rises by 10 to 15 mV and VB by 4 to 7 mV per volt of VDDD (``signoff sim
+signoff/vco_tail.toml tail --schematic`` at tt and slow, and the crossing configuration, each with ``--at vddd=1.62`` and
+``--at vddd=1.98``). The pushing_vddd rows'
+figures on that circuit are in the README.
 
 The switch gates cannot be told apart from the bias copies in these runs, since no code has the gates at
 VDDD without the copies. The early figure is small because the window falls where two paths cancel: within

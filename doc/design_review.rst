@@ -336,3 +336,9 @@ column "Run" says whether that bench has been run on the current circuit, and wh
        figure names a run on the current circuit.
      - tank bench (make tank); datasheet
      - tank bench on the CI run's commit, 2026-12-25; datasheet figures from that CI run
+   * - D13
+     - Pushing over VDDC 0.57 to 0.58 V read 209.6 MHz/V at ff, 70 C, VDDD 1.98 V.
+     - moderate
+     - The bias copy, cascoded from VG, keeps VG off VDDD.
+     - row pushing_low_end
+     - CI run of 2026-12-27: 191.0 MHz/V

@@ -26,7 +26,7 @@ varactor range before the radio's PLL takes the control voltage.
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone on 2026-12-26 (commit 7c84aff),
+The figures below are from `.ci/run` in a clean clone on 2026-12-27 (commit 02bc9b4),
 which runs `signoff run` on each configuration in signoff/, at the corners tt (0.60 V,
 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V, 1.62 V, 0 C) and fast (ff, res and cap low, 0.66 V,
 1.98 V, 70 C). Every whole-macro row is simulated on the analog macro vco_analog extracted whole (pair,
@@ -34,50 +34,52 @@ varactors, bank, bank drivers, tail, buffer, divider, tank bus, supply grid and 
 fed through the chip's grid (0.5 ohm and 1 nH). The tank inductor stays a lumped model on the macro's pins,
 which is why the tool labels the whole-macro rows "Schematic of tank_inductor". Mismatch rows give the
 range over their 10 fixed-seed samples. The datasheet gives the same figures as minimum, typical and maximum.
-That run ended in SIGNOFF FAIL for the whole macro's configuration on buffer_switch_edges at slow, first seen
-there; the row has since been added to `signoff/pending`, and every other configuration passed.
+That run ended in SIGNOFF FAIL for the whole macro's configuration only because buffer_switch_edges, then
+listed in `signoff/pending`, lost no edge at any corner; the row has since been taken off the list, and every
+other configuration passed.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
-| tuned_typical | margin at least 10 MHz, tt only | 40.3 MHz | | | met | extracted macro, cal bench (code 0110, 2.4153 GHz at mid control) |
+| tuned_typical | margin at least 10 MHz, tt only | 38.3 MHz | | | met | extracted macro, cal bench (code 0111, 2.3895 GHz at mid control) |
 | calibration_time | at most 1500 ns | 1406.3 ns | 1406.3 ns | 1406.2 ns | met | extracted macro, cal bench, EN 0.5 ns after a REF edge |
-| calibration_margin | at least 10 MHz | 40.3 MHz | 33.1 MHz | 20.8 MHz | met | extracted macro, cal bench (codes 0110, 0101 and 1001) |
-| startup | at most 200 ns | 137.6 ns | 150.2 ns | 118.7 ns | met | extracted macro, startup bench |
-| startup_mismatch | at most 200 ns, 10 samples | 130.8 to 139.3 ns | 145.7 to 154.7 ns | 116.0 to 121.4 ns | met | extracted macro, startup bench |
-| swing | at least 300 mV | 827 mV | 774 mV | 876 mV | met | extracted macro, startup bench |
-| pushing | at most 200 MHz/V | 148 MHz/V | 128 MHz/V | 125 MHz/V | met | extracted macro, push bench |
-| pushing_stretch | at most 100 MHz/V (stretch) | 148 MHz/V | 128 MHz/V | 125 MHz/V | missed, gates nothing | extracted macro, push bench |
-| power | at most 2.8 mW, tt only | 2.10 mW | | | met | extracted macro, cal bench, with 0.46 mW of logic estimated by the flow |
+| calibration_margin | at least 10 MHz | 38.3 MHz | 33.4 MHz | 19.9 MHz | met | extracted macro, cal bench (codes 0111, 0100 and 1001) |
+| startup | at most 200 ns | 122.4 ns | 132.5 ns | 117.1 ns | met | extracted macro, startup bench |
+| startup_mismatch | at most 200 ns, 10 samples | 112.8 to 130.1 ns | 123.5 to 142.0 ns | 109.0 to 124.3 ns | met | extracted macro, startup bench |
+| swing | at least 300 mV | 827 mV | 774 mV | 874 mV | met | extracted macro, startup bench |
+| pushing | at most 200 MHz/V | 140 MHz/V | 136 MHz/V | 111 MHz/V | met | extracted macro, push bench |
+| pushing_stretch | at most 100 MHz/V (stretch) | 140 MHz/V | 136 MHz/V | 111 MHz/V | missed, gates nothing | extracted macro, push bench |
+| power | at most 2.8 mW, tt only | 2.09 mW | | | met | extracted macro, cal bench, with 0.46 mW of logic estimated by the flow |
 | phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -109.3 | -109.5 | -108.9 | met, an estimate | extracted macro, pn bench (Leeson from .noise) |
 | buffer_stability | at least 60 deg | 84.0 deg | 82.3 deg | 87.7 deg | met | extracted buffer, buffer_loop bench, loop opened at the buffer's own ports |
 | buffer_startup | at most 150 ns | 11.2 ns | 19.6 ns | 5.2 ns | met | extracted buffer, buffer_loop bench |
-| model_agreement | at most 10 MHz, tt only | 2.79 MHz | | | met | model against the extracted macro oscillating, model bench |
+| model_agreement | at most 10 MHz, tt only | 2.72 MHz | | | met | model against the extracted macro oscillating, model bench |
 | fsm_bench | 0 failed checks | 0 of 21351 | | | met | logic, fsm bench in Icarus (663 calibrations, 40 with a REF fault) |
 | fsm_reset | 0 unknown outputs | 0 | | | met | logic, reset test in Icarus |
 | flow_violations | 0 | 0 | | | met | logic, stock OpenROAD flow (routing DRC, antenna, unrouted nets) |
 | flow_slack_slow | at least 0 ns | 0.078 ns | | | met | logic, ss_n40C_1v60 Liberty, 5% derate |
 | flow_slack_fast | at least 0 ns | 0.205 ns | | | met | logic, ff_n40C_1v95 Liberty, 5% derate |
-| calibration_after_enable_pulse | at least 10 MHz, tt only | 38.1 MHz | | | met | extracted macro, cal bench with EN low 20 ns in step 1 |
+| calibration_after_enable_pulse | at least 10 MHz, tt only | 38.3 MHz | | | met | extracted macro, cal bench with EN low 20 ns in step 1 |
 | calibration_time_after_enable_pulse | at most 1500 ns from the last EN rise, tt only | 1406.3 ns | | | met | as above |
 | search_decisions_after_enable_pulse | 0, tt only | 0 | | | met | as above |
 | bank_step | at most 40 MHz, tt only | 32.8 MHz | | | met | model fitted in AC to the extracted macro |
 | logic_power_record | -20 to 5% | 0.00% | | | met | logic, flow estimate against flow/logic_power.txt |
 | search_decisions | 0 | 0 | 0 | 0 | met | extracted macro, cal bench: steps whose count differs by one or more from the tank's cycles over 8 in its window |
 | search_error_flag | CAL_ERR low | low | low | low | met | extracted macro, cal bench |
-| buffer_switch_edges | 0 | 0 | 2 | 0 | not met at slow, in signoff/pending | extracted macro, buffer_switch bench: edges lost or added through eight bank switches |
+| buffer_switch_edges | 0 | 0 | 0 | 0 | met | extracted macro, buffer_switch bench: edges lost or added through eight bank switches |
 | buffer_tail_headroom | at least 100 mV | 395 mV | 219 mV | 530 mV | met | extracted buffer, buffer_headroom bench: the buffer tail's Vsd less its Vdsat, on the divider with the tank at rest |
-| div8_edges | 0 | 0 | 0 | 0 | met | extracted macro, div8_edges bench: tank cycles lost or added at DIV8 at code 0000 and VCTRL 0.2 V (2.691, 2.648 and 2.737 GHz) |
-| bank_span_top | at least 2.60 GHz, tt only | 2.6002 GHz | | | met | extracted macro, model bench: code 0000 oscillating at mid control |
+| div8_edges | 0 | 0 | 0 | 0 | met | extracted macro, div8_edges bench: tank cycles lost or added at DIV8 at code 0000 and VCTRL 0.2 V (2.693, 2.647 and 2.739 GHz) |
+| bank_span_top | at least 2.60 GHz, tt only | 2.6013 GHz | | | met | extracted macro, model bench: code 0000 oscillating at mid control |
 | bank_span_bottom | at most 2.20 GHz, tt only | 2.1986 GHz | | | met | extracted macro, model bench: code 1111 oscillating at mid control |
-| model_control_low | at most 10 MHz, tt only | 5.95 MHz | | | met | model against the extracted macro oscillating at VCTRL 0.2 V, worst of codes 0000, 1000 and 1111 |
-| model_control_high | at most 10 MHz, tt only | 1.38 MHz | | | met | the same at VCTRL 1.0 V |
-| pushing_early | at most 200 MHz/V | 271 MHz/V | 279 MHz/V | 227 MHz/V | not met, in signoff/pending | extracted macro, push bench: 15 to 25 ns after the VDDC step |
-| pushing_vddd | at most 10 MHz/V | 3.5 MHz/V | 2.2 MHz/V | 4.4 MHz/V | met | extracted macro, push_vddd bench: VDDD stepped from 1.62 to 1.98 V, code 1000 |
-| pushing_vddd_early | at most 10 MHz/V | 0.9 MHz/V | 0.8 MHz/V | 2.2 MHz/V | met | the same, 15 to 25 ns after the step |
+| model_control_low | at most 10 MHz, tt only | 6.18 MHz | | | met | model against the extracted macro oscillating at VCTRL 0.2 V, worst of codes 0000, 1000 and 1111 |
+| model_control_high | at most 10 MHz, tt only | 1.41 MHz | | | met | the same at VCTRL 1.0 V |
+| pushing_early | at most 200 MHz/V | 268 MHz/V | 282 MHz/V | 224 MHz/V | not met, in signoff/pending | extracted macro, push bench: 15 to 25 ns after the VDDC step |
+| pushing_vddd | at most 10 MHz/V | 0.9 MHz/V | 1.9 MHz/V | 0.4 MHz/V | met | extracted macro, push_vddd bench: VDDD stepped from 1.62 to 1.98 V, code 1000 |
+| pushing_vddd_early | at most 10 MHz/V | 1.1 MHz/V | 2.5 MHz/V | 0.6 MHz/V | met | the same, 15 to 25 ns after the step |
+| pushing_low_end | at most 200 MHz/V, at ff, 70 C, VDDC 0.57 V, VDDD 1.98 V | | | 191.0 MHz/V | met | extracted macro, push bench with a 10 mV step up from VDDC 0.57 V |
 
-The last seventeen rows are the project's own. The EN pulse rows (design review, R4) run in
-signoff/dill_tank_enable_pulse.toml, and the VDDD pushing rows in signoff/dill_tank_corners.toml, beside the
-specification's configuration. search_decisions, search_error_flag and buffer_switch_edges (design
+The last eighteen rows are the project's own. The EN pulse rows (design review, R4) run in
+signoff/dill_tank_enable_pulse.toml, the VDDD pushing rows in signoff/dill_tank_corners.toml and
+pushing_low_end in signoff/dill_tank_push_low.toml, beside the specification's configuration. search_decisions, search_error_flag and buffer_switch_edges (design
 review, D1) hold every search step against the tank's own cycles and the buffer through the bank's largest
 switch. buffer_tail_headroom and div8_edges (design review, D10) hold the buffer's tail out of triode and the
 divider's count at the tank's highest frequency. bank_step holds the specification's 40 MHz step on the model
@@ -87,14 +89,14 @@ specification's 2.20 to 2.60 GHz at mid control oscillating at tt (design review
 band runs from 2.121 to 2.571 GHz and from 2.276 to 2.633 GHz (`make span` on the macro before the buffer's
 20 kohm feedback resistor). The model_control rows compare
 the model at both ends of the control range (D5), and the pushing_early and pushing_vddd rows measure the
-supply paths (D4). Three rows are not met, and all stand in `signoff/pending` with their figures. The pushing
+supply paths (D4). pushing_low_end holds the specification's pushing limit where the settled pushing is
+largest over the operating conditions, as the slope over VDDC 0.57 to 0.58 V at ff, 70 C and VDDD 1.98 V
+(D13); over tt, ss and ff at 0 and 70 C and both ends of the logic rail it reads 191.0 MHz/V at most (design
+notes, Pushing). Two rows are not met, and both stand in `signoff/pending` with their figures. The pushing
 stretch goal: three recorded attempts on the 0.38 mA core (design notes, Pushing) met it only by lowering VG,
 which leaves the pair's own gm row short at fast. The early pushing: VDDC ripple faster than the varactor's
 bias reaches the varactor, and the fix is the regulated mode of a later release; the datasheet gives the
-largest ripple by frequency meanwhile. buffer_switch_edges at slow: on the macro extracted whole the buffer
-loses 2 DIV8 edges through the eight bank switches at slow, first seen in this run, with its cause not yet
-separated (design notes, The analog macro drawn whole); the calibration itself made no wrong decision at
-any corner. The tank bus's 28 fF per side over the plan's 25 fF and the CI time over its 30-minute aim are
+largest ripple by frequency meanwhile. The tank bus's 28 fF per side over the plan's 25 fF and the CI time over its 30-minute aim are
 also listed there.
 
 Each drawn block is also signed off on its own, with zero DRC errors in both decks, an LVS match and one row
@@ -102,14 +104,14 @@ on its extracted netlist (same run):
 
 | Block | Row | Limit | tt | slow | fast | Area |
 |---|---|---|---|---|---|---|
-| vco_pair | effective gm of each device at 2.4 GHz | at least 3.28 mS | 3.70 | 3.92 | 3.32 | 5505 um2 |
-| vco_varactor | smaller share of the swing either side of 0.6 V | at least 0.30 | 0.49 | 0.40 | 0.38 | 2344 um2 |
+| vco_pair | effective gm of each device at 2.4 GHz | at least 3.28 mS | 3.69 | 3.93 | 3.30 | 5505 um2 |
+| vco_varactor | smaller share of the swing either side of 0.6 V | at least 0.30 | 0.49 | 0.38 | 0.38 | 2344 um2 |
 | vco_bank | Q of the switched capacitance at 2.4 GHz | at least 40 | 64.0 | 49.3 | 79.3 | 19622 um2 |
-| vco_tail | tail current into 0.15 V | 350 to 400 uA | 383.4 | 380.6 | 385.4 | 5063 um2 |
+| vco_tail | tail current into 0.15 V | 350 to 400 uA | 383.4 | 380.6 | 385.4 | 5219 um2 |
 | vco_bank_driver | slowest 10-90% edge of the eight lines into the bank's gates | at most 1.0 ns | 0.396 | 0.578 | 0.639 | 514 um2 |
 | vco_buffer | edges lost or added through eight common-mode and amplitude steps of a 2.4 GHz drive | 0 | 0 | 0 | 0 | 3970 um2 |
 | vco_div8 | highest input frequency divided correctly, slow only | at least 3.0 GHz | | 3.2 | | 258 um2 |
-| vco_analog | start-up from EN to 90% of the final swing, the macro extracted whole | at most 200 ns | 137.6 | 150.2 | 118.7 | 140777 um2 (402 x 349.7 um) |
+| vco_analog | start-up from EN to 90% of the final swing, the macro extracted whole | at most 200 ns | 122.4 | 132.5 | 117.1 | 140777 um2 (402 x 349.7 um) |
 
 vco_analog is the analog macro drawn whole: it places the blocks above from their own layouts and adds the
 tank bus, the inductor's pins, the ports, the supply grid with 21 pF of VDDC and 36 pF of VDDD decoupling,
@@ -141,11 +143,12 @@ the row's 150 ns. It stays in the configuration as a listed miss in `signoff/pen
 
 `make typical` runs the cal bench at tt, which on the macro extracted whole took about 21 minutes with two
 other runs beside it (the cal runs of a `signoff run --only faults` on its clean copy, 2026-12-26), and
-ends in a line such as "cal at tt: code 0110, 2.4153 GHz at mid control, margin 40.3 MHz, DONE 1406.3 ns
-after EN, 0 wrong decisions, CAL_ERR low, power 2.10 mW (logic 0.46 mW of it estimated)" (the figures of
+ends in a line such as "cal at tt: code 0111, 2.3895 GHz at mid control, margin 38.3 MHz, DONE 1406.3 ns
+after EN, 0 wrong decisions, CAL_ERR low, power 2.09 mW (logic 0.46 mW of it estimated)" (the figures of
 the tt cal run in the CI run above). `make test` is the test command that CI runs; on this 8-core
-machine it took 129 minutes in the CI run of the results above (with other runs beside it for part of it), over the 30 minutes that CI aims at, which stands
-in `signoff/pending` (design notes, CI time and sign-off runs).
+machine it took 77 minutes in the CI run of the results above, with 14 other ngspice runs beside it for its
+first 45 minutes, and 52 minutes alone in the CI run on 6846ad9, over the 30 minutes that CI aims at, which
+stands in `signoff/pending` (design notes, CI time and sign-off runs).
 Other targets, with their time on this machine (times before the macro was drawn whole are marked "core"; the
 long transients now take about twice as long):
 
