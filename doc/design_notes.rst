@@ -674,7 +674,7 @@ at tt are held as well, because the bank span rows at tt have 0.2 and 1.4 MHz of
   saturated at about 47 uA while the cascode takes up the logic rail's swing. With its gate on VG the loop is
   regenerative and has an operating point with no current at all, which the pair bench's operating point
   found at fast until a 2 x 1 um plain copy was added beside the cascode: it keeps about 2.5 uA in the PMOS
-  diode whatever VG. A weak pfet (0.42 x 8 um) precharges VG to about 0.4 V while EN is low, so the loop
+  diode whatever VG. A weak pfet (0.42 x 8 um) precharges VG to 0.4 to 0.5 V while EN is low, so the loop
   comes up at the enable edge. The PMOS mirror is two diode units, three VG units and one VB unit, 8 um each
   so that the cascode keeps its headroom at ss, 0 C and 1.62 V. The foot is one 1.41 um leg of 7.55 um and
   the VB resistor 19.8 um. VG now follows VDDD by 10 to 15 mV/V instead of 41 to 60, and VB by 4 to 7 mV/V
@@ -745,7 +745,7 @@ The other rows that this work touches, from the CI run of 2026-12-27 on 02bc9b4 
 
 - start-up, 122.4, 132.5 and 117.1 ns at tt, slow and fast against 137.6, 150.2 and 118.7 (worst mismatch
   sample 142.0 against 154.7), faster because VG starts from its precharge; 129.9 ns at ss, 70 C, 0.66 V,
-  1.98 V;
+  1.98 V (``signoff sim signoff/crossings/dill_tank.toml startup``, no mismatch samples);
 - the pair's row, 3.284 mS at ff, 70 C, 0.57 V, 1.62 V (3.2865 before) and 3.69, 3.93 and 3.30 mS at tt,
   slow and fast;
 - the push bench's own figures, 140.4, 135.8 and 110.8 MHz/V settled at tt, slow and fast against 148, 128

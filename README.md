@@ -147,8 +147,8 @@ ends in a line such as "cal at tt: code 0111, 2.3895 GHz at mid control, margin 
 after EN, 0 wrong decisions, CAL_ERR low, power 2.09 mW (logic 0.46 mW of it estimated)" (the figures of
 the tt cal run in the CI run above). `make test` is the test command that CI runs; on this 8-core
 machine it took 77 minutes in the CI run of the results above, with 14 other ngspice runs beside it for its
-first 45 minutes, and 52 minutes alone in the CI run on 6846ad9, over the 30 minutes that CI aims at, which
-stands in `signoff/pending` (design notes, CI time and sign-off runs).
+first 45 minutes, and 48 minutes alone in the CI run on 555f15b, whose figures are the same, over the 30
+minutes that CI aims at, which stands in `signoff/pending` (design notes, CI time and sign-off runs).
 Other targets, with their time on this machine (times before the macro was drawn whole are marked "core"; the
 long transients now take about twice as long):
 
