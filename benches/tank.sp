@@ -39,8 +39,8 @@ xind_n lo_n vddc tank_inductor
 
 * BIAS
 * The pair's tail comes from its own vco_tail copy so that pair_on=0 turns the pair off while VG and VB stay at their operating point.
-xtail tail vg_spare vb_spare ibias_tail en_tail vddd 0 vco_tail
-xbias 0 vg vb ibias_bias en_bias vddd 0 vco_tail
+xtail tail vg_spare vb_spare ibias_tail en_tail vddd vddc 0 vco_tail
+xbias 0 vg vb ibias_bias en_bias vddd vddc 0 vco_tail
 
 * LOADS
 * The buffer is enabled with the bias, so its input pair loads the tank at its operating point whether the

@@ -20,7 +20,10 @@ venable enable_source 0 {enable*vddd}
 renable enable_source en 50
 ibias 0 ibias 50u
 rbias ibias 0 1meg
-xbias tail vg vb ibias en vddd 0 vco_tail
+* VG's tracking resistor returns its current to VDDC through its own sense source, which the tail's figure
+* takes out of the core rail's current.
+vtrack_sense vddc vddc_track 0
+xbias tail vg vb ibias en vddd vddc_track 0 vco_tail
 
 * TANK AND LOADS
 xind_p lo_p vddc tank_inductor
@@ -35,13 +38,13 @@ iinject lo_n lo_p dc 0 ac 1
 
 .control
 set num_threads=1
-save lo_p lo_n tail vg vcore#branch
+save lo_p lo_n tail vg vcore#branch vtrack_sense#branch
 
 * TAIL ON
 op
 let tail_mv = 1000*v(tail)
 let vg_mv = 1000*v(vg)
-let tail_ua = -1e6*i(vcore)
+let tail_ua = -1e6*(i(vcore)+i(vtrack_sense))
 echo "tail_mv = $&tail_mv"
 echo "vg_mv = $&vg_mv"
 echo "tail_ua = $&tail_ua"

@@ -4,7 +4,9 @@ vco_tail mirror output and bias voltages with enable high
 .param vdd=0.6 vddd=1.8
 .options num_threads=1
 
-* SUPPLY AND INPUTS
+* SUPPLIES AND INPUTS
+vcore core_source 0 {vdd}
+rcore core_source vddc 0.5
 vlogic logic_source 0 {vddd}
 rlogic logic_source vddd 0.5
 venable enable_source 0 pulse(0 {vddd} 100n 100p 100p 10u 20u)
@@ -19,7 +21,7 @@ vtail tail_source 0 0.15
 rtail tail_source tail 10
 
 * BLOCK UNDER TEST
-xdut tail vg vb ibias en vddd 0 vco_tail
+xdut tail vg vb ibias en vddd vddc 0 vco_tail
 
 * PAIR GATE BIAS LOAD
 xload_vg_p gate_p vg 0 sky130_fd_pr__res_high_po w=0.35 l=8.5

@@ -22,7 +22,7 @@ venable enable_source 0 {vddd}
 renable enable_source en 50
 ibias 0 ibias 50u
 rbias ibias 0 1meg
-xbias 0 vg vb ibias en vddd 0 vco_tail
+xbias 0 vg vb ibias en vddd vddc 0 vco_tail
 
 * TANK AND LOADS
 xind_p lo_p vddc tank_inductor

@@ -140,10 +140,11 @@ label_port vddc metal5 -3.0 -2.0 3.0 0
 
 # CORE BIAS AND CONTROL
 # The tail block's tracks end beside the pair. The tail node runs on to the pair's strap, VG climbs to
-# the end of the pair's gate line, VB drops to the varactor's bias bar and VCTRL leaves to the right.
+# the end of the pair's gate line, VB drops to the varactor's bias bar, VDDC rises to the centre tap's
+# strap and VCTRL leaves to the right.
 proc track {net} {
     global tail
-    set y [dict get {vss -1.6 vddd -2.9 tail -4.2 ibias -5.5 vg -8.1 vb -9.4 en -12.0} $net]
+    set y [dict get {vss -1.6 vddd -2.9 tail -4.2 ibias -5.5 vg -8.1 vb -9.4 en -12.0 vddc -15.9} $net]
     return [lindex [at $tail 0 $y] 1]
 }
 set track_end -50.5
@@ -168,6 +169,12 @@ contact $x $y 2 3
 vline metal3 $x $y -125.0
 contact $x -125.0 1 3
 hline metal1 [expr {$x - 0.3}] -26.0 -125.0
+
+# VDDC for the tail's tracking resistor, up a metal4 line beside the pair to the centre tap's strap
+set y [track vddc]
+set x -51.2
+contact $x $y 2 4
+vline metal4 $x $y $vddc_y 1.2
 
 set vctrl_y -80.4
 vline metal1 0 -83.2 $vctrl_y 2.0

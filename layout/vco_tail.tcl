@@ -12,10 +12,10 @@ source layout/shapes.tcl
 # Every net has one metal2 track under the devices. Terminals come down on metal1 and
 # the MIM plates on metal4, so nothing crosses a track on its own layer.
 set left -1.5
-set right 128
+set right 133.16
 set track {}
 set y -1.6
-foreach net {vss vddd tail ibias pbias vg vb foot en en_b copy} {
+foreach net {vss vddd tail ibias pbias vg vb foot en en_b copy vddc} {
     dict set track $net $y
     set half [expr {$net eq "tail" ? 0.5 : 0.4}]
     rect metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
@@ -110,20 +110,20 @@ foreach {x name length net} {37.5 xfoot 7.55 foot 41.5 xvb 19.8 vb} {
 }
 
 # PMOS COPIES
-# eight two-finger units: dummy, VB, VG, diode, VG, diode, VG, dummy
+# ten two-finger units: dummy, VG, diode, VG, VB, VG, VG, diode, VG, dummy
 set x 46.5
 set width 4
-set fingers 16
+set fingers 20
 set gate [expr {$width + 0.68}]
 place $x 0 pfet_01v8 copies w $width l 1 nf $fingers topc 1 botc 0 guard 1 viagl 100 viagr 100
-set drains {1 vddd 3 vb 5 vg 7 pbias 9 vg 11 pbias 13 vg 15 vddd}
+set drains {1 vddd 3 vg 5 pbias 7 vg 9 vb 11 vg 13 vg 15 pbias 17 vg 19 vddd}
 for {set s 0} {$s <= $fingers} {incr s} {
     set x0 [expr {$x + 0.455 + $pitch * $s}]
     set net [expr {$s % 2 == 0 ? "vddd" : [dict get $drains $s]}]
     drop $x0 [expr {$x0 + 0.23}] 0.6 $net
 }
-rect metal1 [expr {$x + 0.735 + $pitch * 2}] $gate [expr {$x + 1.695 + $pitch * 13}] [expr {$gate + 0.23}]
-foreach s {7 11} {
+rect metal1 [expr {$x + 0.735 + $pitch * 2}] $gate [expr {$x + 1.695 + $pitch * ($fingers - 3)}] [expr {$gate + 0.23}]
+foreach s {5 15} {
     set x0 [expr {$x + 0.455 + $pitch * $s}]
     rect metal1 $x0 [expr {$width + 0.4}] [expr {$x0 + 0.23}] [expr {$gate + 0.07}]
 }
@@ -132,17 +132,42 @@ foreach s {7 11} {
 set x1 [expr {$x + 0.455 + $pitch * $fingers}]
 rect metal1 [expr {$x + 0.455}] [expr {$width + 0.4}] [expr {$x + 0.685}] [expr {$gate + 0.23}]
 rect metal1 [expr {$x + 0.455}] $gate [expr {$x + 1.695 + $pitch}] [expr {$gate + 0.23}]
-rect metal1 [expr {$x + 0.735 + $pitch * 14}] $gate [expr {$x1 + 0.23}] [expr {$gate + 0.23}]
+rect metal1 [expr {$x + 0.735 + $pitch * ($fingers - 2)}] $gate [expr {$x1 + 0.23}] [expr {$gate + 0.23}]
 rect metal1 $x1 [expr {$width + 0.4}] [expr {$x1 + 0.23}] [expr {$gate + 0.23}]
 rect metal1 [expr {$x - 0.115}] 1.3 [expr {$x + 0.685}] 1.7
 rect metal1 $x1 1.3 [expr {$x1 + 0.8}] 1.7
+
+# VG TRACKING RESISTOR
+# Two legs above the copies, joined at the top, low enough to keep clear of the macro's decoupling above
+# the block. No guard ring, so that their lower terminals reach the tracks on metal3 over the copies.
+proc m3drop {x y net} {
+    global track
+    via1 $x $y
+    via2 $x $y
+    set bottom [dict get $track $net]
+    rect metal3 [expr {$x - 0.25}] [expr {$bottom - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via2 $x $bottom
+}
+set x 55.0
+set y 8.5
+set length 7.85
+set leg 3.0
+place $x $y res_high_po_1p41 xtrack0 l $length guard 0
+place [expr {$x + $leg}] $y res_high_po_1p41 xtrack1 l $length guard 0
+set top [expr {$y + $length + 2.6}]
+rect metal1 [expr {$x + 0.05}] $top [expr {$x + $leg + 1.36}] [expr {$top + 0.6}]
+m3drop [expr {$x + 0.7}] [expr {$y + 1.0}] vg
+m3drop [expr {$x + $leg + 0.7}] [expr {$y + 1.0}] vddc
+
+# Everything to the right moved by the four fingers that the copies gained.
+set shift [expr {4 * $pitch}]
 
 # COPY CASCODE, START COPY AND VG PRECHARGE
 # Above the decoupling caps, whose plates leave metal1 free, so the terminals come down to their
 # tracks in metal1 beneath them. The cascode's odd strips are drains on PBIAS and its even strips
 # sources on the copy's drain; its gate line crosses the ring's right side, which has no metal1.
 set y 13.0
-set x 89.0
+set x [expr {89.0 + $shift}]
 set fingers 4
 place $x $y nfet_01v8_lvt cascode w 10 l 1 nf $fingers topc 1 botc 0 guard 1 viagl 100
 for {set s 0} {$s <= $fingers} {incr s} {
@@ -160,6 +185,7 @@ foreach {x device name width length source drain gate pad ringtop ringright} {
     98.0  nfet_01v8_lvt xstart     2    1 vss  pbias ibias {0.735 2.635 1.695 2.865} 3.345 2.515
     102.5 pfet_01v8     xprecharge 0.42 8 vddd vg    en    {0.735 1.1 8.695 1.33}    1.87  9.43
 } {
+    set x [expr {$x + $shift}]
     place $x $y $device $name w $width l $length nf 1 topc 1 botc 0 guard 1 viagl 100
     set x1 [expr {$x + 0.455 + $length + 0.29}]
     rect metal1 [expr {$x - 0.115}] [expr {$y + 0.55}] [expr {$x + 0.685}] [expr {$y + 0.85}]
@@ -176,6 +202,7 @@ foreach {x device name width source drain gate pad ringtop} {
     79.5 nfet_01v8 xen_invn 0.42 vss  en_b  en   {0.645 1.055 0.935 1.285} 1.765
     83.5 nfet_01v8 xclamp 2    vss  ibias en_b {0.645 2.635 0.935 2.865} 3.345
 } {
+    set x [expr {$x + $shift}]
     place $x 0 $device $name w $width l 0.15 nf 1 topc 1 botc 0 guard 1 viagl 100
     rect metal1 [expr {$x - 0.115}] 0.55 [expr {$x + 0.685}] 0.85
     drop [expr {$x + 0.455}] [expr {$x + 0.685}] 0.6 $source
@@ -187,13 +214,14 @@ foreach {x device name width source drain gate pad ringtop} {
 # The bottom plate comes out on the generator's metal4 strip at the right. The caps
 # stand 1.5 um up because the via stack on the VSS track must keep capm.11 from the plate.
 foreach {x name net} {88.5 xdecouple_mirror ibias 101.5 xdecouple_vg vg 114.5 xdecouple_vb vb} {
+    set x [expr {$x + $shift}]
     place $x 1.5 cap_mim_m3_1 $name w 10 l 10
     capdrop [expr {$x + 5.2}] [expr {$x + 4.9}] [expr {$x + 5.5}] 2.5 $net
     capdrop [expr {$x + 11.6}] [expr {$x + 11.36}] [expr {$x + 11.84}] 2.5 vss
 }
 
 # PORTS
-foreach net {tail vg vb ibias en vddd vss} {
+foreach net {tail vg vb ibias en vddd vddc vss} {
     set y [dict get $track $net]
     box ${left}um [expr {$y - 0.3}]um [expr {$left + 0.6}]um [expr {$y + 0.3}]um
     label $net c metal2

@@ -14,6 +14,10 @@ LOW_WINDOW = (535e-9, 635e-9)
 HIGH_WINDOW = (1010e-9, 1110e-9)
 EARLY_WINDOW = (STEP_S + 15e-9, STEP_S + 25e-9)
 
+# push_settled: two copies of the macro at fixed VDDC, both read in this window
+SETTLED_END_S = 635e-9
+SETTLED_WINDOW = (535e-9, 635e-9)
+
 # A window whose halves differ by more than this share of the measured shift is still settling.
 DRIFT_SHARE = 0.1
 
@@ -47,10 +51,38 @@ def settled_frequencies(time, value, windows, least_shift=0.0):
     return low, high
 
 
+def fixed_copies(time, value_low, value_high, window=SETTLED_WINDOW):
+    """Frequencies of the two fixed copies in one window, refused where either still drifts against the shift."""
+    (f_low, f_high) = [fit_frequency(time, value, *window) for value in (value_low, value_high)]
+    shift = abs(f_high - f_low)
+    for name, value in (("low", value_low), ("high", value_high)):
+        drift = window_drift(time, value, *window)
+        if abs(drift) > DRIFT_SHARE * shift:
+            raise MeasureError(f"the {name} copy drifts by {drift / 1e3:.0f} kHz between the halves of its window, "
+                               f"more than {DRIFT_SHARE:.0%} of the {shift / 1e3:.0f} kHz shift, so it is not settled")
+    return f_low, f_high
+
+
+def settled_main():
+    time, (value_low, value_high) = read_transient("push_settled.txt", 2, SETTLED_END_S)
+    v_low, v_high = log_value("vddc_low_v"), log_value("vddc_high_v")
+    check_step("vddc", v_low, v_high, log_value("step_v"))
+    f_low, f_high = fixed_copies(time, value_low, value_high)
+
+    report("f_low_ghz", f_low / 1e9)
+    report("f_high_ghz", f_high / 1e9)
+    report("pushing_mhz_per_v", pushing(f_low, f_high, v_low, v_high) / 1e6)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m measure.push")
     parser.add_argument("--rail", choices=sorted(LEAST_SHIFT_HZ_PER_V), default="vddc")
-    rail = parser.parse_args().rail
+    parser.add_argument("--settled", action="store_true", help="the push_settled bench's two fixed copies")
+    arguments = parser.parse_args()
+    if arguments.settled:
+        settled_main()
+        return
+    rail = arguments.rail
 
     time, (vdiff,) = read_transient("push.txt", 1, END_S)
     v_low, v_high = log_value(f"{rail}_low_v"), log_value(f"{rail}_high_v")

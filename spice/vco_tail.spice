@@ -1,5 +1,5 @@
-* Topology: NMOS tail mirror 2:17 with EN gate clamp, cascoded copy into a PMOS mirror, PMOS-fed replica VG bias and resistor VB bias
-.subckt vco_tail tail vg vb ibias en vddd vss
+* Topology: NMOS tail mirror 2:17 with EN gate clamp, cascoded copy into a PMOS mirror, PMOS-fed replica VG bias tied to VDDC through a resistor, and resistor VB bias
+.subckt vco_tail tail vg vb ibias en vddd vddc vss
 
 * ENABLE
 xen_invp en_b en vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives one small gate, twice the nfet
@@ -43,9 +43,11 @@ xstart pbias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 p
 xprecharge vg en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 1 uA, VG near 0.4 V while disabled
 xpdiode0 pbias pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 25 uA unit, wide to leave the cascode headroom at ss, 0 C, 1.62 V
 xpdiode1 pbias pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ second diode unit
-xpvg0 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 25 uA unit, 74 uA into the replica
+xpvg0 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 25 uA unit; the five carry the replica's 74 uA and the tracking resistor's current
 xpvg1 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ second unit
 xpvg2 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ third unit
+xpvg3 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ fourth unit
+xpvg4 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ fifth unit
 xpvb vb pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 25 uA unit into the VB resistor
 
 * PAIR REPLICA
@@ -55,6 +57,13 @@ xreplica0 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 p
 xreplica1 vg vg foot vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ pair finger
 xfoot foot vss vss sky130_fd_pr__res_high_po w=1.41 l=7.55  $ 2.0 kohm, 0.15 V at 74 uA, at a width that the kit's generator draws
 xdecouple_vg vg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 200 fF against the gate resistors
+
+* VG TRACKING
+* The pair's drains sit at VDDC and its gates at VG, so VDDC sets how deep each device runs into triode at
+* its drain's trough, and with it the pair's capacitance. A resistor from VG to VDDC makes VG follow the
+* core rail by 0.44 to 0.47, and two more VG units carry its current at tt, so VG there is unchanged.
+xtrack0 vg track vss sky130_fd_pr__res_high_po w=1.41 l=7.85  $ two legs of about 2.1 kohm, to fit under the macro's decoupling
+xtrack1 track vddc vss sky130_fd_pr__res_high_po w=1.41 l=7.85  $ second leg
 
 * VARACTOR BIAS
 * VB is 0.12 V, not 0.2 V. The kit varactor's C-V midpoint lies near 0.48 V of gate over channel,

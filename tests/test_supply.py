@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.push import HIGH_WINDOW, LOW_WINDOW, STEP_S, check_step, settled_frequencies
+from measure.push import HIGH_WINDOW, LOW_WINDOW, SETTLED_WINDOW, STEP_S, check_step, fixed_copies, settled_frequencies
 from measure.ripple import (cycle_frequencies, fit_settling, ripple_main, ripple_pushing, sine_fit, step_bins,
                             step_transfer, transfer_gain, whole_periods)
 
@@ -39,6 +39,25 @@ def test_the_least_shift_still_refuses_a_large_drift():
     time, value = drifting_step(1e6)
     with pytest.raises(MeasureError, match="not settled"):
         settled_frequencies(time, value, (LOW_WINDOW, HIGH_WINDOW), least_shift=3.6e6)
+
+
+# TWO FIXED COPIES
+def test_fixed_copies_cancel_a_drift_that_both_share():
+    # both copies drift up by 500 kHz over the run, 2 MHz apart: a step inside one run would read 2.5 MHz
+    def copy(offset):
+        return sine_of(lambda t: 2.4e9 + offset + 500e3 * t / 635e-9, start=400e-9, end=640e-9)
+    time, low = copy(0.0)
+    _, high = copy(2e6)
+    f_low, f_high = fixed_copies(time, low, high)
+    assert f_high - f_low == pytest.approx(2e6, abs=10e3)
+
+
+def test_fixed_copies_refuse_a_copy_still_settling():
+    # the high copy moves by 2 MHz across the window, as much as the shift
+    time, low = sine_of(lambda t: np.full_like(t, 2.4e9), start=400e-9, end=640e-9)
+    _, high = sine_of(lambda t: 2.4e9 + 2e6 * (t - SETTLED_WINDOW[0]) / 100e-9, start=400e-9, end=640e-9)
+    with pytest.raises(MeasureError, match="high copy .* not settled"):
+        fixed_copies(time, low, high)
 
 
 def test_supply_points_that_are_the_decks_step():
