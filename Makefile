@@ -91,10 +91,15 @@ crossings: deps fsm layout
 	signoff sim signoff/crossings/vco_tail.toml tail --corner $(CROSSINGS)
 
 # The configurations run side by side, each run's output kept together, so that the EN pulse run starts
-# with the whole macro's runs instead of after them.
+# with the whole macro's runs instead of after them. The settled pushing's eight two-copy runs follow them:
+# beside them the EN pulse's cal run passed its 90-minute time-out (CI run on 2dc3022).
+LAST_CONFIGS := dill_tank_push_low
+FIRST_CONFIGS := $(filter-out $(LAST_CONFIGS),$(CONFIGS))
+
 test: deps fsm layout
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:%=signoff-%)
+	$(MAKE) -k -j $(words $(FIRST_CONFIGS)) --output-sync=target $(FIRST_CONFIGS:%=signoff-%); first=$$?; \
+	$(MAKE) -k -j $(words $(LAST_CONFIGS)) --output-sync=target $(LAST_CONFIGS:%=signoff-%) && exit $$first
 
 $(CONFIGS:%=signoff-%): signoff-%:
 	signoff run signoff/$*.toml

@@ -160,7 +160,9 @@ Minimum, typical and maximum are taken over the three sign-off corners: tt (0.60
 0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means the analog macro vco_analog simulated
 from its extracted layout as one netlist, with the tank inductor as a lumped model on its pins and every
 rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in a clean clone on 2026-12-27
-(commit 02bc9b4). Every figure is after calibration unless it says otherwise.
+(commit 2dc3022), whose EN pulse configuration passed its time-out and whose model bench had not finished
+when this was written. Figures of the model bench come from the CI run on 02bc9b4, before VG was tied to
+VDDC, and say so. Every figure is after calibration unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +179,9 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - 2.601
      - 2.633
      - GHz
-     - extracted, model bench at tt (CI run), span bench at slow and fast (``make span``, 2026-12-26, on
-       the macro before the buffer's 20 kohm feedback resistor; not run again); the specification's span
-       is held at tt
+     - extracted, model bench at tt (CI run on 02bc9b4), span bench at slow and fast (``make span``,
+       2026-12-26, on the macro before the buffer's 20 kohm feedback resistor; not run again); the
+       specification's span is held at tt
    * - frequency at code 15, VCTRL 0.6 V, oscillating
      - 2.121
      - 2.199
@@ -191,8 +193,9 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - 2.557
      - 2.591
      - GHz
-     - model fitted in AC to the extracted macro, model_fit at tt, slow and fast (``signoff sim`` on
-       4c5c6b6, the CI run's circuit); the oscillating tank runs about 43 MHz higher at tt
+     - model fitted in AC to the extracted macro, model_fit at tt (CI run, the same 2.557 and 2.163 GHz),
+       slow and fast (``signoff sim`` on 4c5c6b6, before VG was tied to VDDC); the oscillating tank runs
+       about 43 MHz higher at tt
    * - small-signal resonance at code 15, VCTRL 0.6 V
      - 2.083
      - 2.163
@@ -200,9 +203,9 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - GHz
      - as above
    * - highest frequency, code 0 at VCTRL 0.2 V, oscillating
-     - 2.647
-     - 2.693
-     - 2.739
+     - 2.654
+     - 2.692
+     - 2.730
      - GHz
      - extracted, div8_edges bench (CI run)
    * - largest step between neighbouring codes
@@ -213,15 +216,15 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - model fitted in AC to the extracted macro: tt from the CI run, slow and fast from the same
        model_fit runs
    * - varactor range of the selected code, VCTRL 0.2 to 1.0 V
-     - 143
-     - 150
-     - 158
+     - 141
+     - 149
+     - 156
      - MHz
      - extracted, cal bench (CI run)
    * - calibration margin (least distance from 2.40 GHz to an edge of the range, reach included)
-     - 19.9
-     - 38.3
-     - 38.3
+     - 19.4
+     - 38.2
+     - 38.2
      - MHz
      - extracted, cal bench (CI run)
    * - calibration time, EN to DONE
@@ -231,15 +234,15 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - ns
      - extracted, cal bench (CI run), EN 0.5 ns after a REF edge
    * - start-up, EN to 90% of the final swing
-     - 117.1
-     - 122.4
-     - 132.5
+     - 44.5
+     - 64.0
+     - 88.9
      - ns
-     - extracted, startup bench at 20 ps (CI run); 142.0 ns worst over 10 mismatch samples a corner
+     - extracted, startup bench at 20 ps (CI run); 93.6 ns worst over 10 mismatch samples a corner
    * - differential swing, peak to peak
-     - 774
-     - 827
-     - 874
+     - 773
+     - 824
+     - 870
      - mV
      - extracted, startup bench at 20 ps (CI run)
    * - core tail current
@@ -248,51 +251,52 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - 385
      - uA
      - extracted vco_tail into 0.15 V (CI run)
-   * - pushing by VDDC at mid control, settled
-     - 111
-     - 140
-     - 140
+   * - pushing by VDDC at mid control, settled, at the lowest code that calibration can select
+     - 107.0
+     - 125.8
+     - 138.1
      - MHz/V
-     - extracted, push bench (CI run), code 1000
+     - extracted, push_settled bench, 10 mV up from the corner's VDDC (CI run): codes 0110 at tt, 0100 at
+       slow (0101, which the search can also select there, reads 126.9) and 1000 at fast
    * - pushing by VDDC at mid control, settled, largest over the operating conditions
      -
      -
-     - 191.0
+     - 163.9
      - MHz/V
-     - extracted, push bench with a 10 mV step up from VDDC 0.57 V at ff, 70 C, resistors and capacitors
-       low, VDDD 1.98 V (CI run, row pushing_low_end), code 1000; the slope is steepest at the low end of
-       the core rail (design notes, Pushing)
+     - extracted, push_settled bench at ss, 70 C, resistors and capacitors high, VDDC 0.57 to 0.58 V, VDDD
+       1.98 V, code 0011, the lowest code that the search can select at the slowest tank (CI run, row
+       pushing_slow_hot_code3; design notes, Pushing)
    * - pushing 15 to 25 ns after a VDDC step
-     - 224
-     - 268
-     - 282
+     - 219
+     - 265
+     - 272
      - MHz/V
-     - extracted, push bench (CI run); over the specification's 200 MHz/V, so VDDC ripple above a few MHz
+     - extracted, push bench at code 1000 (CI run); over the specification's 200 MHz/V, so VDDC ripple above a few MHz
        must be small (Supply ripple, below)
    * - pushing by VDDD from 1.62 to 1.98 V, settled
-     - 0.4
+     - 0.3
      - 0.9
-     - 1.9
+     - 1.2
      - MHz/V
      - extracted, push_vddd bench (CI run), code 1000
    * - pushing 15 to 25 ns after that VDDD step
-     - 0.6
+     - 0.05
      - 1.1
-     - 2.5
+     - 1.8
      - MHz/V
      - as above
    * - phase noise at 1 MHz offset
      - -109.5
-     - -109.3
-     - -108.9
+     - -109.2
+     - -108.8
      - dBc/Hz
      - estimate: Leeson from .noise and the tank Q, extracted, pn bench (CI run)
    * - total power after DONE
      -
-     - 2.09
+     - 2.15
      -
      - mW
-     - extracted, cal bench at tt (CI run): 1.63 mW of the transistors' supplies plus 0.46 mW
+     - extracted, cal bench at tt (CI run): 1.69 mW of the transistors' supplies plus 0.46 mW
        estimated for the logic by the flow at the typical corner
    * - buffer bias-loop phase margin
      - 82.3
@@ -323,7 +327,7 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - 2.72
      -
      - MHz
-     - model and extracted macro, model bench at tt (CI run), largest difference
+     - model and extracted macro, model bench at tt (CI run on 02bc9b4), largest difference
    * - model against transistors at VCTRL 0.2 / 1.0 V, codes 0000, 1000 and 1111
      -
      - 6.18 / 1.41
@@ -368,10 +372,11 @@ which covers an oscillator of 2.96 GHz:
      - 0
 
 The specification's limits on these figures and their status are in the README's results table. The
-settled pushing meets the 200 MHz/V limit. Its largest figure is 191.0 MHz/V, at ff, 70 C, VDDC 0.57 V and
-VDDD 1.98 V, of the runs over tt, ss and ff, 0 and 70 C and both ends of the logic rail at the low end of the
-core rail, where the slope is steepest (design notes, Pushing). It misses the 100 MHz/V stretch goal, which a
-lower gate bias would meet only at the cost of the pair's start-up margin at fast. The early pushing
+settled pushing meets the 200 MHz/V limit at every code that calibration can select. It is largest where
+the tank is slowest, because calibration then selects the codes with the least bank capacitance, and
+reaches 163.9 MHz/V at ss, 70 C, VDDC 0.57 V and code 0011 (design notes, Pushing). VG follows VDDC by about
+0.45, which roughly halves the change in the pair's depth into triode, and so in its capacitance, over the
+core rail. The settled pushing misses the 100 MHz/V stretch goal at those codes. The early pushing
 misses 200 MHz/V; the regulated mode of a later release is its fix.
 
 Supply ripple
@@ -389,28 +394,29 @@ scales with the deviation allowed.
      - Pushing (MHz/V)
      - Largest VDDC ripple (mV peak)
    * - 0.1
-     - 140
-     - 0.71
+     - 108
+     - 0.93
    * - 1
-     - 157
-     - 0.64
+     - 134
+     - 0.74
    * - 3
-     - 231
+     - 232
      - 0.43
    * - 10
-     - 344
+     - 348
      - 0.29
    * - 30
-     - 372
+     - 373
      - 0.27
    * - 100
-     - 376
+     - 377
      - 0.27
 
 Every figure is the transfer fitted to the push bench's step at tt in the CI run (``python3 -m
-measure.ripple --transfer`` on its push runs): 139.7 MHz/V settled, 375.9 MHz/V at the step and a time
-constant of 32.9 ns. At slow and fast the same fit gives 0.40 and 0.53 mV at 3 MHz and 0.28 and 0.33 mV at
-10 MHz. ``make ripple`` (a 5.0 mV peak sine on VDDC, the LO's deviation read cycle by cycle) was not run on
+measure.ripple --transfer`` on its push runs): 107.2 MHz/V settled, 377.0 MHz/V at the step and a time
+constant of 36.6 ns. At slow and fast the same fit gives 0.40 and 0.54 mV at 3 MHz and 0.28 and 0.34 mV at
+10 MHz. At the lowest code that calibration can select at tt the settled pushing is 125.8 MHz/V, which
+lowers the limit at 0.1 MHz to about 0.80 mV. ``make ripple`` (a 5.0 mV peak sine on VDDC, the LO's deviation read cycle by cycle) was not run on
 the macro extracted whole; on the extracted core it read 1 to 2% below the fit of its own CI run. A supply
 that cannot meet these limits needs the regulated mode of a later release.
 
@@ -513,6 +519,9 @@ Integration rules
   start the PLL on that code.
 - To calibrate again, for example after a large temperature change, pull EN low for at least 2 ns and
   raise it again.
+- EN low stops the tail, but VDDC still carries 9 to 23 uA through VG's resistor to VDDC and the pair's
+  replica (operating points on the extracted macro at tt and at ss and ff with VDDC at 0.66 V). Switch VDDC
+  off where that matters.
 - An oscillator that stops after the last window opened, or after DONE, is not flagged. The radio's PLL lock
   detect must cover that case.
 - Time the calibration out in the host. A REF that stops outside a search window, or a DIV8 and REF that

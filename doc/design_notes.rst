@@ -736,9 +736,11 @@ with ff, high with ss and typical with tt:
      - not run / 150.7
 
 At ff, 70 C and VDDD 1.98 V the slope falls to 150.6 MHz/V over 0.605 to 0.615 V and 101.1 MHz/V over
-0.65 to 0.66 V (the same deck), so the low end of the core rail bounds it. The largest settled pushing over
-the operating conditions is therefore 191.0 MHz/V, at ff, 70 C, the low end of the core rail and the high
-end of the logic rail.
+0.65 to 0.66 V (the same deck), so the low end of the core rail bounds it. At code 1000 the largest settled
+pushing over the operating conditions was therefore 191.0 MHz/V, at ff, 70 C, the low end of the core rail
+and the high end of the logic rail. At the codes that calibration selects where the tank is slow it was
+larger (Codes that calibration selects, below). The figures of this section are from before VG was tied to
+VDDC.
 
 The other rows that this work touches, from the CI run of 2026-12-27 on 02bc9b4 against the CI run of
 2026-12-26 on 7c84aff:
@@ -761,6 +763,199 @@ Other ways were tried on the tail alone first and dropped: longer plain copies c
 L = 1 um reference and still sit in the knee, lvt PMOS diodes lift the copy's drain but leave VG moving
 18 mV, and a cascode biased from a resistor-fed nfet_01v8 diode moves its own bias by 60 mV or more across
 the logic range.
+
+Codes that calibration selects
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The push bench and pushing_low_end held code 1000 at every point. Where the tank is slow, calibration
+selects lower codes, whose tank holds less bank capacitance against the pair's and the varactors', which
+move with VDDC, and there the settled pushing over VDDC 0.57 to 0.58 V missed the specification's
+200 MHz/V. Runs of the push_settled bench (below) on the macro extracted whole, before the fix
+(``signoff sim signoff/dill_tank_push_low.toml push_settled`` on 62f6ba2, 2026-12-27):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point, VDDC 0.57 V
+     - Code
+     - f at mid control (GHz)
+     - Settled pushing (MHz/V)
+   * - slow corner (ss, 0 C, VDDD 1.62 V)
+     - 0100
+     - 2.4257
+     - 222.3
+   * - ss, 70 C, VDDD 1.98 V
+     - 0011
+     - 2.4224
+     - 256.6
+   * - tt, 27 C, VDDD 1.80 V
+     - 0110
+     - 2.4105
+     - 204.1
+   * - ff, 70 C, VDDD 1.98 V
+     - 1000
+     - 2.4066
+     - 192.4
+
+A step inside one run also takes in a slow drift after EN at some codes. At ss, 70 C, code 0011 the
+frequency at a fixed VDDC fell by 1.5 MHz between the windows at 335 and 535 ns, where a 10 mV step moves
+it by 2.6 MHz. The push_settled bench therefore runs two copies of the macro in one deck, each with its own
+grid, inputs, loads and tank noise, at a fixed VDDC 10 mV apart, and reads both over 535 to 635 ns. Its post
+refuses a copy whose window halves differ by more than 10% of the shift. The rows of
+signoff/dill_tank_push_low.toml hold the lowest code that the search can select at each point, which is the
+highest code that runs at or above 2.40 GHz at mid control and so always counts 75 or more. The search can
+also end one code higher, where that code runs above 2.368 GHz and its count of 74 can read 75 with the
+DIV8 phase, but a higher code holds more capacitance and pushes less. At the slow corner and at tt, 70 C
+both codes have a row. pushing_low_end moved onto the same bench.
+
+The cause was separated on scratch copies of the extracted netlist at ss, 70 C, VDDD 1.98 V, code 0011,
+with a behavioural current proportional to VDDC less 0.57 V into VG or VB, so that only the 0.58 V copy
+carried it. Into VG, (VDDC - 0.57 V)/2.4 kohm turned 256.6 MHz/V into -38.2 MHz/V and /1.2 kohm into
+-354.4 MHz/V. Into VB, /5 kohm gave 707.3 MHz/V. VG's level against VDDC is therefore the path: the pair's
+drains sit at VDDC and its gates at VG, so VDDC sets how deep each device enters triode at its drain's
+trough, and with it the pair's capacitance (Pushing, above). VB would have to fall as VDDC rises to help.
+
+The fix ties VG to VDDC through a resistor and adds PMOS copy units that carry its current, so that VG at
+tt stays where it was, because the bank span rows at tt have 1.3 and 1.4 MHz of slack. Three sizes were
+run on scratch copies with an ideal resistor and one PMOS of the given width on the copy's gate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - ss, 70 C, VDDD 1.98 V, code 0011
+     - slow corner, code 0100
+     - tt, 27 C, code 0110
+     - ff, 70 C, code 1000
+   * - as built
+     - 256.6
+     - 222.3
+     - 204.1
+     - 192.4
+   * - 5 kohm, 15 um
+     - 155.6
+     - 131.3
+     - not run
+     - not run
+   * - 4 kohm, 19 um
+     - 146.4
+     - 125.0
+     - 137.5
+     - 153.8
+   * - 3.5 kohm, 22 um
+     - 141.3
+     - not run
+     - not run
+     - not run
+
+Below 5 kohm the gain is small, while the tail node at the slow corner falls with VG (151 and 145 mV at
+5 and 3.5 kohm against 183 mV, operating points of the same copies). The tail block now
+has a VDDC port. Two res_high_po legs of 1.41 x 7.85 um, about 4.2 kohm in all, run from VG to VDDC, split
+so that they fit under the macro's VDDC decoupling, and two more 8 um VG units join the copies, which grow
+to ten units. VG follows VDDC by 0.44 to 0.47. Operating points of the macro extracted whole with EN high
+and the tank at rest (ngspice on scratch copies of the extracted netlist, before and after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - VG before / after (mV)
+     - tail node before / after (mV)
+   * - tt
+     - 799.6 / 799.4
+     - 174 / 174
+   * - slow corner
+     - 859.8 / 828.3
+     - 183 / 157
+   * - ss, 70 C, 0.57 V, VDDD 1.98 V
+     - 842.9 / 825.7
+     - 203 / 188
+   * - tt, 70 C, 0.57 V, VDDD 1.98 V
+     - 787.6 / 783.0
+     - 184 / 180
+   * - ff, 70 C, 0.57 V, VDDD 1.62 V
+     - 729.1 / 736.6
+     - 161 / 167
+   * - fast corner
+     - 732.3 / 780.0
+     - 166 / 206
+
+The pair bench's tail figure now takes the resistor's current out of the core rail's. Its operating
+points (``signoff sim signoff/vco_pair.toml pair`` and the crossings configuration, 2026-12-27) give
+378, 385 and 394 uA at slow, tt and fast, and 363 to 399.9 uA over the crossings, the largest at ff,
+70 C, 0.66 V with resistors and capacitors high, where the tail node stands at 251 mV (394.7 uA before).
+The pair's gm row reads 3.88, 3.69 and 3.37 mS at slow, tt and fast and 3.2974 mS at ff, 70 C, 0.57 V,
+1.62 V (3.2839 before), because VG rises at ff. The two new units draw 46 to 51 uA more from VDDD at tt,
+slow and fast, and the resistor returns 25 to 61 uA to VDDC (the same operating points).
+
+Settled pushing on the macro extracted whole with the fix, the rows of signoff/dill_tank_push_low.toml
+(CI run of 2026-12-27 on 2dc3022, where the point's VDDC is given, the step is 10 mV up from it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Code
+     - f at mid control (GHz)
+     - Settled pushing (MHz/V)
+   * - slow corner, 0.57 V
+     - 0100 / 0101
+     - 2.4300 / 2.3977
+     - 138.1 / 126.9
+   * - ss, 70 C, 0.57 V, VDDD 1.62 V
+     - 0011
+     - 2.4248
+     - 161.4
+   * - ss, 70 C, 0.57 V, VDDD 1.98 V
+     - 0011
+     - 2.4255
+     - 163.9
+   * - tt corner, 0.595 V
+     - 0110
+     - 2.4157
+     - 125.8
+   * - tt, 70 C, 0.57 V, VDDD 1.98 V
+     - 0101 / 0110
+     - 2.4183 / 2.3919
+     - 155.8 / 147.7
+   * - fast corner, 0.65 V
+     - 1000
+     - 2.4158
+     - 107.0
+   * - ff, 70 C, 0.57 V, VDDD 1.98 V
+     - 1000
+     - 2.4057
+     - 140.2
+
+The largest is 163.9 MHz/V, at ss, 70 C, VDDC 0.57 V, VDDD 1.98 V and code 0011, the slowest tank.
+
+The other rows that this work touches, from the same CI run against the CI run on 02bc9b4:
+
+- start-up, 64.0, 88.9 and 44.5 ns at tt, slow and fast against 122.4, 132.5 and 117.1 (61.4 to 93.6 ns
+  over the mismatch samples against up to 142.0). With EN low, VG now rests near VDDC through the resistor
+  instead of at the precharge's 0.4 to 0.5 V, so the pair has its gain sooner after the edge. The price is
+  9 to 23 uA from VDDC with EN low, through the resistor and the replica (operating points at tt, at ss,
+  0 C, 0.66 V and at ff, 70 C, 0.66 V, on scratch copies of the extracted netlist), where none flowed;
+- swing, 824, 773 and 870 mV against 827, 774 and 874;
+- calibration, codes 0111, 0101 and 1001 with 38.2, 32.8 and 19.4 MHz of margin against 0111, 0100 and 1001
+  with 38.3, 33.4 and 19.9, and no wrong decision. At slow code 0101 ran at 2.3972 GHz at mid control, held
+  74.9 tank cycles in its last window and counted 75;
+- power at tt, 2.15 mW against 2.09, the two new VG units on VDDD less the resistor's current on VDDC;
+- the push bench at code 1000 and 30 mV, 107.0, 89.2 and 111.1 MHz/V settled at tt, slow and fast against 140.4,
+  135.8 and 110.8, and 265.3, 272.0 and 219.1 MHz/V early against 268.0, 281.9 and 223.9;
+- pushing by VDDD, 0.87, 1.22 and 0.25 MHz/V settled against 0.95, 1.94 and 0.45;
+- buffer_switch_edges, 0 at every corner, and div8_edges, 0 with the top at 2.692, 2.654 and 2.730 GHz at
+  tt, slow and fast against 2.693, 2.647 and 2.739;
+- the pair's row, as above, and the block rows of the tail (383.4, 380.6 and 385.4 uA into 0.15 V, unchanged,
+  5602 um2 against 5219) and of vco_analog (its start-up, as above).
+
+That CI run failed in one configuration only: the EN pulse's cal run at tt passed its 90-minute time-out
+after 44 CPU minutes, beside the settled pushing's eight two-copy runs, which took about 30 CPU minutes
+each. The settled pushing's configuration now runs after the others (Makefile, test). The model bench had
+not finished when these notes were written, so model_agreement, the span rows and the model_control rows
+were not read on this circuit. VG at tt is within 0.2 mV of its value before, and model_fit's AC figures at
+tt in the same run (2.557 and 2.163 GHz at codes 0 and 15, 32.8 MHz for the largest step) match those of the
+CI run on 02bc9b4.
 
 Start-up seed
 -------------

@@ -26,33 +26,35 @@ varactor range before the radio's PLL takes the control voltage.
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone on 2026-12-27 (commit 02bc9b4),
-which runs `signoff run` on each configuration in signoff/, at the corners tt (0.60 V,
-1.80 V, 27 C), slow (ss, res and cap high, 0.57 V, 1.62 V, 0 C) and fast (ff, res and cap low, 0.66 V,
-1.98 V, 70 C). Every whole-macro row is simulated on the analog macro vco_analog extracted whole (pair,
-varactors, bank, bank drivers, tail, buffer, divider, tank bus, supply grid and decoupling), with each rail
-fed through the chip's grid (0.5 ohm and 1 nH). The tank inductor stays a lumped model on the macro's pins,
-which is why the tool labels the whole-macro rows "Schematic of tank_inductor". Mismatch rows give the
+The figures below are from `.ci/run` in a clean clone on 2026-12-27 (commit 2dc3022), except where the
+Source column names another run. It runs `signoff run` on each configuration in signoff/, at the corners tt
+(0.60 V, 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V, 1.62 V, 0 C) and fast (ff, res and cap low,
+0.66 V, 1.98 V, 70 C). Every whole-macro row is simulated on the analog macro vco_analog extracted whole
+(pair, varactors, bank, bank drivers, tail, buffer, divider, tank bus, supply grid and decoupling), with each
+rail fed through the chip's grid (0.5 ohm and 1 nH). The tank inductor stays a lumped model on the macro's
+pins, which is why the tool labels the whole-macro rows "Schematic of tank_inductor". Mismatch rows give the
 range over their 10 fixed-seed samples. The datasheet gives the same figures as minimum, typical and maximum.
-That run ended in SIGNOFF FAIL for the whole macro's configuration only because buffer_switch_edges, then
-listed in `signoff/pending`, lost no edge at any corner; the row has since been taken off the list, and every
-other configuration passed.
+In that run the EN pulse configuration failed, because its cal run passed its 90-minute time-out beside the
+settled pushing's eight runs, which now run after the other configurations. Its rows below come from
+`signoff run signoff/dill_tank_enable_pulse.toml` alone on the same circuit. The model bench had not finished
+when these documents were written, so its rows keep the figures of the CI run on 02bc9b4, before VG was tied
+to VDDC, where VG at tt was within 0.2 mV of its value now.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
-| tuned_typical | margin at least 10 MHz, tt only | 38.3 MHz | | | met | extracted macro, cal bench (code 0111, 2.3895 GHz at mid control) |
+| tuned_typical | margin at least 10 MHz, tt only | 38.2 MHz | | | met | extracted macro, cal bench (code 0111, 2.3894 GHz at mid control) |
 | calibration_time | at most 1500 ns | 1406.3 ns | 1406.3 ns | 1406.2 ns | met | extracted macro, cal bench, EN 0.5 ns after a REF edge |
-| calibration_margin | at least 10 MHz | 38.3 MHz | 33.4 MHz | 19.9 MHz | met | extracted macro, cal bench (codes 0111, 0100 and 1001) |
-| startup | at most 200 ns | 122.4 ns | 132.5 ns | 117.1 ns | met | extracted macro, startup bench |
-| startup_mismatch | at most 200 ns, 10 samples | 112.8 to 130.1 ns | 123.5 to 142.0 ns | 109.0 to 124.3 ns | met | extracted macro, startup bench |
-| swing | at least 300 mV | 827 mV | 774 mV | 874 mV | met | extracted macro, startup bench |
-| pushing | at most 200 MHz/V | 140 MHz/V | 136 MHz/V | 111 MHz/V | met | extracted macro, push bench |
-| pushing_stretch | at most 100 MHz/V (stretch) | 140 MHz/V | 136 MHz/V | 111 MHz/V | missed, gates nothing | extracted macro, push bench |
-| power | at most 2.8 mW, tt only | 2.09 mW | | | met | extracted macro, cal bench, with 0.46 mW of logic estimated by the flow |
-| phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -109.3 | -109.5 | -108.9 | met, an estimate | extracted macro, pn bench (Leeson from .noise) |
+| calibration_margin | at least 10 MHz | 38.2 MHz | 32.8 MHz | 19.4 MHz | met | extracted macro, cal bench (codes 0111, 0101 and 1001) |
+| startup | at most 200 ns | 64.0 ns | 88.9 ns | 44.5 ns | met | extracted macro, startup bench |
+| startup_mismatch | at most 200 ns, 10 samples | 61.4 to 65.0 ns | 87.1 to 93.6 ns | 42.3 to 46.4 ns | met | extracted macro, startup bench |
+| swing | at least 300 mV | 824 mV | 773 mV | 870 mV | met | extracted macro, startup bench |
+| pushing | at most 200 MHz/V | 107 MHz/V | 89 MHz/V | 111 MHz/V | met | extracted macro, push bench at code 1000; at the codes that calibration selects, the push_settled rows below |
+| pushing_stretch | at most 100 MHz/V (stretch) | 107 MHz/V | 89 MHz/V | 111 MHz/V | missed at tt and fast, gates nothing | extracted macro, push bench at code 1000 |
+| power | at most 2.8 mW, tt only | 2.15 mW | | | met | extracted macro, cal bench, with 0.46 mW of logic estimated by the flow |
+| phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -109.2 | -109.5 | -108.8 | met, an estimate | extracted macro, pn bench (Leeson from .noise) |
 | buffer_stability | at least 60 deg | 84.0 deg | 82.3 deg | 87.7 deg | met | extracted buffer, buffer_loop bench, loop opened at the buffer's own ports |
 | buffer_startup | at most 150 ns | 11.2 ns | 19.6 ns | 5.2 ns | met | extracted buffer, buffer_loop bench |
-| model_agreement | at most 10 MHz, tt only | 2.72 MHz | | | met | model against the extracted macro oscillating, model bench |
+| model_agreement | at most 10 MHz, tt only | 2.72 MHz | | | met | model against the extracted macro oscillating, model bench (CI run on 02bc9b4) |
 | fsm_bench | 0 failed checks | 0 of 21351 | | | met | logic, fsm bench in Icarus (663 calibrations, 40 with a REF fault) |
 | fsm_reset | 0 unknown outputs | 0 | | | met | logic, reset test in Icarus |
 | flow_violations | 0 | 0 | | | met | logic, stock OpenROAD flow (routing DRC, antenna, unrouted nets) |
@@ -67,19 +69,25 @@ other configuration passed.
 | search_error_flag | CAL_ERR low | low | low | low | met | extracted macro, cal bench |
 | buffer_switch_edges | 0 | 0 | 0 | 0 | met | extracted macro, buffer_switch bench: edges lost or added through eight bank switches |
 | buffer_tail_headroom | at least 100 mV | 395 mV | 219 mV | 530 mV | met | extracted buffer, buffer_headroom bench: the buffer tail's Vsd less its Vdsat, on the divider with the tank at rest |
-| div8_edges | 0 | 0 | 0 | 0 | met | extracted macro, div8_edges bench: tank cycles lost or added at DIV8 at code 0000 and VCTRL 0.2 V (2.693, 2.647 and 2.739 GHz) |
-| bank_span_top | at least 2.60 GHz, tt only | 2.6013 GHz | | | met | extracted macro, model bench: code 0000 oscillating at mid control |
-| bank_span_bottom | at most 2.20 GHz, tt only | 2.1986 GHz | | | met | extracted macro, model bench: code 1111 oscillating at mid control |
-| model_control_low | at most 10 MHz, tt only | 6.18 MHz | | | met | model against the extracted macro oscillating at VCTRL 0.2 V, worst of codes 0000, 1000 and 1111 |
-| model_control_high | at most 10 MHz, tt only | 1.41 MHz | | | met | the same at VCTRL 1.0 V |
-| pushing_early | at most 200 MHz/V | 268 MHz/V | 282 MHz/V | 224 MHz/V | not met, in signoff/pending | extracted macro, push bench: 15 to 25 ns after the VDDC step |
-| pushing_vddd | at most 10 MHz/V | 0.9 MHz/V | 1.9 MHz/V | 0.4 MHz/V | met | extracted macro, push_vddd bench: VDDD stepped from 1.62 to 1.98 V, code 1000 |
-| pushing_vddd_early | at most 10 MHz/V | 1.1 MHz/V | 2.5 MHz/V | 0.6 MHz/V | met | the same, 15 to 25 ns after the step |
-| pushing_low_end | at most 200 MHz/V, at ff, 70 C, VDDC 0.57 V, VDDD 1.98 V | | | 191.0 MHz/V | met | extracted macro, push bench with a 10 mV step up from VDDC 0.57 V |
+| div8_edges | 0 | 0 | 0 | 0 | met | extracted macro, div8_edges bench: tank cycles lost or added at DIV8 at code 0000 and VCTRL 0.2 V (2.692, 2.654 and 2.730 GHz) |
+| bank_span_top | at least 2.60 GHz, tt only | 2.6013 GHz | | | met | extracted macro, model bench: code 0000 oscillating at mid control (CI run on 02bc9b4) |
+| bank_span_bottom | at most 2.20 GHz, tt only | 2.1986 GHz | | | met | extracted macro, model bench: code 1111 oscillating at mid control (CI run on 02bc9b4) |
+| model_control_low | at most 10 MHz, tt only | 6.18 MHz | | | met | model against the extracted macro oscillating at VCTRL 0.2 V, worst of codes 0000, 1000 and 1111 (CI run on 02bc9b4) |
+| model_control_high | at most 10 MHz, tt only | 1.41 MHz | | | met | the same at VCTRL 1.0 V (CI run on 02bc9b4) |
+| pushing_early | at most 200 MHz/V | 265 MHz/V | 272 MHz/V | 219 MHz/V | not met, in signoff/pending | extracted macro, push bench: 15 to 25 ns after the VDDC step |
+| pushing_vddd | at most 10 MHz/V | 0.9 MHz/V | 1.2 MHz/V | 0.3 MHz/V | met | extracted macro, push_vddd bench: VDDD stepped from 1.62 to 1.98 V, code 1000 |
+| pushing_vddd_early | at most 10 MHz/V | 1.1 MHz/V | 1.8 MHz/V | 0.05 MHz/V | met | the same, 15 to 25 ns after the step |
+| pushing_slow_code4 | at most 200 MHz/V, code 0100 | | 138.1 MHz/V | | met | extracted macro, push_settled bench: two copies at fixed VDDC 10 mV apart, read in one window |
+| pushing_slow_code5 | at most 200 MHz/V, code 0101 | | 126.9 MHz/V | | met | as above |
+| pushing_slow_hot_code3 | at most 200 MHz/V at ss, 70 C, VDDC 0.57 V, VDDD 1.62 and 1.98 V, code 0011 | | 161.4 and 163.9 MHz/V | | met | as above |
+| pushing_typical_code6 | at most 200 MHz/V at tt and at tt, 70 C, VDDC 0.57 V, VDDD 1.98 V, code 0110 | 125.8 and 147.7 MHz/V | | | met | as above |
+| pushing_typical_hot_code5 | at most 200 MHz/V at tt, 70 C, VDDC 0.57 V, VDDD 1.98 V, code 0101 | 155.8 MHz/V | | | met | as above |
+| pushing_fast_code8 | at most 200 MHz/V, code 1000 | | | 107.0 MHz/V | met | as above |
+| pushing_low_end | at most 200 MHz/V at ff, 70 C, VDDC 0.57 V, VDDD 1.98 V, code 1000 | | | 140.2 MHz/V | met | as above |
 
-The last eighteen rows are the project's own. The EN pulse rows (design review, R4) run in
+The last twenty-four rows are the project's own. The EN pulse rows (design review, R4) run in
 signoff/dill_tank_enable_pulse.toml, the VDDD pushing rows in signoff/dill_tank_corners.toml and
-pushing_low_end in signoff/dill_tank_push_low.toml, beside the specification's configuration. search_decisions, search_error_flag and buffer_switch_edges (design
+the settled pushing at the selected codes in signoff/dill_tank_push_low.toml, beside the specification's configuration. search_decisions, search_error_flag and buffer_switch_edges (design
 review, D1) hold every search step against the tank's own cycles and the buffer through the bank's largest
 switch. buffer_tail_headroom and div8_edges (design review, D10) hold the buffer's tail out of triode and the
 divider's count at the tank's highest frequency. bank_step holds the specification's 40 MHz step on the model
@@ -89,10 +97,10 @@ specification's 2.20 to 2.60 GHz at mid control oscillating at tt (design review
 band runs from 2.121 to 2.571 GHz and from 2.276 to 2.633 GHz (`make span` on the macro before the buffer's
 20 kohm feedback resistor). The model_control rows compare
 the model at both ends of the control range (D5), and the pushing_early and pushing_vddd rows measure the
-supply paths (D4). pushing_low_end holds the specification's pushing limit where the settled pushing is
-largest over the operating conditions, as the slope over VDDC 0.57 to 0.58 V at ff, 70 C and VDDD 1.98 V
-(D13); over tt, ss and ff at 0 and 70 C and both ends of the logic rail it reads 191.0 MHz/V at most (design
-notes, Pushing). Two rows are not met, and both stand in `signoff/pending` with their figures. The pushing
+supply paths (D4). The rows of signoff/dill_tank_push_low.toml hold the specification's pushing limit at
+the lowest code that the search can select at each point, where the settled pushing is largest (D13, D14):
+the three sign-off corners, ss at 70 C with both ends of the logic rail, tt at 70 C and ff at 70 C, each at
+VDDC 0.57 V but the sign-off corners, which take a 10 mV step at their own rail (design notes, Pushing). Two rows are not met, and both stand in `signoff/pending` with their figures. The pushing
 stretch goal: three recorded attempts on the 0.38 mA core (design notes, Pushing) met it only by lowering VG,
 which leaves the pair's own gm row short at fast. The early pushing: VDDC ripple faster than the varactor's
 bias reaches the varactor, and the fix is the regulated mode of a later release; the datasheet gives the
@@ -104,14 +112,14 @@ on its extracted netlist (same run):
 
 | Block | Row | Limit | tt | slow | fast | Area |
 |---|---|---|---|---|---|---|
-| vco_pair | effective gm of each device at 2.4 GHz | at least 3.28 mS | 3.69 | 3.93 | 3.30 | 5505 um2 |
+| vco_pair | effective gm of each device at 2.4 GHz | at least 3.28 mS | 3.69 | 3.88 | 3.37 | 5505 um2 |
 | vco_varactor | smaller share of the swing either side of 0.6 V | at least 0.30 | 0.49 | 0.38 | 0.38 | 2344 um2 |
 | vco_bank | Q of the switched capacitance at 2.4 GHz | at least 40 | 64.0 | 49.3 | 79.3 | 19622 um2 |
-| vco_tail | tail current into 0.15 V | 350 to 400 uA | 383.4 | 380.6 | 385.4 | 5219 um2 |
+| vco_tail | tail current into 0.15 V | 350 to 400 uA | 383.4 | 380.6 | 385.4 | 5602 um2 |
 | vco_bank_driver | slowest 10-90% edge of the eight lines into the bank's gates | at most 1.0 ns | 0.396 | 0.578 | 0.639 | 514 um2 |
 | vco_buffer | edges lost or added through eight common-mode and amplitude steps of a 2.4 GHz drive | 0 | 0 | 0 | 0 | 3970 um2 |
 | vco_div8 | highest input frequency divided correctly, slow only | at least 3.0 GHz | | 3.2 | | 258 um2 |
-| vco_analog | start-up from EN to 90% of the final swing, the macro extracted whole | at most 200 ns | 122.4 | 132.5 | 117.1 | 140777 um2 (402 x 349.7 um) |
+| vco_analog | start-up from EN to 90% of the final swing, the macro extracted whole | at most 200 ns | 64.0 | 88.9 | 44.5 | 140777 um2 (402 x 349.7 um) |
 
 vco_analog is the analog macro drawn whole: it places the blocks above from their own layouts and adds the
 tank bus, the inductor's pins, the ports, the supply grid with 21 pF of VDDC and 36 pF of VDDD decoupling,
@@ -143,12 +151,13 @@ the row's 150 ns. It stays in the configuration as a listed miss in `signoff/pen
 
 `make typical` runs the cal bench at tt, which on the macro extracted whole took about 21 minutes with two
 other runs beside it (the cal runs of a `signoff run --only faults` on its clean copy, 2026-12-26), and
-ends in a line such as "cal at tt: code 0111, 2.3895 GHz at mid control, margin 38.3 MHz, DONE 1406.3 ns
-after EN, 0 wrong decisions, CAL_ERR low, power 2.09 mW (logic 0.46 mW of it estimated)" (the figures of
-the tt cal run in the CI run above). `make test` is the test command that CI runs; on this 8-core
-machine it took 77 minutes in the CI run of the results above, with 14 other ngspice runs beside it for its
-first 45 minutes, and 48 minutes alone in the CI run on 555f15b, whose figures are the same, over the 30
-minutes that CI aims at, which stands in `signoff/pending` (design notes, CI time and sign-off runs).
+ends in a line such as "cal at tt: code 0111, 2.3894 GHz at mid control, margin 38.2 MHz, DONE 1406.3 ns
+after EN, 0 wrong decisions, CAL_ERR low, power 2.15 mW (logic 0.46 mW of it estimated)" (the figures of the
+tt cal run in the CI run above). `make test` is the test command that CI runs. On this 8-core machine it
+took 48 minutes alone in the CI run on 555f15b, before the settled pushing's configuration was added. That
+configuration now runs after the others, with eight runs of about 30 CPU minutes each, and no whole run in
+that order has been timed. CI aims at 30 minutes and misses it, which stands in `signoff/pending`
+(design notes, CI time and sign-off runs).
 Other targets, with their time on this machine (times before the macro was drawn whole are marked "core"; the
 long transients now take about twice as long):
 
