@@ -160,8 +160,8 @@ Minimum, typical and maximum are taken over the three sign-off corners: tt (0.60
 0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means the analog macro vco_analog simulated
 from its extracted layout as one netlist, with the tank inductor as a lumped model on its pins and every
 rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in a clean clone on 2026-12-27
-(commit 2dc3022), whose EN pulse configuration passed its time-out and whose model bench had not finished
-when this was written. Figures of the model bench come from the CI run on 02bc9b4, before VG was tied to
+(commit 2dc3022), whose EN pulse run passed its time-out and whose model bench had not finished when this
+was written. Figures of the model bench come from the CI run on 02bc9b4, before VG was tied to
 VDDC, and say so. Every figure is after calibration unless it says otherwise.
 
 .. list-table::

@@ -771,7 +771,8 @@ The push bench and pushing_low_end held code 1000 at every point. Where the tank
 selects lower codes, whose tank holds less bank capacitance against the pair's and the varactors', which
 move with VDDC, and there the settled pushing over VDDC 0.57 to 0.58 V missed the specification's
 200 MHz/V. Runs of the push_settled bench (below) on the macro extracted whole, before the fix
-(``signoff sim signoff/dill_tank_push_low.toml push_settled`` on 62f6ba2, 2026-12-27):
+(``signoff sim signoff/dill_tank_push_low.toml push_settled`` on the circuit of 62f6ba2 with this bench,
+2026-12-27):
 
 .. list-table::
    :header-rows: 1
@@ -951,9 +952,10 @@ The other rows that this work touches, from the same CI run against the CI run o
 
 That CI run failed in one configuration only: the EN pulse's cal run at tt passed its 90-minute time-out
 after 44 CPU minutes, beside the settled pushing's eight two-copy runs, which took about 30 CPU minutes
-each. The settled pushing's configuration now runs after the others (Makefile, test). The model bench had
-not finished when these notes were written, so model_agreement, the span rows and the model_control rows
-were not read on this circuit. VG at tt is within 0.2 mV of its value before, and model_fit's AC figures at
+each. The settled pushing's configuration now runs after the others (Makefile, test). No EN pulse run has
+been made on this circuit since: a run of that configuration alone on a scratch copy failed because the
+copy had no build of the calibration logic. The model bench had not finished when these notes were
+written, so model_agreement, the span rows and the model_control rows were not read on this circuit. VG at tt is within 0.2 mV of its value before, and model_fit's AC figures at
 tt in the same run (2.557 and 2.163 GHz at codes 0 and 15, 32.8 MHz for the largest step) match those of the
 CI run on 02bc9b4.
 

@@ -35,10 +35,10 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). The tank inductor stays a l
 pins, which is why the tool labels the whole-macro rows "Schematic of tank_inductor". Mismatch rows give the
 range over their 10 fixed-seed samples. The datasheet gives the same figures as minimum, typical and maximum.
 In that run the EN pulse configuration failed, because its cal run passed its 90-minute time-out beside the
-settled pushing's eight runs, which now run after the other configurations. Its rows below come from
-`signoff run signoff/dill_tank_enable_pulse.toml` alone on the same circuit. The model bench had not finished
-when these documents were written, so its rows keep the figures of the CI run on 02bc9b4, before VG was tied
-to VDDC, where VG at tt was within 0.2 mV of its value now.
+settled pushing's eight runs, which now run after the other configurations. The EN pulse rows have not been
+run on this circuit since, and the model bench had not finished when these documents were written, so these
+rows keep the figures of the CI run on 02bc9b4, before VG was tied to VDDC, and say so. VG at tt is within
+0.2 mV of its value then.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
@@ -60,9 +60,9 @@ to VDDC, where VG at tt was within 0.2 mV of its value now.
 | flow_violations | 0 | 0 | | | met | logic, stock OpenROAD flow (routing DRC, antenna, unrouted nets) |
 | flow_slack_slow | at least 0 ns | 0.078 ns | | | met | logic, ss_n40C_1v60 Liberty, 5% derate |
 | flow_slack_fast | at least 0 ns | 0.205 ns | | | met | logic, ff_n40C_1v95 Liberty, 5% derate |
-| calibration_after_enable_pulse | at least 10 MHz, tt only | 38.3 MHz | | | met | extracted macro, cal bench with EN low 20 ns in step 1 |
-| calibration_time_after_enable_pulse | at most 1500 ns from the last EN rise, tt only | 1406.3 ns | | | met | as above |
-| search_decisions_after_enable_pulse | 0, tt only | 0 | | | met | as above |
+| calibration_after_enable_pulse | at least 10 MHz, tt only | 38.3 MHz | | | met on 02bc9b4, timed out on 2dc3022 | extracted macro, cal bench with EN low 20 ns in step 1 (CI run on 02bc9b4) |
+| calibration_time_after_enable_pulse | at most 1500 ns from the last EN rise, tt only | 1406.3 ns | | | met on 02bc9b4, timed out on 2dc3022 | as above |
+| search_decisions_after_enable_pulse | 0, tt only | 0 | | | met on 02bc9b4, timed out on 2dc3022 | as above |
 | bank_step | at most 40 MHz, tt only | 32.8 MHz | | | met | model fitted in AC to the extracted macro |
 | logic_power_record | -20 to 5% | 0.00% | | | met | logic, flow estimate against flow/logic_power.txt |
 | search_decisions | 0 | 0 | 0 | 0 | met | extracted macro, cal bench: steps whose count differs by one or more from the tank's cycles over 8 in its window |
