@@ -160,9 +160,7 @@ Minimum, typical and maximum are taken over the three sign-off corners: tt (0.60
 0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means the analog macro vco_analog simulated
 from its extracted layout as one netlist, with the tank inductor as a lumped model on its pins and every
 rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in a clean clone on 2026-12-27
-(commit 2dc3022), whose EN pulse run passed its time-out and whose model bench had not finished when this
-was written. Figures of the model bench come from the CI run on 02bc9b4, before VG was tied to
-VDDC, and say so. Every figure is after calibration unless it says otherwise.
+(commit 2dc3022). Every figure is after calibration unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +177,7 @@ VDDC, and say so. Every figure is after calibration unless it says otherwise.
      - 2.601
      - 2.633
      - GHz
-     - extracted, model bench at tt (CI run on 02bc9b4), span bench at slow and fast (``make span``,
+     - extracted, model bench at tt (CI run), span bench at slow and fast (``make span``,
        2026-12-26, on the macro before the buffer's 20 kohm feedback resistor; not run again); the
        specification's span is held at tt
    * - frequency at code 15, VCTRL 0.6 V, oscillating
@@ -324,13 +322,13 @@ VDDC, and say so. Every figure is after calibration unless it says otherwise.
      - extracted buffer, buffer_headroom bench (CI run), lo_n side up to 0.2 fF below lo_p
    * - model against transistors, every code at mid control
      -
-     - 2.72
+     - 2.73
      -
      - MHz
-     - model and extracted macro, model bench at tt (CI run on 02bc9b4), largest difference
+     - model and extracted macro, model bench at tt (CI run), largest difference
    * - model against transistors at VCTRL 0.2 / 1.0 V, codes 0000, 1000 and 1111
      -
-     - 6.18 / 1.41
+     - 5.56 / 1.68
      -
      - MHz
      - as above, largest difference at each end

@@ -954,10 +954,9 @@ That CI run failed in one configuration only: the EN pulse's cal run at tt passe
 after 44 CPU minutes, beside the settled pushing's eight two-copy runs, which took about 30 CPU minutes
 each. The settled pushing's configuration now runs after the others (Makefile, test). No EN pulse run has
 been made on this circuit since: a run of that configuration alone on a scratch copy failed because the
-copy had no build of the calibration logic. The model bench had not finished when these notes were
-written, so model_agreement, the span rows and the model_control rows were not read on this circuit. VG at tt is within 0.2 mV of its value before, and model_fit's AC figures at
-tt in the same run (2.557 and 2.163 GHz at codes 0 and 15, 32.8 MHz for the largest step) match those of the
-CI run on 02bc9b4.
+copy had no build of the calibration logic. The model bench reads model_agreement 2.73 MHz, the span 2.6013 and 2.1986 GHz
+and the model_control rows 5.56 and 1.68 MHz (2.72, 2.6013, 2.1986, 6.18 and 1.41 before), and the whole
+macro's configuration ended in SIGNOFF OPEN, open only on listed items.
 
 Start-up seed
 -------------

@@ -36,9 +36,9 @@ pins, which is why the tool labels the whole-macro rows "Schematic of tank_induc
 range over their 10 fixed-seed samples. The datasheet gives the same figures as minimum, typical and maximum.
 In that run the EN pulse configuration failed, because its cal run passed its 90-minute time-out beside the
 settled pushing's eight runs, which now run after the other configurations. The EN pulse rows have not been
-run on this circuit since, and the model bench had not finished when these documents were written, so these
-rows keep the figures of the CI run on 02bc9b4, before VG was tied to VDDC, and say so. VG at tt is within
-0.2 mV of its value then.
+run on this circuit since, so they keep the figures of the CI run on 02bc9b4, before VG was tied to VDDC, and
+say so. The whole macro's configuration ended in SIGNOFF OPEN, open only on items listed in
+`signoff/pending`, and every other configuration passed.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ rows keep the figures of the CI run on 02bc9b4, before VG was tied to VDDC, and 
 | phase_noise | at most -105 dBc/Hz at 1 MHz (stretch) | -109.2 | -109.5 | -108.8 | met, an estimate | extracted macro, pn bench (Leeson from .noise) |
 | buffer_stability | at least 60 deg | 84.0 deg | 82.3 deg | 87.7 deg | met | extracted buffer, buffer_loop bench, loop opened at the buffer's own ports |
 | buffer_startup | at most 150 ns | 11.2 ns | 19.6 ns | 5.2 ns | met | extracted buffer, buffer_loop bench |
-| model_agreement | at most 10 MHz, tt only | 2.72 MHz | | | met | model against the extracted macro oscillating, model bench (CI run on 02bc9b4) |
+| model_agreement | at most 10 MHz, tt only | 2.73 MHz | | | met | model against the extracted macro oscillating, model bench |
 | fsm_bench | 0 failed checks | 0 of 21351 | | | met | logic, fsm bench in Icarus (663 calibrations, 40 with a REF fault) |
 | fsm_reset | 0 unknown outputs | 0 | | | met | logic, reset test in Icarus |
 | flow_violations | 0 | 0 | | | met | logic, stock OpenROAD flow (routing DRC, antenna, unrouted nets) |
@@ -70,10 +70,10 @@ rows keep the figures of the CI run on 02bc9b4, before VG was tied to VDDC, and 
 | buffer_switch_edges | 0 | 0 | 0 | 0 | met | extracted macro, buffer_switch bench: edges lost or added through eight bank switches |
 | buffer_tail_headroom | at least 100 mV | 395 mV | 219 mV | 530 mV | met | extracted buffer, buffer_headroom bench: the buffer tail's Vsd less its Vdsat, on the divider with the tank at rest |
 | div8_edges | 0 | 0 | 0 | 0 | met | extracted macro, div8_edges bench: tank cycles lost or added at DIV8 at code 0000 and VCTRL 0.2 V (2.692, 2.654 and 2.730 GHz) |
-| bank_span_top | at least 2.60 GHz, tt only | 2.6013 GHz | | | met | extracted macro, model bench: code 0000 oscillating at mid control (CI run on 02bc9b4) |
-| bank_span_bottom | at most 2.20 GHz, tt only | 2.1986 GHz | | | met | extracted macro, model bench: code 1111 oscillating at mid control (CI run on 02bc9b4) |
-| model_control_low | at most 10 MHz, tt only | 6.18 MHz | | | met | model against the extracted macro oscillating at VCTRL 0.2 V, worst of codes 0000, 1000 and 1111 (CI run on 02bc9b4) |
-| model_control_high | at most 10 MHz, tt only | 1.41 MHz | | | met | the same at VCTRL 1.0 V (CI run on 02bc9b4) |
+| bank_span_top | at least 2.60 GHz, tt only | 2.6013 GHz | | | met | extracted macro, model bench: code 0000 oscillating at mid control |
+| bank_span_bottom | at most 2.20 GHz, tt only | 2.1986 GHz | | | met | extracted macro, model bench: code 1111 oscillating at mid control |
+| model_control_low | at most 10 MHz, tt only | 5.56 MHz | | | met | model against the extracted macro oscillating at VCTRL 0.2 V, worst of codes 0000, 1000 and 1111 |
+| model_control_high | at most 10 MHz, tt only | 1.68 MHz | | | met | the same at VCTRL 1.0 V |
 | pushing_early | at most 200 MHz/V | 265 MHz/V | 272 MHz/V | 219 MHz/V | not met, in signoff/pending | extracted macro, push bench: 15 to 25 ns after the VDDC step |
 | pushing_vddd | at most 10 MHz/V | 0.9 MHz/V | 1.2 MHz/V | 0.3 MHz/V | met | extracted macro, push_vddd bench: VDDD stepped from 1.62 to 1.98 V, code 1000 |
 | pushing_vddd_early | at most 10 MHz/V | 1.1 MHz/V | 1.8 MHz/V | 0.05 MHz/V | met | the same, 15 to 25 ns after the step |
