@@ -38,16 +38,20 @@ def check_step(rail, v_low, v_high, step):
                            f"{step * 1e3:.0f} mV step")
 
 
+def refuse_drift(label, time, value, window, shift):
+    """Refuse a window whose halves differ by more than DRIFT_SHARE of the shift, since it is still settling."""
+    drift = window_drift(time, value, *window)
+    if abs(drift) > DRIFT_SHARE * shift:
+        raise MeasureError(f"the {label} drifts by {drift / 1e3:.0f} kHz between its halves, more than "
+                           f"{DRIFT_SHARE:.0%} of the {shift / 1e3:.0f} kHz shift, so it is not settled")
+
+
 def settled_frequencies(time, value, windows, least_shift=0.0):
     """Frequency in each window, refused where a window still drifts against the shift between them."""
     (low, high) = [fit_frequency(time, value, *window) for window in windows]
     shift = max(abs(high - low), least_shift)
     for name, window in zip(("low", "high"), windows):
-        drift = window_drift(time, value, *window)
-        if abs(drift) > DRIFT_SHARE * shift:
-            raise MeasureError(f"the {name} supply window {window[0] * 1e9:.0f} to {window[1] * 1e9:.0f} ns drifts by "
-                               f"{drift / 1e3:.0f} kHz between its halves, more than {DRIFT_SHARE:.0%} of the "
-                               f"{shift / 1e3:.0f} kHz shift, so it is not settled")
+        refuse_drift(f"{name} supply window {window[0] * 1e9:.0f} to {window[1] * 1e9:.0f} ns", time, value, window, shift)
     return low, high
 
 
@@ -56,10 +60,7 @@ def fixed_copies(time, value_low, value_high, window=SETTLED_WINDOW):
     (f_low, f_high) = [fit_frequency(time, value, *window) for value in (value_low, value_high)]
     shift = abs(f_high - f_low)
     for name, value in (("low", value_low), ("high", value_high)):
-        drift = window_drift(time, value, *window)
-        if abs(drift) > DRIFT_SHARE * shift:
-            raise MeasureError(f"the {name} copy drifts by {drift / 1e3:.0f} kHz between the halves of its window, "
-                               f"more than {DRIFT_SHARE:.0%} of the {shift / 1e3:.0f} kHz shift, so it is not settled")
+        refuse_drift(f"{name} copy", time, value, window, shift)
     return f_low, f_high
 
 

@@ -40,7 +40,7 @@ xcopy0 copy ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=
 xcopy1 copy ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ second unit
 xcascode pbias vg copy vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ holds the copy's drain near 0.2 V
 xstart pbias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.5 uA plain copy, no state with the PMOS diode off
-xprecharge vg en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 1 uA, VG near 0.4 V while disabled
+xprecharge vg en vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 1 uA, with the tracking resistor VG rests near VDDC while disabled
 xpdiode0 pbias pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 25 uA unit, wide to leave the cascode headroom at ss, 0 C, 1.62 V
 xpdiode1 pbias pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ second diode unit
 xpvg0 vg pbias vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 25 uA unit; the five carry the replica's 74 uA and the tracking resistor's current
