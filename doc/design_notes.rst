@@ -853,7 +853,11 @@ Below 5 kohm the gain is small, while the tail node at the slow corner falls wit
 5 and 3.5 kohm against 183 mV, operating points of the same copies). The tail block now
 has a VDDC port. Two res_high_po legs of 1.41 x 7.85 um, about 4.2 kohm in all, run from VG to VDDC, split
 so that they fit under the macro's VDDC decoupling, and two more 8 um VG units join the copies, which grow
-to ten units. VG follows VDDC by 0.44 to 0.47. Operating points of the macro extracted whole with EN high
+to ten units. The first layout drew one 17 um leg, whose top reached under the VDDC decoupling above the
+tail. Its metal3 drop touched the decoupling's metal3 bottom plate, so LVS found VG shorted to VSS and
+Magic flagged capm to via2 spacing (``signoff run signoff/vco_analog.toml --only drc,lvs``, 2026-12-27).
+Two legs of half the length, joined at the top, keep the tail under its old height. VG follows VDDC by
+0.44 to 0.47. Operating points of the macro extracted whole with EN high
 and the tank at rest (ngspice on scratch copies of the extracted netlist, before and after):
 
 .. list-table::
