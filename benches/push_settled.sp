@@ -66,11 +66,20 @@ xhigh core_high vddc_high lo_p_high lo_n_high push_point
 * WINDOW
 * Start-up is done by 160 ns at every corner and the bias settles with up to 75 ns (push bench), so the
 * window opens five time constants later, at 535 ns.
+* SEED
+* The tank noise seeds start-up and is then switched off at 200 ns: its amplitude is set to zero and its
+* sample time to one second, since its new sample every 100 ps is a breakpoint of the run (about a third
+* more time points, and as much more time, on this bench). The window reads each copy's own frequency.
 .options klu
 .control
 set num_threads=1
+stop when time > 200n
 save v(lo_p_low) v(lo_n_low) v(lo_p_high) v(lo_n_high) v(vddc_low) v(vddc_high)
 tran 10p 635n 0 10p
+alter @i.xlow.inoise[trrandom] = [ 2 1 0 0 0 ]
+alter @i.xhigh.inoise[trrandom] = [ 2 1 0 0 0 ]
+delete 1
+resume
 meas tran vddc_low_v avg v(vddc_low) from=535n to=635n
 meas tran vddc_high_v avg v(vddc_high) from=535n to=635n
 let vdiff_low = v(lo_p_low) - v(lo_n_low)
