@@ -160,7 +160,7 @@ Minimum, typical and maximum are taken over the three sign-off corners: tt (0.60
 0.66 V, 1.98 V, 70 C). Typical is the tt figure. "Extracted" means the analog macro vco_analog simulated
 from its extracted layout as one netlist, with the tank inductor as a lumped model on its pins and every
 rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in a clean clone on 2026-12-27
-(commit 2dc3022). Every figure is after calibration unless it says otherwise.
+(commit 18deba8). Every figure is after calibration unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -250,16 +250,17 @@ rail fed through the chip's grid (0.5 ohm and 1 nH). "CI run" is ``.ci/run`` in 
      - uA
      - extracted vco_tail into 0.15 V (CI run)
    * - pushing by VDDC at mid control, settled, at the lowest code that calibration can select
-     - 107.0
-     - 125.8
-     - 138.1
+     - 111.1
+     - 126.0
+     - 137.2
      - MHz/V
-     - extracted, push_settled bench, 10 mV up from the corner's VDDC (CI run): codes 0110 at tt, 0100 at
-       slow (0101, which the search can also select there, reads 126.9) and 1000 at fast
+     - extracted (CI run): push_settled bench, 10 mV up from the corner's VDDC, codes 0110 at tt and 0100 at
+       slow (0101, which the search can also select there, reads 128.6); push bench at fast, code 1000,
+       0.63 to 0.66 V
    * - pushing by VDDC at mid control, settled, largest over the operating conditions
      -
      -
-     - 163.9
+     - 163.8
      - MHz/V
      - extracted, push_settled bench at ss, 70 C, resistors and capacitors high, VDDC 0.57 to 0.58 V, VDDD
        1.98 V, code 0011, the lowest code that the search can select at the slowest tank (CI run, row
@@ -372,7 +373,7 @@ which covers an oscillator of 2.96 GHz:
 The specification's limits on these figures and their status are in the README's results table. The
 settled pushing meets the 200 MHz/V limit at every code that calibration can select. It is largest where
 the tank is slowest, because calibration then selects the codes with the least bank capacitance, and
-reaches 163.9 MHz/V at ss, 70 C, VDDC 0.57 V and code 0011 (design notes, Pushing). VG follows VDDC by about
+reaches 163.8 MHz/V at ss, 70 C, VDDC 0.57 V and code 0011 (design notes, Pushing). VG follows VDDC by about
 0.45, which roughly halves the change in the pair's depth into triode, and so in its capacitance, over the
 core rail. The settled pushing misses the 100 MHz/V stretch goal at those codes. The early pushing
 misses 200 MHz/V; the regulated mode of a later release is its fix.
@@ -413,8 +414,8 @@ scales with the deviation allowed.
 Every figure is the transfer fitted to the push bench's step at tt in the CI run (``python3 -m
 measure.ripple --transfer`` on its push runs): 107.2 MHz/V settled, 377.0 MHz/V at the step and a time
 constant of 36.6 ns. At slow and fast the same fit gives 0.40 and 0.54 mV at 3 MHz and 0.28 and 0.34 mV at
-10 MHz. At the lowest code that calibration can select at tt the settled pushing is 125.8 MHz/V, which
-lowers the limit at 0.1 MHz to about 0.80 mV. ``make ripple`` (a 5.0 mV peak sine on VDDC, the LO's deviation read cycle by cycle) was not run on
+10 MHz. At the lowest code that calibration can select at tt the settled pushing is 126.0 MHz/V, which
+lowers the limit at 0.1 MHz to about 0.79 mV. ``make ripple`` (a 5.0 mV peak sine on VDDC, the LO's deviation read cycle by cycle) was not run on
 the macro extracted whole; on the extracted core it read 1 to 2% below the fit of its own CI run. A supply
 that cannot meet these limits needs the regulated mode of a later release.
 

@@ -801,7 +801,8 @@ move with VDDC, and there the settled pushing over VDDC 0.57 to 0.58 V missed th
 A step inside one run also takes in a slow drift after EN at some codes. At ss, 70 C, code 0011 the
 frequency at a fixed VDDC fell by 1.5 MHz between the windows at 335 and 535 ns, where a 10 mV step moves
 it by 2.6 MHz. The push_settled bench therefore runs two copies of the macro in one deck, each with its own
-grid, inputs, loads and tank noise, at a fixed VDDC 10 mV apart, and reads both over 535 to 635 ns. Its post
+grid, inputs, loads and tank noise (up to 200 ns), at a fixed VDDC 10 mV apart, and reads both over 535 to
+635 ns. Its post
 refuses a copy whose window halves differ by more than 10% of the shift. The rows of
 signoff/dill_tank_push_low.toml hold the lowest code that the search can select at each point, which is the
 highest code that runs at or above 2.40 GHz at mid control and so always counts 75 or more. The search can
@@ -894,7 +895,9 @@ The pair's gm row reads 3.88, 3.69 and 3.37 mS at slow, tt and fast and 3.2974 m
 slow and fast, and the resistor returns 25 to 61 uA to VDDC (the same operating points).
 
 Settled pushing on the macro extracted whole with the fix, the rows of signoff/dill_tank_push_low.toml
-(CI run of 2026-12-27 on 2dc3022, where the point's VDDC is given, the step is 10 mV up from it):
+(CI run of 2026-12-27 on 18deba8, where the point's VDDC is given, the step is 10 mV up from it; the
+bench's tank noise stops at 200 ns, CI time and sign-off runs; the CI run on 2dc3022, with the noise
+throughout, read within 1.8 MHz/V of each figure):
 
 .. list-table::
    :header-rows: 1
@@ -905,36 +908,37 @@ Settled pushing on the macro extracted whole with the fix, the rows of signoff/d
      - Settled pushing (MHz/V)
    * - slow corner, 0.57 V
      - 0100 / 0101
-     - 2.4300 / 2.3977
-     - 138.1 / 126.9
+     - 2.4293 / 2.3971
+     - 137.2 / 128.6
    * - ss, 70 C, 0.57 V, VDDD 1.62 V
      - 0011
-     - 2.4248
-     - 161.4
+     - 2.4241
+     - 163.2
    * - ss, 70 C, 0.57 V, VDDD 1.98 V
      - 0011
-     - 2.4255
-     - 163.9
+     - 2.4249
+     - 163.8
    * - tt corner, 0.595 V
      - 0110
-     - 2.4157
-     - 125.8
+     - 2.4151
+     - 126.0
    * - tt, 70 C, 0.57 V, VDDD 1.98 V
      - 0101 / 0110
-     - 2.4183 / 2.3919
-     - 155.8 / 147.7
-   * - fast corner, 0.65 V
-     - 1000
-     - 2.4158
-     - 107.0
+     - 2.4177 / 2.3913
+     - 155.2 / 146.9
    * - ff, 70 C, 0.57 V, VDDD 1.98 V
      - 1000
-     - 2.4057
-     - 140.2
+     - 2.4051
+     - 141.2
 
-The largest is 163.9 MHz/V, at ss, 70 C, VDDC 0.57 V, VDDD 1.98 V and code 0011, the slowest tank.
+At the fast corner the lowest code that the search can select is 1000, which the push bench holds: 111.1
+MHz/V settled from 0.63 to 0.66 V in the same run (107.0 on two copies at 0.65 and 0.66 V in the CI run on
+2dc3022, whose configuration still had a row there).
 
-The other rows that this work touches, from the same CI run against the CI run on 02bc9b4:
+The largest is 163.8 MHz/V, at ss, 70 C, VDDC 0.57 V, VDDD 1.98 V and code 0011, the slowest tank.
+
+The other rows that this work touches, from the same CI run (the CI run on 2dc3022 printed the same
+figures) against the CI run on 02bc9b4:
 
 - start-up, 64.0, 88.9 and 44.5 ns at tt, slow and fast against 122.4, 132.5 and 117.1 (61.4 to 93.6 ns
   over the mismatch samples against up to 142.0). With EN low, VG now rests near VDDC through the resistor
@@ -954,11 +958,11 @@ The other rows that this work touches, from the same CI run against the CI run o
 - the pair's row, as above, and the block rows of the tail (383.4, 380.6 and 385.4 uA into 0.15 V, unchanged,
   5602 um2 against 5219) and of vco_analog (its start-up, as above).
 
-That CI run failed in one configuration only: the EN pulse's cal run at tt passed its 90-minute time-out
-after 44 CPU minutes, beside the settled pushing's eight two-copy runs, which took about 30 CPU minutes
-each. The settled pushing's configuration now runs after the others (Makefile, test). No EN pulse run has
-been made on this circuit since: a run of that configuration alone on a scratch copy failed because the
-copy had no build of the calibration logic. The model bench reads model_agreement 2.73 MHz, the span 2.6013 and 2.1986 GHz
+The CI run on 2dc3022 failed in one configuration only: the EN pulse's cal run at tt passed its 90-minute time-out
+after 44 CPU minutes, beside the settled pushing's nine two-copy runs, which took about 30 CPU minutes
+each. The settled pushing's configuration now runs after the others (Makefile, test), and the EN pulse rows
+read 38.1 MHz of margin, DONE 1406.3 ns after the last EN rise and no wrong decision in the CI run on
+18deba8 (38.3, 1406.3 and 0 on 02bc9b4). The model bench reads model_agreement 2.73 MHz, the span 2.6013 and 2.1986 GHz
 and the model_control rows 5.56 and 1.68 MHz (2.72, 2.6013, 2.1986, 6.18 and 1.41 before), and the whole
 macro's configuration ended in SIGNOFF OPEN, open only on listed items.
 
@@ -2265,6 +2269,34 @@ in 40 minutes of wall time after 29 to 30 CPU minutes each, and push_vddd had no
 benches' time-outs, a guard against a hung run, were raised (signoff/include/macro.toml). Shortening CI
 means fewer or shorter runs of the macro: the model bench's points each wait five of the 70 ns settling time
 constants, and every row stays at every corner in CI, so neither is cut here.
+
+The settled pushing's configuration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The project's CI on e120c1f did not finish within its 7200 s. It was stopped while
+signoff/dill_tank_push_low.toml ran, after every other configuration had ended. Sign-off starts at most
+eight of a configuration's runs at once on this machine: in the CI run on 2dc3022 the ninth, at ff, 70 C,
+started when the first had ended. With the configuration run after the others, its nine two-copy runs
+therefore took two turns one after the other. Two changes bring them to one turn:
+
+- The fast corner's row went. Its code, 1000, is the lowest that the search can select there and the push
+  bench's own, and the specification's pushing row holds it at the fast corner: 111.1 MHz/V on the push
+  bench from 0.63 to 0.66 V, against 107.0 on two copies at 0.65 and 0.66 V (CI run on 2dc3022). Eight
+  runs remain, one a core.
+- The push_settled bench switches its tank noise off at 200 ns, after start-up (done by 160 ns at every
+  corner), by setting the source's amplitude to zero and its sample time to one second. Each 100 ps sample
+  is a breakpoint: a scratch copy of the tt deck of the CI run on 2dc3022, cut at 150 ns, took 19518 time
+  points and 314 s with the noise and 15027 points and 222 s without it (ngspice's rusage, the variants run
+  side by side, 2026-12-27). A run of the new bench at ss, 70 C, VDDD 1.98 V, code 0011 took
+  19.7 CPU minutes (``signoff sim``). Its figures differ from the noise-throughout runs by at most 1.8 MHz/V
+  (Pushing, above).
+
+In the CI run on 18deba8 (a clean clone with an empty HOME, with the two ``signoff sim`` runs above beside
+it for its first 13 minutes) ``.ci/run`` took 81 min 10 s: 61 minutes up to the end of the whole macro's
+configuration, which ended last of the others, and 20.1 minutes for the settled pushing's eight runs, which
+took 16.3 to 20.1 minutes each side by side. From 15 minutes in to the end the machine's /proc/stat counted
+477 CPU minutes, user and system, so the run kept about seven of the eight cores busy, and the CPU time,
+not the order, sets its length. The EN pulse's cal run took 37.7 minutes of wall time.
 
 ``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 29 min 33 s of wall time and
 219 CPU minutes, user and system (CI run of 2026-12-26 on 62f4d0d, the last in the second table; CPU from

@@ -341,10 +341,10 @@ column "Run" says whether that bench has been run on the current circuit, and wh
      - moderate
      - The bias copy, cascoded from VG, keeps VG off VDDD.
      - row pushing_low_end
-     - CI run of 2026-12-27 on 2dc3022: 140.2 MHz/V at code 1000
+     - CI run of 2026-12-27 on 18deba8: 141.2 MHz/V at code 1000
    * - D14
      - Settled pushing at the codes that calibration selects read up to 256.6 MHz/V (ss, 70 C, code 0011).
      - moderate
      - VG follows VDDC through a resistor.
      - push_settled rows at the selected codes
-     - CI run of 2026-12-27 on 2dc3022: 163.9 MHz/V at most
+     - CI run of 2026-12-27 on 18deba8: 163.8 MHz/V at most

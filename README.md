@@ -26,7 +26,7 @@ varactor range before the radio's PLL takes the control voltage.
 
 ## Results
 
-The figures below are from `.ci/run` in a clean clone on 2026-12-27 (commit 2dc3022), except where the
+The figures below are from `.ci/run` in a clean clone on 2026-12-27 (commit 18deba8), except where the
 Source column names another run. It runs `signoff run` on each configuration in signoff/, at the corners tt
 (0.60 V, 1.80 V, 27 C), slow (ss, res and cap high, 0.57 V, 1.62 V, 0 C) and fast (ff, res and cap low,
 0.66 V, 1.98 V, 70 C). Every whole-macro row is simulated on the analog macro vco_analog extracted whole
@@ -34,11 +34,8 @@ Source column names another run. It runs `signoff run` on each configuration in 
 rail fed through the chip's grid (0.5 ohm and 1 nH). The tank inductor stays a lumped model on the macro's
 pins, which is why the tool labels the whole-macro rows "Schematic of tank_inductor". Mismatch rows give the
 range over their 10 fixed-seed samples. The datasheet gives the same figures as minimum, typical and maximum.
-In that run the EN pulse configuration failed, because its cal run passed its 90-minute time-out beside the
-settled pushing's eight runs, which now run after the other configurations. The EN pulse rows have not been
-run on this circuit since, so they keep the figures of the CI run on 02bc9b4, before VG was tied to VDDC, and
-say so. The whole macro's configuration ended in SIGNOFF OPEN, open only on items listed in
-`signoff/pending`, and every other configuration passed.
+The whole macro's configuration ended in SIGNOFF OPEN, open only on items listed in `signoff/pending`, and
+every other configuration passed.
 
 | Row | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|
@@ -60,9 +57,9 @@ say so. The whole macro's configuration ended in SIGNOFF OPEN, open only on item
 | flow_violations | 0 | 0 | | | met | logic, stock OpenROAD flow (routing DRC, antenna, unrouted nets) |
 | flow_slack_slow | at least 0 ns | 0.078 ns | | | met | logic, ss_n40C_1v60 Liberty, 5% derate |
 | flow_slack_fast | at least 0 ns | 0.205 ns | | | met | logic, ff_n40C_1v95 Liberty, 5% derate |
-| calibration_after_enable_pulse | at least 10 MHz, tt only | 38.3 MHz | | | met on 02bc9b4, timed out on 2dc3022 | extracted macro, cal bench with EN low 20 ns in step 1 (CI run on 02bc9b4) |
-| calibration_time_after_enable_pulse | at most 1500 ns from the last EN rise, tt only | 1406.3 ns | | | met on 02bc9b4, timed out on 2dc3022 | as above |
-| search_decisions_after_enable_pulse | 0, tt only | 0 | | | met on 02bc9b4, timed out on 2dc3022 | as above |
+| calibration_after_enable_pulse | at least 10 MHz, tt only | 38.1 MHz | | | met | extracted macro, cal bench with EN low 20 ns in step 1 |
+| calibration_time_after_enable_pulse | at most 1500 ns from the last EN rise, tt only | 1406.3 ns | | | met | as above |
+| search_decisions_after_enable_pulse | 0, tt only | 0 | | | met | as above |
 | bank_step | at most 40 MHz, tt only | 32.8 MHz | | | met | model fitted in AC to the extracted macro |
 | logic_power_record | -20 to 5% | 0.00% | | | met | logic, flow estimate against flow/logic_power.txt |
 | search_decisions | 0 | 0 | 0 | 0 | met | extracted macro, cal bench: steps whose count differs by one or more from the tank's cycles over 8 in its window |
@@ -77,15 +74,14 @@ say so. The whole macro's configuration ended in SIGNOFF OPEN, open only on item
 | pushing_early | at most 200 MHz/V | 265 MHz/V | 272 MHz/V | 219 MHz/V | not met, in signoff/pending | extracted macro, push bench: 15 to 25 ns after the VDDC step |
 | pushing_vddd | at most 10 MHz/V | 0.9 MHz/V | 1.2 MHz/V | 0.3 MHz/V | met | extracted macro, push_vddd bench: VDDD stepped from 1.62 to 1.98 V, code 1000 |
 | pushing_vddd_early | at most 10 MHz/V | 1.1 MHz/V | 1.8 MHz/V | 0.05 MHz/V | met | the same, 15 to 25 ns after the step |
-| pushing_slow_code4 | at most 200 MHz/V, code 0100 | | 138.1 MHz/V | | met | extracted macro, push_settled bench: two copies at fixed VDDC 10 mV apart, read in one window |
-| pushing_slow_code5 | at most 200 MHz/V, code 0101 | | 126.9 MHz/V | | met | as above |
-| pushing_slow_hot_code3 | at most 200 MHz/V at ss, 70 C, VDDC 0.57 V, VDDD 1.62 and 1.98 V, code 0011 | | 161.4 and 163.9 MHz/V | | met | as above |
-| pushing_typical_code6 | at most 200 MHz/V at tt and at tt, 70 C, VDDC 0.57 V, VDDD 1.98 V, code 0110 | 125.8 and 147.7 MHz/V | | | met | as above |
-| pushing_typical_hot_code5 | at most 200 MHz/V at tt, 70 C, VDDC 0.57 V, VDDD 1.98 V, code 0101 | 155.8 MHz/V | | | met | as above |
-| pushing_fast_code8 | at most 200 MHz/V, code 1000 | | | 107.0 MHz/V | met | as above |
-| pushing_low_end | at most 200 MHz/V at ff, 70 C, VDDC 0.57 V, VDDD 1.98 V, code 1000 | | | 140.2 MHz/V | met | as above |
+| pushing_slow_code4 | at most 200 MHz/V, code 0100 | | 137.2 MHz/V | | met | extracted macro, push_settled bench: two copies at fixed VDDC 10 mV apart, read in one window |
+| pushing_slow_code5 | at most 200 MHz/V, code 0101 | | 128.6 MHz/V | | met | as above |
+| pushing_slow_hot_code3 | at most 200 MHz/V at ss, 70 C, VDDC 0.57 V, VDDD 1.62 and 1.98 V, code 0011 | | 163.2 and 163.8 MHz/V | | met | as above |
+| pushing_typical_code6 | at most 200 MHz/V at tt and at tt, 70 C, VDDC 0.57 V, VDDD 1.98 V, code 0110 | 126.0 and 146.9 MHz/V | | | met | as above |
+| pushing_typical_hot_code5 | at most 200 MHz/V at tt, 70 C, VDDC 0.57 V, VDDD 1.98 V, code 0101 | 155.2 MHz/V | | | met | as above |
+| pushing_low_end | at most 200 MHz/V at ff, 70 C, VDDC 0.57 V, VDDD 1.98 V, code 1000 | | | 141.2 MHz/V | met | as above |
 
-The last twenty-four rows are the project's own. The EN pulse rows (design review, R4) run in
+The last twenty-three rows are the project's own. The EN pulse rows (design review, R4) run in
 signoff/dill_tank_enable_pulse.toml, the VDDD pushing rows in signoff/dill_tank_corners.toml and
 the settled pushing at the selected codes in signoff/dill_tank_push_low.toml, beside the specification's configuration. search_decisions, search_error_flag and buffer_switch_edges (design
 review, D1) hold every search step against the tank's own cycles and the buffer through the bank's largest
@@ -99,8 +95,9 @@ band runs from 2.121 to 2.571 GHz and from 2.276 to 2.633 GHz (`make span` on th
 the model at both ends of the control range (D5), and the pushing_early and pushing_vddd rows measure the
 supply paths (D4). The rows of signoff/dill_tank_push_low.toml hold the specification's pushing limit at
 the lowest code that the search can select at each point, where the settled pushing is largest (D13, D14):
-the three sign-off corners, ss at 70 C with both ends of the logic rail, tt at 70 C and ff at 70 C, each at
-VDDC 0.57 V but the sign-off corners, which take a 10 mV step at their own rail (design notes, Pushing). Two rows are not met, and both stand in `signoff/pending` with their figures. The pushing
+the tt and slow sign-off corners, ss at 70 C with both ends of the logic rail, tt at 70 C and ff at 70 C,
+each at VDDC 0.57 V but the sign-off corners, which take a 10 mV step at their own rail (design notes,
+Pushing). At the fast corner the lowest such code is 1000, the push bench's own, which the pushing row holds. Two rows are not met, and both stand in `signoff/pending` with their figures. The pushing
 stretch goal: three recorded attempts on the 0.38 mA core (design notes, Pushing) met it only by lowering VG,
 which leaves the pair's own gm row short at fast. The early pushing: VDDC ripple faster than the varactor's
 bias reaches the varactor, and the fix is the regulated mode of a later release; the datasheet gives the
@@ -153,10 +150,10 @@ the row's 150 ns. It stays in the configuration as a listed miss in `signoff/pen
 other runs beside it (the cal runs of a `signoff run --only faults` on its clean copy, 2026-12-26), and
 ends in a line such as "cal at tt: code 0111, 2.3894 GHz at mid control, margin 38.2 MHz, DONE 1406.3 ns
 after EN, 0 wrong decisions, CAL_ERR low, power 2.15 mW (logic 0.46 mW of it estimated)" (the figures of the
-tt cal run in the CI run above). `make test` is the test command that CI runs. On this 8-core machine it
-took 48 minutes alone in the CI run on 555f15b, before the settled pushing's configuration was added. That
-configuration now runs after the others, with eight runs of about 30 CPU minutes each, and no whole run in
-that order has been timed. CI aims at 30 minutes and misses it, which stands in `signoff/pending`
+tt cal run in the CI run above). `make test` is the test command that CI runs. On this 8-core machine the
+whole `.ci/run` took 81 minutes in the CI run on 18deba8, with two other ngspice runs beside it for its
+first 13 minutes: 61 minutes up to the end of the other configurations, then 20 minutes for the settled
+pushing's eight runs, one a core. CI aims at 30 minutes and misses it, which stands in `signoff/pending`
 (design notes, CI time and sign-off runs).
 Other targets, with their time on this machine (times before the macro was drawn whole are marked "core"; the
 long transients now take about twice as long):
