@@ -68,8 +68,9 @@ xhigh core_high vddc_high lo_p_high lo_n_high push_point
 * window opens five time constants later, at 535 ns.
 * SEED
 * The tank noise seeds start-up and is then switched off at 200 ns: its amplitude is set to zero and its
-* sample time to one second, since its new sample every 100 ps is a breakpoint of the run (about a third
-* more time points, and as much more time, on this bench). The window reads each copy's own frequency.
+* sample time to one second, since its new sample every 100 ps is a breakpoint of the run (30% more time
+* points and 41% more time over the first 150 ns of this bench at tt). The window reads each copy's own
+* frequency.
 .options klu
 .control
 set num_threads=1
