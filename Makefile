@@ -91,8 +91,9 @@ crossings: deps fsm layout
 	signoff sim signoff/crossings/vco_tail.toml tail --corner $(CROSSINGS)
 
 # The configurations run side by side, each run's output kept together, so that the EN pulse run starts
-# with the whole macro's runs instead of after them. The settled pushing's eight two-copy runs follow them,
-# one a core: beside them the EN pulse's cal run passed its 90-minute time-out (CI run on 2dc3022).
+# with the whole macro's runs instead of after them. The settled pushing's eight two-copy runs, one a core,
+# follow them: beside them, nine runs then, the EN pulse's cal run passed its 90-minute time-out (CI run on
+# 2dc3022).
 LAST_CONFIGS := dill_tank_push_low
 FIRST_CONFIGS := $(filter-out $(LAST_CONFIGS),$(CONFIGS))
 

@@ -70,7 +70,8 @@ xhigh core_high vddc_high lo_p_high lo_n_high push_point
 * The tank noise seeds start-up and is then switched off at 200 ns: its amplitude is set to zero and its
 * sample time to one second, since its new sample every 100 ps is a breakpoint of the run (30% more time
 * points and 41% more time over the first 150 ns of this bench at tt). The window reads each copy's own
-* frequency.
+* frequency. The stop must stay debug entry 1, ahead of the save, since 'delete 1' removes it before resume
+* (left in place, its condition holds again at once and the run stops at 200 ns).
 .options klu
 .control
 set num_threads=1
